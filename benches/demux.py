@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+UI = 1e-9
+CLOCK_EDGE = 50e-12
+AMPLITUDES_MV = (5, 20, 100, 300)
+WARMUP_BITS = 8
+PATTERN = "1010101000101110011010000111011110010001100010111101011000110100"
+MEASURE_FROM = 10e-9
+POWER_AMPLITUDE_MV = 100
+KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
+
+# Flop name, D net, clock net (the flop's clk_p) inside one demux instance
+DEMUX_FLOPS = (
+    ("capture_even", "d_even", "clkb"),
+    ("capture_odd", "d_odd", "clk"),
+    ("delay_even", "even_capture", "clk"),
+    ("first_even", "even_hold", "lane_p"),
+    ("first_odd", "odd_capture", "lane_p"),
+    ("out_q0", "first_even", "lane_n"),
+    ("out_q1", "first_odd", "lane_n"),
+    ("out_q2", "even_hold", "lane_n"),
+    ("out_q3", "odd_capture", "lane_n"),
+)
+SUPPLIES = ("slicers", "reference", "demux_data", "demux_edge")
+
+# Bench nets on the ports of each demux instance
+PORT_NETS = {
+    "xdemux_data": {"d_even": "slicer_a", "d_odd": "slicer_b", "clk": "clk_d", "clkb": "clkb_d"},
+    "xdemux_edge": {"d_even": "slicer_c", "d_odd": "slicer_d", "clk": "clk_e", "clkb": "clkb_e"},
+}
+
+
+def flop_probe(instance, net):
+    outer = PORT_NETS[instance].get(net)
+    return f"v({outer})" if outer else f"v({instance}.{net})"
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM MEASUREMENT
+
+def check_waveform(time, values, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise MeasureError(f"{name}: waveform missing or of the wrong shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name}: waveform holds non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{name}: time is not increasing")
+    return time, values
+
+
+def crossings(time, values, level, direction=0):
+    """Times where values pass level, linearly interpolated (direction +1 rising, -1 falling, 0 both)."""
+    offset = values - level
+    below = offset < 0
+    index = np.nonzero(below[:-1] != below[1:])[0]
+    if direction > 0:
+        index = index[below[index]]
+    elif direction < 0:
+        index = index[~below[index]]
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def flop_margins(time, data, clock, level, start=0.0):
+    """Smallest setup and hold of data around the rising clock edges after start, in seconds."""
+    time, data = check_waveform(time, data, "data")
+    _, clock = check_waveform(time, clock, "clock")
+    edges = crossings(time, clock, level, +1)
+    edges = edges[edges >= start]
+    if edges.size == 0:
+        raise MeasureError("no clock edge in the measured span")
+    changes = crossings(time, data, level)
+    if changes.size == 0:
+        raise MeasureError("data never crosses the threshold")
+
+    setups, holds = [], []
+    for edge in edges:
+        before = changes[changes <= edge]
+        after = changes[changes > edge]
+        if before.size:
+            setups.append(edge - before[-1])
+        if after.size:
+            holds.append(after[0] - edge)
+    if not setups or not holds:
+        raise MeasureError("no data change on one side of the clock edges")
+    return min(setups), min(holds)
+
+
+def sample_after_edges(time, clock, signal, level, delay, start=0.0):
+    """Logic value of signal a fixed delay after each rising clock edge."""
+    edges = crossings(time, clock, level, +1)
+    edges = edges[(edges >= start) & (edges + delay <= time[-1])]
+    return [bool(np.interp(edge + delay, time, signal) > level) for edge in edges]
+
+
+def count_bit_errors(received, sent):
+    """Errors of received against sent at the best alignment, and that alignment."""
+    received = np.array(received, dtype=int)
+    sent = np.array(sent, dtype=int)
+    if received.size < 16:
+        raise MeasureError("too few received bits to align")
+    best = None
+    for shift in range(sent.size - received.size + 1):
+        errors = int(np.sum(received != sent[shift:shift + received.size]))
+        if best is None or errors < best[0]:
+            best = (errors, shift)
+    if best is None:
+        raise MeasureError("received stream longer than the pattern")
+    return best
+
+
+def resolve_times(time, clock, output, vdd, start=0.0):
+    """Delays from each rising clock edge to the slicer output reaching 10 % or 90 % of vdd."""
+    edges = crossings(time, clock, vdd / 2, +1)
+    edges = edges[edges >= start]
+    arrivals = np.concatenate([crossings(time, output, 0.9 * vdd, +1),
+                               crossings(time, output, 0.1 * vdd, -1)])
+    delays = []
+    for arrival in arrivals:
+        earlier = edges[edges < arrival]
+        if earlier.size:
+            delays.append(arrival - earlier[-1])
+    return delays
+
+
+# DECK
+
+def kit_cells(pdk_root):
+    path = os.path.join(pdk_root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                        "sky130_fd_sc_hd.spice")
+    lines, keep = [], False
+    with open(path) as library:
+        for line in library:
+            if line.startswith(".subckt") and line.split()[1] in KIT_CELLS:
+                keep = True
+            if keep:
+                lines.append(line)
+            if keep and line.startswith(".ends"):
+                keep = False
+    if sum(line.startswith(".subckt") for line in lines) != len(KIT_CELLS):
+        raise MeasureError("kit cells not found in " + path)
+    return "".join(lines)
+
+
+def square_clock(stop, first_rise, high_at_zero):
+    """PWL text for a 500 MHz clock whose rising edges start at first_rise (mid edge)."""
+    period = 2 * UI
+    corners = [(0.0, high_at_zero)]
+    rise = first_rise
+    while rise - period < stop:
+        fall = rise - UI
+        for centre, new in ((fall, False), (rise, True)):
+            begin = centre - CLOCK_EDGE / 2
+            if begin > corners[-1][0]:
+                old = corners[-1][1]
+                if old != new:
+                    corners.append((begin, old))
+                    corners.append((begin + CLOCK_EDGE, new))
+        rise += period
+    return " ".join(f"{t * 1e9:.4f}n {'{vdd}' if high else '0'}" for t, high in corners)
+
+
+def data_pwl(bits, amplitude, first_change):
+    """Differential data around ref, one bit a UI, changing at first_change + k UI."""
+    corners = []
+    value = amplitude if bits[0] == "1" else -amplitude
+    corners.append((0.0, value))
+    for k in range(1, len(bits)):
+        new = amplitude if bits[k] == "1" else -amplitude
+        if new != value:
+            centre = first_change + (k - 1) * UI
+            corners.append((centre - CLOCK_EDGE / 2, value))
+            corners.append((centre + CLOCK_EDGE / 2, new))
+            value = new
+    return " ".join(f"{t * 1e9:.4f}n {v:.4f}" for t, v in corners)
+
+
+def build_deck(header, netlist, amplitude_mv, bits, stop):
+    amplitude = amplitude_mv * 1e-3
+    wave = "wrdata waves.txt"
+    probes = ["v(clk_d)", "v(clk_e)", "v(clkb_d)", "v(clkb_e)", "v(lane_clk)", "v(ref)"]
+    for instance in ("xdemux_data", "xdemux_edge"):
+        for _, data_net, clock_net in DEMUX_FLOPS:
+            for net in (data_net, clock_net):
+                probe = flop_probe(instance, net)
+                if probe not in probes:
+                    probes.append(probe)
+    for instance in ("rtl_data", "rtl_edge"):
+        for k in range(4):
+            probes.append(f"v({instance}{k})")
+    supplies = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
+
+    # Slicer A fires on clk_d at 2k UI, so bit k is centred near k UI plus the buffer delay.
+    deck = f"""demux margin bench, {amplitude_mv} mV
+.include {header}
+.include kit_cells.spice
+.include {netlist}
+
+* SUPPLIES
+vdd_bench vdd 0 {{vdd}}
+vdd_slicers vdd_slicers 0 {{vdd}}
+vdd_reference vdd_reference 0 {{vdd}}
+vdd_demux_data vdd_demux_data 0 {{vdd}}
+vdd_demux_edge vdd_demux_edge 0 {{vdd}}
+
+* CLOCKS
+vclk_d clk_d_source 0 PWL({square_clock(stop, 2 * UI, True)})
+vclkb_d clkb_d_source 0 PWL({square_clock(stop, 1 * UI, False)})
+vclk_e clk_e_source 0 PWL({square_clock(stop, 0.5 * UI, False)})
+vclkb_e clkb_e_source 0 PWL({square_clock(stop, 1.5 * UI, True)})
+xbuffer_clk_d clk_d_source 0 0 vdd vdd clk_d sky130_fd_sc_hd__clkbuf_4
+xbuffer_clkb_d clkb_d_source 0 0 vdd vdd clkb_d sky130_fd_sc_hd__clkbuf_4
+xbuffer_clk_e clk_e_source 0 0 vdd vdd clk_e sky130_fd_sc_hd__clkbuf_4
+xbuffer_clkb_e clkb_e_source 0 0 vdd vdd clkb_e sky130_fd_sc_hd__clkbuf_4
+
+* REFERENCE AND SLICER INPUTS
+xreference ref vdd_reference 0 reference_divider
+ereference_copy ref_copy 0 ref 0 1
+vdata data_source ref_copy PWL({data_pwl(bits, amplitude, 0.5 * UI + 0.1e-9)})
+vedge edge_source ref_copy PWL({data_pwl(bits, amplitude, 1.0 * UI + 0.1e-9)})
+rdata data_source in_data 200
+redge edge_source in_edge 200
+cpad_data in_data 0 150f
+cpad_edge in_edge 0 150f
+
+* SLICERS
+xslicer_a in_data ref clk_d slicer_a slicer_a_b vdd_slicers 0 slicer
+xslicer_b in_data ref clkb_d slicer_b slicer_b_b vdd_slicers 0 slicer
+xslicer_c in_edge ref clk_e slicer_c slicer_c_b vdd_slicers 0 slicer
+xslicer_d in_edge ref clkb_e slicer_d slicer_d_b vdd_slicers 0 slicer
+
+* DEMUX
+xdemux_data slicer_a slicer_b clk_d clkb_d lane_clk data0 data1 data2 data3 vdd_demux_data vdd_demux_data 0 rx_demux
+xdemux_edge slicer_c slicer_d clk_e clkb_e lane_clk edge0 edge1 edge2 edge3 0 vdd_demux_edge 0 rx_demux
+.ic v(xdemux_data.lane_div)=0
+
+* LOGIC STAGE
+"""
+    for instance, prefix in (("rtl_data", "data"), ("rtl_edge", "edge")):
+        for k in range(4):
+            deck += f"x{instance}{k} lane_clk {prefix}{k} 0 0 vdd vdd {instance}{k} sky130_fd_sc_hd__dfxtp_1\n"
+    deck += f"""
+.tran 10p {stop * 1e9:.1f}n
+.control
+run
+{wave} {' '.join(probes)}
+wrdata supplies.txt {supplies}
+.endc
+.end
+"""
+    return deck, probes
+
+
+def load_columns(path, names):
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {len(names)} vectors, found {table.shape[1] // 2}")
+    return table[:, 0], {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+# RUN
+
+def run_amplitude(folder, header, netlist, amplitude_mv, bits, vdd):
+    stop = (len(bits) + 2) * UI
+    deck, probes = build_deck(header, netlist, amplitude_mv, bits, stop)
+    run_folder = os.path.join(folder, f"amplitude_{amplitude_mv}mv")
+    os.makedirs(run_folder, exist_ok=True)
+    with open(os.path.join(run_folder, ".spiceinit"), "w") as init:
+        init.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    with open(os.path.join(folder, "kit_cells.spice")) as cells:
+        text = cells.read()
+    with open(os.path.join(run_folder, "kit_cells.spice"), "w") as cells:
+        cells.write(text)
+    with open(os.path.join(run_folder, "demux.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(run_folder, "demux.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "demux.sp"], cwd=run_folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed at {amplitude_mv} mV, see {run_folder}/demux.log")
+
+    time, waves = load_columns(os.path.join(run_folder, "waves.txt"), probes)
+    supply_time, currents = load_columns(os.path.join(run_folder, "supplies.txt"),
+                                         [f"i(vdd_{name})" for name in SUPPLIES])
+    level = vdd / 2
+
+    margins = []
+    for instance in ("xdemux_data", "xdemux_edge"):
+        for flop, data_net, clock_net in DEMUX_FLOPS:
+            setup, hold = flop_margins(time, waves[flop_probe(instance, data_net)],
+                                       waves[flop_probe(instance, clock_net)], level, MEASURE_FROM)
+            margins.append((instance, flop, setup, hold))
+
+    errors = 0
+    for instance in ("rtl_data", "rtl_edge"):
+        words = [sample_after_edges(time, waves["v(lane_clk)"], waves[f"v({instance}{k})"],
+                                    level, 1.0e-9, MEASURE_FROM) for k in range(4)]
+        received = [word[k] for word in zip(*words) for k in range(4)]
+        bit_errors, shift = count_bit_errors(received, [b == "1" for b in bits])
+        print(f"# {amplitude_mv} mV {instance}: {len(received)} bits, {bit_errors} errors, "
+              f"first bit is pattern bit {shift}")
+        errors += bit_errors
+
+    resolve = []
+    for net, clock in (("slicer_a", "v(clk_d)"), ("slicer_b", "v(clkb_d)"),
+                       ("slicer_c", "v(clk_e)"), ("slicer_d", "v(clkb_e)")):
+        resolve += resolve_times(time, waves[clock], waves[f"v({net})"], vdd, MEASURE_FROM)
+
+    measured = time >= MEASURE_FROM
+    reference_swing = np.ptp(waves["v(ref)"][measured])
+
+    window = supply_time >= MEASURE_FROM
+    span = supply_time[window][-1] - supply_time[window][0]
+    power = {}
+    for name in SUPPLIES:
+        current = currents[f"i(vdd_{name})"][window]
+        power[name] = -vdd * np.trapezoid(current, supply_time[window]) / span
+    return margins, errors, resolve, power, reference_swing
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    except KeyError as missing:
+        print(f"demux bench: {missing} is not set", file=sys.stderr)
+        return 2
+    header, netlist, folder = (os.path.abspath(p) for p in (header, netlist, folder))
+    vdd = None
+    with open(header) as text:
+        for line in text:
+            words = line.replace("=", " ").split()
+            if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+                vdd = float(words[2])
+    if vdd is None:
+        print("demux bench: no .param vdd in the header", file=sys.stderr)
+        return 2
+
+    os.makedirs(folder, exist_ok=True)
+    try:
+        with open(os.path.join(folder, "kit_cells.spice"), "w") as cells:
+            cells.write(kit_cells(pdk_root))
+        bits = "10" * (WARMUP_BITS // 2) + PATTERN
+        margins, errors, resolve_20mv, power, reference_swing = [], 0, [], {}, 0.0
+        for amplitude_mv in AMPLITUDES_MV:
+            found, bit_errors, resolve, supply_power, swing = run_amplitude(
+                folder, header, netlist, amplitude_mv, bits, vdd)
+            reference_swing = max(reference_swing, swing)
+            margins += [(amplitude_mv,) + entry for entry in found]
+            errors += bit_errors
+            if amplitude_mv == 20:
+                resolve_20mv = resolve
+            if amplitude_mv == POWER_AMPLITUDE_MV:
+                power = supply_power
+    except MeasureError as problem:
+        print(f"demux bench: {problem}", file=sys.stderr)
+        return 1
+
+    for amplitude_mv, instance, flop, setup, hold in margins:
+        print(f"# {amplitude_mv:3d} mV {instance:12s} {flop:13s} "
+              f"setup {setup * 1e12:6.0f} ps hold {hold * 1e12:6.0f} ps")
+    if not resolve_20mv:
+        print("demux bench: no slicer decision at 20 mV", file=sys.stderr)
+        return 1
+    print(f"setup_margin_ps = {min(m[3] for m in margins) * 1e12:.1f}")
+    print(f"hold_margin_ps = {min(m[4] for m in margins) * 1e12:.1f}")
+    print(f"demux_bit_errors = {errors}")
+    print(f"slicer_resolve_20mv_ps = {max(resolve_20mv) * 1e12:.1f}")
+    print(f"reference_swing_mv = {reference_swing * 1e3:.2f}")
+    for name in SUPPLIES:
+        print(f"{name}_power_uw = {power[name] * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each design failure met while building the slice is kept here with its cause
+and fix. Figures come from schematic simulations in ngspice at the corner
+named, on the block testbench named.
+
+Transmitter
+-----------
+
+- **TX divider too slow.** ``clk_out`` to p0 was 335 ps at typical, as two
+  local clock inverters took 121 ps and the phase buffers were minimum size.
+  The transmission gates now take ``clk`` and one inverted copy, which is safe
+  because each flop input moves only a clock-to-output delay after the other
+  flop. Larger master inverters and phase drivers give 215 ps
+  (``benches/tx_path.sp``).
+- **Serializer slow and lopsided.** Phase to ``out`` was 250 ps with a 178 ps
+  rising edge, and the fall came 61 ps after the rise, because the NAND4
+  pull-up and the NAND3 pull-ups were too small. Wider pull-downs and
+  pull-ups give 176 ps and 191 ps, with a window that opens before the
+  previous one closes.
+- **Clock gate stretched the high phase.** ``clk_out`` was 42 ps wider high
+  than ``clk_in``, as the NAND2 fell faster than it rose. A wider NAND2 pull-up
+  and output inverter bring it to 3.6 ps.
+- **Pass switch of the up half.** A PMOS-only pass switch stops conducting
+  near 0.9 V, so the up transfer stayed incomplete and the wire settled at
+  0.64 V. It is a transmission gate now.
+- **Pre-charge array on the line-side plates.** The line-side plate dips about
+  0.7 V below ground after the pass switch opens, so the array's NMOS
+  conducted backwards and pulled the mean down. The array sits on the
+  driver-side plates, behind strong line switches.
+- **Forwarded-clock copy at 1 GHz.** Half a clock period is too short to
+  pre-charge at code 11 with the first unit switches, and the clock wire's
+  mean collapsed.
+
+Pads and channel
+----------------
+
+- **Kit ESD diode models stop the solver.** With the kit's pw2nd and pd2nw
+  diodes on a pad driven 0.4 V past a rail through 200 ohm, ngspice stops with
+  "timestep too small" (a 6 ns deck at typical). ``pad_esd`` uses gate-off
+  MOS clamps, whose drain junctions clamp in the same way and simulate.
+- **Loss definition.** A first channel bench folded the 150 fF at the far end
+  into the loss and gave 4.6 dB at 155 ohm/mm, and the wire resistance was
+  cut to 113 ohm/mm to compensate. The loss is defined from an ideal source
+  into the open end of the wire, as in the switched-capacitor paper, so the
+  far bump and pad are left off in ``channel`` and the wire keeps 155 ohm/mm
+  (3.18 dB at typical with the neighbours in place). In the lane every end
+  carries its bump and pad, and the wire with its end capacitance loses about
+  4.4 dB at 500 MHz.
+
+Receiver
+--------
+
+- **Slicer hysteresis.** A NAND set-reset latch loaded the two StrongARM
+  outputs differently depending on its state, which gave about 20 mV of
+  hysteresis at typical. Equal inverters now buffer both outputs, and a
+  one-stage driver with a weak keeper replaces the NAND latch.
+- **Slicer slow at the slow corner.** With the NAND latch and a 2/0.25 um
+  input pair, a 20 mV input took 510 ps to a full output at slow. A 3/0.18 um
+  pair, a 3 um tail and the one-stage latch give 365 ps (``benches/demux.py``).
+
+Simulation
+----------
+
+- **Nested sub-cells share one name space.** ``tx_retimer`` and ``rx_demux``
+  both defined a nested ``flop`` with other port meanings, and ngspice kept
+  the first and ignored the second with only a warning. Nested sub-cells now
+  carry their block's name.
+- **Maximum time step.** A ``.tran`` step of 1 ps sets ngspice's maximum step
+  to 1 ps as well, which made the channel ladder alone take 40,000 points
+  for 40 ns. The benches give a 5 ps step and a 20 ps maximum step, which
+  moved the TX launch delay by 2 ps and ran 3.3 times faster, and they use
+  the KLU solver, which ran the whole lane about 1.3 times faster than the
+  default one.
+- **Mismatch seeds.** The corner header's own ``.option seed`` wins over a
+  second one, so every mismatch sample was equal until the copied header
+  lost that line.

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The slice plan was reviewed before design work by reviewers who had only the
+specification, the plan and the locked limits. They worked by hand
+calculation and ran no circuit. A second review of the plan added five cases
+on word alignment, constant data and idle. We keep every finding here with the
+test or run that covers it. Where the covering part is not built yet, the
+finding stands in ``signoff/pending`` under the key named in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 40-bit PRBS7 preamble from 0 V leaves the data wire 60 to 90 mV low,
+       because charge sharing corrects the offset by 1/(1+a) a transition.
+     - Serious
+     - Every transistor pattern opens with at least 48 bits of 1010, and eye,
+       mean and errors are taken over the checked bits only.
+     - ``lane`` prints the inner eyes of the first and last 64 checked bits
+       and their difference (row ``eye_settled``, within 5 mV), at every
+       corner.
+   * - 2
+     - A code trained on a model without the clock-path delay lands 0.3 to
+       0.6 UI off the transistor eye.
+     - Serious
+     - Simulate the data launch delay and the forwarded-clock path to the
+       slicer clock pins at every PI code, at the same corner.
+     - ``lane`` picks its code from those runs and prints the sampling offset
+       from the pad-eye centre against the prediction (row
+       ``sampling_prediction``, within 0.05 UI). The model takes over the
+       prediction later (``model``).
+   * - 3
+     - The demux flops on the lane clock sample a slicer that may still be
+       resolving, so weak bits repeat or drop.
+     - Serious
+     - Each slicer output is captured on the opposite phase of its own PI,
+       then retimed onto the lane clock with 200 ps of setup and hold.
+     - ``demux`` at every corner with 5 to 300 mV slicer inputs (rows
+       ``demux_setup`` and ``demux_hold``), and ``lane`` error-free.
+   * - 4
+     - With 0.2 pF/mm to ground the coupled middle wire loses 3.4 dB, outside
+       the channel row.
+     - Serious
+     - 0.18 pF/mm to ground and 0.01 pF/mm to each neighbour, loss taken on
+       the three-wire ladder terminated as in the lane.
+     - ``channel`` at typical (row ``channel_loss``).
+   * - 5
+     - After the TX clock stops, one or two receive clock edges still sample
+       the held wire, so the first bits after idle are lost.
+     - Serious
+     - Enter and leave idle at word boundaries with a fill word on each side,
+       marked invalid at the receiver.
+     - Waits for the idle bench, the model and the logic (``idle_bench``,
+       ``model``, ``logic``).
+   * - 6
+     - A dead lane trains as the widest, because PRBS7 maps all zeros to all
+       zeros.
+     - Serious
+     - Non-zero generator seed, a word without a transition counts as eight
+       errors, and a lane is locked only after its phase detector voted.
+     - Waits for the logic bench (``logic``).
+   * - 7
+     - A 10 us idle on the whole transistor lane takes hours a corner.
+     - Serious
+     - The idle bench holds only the clock path and lets the solver take long
+       steps through the quiet span.
+     - Waits for the idle bench (``idle_bench``). The whole sign-off run is
+       timed in CI.
+   * - 8
+     - The forwarded-clock driver copy draws 2.84 mW in its main caps alone.
+     - Moderate
+     - Post switches of the copy held static, clock path budgeted at 3.5 mW.
+     - ``lane`` prints the energy of every block on its own supply at
+       typical (row ``energy``).
+   * - 9
+     - C_L without the coupling and the post caps gives a swing short of
+       0.40 Vpp.
+     - Moderate
+     - C_S sized in simulation with the whole load.
+     - ``lane`` prints the near-end swing and the pad inner eye at every
+       corner.
+   * - 10
+     - Threshold error was undercounted in the horizontal budget.
+     - Moderate
+     - Threshold error is slicer offset plus mean error, and the PI table is
+       measured behind the real receiver and divider.
+     - Waits for the model and the slicer-offset bench (``model``,
+       ``slicer_offset_bench``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Nothing finds the word boundary or lines up the 16 received lanes. The
+       receive dividers have no reset, so a word can be cut at any of eight
+       bit positions, differently in each lane.
+     - Serious
+     - After training, send a known word on every lane, rotate each 4:8
+       output until it matches, and pass words to one word clock through a
+       small FIFO a lane. Test all eight start positions.
+     - Waits for the logic (``word_alignment``). The transistor lane finds
+       its bit offset by correlation, which the logic must replace.
+   * - 2
+     - Unscrambled constant user words give the phase detector no
+       transitions, so the loop drifts off and can lock a bit away.
+     - Serious
+     - Scramble user words with a PRBS7 a lane and descramble after word
+       alignment. Logic case with constant words for 200 us under changing
+       drift.
+     - Waits for the logic (``user_word_scrambler``).
+   * - 3
+     - A floating clock wire leaks during a long idle, at fast process and
+       125 C, and the receiver loses or gains clock edges on exit.
+     - Serious
+     - In idle, hold each wire at its last level with a weak, switched
+       divider of kit resistors. DC check at fast process and 125 C.
+     - Waits for the idle mode (``idle_wire_hold``).
+   * - 4
+     - The last user word before idle stays stuck in the receive pipeline,
+       which needs up to 13 UI after its last bit is sampled.
+     - Serious
+     - Send enough fill words before the stop to empty the receive path, at
+       least three, and check in the logic bench that the last user word is
+       delivered before the clock stops.
+     - Waits for the idle mode and the logic (``idle_flush_words``).
+   * - 5
+     - The receiver can't tell fill words from data, as the idle flag reaches
+       each lane at an uncertain word.
+     - Serious
+     - Count words from alignment at both ends, agree the idle entry word over
+       the sideband, and mark a fixed number of fill words by that count.
+     - Waits for the logic (``idle_fill_marking``).
