@@ -24,14 +24,26 @@ Transmitter
   and output inverter bring it to 3.6 ps.
 - **Pass switch of the up half.** A PMOS-only pass switch stops conducting
   near 0.9 V, so the up transfer stayed incomplete and the wire settled at
-  0.64 V. It is a transmission gate now.
+  0.64 V. A transmission gate with an LVT NMOS fixed typical, but the up and
+  down halves then had different overdrive, and the far-end mean moved from
+  +30 mV at typical to -150 mV at slow. The halves are now mirror images:
+  only PMOS touch the up line plate and only NMOS the down one, C_UP and C_DN
+  are equal with no trim, and the far-end mean stays within +7 to +29 mV at
+  every corner (``benches/sc_driver_check.sp``).
 - **Pre-charge array on the line-side plates.** The line-side plate dips about
   0.7 V below ground after the pass switch opens, so the array's NMOS
   conducted backwards and pulled the mean down. The array sits on the
   driver-side plates, behind strong line switches.
-- **Forwarded-clock copy at 1 GHz.** Half a clock period is too short to
-  pre-charge at code 11 with the first unit switches, and the clock wire's
-  mean collapsed.
+- **Forwarded-clock copy at 1 GHz.** The pre-charge arrays were gated by the
+  opposite phase one or two stages late, and a seven-stage predriver left
+  about 300 ps of each 500 ps half period, so at code 11 C_UP pre-charged to
+  1.1 V and the clock wire's mean fell 310 mV. Each plate is now an inverter
+  whose other leg is the code array, so pre-charge starts as the pass switch
+  opens, and the predriver has five stages. The clock wire's mean is -38 mV
+  at typical and -80 mV at slow.
+- **Down window short at slow.** The predriver NOR's series PMOS made ``dn``
+  rise late, and the down transfer did not finish at slow (+384 mV on the
+  clock wire). A wider NOR pull-up and down pass switch fixed it.
 
 Pads and channel
 ----------------
