@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/articl.toml
 PYTHON ?= python3
+CORNER ?= typical
+BENCH ?= lane
 
-.PHONY: setup lane channel demux test signoff
+.PHONY: setup lane bench test signoff plots
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -10,14 +12,16 @@ setup:
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
 
-channel:
-	$(SIGNOFF) sim $(CONFIG) channel --corner typical
-
-demux:
-	$(SIGNOFF) sim $(CONFIG) demux --corner typical
+# one bench at one corner, for example: make bench BENCH=demux CORNER=slow
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# needs matplotlib and a finished `make lane`
+plots:
+	$(PYTHON) doc/plots.py

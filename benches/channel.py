@@ -29,7 +29,7 @@ Vsource near_m 0 dc {{vdd/2}} ac 1
 * CHANNEL AND PADS
 * The middle far end is left open, without its bump and pad, as the loss is defined
 * from an ideal source into an open end.
-Xchannel near_a near_m near_b far_a far_m far_b 0 channel_ladder temp_c={temp} far_m_bump=1e-21
+Xchannel near_a near_m near_b far_a far_m far_b 0 channel_ladder far_m_bump=1e-21
 Xpad_near_a near_a vdd 0 pad_esd
 Xpad_near_m near_m vdd 0 pad_esd
 Xpad_near_b near_b vdd 0 pad_esd

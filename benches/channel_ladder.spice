@@ -1,5 +1,5 @@
 * Three coupled 5 mm interposer wires, 25 RLGC sections of 0.2 mm
-.subckt channel_ladder near_a near_m near_b far_a far_m far_b gnd params: temp_c=25 far_m_bump=96f
+.subckt channel_ladder near_a near_m near_b far_a far_m far_b gnd params: far_m_bump=96f
 
 * ONE 0.2 MM SECTION
 * The skin branch holds the internal inductance (20% of the total) with its
@@ -14,7 +14,7 @@ Cam a_out m_out 2f $ 0.01 pF/mm to each neighbour
 Cmb m_out b_out 2f
 
 .subckt channel_wire in out gnd params: rsec=31
-Rdc in n1 {rsec}
+Rdc in n1 {rsec*(1+0.00393*(temper-25))} $ copper's temperature coefficient
 Rskin n1 n2 0.5
 Lskin n1 n2 16p
 Lext n2 out 64p $ with Lskin 0.4 nH/mm
@@ -26,8 +26,8 @@ Cdiel n3 gnd 1.1f
 .ends channel_section
 
 * WIRE
-* 155 ohm/mm at 25 C with copper's temperature coefficient
-.param rsection={155*0.2*(1+0.00393*(temp_c-25))}
+* 155 ohm/mm at 25 C
+.param rsection={155*0.2}
 Xs1 near_a near_m near_b a1 m1 b1 gnd channel_section rsec={rsection}
 Xs2 a1 m1 b1 a2 m2 b2 gnd channel_section rsec={rsection}
 Xs3 a2 m2 b2 a3 m3 b3 gnd channel_section rsec={rsection}

@@ -11,6 +11,8 @@ AMPLITUDES_MV = (5, 20, 100, 300)
 WARMUP_BITS = 8
 PATTERN = "1010101000101110011010000111011110010001100010111101011000110100"
 MEASURE_FROM = 10e-9
+# Flop edges up to this long after an amplitude step still carry bits of the previous one.
+PIPELINE_DELAY = 1e-9
 POWER_AMPLITUDE_MV = 100
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
 
@@ -71,12 +73,12 @@ def crossings(time, values, level, direction=0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def flop_margins(time, data, clock, level, start=0.0):
-    """Smallest setup and hold of data around the rising clock edges after start, in seconds."""
+def flop_margins(time, data, clock, level, start=0.0, end=np.inf):
+    """Smallest setup and hold of data around the rising clock edges in [start, end), in seconds."""
     time, data = check_waveform(time, data, "data")
     _, clock = check_waveform(time, clock, "clock")
     edges = crossings(time, clock, level, +1)
-    edges = edges[edges >= start]
+    edges = edges[(edges >= start) & (edges < end)]
     if edges.size == 0:
         raise MeasureError("no clock edge in the measured span")
     changes = crossings(time, data, level)
@@ -119,18 +121,40 @@ def count_bit_errors(received, sent):
     return best
 
 
-def resolve_times(time, clock, output, vdd, start=0.0):
-    """Delays from each rising clock edge to the slicer output reaching 10 % or 90 % of vdd."""
+def segment_errors(received, sent, shift, starts):
+    """Errors of received against sent at a known alignment, split into the segments of sent
+    that begin at the given bit indices (bits before the first segment go to the first)."""
+    received = np.array(received, dtype=int)
+    sent = np.array(sent, dtype=int)
+    if shift < 0 or shift + received.size > sent.size:
+        raise MeasureError("alignment outside the pattern")
+    wrong = np.nonzero(received != sent[shift:shift + received.size])[0] + shift
+    segment = np.searchsorted(np.asarray(starts), wrong, side="right") - 1
+    return [int(np.sum(np.maximum(segment, 0) == k)) for k in range(len(starts))]
+
+
+def resolve_times(time, clock, output, vdd, start=0.0, end=np.inf):
+    """Delays from each rising clock edge in [start, end) to the slicer output reaching 10 % or
+    90 % of vdd."""
     edges = crossings(time, clock, vdd / 2, +1)
-    edges = edges[edges >= start]
     arrivals = np.concatenate([crossings(time, output, 0.9 * vdd, +1),
                                crossings(time, output, 0.1 * vdd, -1)])
     delays = []
     for arrival in arrivals:
         earlier = edges[edges < arrival]
-        if earlier.size:
+        if earlier.size and start <= earlier[-1] < end:
             delays.append(arrival - earlier[-1])
     return delays
+
+
+def amplitude_windows(stop):
+    """Time span of each amplitude's flop edges. The first starts at MEASURE_FROM and the last
+    ends at stop, so together they hold every edge that is measured."""
+    bounds = [MEASURE_FROM]
+    for k in range(1, len(AMPLITUDES_MV)):
+        bounds.append((WARMUP_BITS + k * len(PATTERN)) * UI + PIPELINE_DELAY)
+    bounds.append(stop)
+    return list(zip(bounds[:-1], bounds[1:]))
 
 
 # DECK
@@ -170,13 +194,14 @@ def square_clock(stop, first_rise, high_at_zero):
     return " ".join(f"{t * 1e9:.4f}n {'{vdd}' if high else '0'}" for t, high in corners)
 
 
-def data_pwl(bits, amplitude, first_change):
-    """Differential data around ref, one bit a UI, changing at first_change + k UI."""
+def data_pwl(bits, amplitudes, first_change):
+    """Differential data around ref, one bit a UI at its own amplitude, changing at
+    first_change + k UI."""
     corners = []
-    value = amplitude if bits[0] == "1" else -amplitude
+    value = amplitudes[0] if bits[0] == "1" else -amplitudes[0]
     corners.append((0.0, value))
     for k in range(1, len(bits)):
-        new = amplitude if bits[k] == "1" else -amplitude
+        new = amplitudes[k] if bits[k] == "1" else -amplitudes[k]
         if new != value:
             centre = first_change + (k - 1) * UI
             corners.append((centre - CLOCK_EDGE / 2, value))
@@ -185,8 +210,7 @@ def data_pwl(bits, amplitude, first_change):
     return " ".join(f"{t * 1e9:.4f}n {v:.4f}" for t, v in corners)
 
 
-def build_deck(header, netlist, amplitude_mv, bits, stop):
-    amplitude = amplitude_mv * 1e-3
+def build_deck(header, netlist, amplitudes, bits, stop):
     wave = "wrdata waves.txt"
     probes = ["v(clk_d)", "v(clk_e)", "v(clkb_d)", "v(clkb_e)", "v(lane_clk)", "v(ref)"]
     for instance in ("xdemux_data", "xdemux_edge"):
@@ -201,7 +225,7 @@ def build_deck(header, netlist, amplitude_mv, bits, stop):
     supplies = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
 
     # Slicer A fires on clk_d at 2k UI, so bit k is centred near k UI plus the buffer delay.
-    deck = f"""demux margin bench, {amplitude_mv} mV
+    deck = f"""demux margin bench, {' '.join(str(a) for a in AMPLITUDES_MV)} mV
 .include {header}
 .include kit_cells.spice
 .include {netlist}
@@ -226,8 +250,8 @@ xbuffer_clkb_e clkb_e_source 0 0 vdd vdd clkb_e sky130_fd_sc_hd__clkbuf_4
 * REFERENCE AND SLICER INPUTS
 xreference ref vdd_reference 0 reference_divider
 ereference_copy ref_copy 0 ref 0 1
-vdata data_source ref_copy PWL({data_pwl(bits, amplitude, 0.5 * UI + 0.1e-9)})
-vedge edge_source ref_copy PWL({data_pwl(bits, amplitude, 1.0 * UI + 0.1e-9)})
+vdata data_source ref_copy PWL({data_pwl(bits, amplitudes, 0.5 * UI + 0.1e-9)})
+vedge edge_source ref_copy PWL({data_pwl(bits, amplitudes, 1.0 * UI + 0.1e-9)})
 rdata data_source in_data 200
 redge edge_source in_edge 200
 cpad_data in_data 0 150f
@@ -250,7 +274,8 @@ xdemux_edge slicer_c slicer_d clk_e clkb_e lane_clk edge0 edge1 edge2 edge3 0 vd
         for k in range(4):
             deck += f"x{instance}{k} lane_clk {prefix}{k} 0 0 vdd vdd {instance}{k} sky130_fd_sc_hd__dfxtp_1\n"
     deck += f"""
-.tran 10p {stop * 1e9:.1f}n
+.options klu method=gear
+.tran 5p {stop * 1e9:.1f}n 0 20p
 .control
 run
 {wave} {' '.join(probes)}
@@ -261,67 +286,79 @@ wrdata supplies.txt {supplies}
     return deck, probes
 
 
-def load_columns(path, names):
+def load_columns(path, names, stop):
     if not os.path.exists(path):
         raise MeasureError(f"{path} was not written")
     table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 * len(names):
+    if table.ndim != 2 or table.shape[1] != 2 * len(names):
         raise MeasureError(f"{path}: expected {len(names)} vectors, found {table.shape[1] // 2}")
+    if table[-1, 0] < stop - 1e-12:
+        raise MeasureError(f"{path}: simulation stopped at {table[-1, 0] * 1e9:.3f} ns")
     return table[:, 0], {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
 # RUN
 
-def run_amplitude(folder, header, netlist, amplitude_mv, bits, vdd):
-    stop = (len(bits) + 2) * UI
-    deck, probes = build_deck(header, netlist, amplitude_mv, bits, stop)
-    run_folder = os.path.join(folder, f"amplitude_{amplitude_mv}mv")
-    os.makedirs(run_folder, exist_ok=True)
-    with open(os.path.join(run_folder, ".spiceinit"), "w") as init:
+def simulate(folder, header, netlist, bits, amplitudes, stop):
+    deck, probes = build_deck(header, netlist, amplitudes, bits, stop)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    with open(os.path.join(folder, "kit_cells.spice")) as cells:
-        text = cells.read()
-    with open(os.path.join(run_folder, "kit_cells.spice"), "w") as cells:
-        cells.write(text)
-    with open(os.path.join(run_folder, "demux.sp"), "w") as handle:
+    with open(os.path.join(folder, "demux.sp"), "w") as handle:
         handle.write(deck)
-    with open(os.path.join(run_folder, "demux.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "demux.sp"], cwd=run_folder,
+    with open(os.path.join(folder, "demux.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "demux.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise MeasureError(f"ngspice failed at {amplitude_mv} mV, see {run_folder}/demux.log")
+        raise MeasureError(f"ngspice failed, see {folder}/demux.log")
+    time, waves = load_columns(os.path.join(folder, "waves.txt"), probes, stop)
+    supply_time, currents = load_columns(os.path.join(folder, "supplies.txt"),
+                                         [f"i(vdd_{name})" for name in SUPPLIES], stop)
+    return time, waves, supply_time, currents
 
-    time, waves = load_columns(os.path.join(run_folder, "waves.txt"), probes)
-    supply_time, currents = load_columns(os.path.join(run_folder, "supplies.txt"),
-                                         [f"i(vdd_{name})" for name in SUPPLIES])
+
+def measure(time, waves, supply_time, currents, bits, stop, vdd):
     level = vdd / 2
+    windows = amplitude_windows(stop)
 
     margins = []
-    for instance in ("xdemux_data", "xdemux_edge"):
-        for flop, data_net, clock_net in DEMUX_FLOPS:
-            setup, hold = flop_margins(time, waves[flop_probe(instance, data_net)],
-                                       waves[flop_probe(instance, clock_net)], level, MEASURE_FROM)
-            margins.append((instance, flop, setup, hold))
+    for amplitude_mv, (start, end) in zip(AMPLITUDES_MV, windows):
+        for instance in ("xdemux_data", "xdemux_edge"):
+            for flop, data_net, clock_net in DEMUX_FLOPS:
+                setup, hold = flop_margins(time, waves[flop_probe(instance, data_net)],
+                                           waves[flop_probe(instance, clock_net)], level,
+                                           start, end)
+                margins.append((amplitude_mv, instance, flop, setup, hold))
 
-    errors = 0
+    # bits before the first amplitude are the 1010 warm-up, counted with it
+    sent = [b == "1" for b in bits]
+    starts = [WARMUP_BITS + k * len(PATTERN) for k in range(len(AMPLITUDES_MV))]
+    errors = [0] * len(AMPLITUDES_MV)
     for instance in ("rtl_data", "rtl_edge"):
         words = [sample_after_edges(time, waves["v(lane_clk)"], waves[f"v({instance}{k})"],
                                     level, 1.0e-9, MEASURE_FROM) for k in range(4)]
         received = [word[k] for word in zip(*words) for k in range(4)]
-        bit_errors, shift = count_bit_errors(received, [b == "1" for b in bits])
-        print(f"# {amplitude_mv} mV {instance}: {len(received)} bits, {bit_errors} errors, "
+        total, shift = count_bit_errors(received, sent)
+        found = segment_errors(received, sent, shift, starts)
+        print(f"# {instance}: {len(received)} bits, {total} errors, "
               f"first bit is pattern bit {shift}")
-        errors += bit_errors
+        for k, amplitude_mv in enumerate(AMPLITUDES_MV):
+            checked = min(shift + len(received), starts[k] + len(PATTERN)) - max(shift, starts[k])
+            print(f"# {amplitude_mv:3d} mV {instance}: {checked} bits checked, {found[k]} errors")
+            errors[k] += found[k]
 
-    resolve = []
-    for net, clock in (("slicer_a", "v(clk_d)"), ("slicer_b", "v(clkb_d)"),
-                       ("slicer_c", "v(clk_e)"), ("slicer_d", "v(clkb_e)")):
-        resolve += resolve_times(time, waves[clock], waves[f"v({net})"], vdd, MEASURE_FROM)
+    resolve = {}
+    for amplitude_mv, (start, end) in zip(AMPLITUDES_MV, windows):
+        resolve[amplitude_mv] = []
+        for net, clock in (("slicer_a", "v(clk_d)"), ("slicer_b", "v(clkb_d)"),
+                           ("slicer_c", "v(clk_e)"), ("slicer_d", "v(clkb_e)")):
+            resolve[amplitude_mv] += resolve_times(time, waves[clock], waves[f"v({net})"], vdd,
+                                                   start, end)
 
     measured = time >= MEASURE_FROM
     reference_swing = np.ptp(waves["v(ref)"][measured])
 
-    window = supply_time >= MEASURE_FROM
+    start, end = windows[AMPLITUDES_MV.index(POWER_AMPLITUDE_MV)]
+    window = (supply_time >= start) & (supply_time <= end)
     span = supply_time[window][-1] - supply_time[window][0]
     power = {}
     for name in SUPPLIES:
@@ -350,22 +387,19 @@ def main():
         print("demux bench: no .param vdd in the header", file=sys.stderr)
         return 2
 
+    # One run steps the amplitude every pattern, after a 1010 warm-up at the first amplitude.
+    bits = "10" * (WARMUP_BITS // 2) + PATTERN * len(AMPLITUDES_MV)
+    amplitudes = [AMPLITUDES_MV[0] * 1e-3] * WARMUP_BITS
+    for amplitude_mv in AMPLITUDES_MV:
+        amplitudes += [amplitude_mv * 1e-3] * len(PATTERN)
+    stop = (len(bits) + 2) * UI
+
     os.makedirs(folder, exist_ok=True)
     try:
         with open(os.path.join(folder, "kit_cells.spice"), "w") as cells:
             cells.write(kit_cells(pdk_root))
-        bits = "10" * (WARMUP_BITS // 2) + PATTERN
-        margins, errors, resolve_20mv, power, reference_swing = [], 0, [], {}, 0.0
-        for amplitude_mv in AMPLITUDES_MV:
-            found, bit_errors, resolve, supply_power, swing = run_amplitude(
-                folder, header, netlist, amplitude_mv, bits, vdd)
-            reference_swing = max(reference_swing, swing)
-            margins += [(amplitude_mv,) + entry for entry in found]
-            errors += bit_errors
-            if amplitude_mv == 20:
-                resolve_20mv = resolve
-            if amplitude_mv == POWER_AMPLITUDE_MV:
-                power = supply_power
+        results = simulate(folder, header, netlist, bits, amplitudes, stop)
+        margins, errors, resolve, power, reference_swing = measure(*results, bits, stop, vdd)
     except MeasureError as problem:
         print(f"demux bench: {problem}", file=sys.stderr)
         return 1
@@ -373,13 +407,16 @@ def main():
     for amplitude_mv, instance, flop, setup, hold in margins:
         print(f"# {amplitude_mv:3d} mV {instance:12s} {flop:13s} "
               f"setup {setup * 1e12:6.0f} ps hold {hold * 1e12:6.0f} ps")
-    if not resolve_20mv:
-        print("demux bench: no slicer decision at 20 mV", file=sys.stderr)
-        return 1
+    for amplitude_mv in AMPLITUDES_MV:
+        if not resolve[amplitude_mv]:
+            print(f"demux bench: no slicer decision at {amplitude_mv} mV", file=sys.stderr)
+            return 1
+        print(f"# {amplitude_mv:3d} mV slowest slicer decision "
+              f"{max(resolve[amplitude_mv]) * 1e12:.0f} ps")
     print(f"setup_margin_ps = {min(m[3] for m in margins) * 1e12:.1f}")
     print(f"hold_margin_ps = {min(m[4] for m in margins) * 1e12:.1f}")
-    print(f"demux_bit_errors = {errors}")
-    print(f"slicer_resolve_20mv_ps = {max(resolve_20mv) * 1e12:.1f}")
+    print(f"demux_bit_errors = {sum(errors)}")
+    print(f"slicer_resolve_20mv_ps = {max(resolve[20]) * 1e12:.1f}")
     print(f"reference_swing_mv = {reference_swing * 1e3:.2f}")
     for name in SUPPLIES:
         print(f"{name}_power_uw = {power[name] * 1e6:.1f}")

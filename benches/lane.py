@@ -120,7 +120,7 @@ def clock_source():
     )
 
 
-def clock_wire(temp):
+def clock_wire():
     quiet = "".join(
         f"R{side}q {side}q_mid mid 200\nC{side}q {side}q_mid {side}q_near 220f\n"
         f"R{side}qb {side}q_near mid 100k\nXesd_{side}q {side}q_far vdd_bench vss pad_esd\n"
@@ -133,7 +133,7 @@ def clock_wire(temp):
         + " ".join(tie(b, "vdd_clk_drv") for b in code_bits(CODE_DEFAULT, 5))
         + " clk_tx_pad vdd_clk_drv vss sc_driver\n"
         "Xesd_ctx clk_tx_pad vdd_pad vss pad_esd\n"
-        f"Xch_clk caq_near clk_tx_pad cbq_near caq_far clk_rx_pad cbq_far vss channel_ladder temp_c={temp}\n"
+        f"Xch_clk caq_near clk_tx_pad cbq_near caq_far clk_rx_pad cbq_far vss channel_ladder\n"
         + quiet
         + "Xesd_crx clk_rx_pad vdd_pad vss pad_esd\n"
     )
@@ -184,7 +184,7 @@ def receiver_data(pad):
     )
 
 
-def transmitter(bits, t0, temp, vdd):
+def transmitter(bits, t0, vdd):
     words = len(bits) // WORD
     rtl = ""
     for k in range(WORD):
@@ -216,7 +216,7 @@ def transmitter(bits, t0, temp, vdd):
         "Xpre_post ser_post pup pupb pdn pdnb vdd_tx_pre vss tx_predriver\n"
         f"Xdrv up upb dn dnb pup pupb pdn pdnb {codes} tx_pad vdd_tx_drv vss sc_driver\n"
         "Xesd_tx tx_pad vdd_pad vss pad_esd\n"
-        f"Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder temp_c={temp}\n"
+        f"Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder\n"
         + neighbours
         + "Xesd_rx rx_pad vdd_pad vss pad_esd\n"
     )
@@ -249,24 +249,24 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
 
 # CLOCK PATH AT EVERY CODE
 
-def clock_path_deck(corner_dir, codes, temp, vdd):
+def clock_path_deck(corner_dir, codes, vdd):
     return (
         header(corner_dir)
         + clock_source()
-        + clock_wire(temp)
+        + clock_wire()
         + receiver_clocks(codes, vdd)
         + receiver_data("ref")
     )
 
 
-def clock_phases(corner_dir, temp, vdd):
+def clock_phases(corner_dir, vdd):
     # Each run settles the clock wire once and then steps through its share of the codes.
     # A code is held for three PI periods, and the last two clk and clkb rises are kept.
     def one(first):
         codes = list(range(first, first + 64 // CODE_WORKERS))
         folder = corner_dir / f"codes{first:02d}"
         stop = SWEEP_SETTLE + len(codes) * CODE_HOLD
-        time, waves = run_deck(folder, "clock", clock_path_deck(corner_dir, codes, temp, vdd), stop,
+        time, waves = run_deck(folder, "clock", clock_path_deck(corner_dir, codes, vdd), stop,
                                ["v(dclk)", "v(dclkb)"])
         rows = []
         for index, code in enumerate(codes):
@@ -295,24 +295,24 @@ LANE_VECTORS = (
 LAUNCH_VECTORS = ["v(tx_pad)", "v(rx_pad)", "v(p0)"]
 
 
-def lane_deck(corner_dir, bits, code, t0, temp, vdd):
+def lane_deck(corner_dir, bits, code, t0, vdd):
     return (
         header(corner_dir)
         + clock_source()
-        + transmitter(bits, t0, temp, vdd)
-        + clock_wire(temp)
+        + transmitter(bits, t0, vdd)
+        + clock_wire()
         + receiver_clocks([code], vdd)
         + receiver_data("rx_pad")
     )
 
 
-def launch_deck(corner_dir, bits, t0, temp, vdd):
+def launch_deck(corner_dir, bits, t0, vdd):
     # the receiver's input gates stand as capacitors, as nothing here clocks them
     return (
         header(corner_dir)
         + clock_source()
-        + transmitter(bits, t0, temp, vdd)
-        + clock_wire(temp)
+        + transmitter(bits, t0, vdd)
+        + clock_wire()
         + "Cslicer_inputs rx_pad vss 20f\nCclock_input clk_rx_pad vss 5f\n"
     )
 
@@ -321,12 +321,12 @@ def launch_deck(corner_dir, bits, t0, temp, vdd):
 TX_START = ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
 
 
-def run_lane(corner_dir, name, bits, code, t0, temp, vdd):
+def run_lane(corner_dir, name, bits, code, t0, vdd):
     stop = t0 + (len(bits) // WORD + 4) * WORD * UI
     if code is None:
-        deck, vectors = launch_deck(corner_dir, bits, t0, temp, vdd), LAUNCH_VECTORS
+        deck, vectors = launch_deck(corner_dir, bits, t0, vdd), LAUNCH_VECTORS
     else:
-        deck, vectors = lane_deck(corner_dir, bits, code, t0, temp, vdd), LANE_VECTORS
+        deck, vectors = lane_deck(corner_dir, bits, code, t0, vdd), LANE_VECTORS
     return run_deck(corner_dir / name, "lane", deck, stop, vectors, TX_START)
 
 
@@ -368,7 +368,6 @@ def received_bits(time, waves, vdd):
 def main():
     corner = env("SIGNOFF_CORNER")
     corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
-    temp = float(env("SIGNOFF_TEMP"))
     vdd = float(env("SIGNOFF_VDD"))
     (corner_dir / "kit_cells.spice").write_text(
         kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
@@ -378,14 +377,14 @@ def main():
     # data launch: pad-eye centre against the 1 GHz source
     short = bits[:PREAMBLE + 64]
     short += [0] * (-len(short) % WORD)
-    time, waves = run_lane(corner_dir, "launch", short, None, t0, temp, vdd)
+    time, waves = run_lane(corner_dir, "launch", short, None, t0, vdd)
     check_launch(time, waves, t0, vdd)
     start, eye = pad_eye(time, waves["v(rx_pad)"], short, PREAMBLE, 64, t0, vdd)
     centre = (start / UI + eye["centre"]) % 1.0
     print(f"launch pad eye {eye['height'] * 1e3:.1f} mV {eye['width']:.3f} UI, centre phase {centre:.3f} UI")
 
     # clock path: choose the code that centres both data slicers
-    phases = clock_phases(corner_dir, temp, vdd)
+    phases = clock_phases(corner_dir, vdd)
     choice = min(phases, key=lambda p: max(abs(measure.wrap(p[1] - centre)), abs(measure.wrap(p[2] - centre))))
     code = choice[0]
     predicted = (measure.wrap(choice[1] - centre) + measure.wrap(choice[2] - centre)) / 2
@@ -394,7 +393,7 @@ def main():
         table.writelines(f"{c},{a:.4f},{b:.4f}\n" for c, a, b in phases)
 
     # whole lane at the chosen code
-    time, waves = run_lane(corner_dir, "prbs", bits, code, t0, temp, vdd)
+    time, waves = run_lane(corner_dir, "prbs", bits, code, t0, vdd)
     check_launch(time, waves, t0, vdd)
     received = received_bits(time, waves, vdd)
     lag, errors, compared = measure.align(bits[PREAMBLE:PREAMBLE + CHECKED], received, len(received))
@@ -414,12 +413,9 @@ def main():
     mean_prbs = measure.mean_offset(time, pad, checked_from, checked_to, vdd / 2)
     mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
 
-    near = waves["v(tx_pad)"]
-    # last 16 preamble bits, sampled late in each bit at the near end
-    settled = start - 16 * UI
-    instants = settled + (np.arange(16) + 0.6) * UI
-    near_samples = measure.sample(time, near, instants)
-    near_swing = np.mean(near_samples[0::2]) - np.mean(near_samples[1::2])
+    # last 16 preamble bits at the near end, settled levels just ahead of each crossing
+    preamble_end = start - 2 * UI
+    near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 30e-12)
 
     # energy over whole words of the checked block, at the TX launch
     energy_from = t0 + (PREAMBLE // WORD + 1) * WORD * UI

@@ -232,3 +232,18 @@ def phase_of(instants, period):
 def wrap(phase):
     """A phase in periods, wrapped into [-0.5, 0.5)."""
     return (phase + 0.5) % 1.0 - 0.5
+
+
+def settled_swing(time, value, start, stop, level, before):
+    """Mean settled high minus mean settled low, each taken `before` ahead of the next crossing of level."""
+    time, value = _check_time(time, value)
+    inside = (time >= start) & (time <= stop)
+    above = value[inside] >= level
+    crossings = time[inside][1:][above[1:] != above[:-1]]
+    if len(crossings) < 3:
+        raise ValueError(f"{len(crossings)} crossings of {level} between {start:.4g} and {stop:.4g} s, need 3")
+    settled = sample(time, value, crossings[1:] - before)
+    highs, lows = settled[settled > level], settled[settled < level]
+    if not len(highs) or not len(lows):
+        raise ValueError("no settled high or low level before the crossings")
+    return float(highs.mean() - lows.mean())

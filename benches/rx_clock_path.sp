@@ -1,9 +1,5 @@
 Forwarded-clock receive path: clock receiver, divider and phase interpolator
 
-.include /work/dev/headers/typical.spice
-.include /work/main/circuits/rx_clock_receiver.spice
-.include /work/main/circuits/rx_clock_divider.spice
-.include /work/main/circuits/phase_interpolator.spice
 
 * SETTINGS
 .param code=0 half_speed=0
@@ -11,7 +7,7 @@ Forwarded-clock receive path: clock receiver, divider and phase interpolator
 .param step={2*period/64}
 .param swing=0.25 mid={vdd/2}
 .param first_edge={0.2n+ceil((10n-0.2n)/period)*period}
-.param pi_base=1.2n
+.param pi_base=1.4n
 .param t_stop={first_edge+4.5*period}
 .param edge_code={code+16-64*floor((code+16)/64)}
 
@@ -62,7 +58,9 @@ Cload_clkb clkb 0 26f
 Cload_clk_edge clk_edge 0 26f
 Cload_clkb_edge clkb_edge 0 26f
 
-.tran 10p {t_stop}
+* KLU with a 5 ps step lands within 2 ps of a 1 ps step
+.options klu
+.tran 5p {t_stop} 0 20p
 
 * RECEIVER DUTY CYCLE
 * rx_out is inverted, so its high time is the low half of the pad clock
@@ -91,6 +89,8 @@ Cload_clkb_edge clkb_edge 0 26f
 .meas tran clkb_offset_ps param='1e12*clk_period*((clkb_rise-t_clk)/clk_period-floor((clkb_rise-t_clk)/clk_period)-0.5)'
 .meas tran clk_rise trig v(clk) val='0.2*vdd' rise=1 td={first_edge} targ v(clk) val='0.8*vdd' rise=1 td={first_edge}
 .meas tran clk_rise_ps param='1e12*clk_rise'
+.meas tran clkb_rise_time trig v(clkb) val='0.2*vdd' rise=1 td={first_edge} targ v(clkb) val='0.8*vdd' rise=1 td={first_edge}
+.meas tran clkb_rise_ps param='1e12*clkb_rise_time'
 
 * SUPPLY POWER
 .meas tran i_rx avg i(Vdd_rx) from=10n to={10n+4*period}

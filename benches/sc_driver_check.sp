@@ -1,11 +1,6 @@
 SC driver check, data wire and forwarded clock wire at code 11
-.include /work/dev/headers/typical.spice
-.include /work/main/circuits/tx_predriver.spice
-.include /work/main/circuits/sc_driver.spice
-.include /work/main/circuits/pad_esd.spice
-.include /work/main/benches/channel_ladder.spice
+.include $ROOT/benches/channel_ladder.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param temp_c=25 $ the corner's .temp
 .param data_on=1 clock_on=0
 
 * SUPPLIES
@@ -181,7 +176,7 @@ Xpredriver_post post post_up post_upb post_dn post_dnb vdd_post_pre 0 tx_predriv
 Xdriver up upb dn dnb post_up post_upb post_dn post_dnb vdd_driver vdd_driver 0 vdd_driver 0 near_m vdd_driver 0 sc_driver
 
 * CHANNEL
-Xchannel near_a near_m near_b far_a far_m far_b 0 channel_ladder temp_c={temp_c}
+Xchannel near_a near_m near_b far_a far_m far_b 0 channel_ladder
 Xpad_near_a near_a vdd_pads 0 pad_esd
 Xpad_near_m near_m vdd_pads 0 pad_esd
 Xpad_near_b near_b vdd_pads 0 pad_esd

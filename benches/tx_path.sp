@@ -1,11 +1,6 @@
 TX digital path, 1 GHz clock to main and post serializer outputs
 
-.include /work/dev/headers/typical.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/tx_clock_gate.spice
-.include /work/main/circuits/tx_clock_divider.spice
-.include /work/main/circuits/tx_retimer.spice
-.include /work/main/circuits/tx_serializer.spice
 
 * SUPPLIES
 Vbench vdd_bench 0 {vdd}

@@ -396,3 +396,28 @@ def test_wrap_range():
     assert measure.wrap(0.7) == pytest.approx(-0.3)
     assert measure.wrap(-0.7) == pytest.approx(0.3)
     assert measure.wrap(0.2) == pytest.approx(0.2)
+
+
+def test_settled_swing_ignores_the_peak():
+    # 1010 with a 0.3 V peak decaying to +/-0.2 V around 0.9 V, 1 ns bits
+    time = np.linspace(0, 20e-9, 20001)
+    bit = np.floor(time / 1e-9).astype(int)
+    sign = np.where(bit % 2 == 0, 1.0, -1.0)
+    since = time - bit * 1e-9
+    value = 0.9 + sign * (0.2 + 0.3 * np.exp(-since / 80e-12))
+    swing = measure.settled_swing(time, value, 2e-9, 18e-9, 0.9, 30e-12)
+    assert swing == pytest.approx(0.4, abs=0.005)
+
+
+def test_settled_swing_positive_whatever_the_first_bit():
+    time = np.linspace(0, 20e-9, 20001)
+    bit = np.floor(time / 1e-9).astype(int)
+    for phase in (0, 1):
+        value = 0.9 + np.where((bit + phase) % 2 == 0, 0.25, -0.15)
+        assert measure.settled_swing(time, value, 2e-9, 18e-9, 0.9, 30e-12) == pytest.approx(0.4, abs=0.005)
+
+
+def test_settled_swing_needs_transitions():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        measure.settled_swing(time, np.full_like(time, 1.2), 1e-9, 9e-9, 0.9, 30e-12)
