@@ -22,6 +22,6 @@ test:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# needs matplotlib and a finished `make lane`
+# after a finished `make lane`
 plots:
 	$(PYTHON) doc/plots.py

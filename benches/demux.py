@@ -176,22 +176,17 @@ def kit_cells(pdk_root):
     return "".join(lines)
 
 
-def square_clock(stop, first_rise, high_at_zero):
-    """PWL text for a 500 MHz clock whose rising edges start at first_rise (mid edge)."""
+def square_clock(first_rise, high_at_zero):
+    """PULSE text for a 500 MHz clock with rising edges at first_rise + k * 2 UI (mid edge)."""
     period = 2 * UI
-    corners = [(0.0, high_at_zero)]
-    rise = first_rise
-    while rise - period < stop:
-        fall = rise - UI
-        for centre, new in ((fall, False), (rise, True)):
-            begin = centre - CLOCK_EDGE / 2
-            if begin > corners[-1][0]:
-                old = corners[-1][1]
-                if old != new:
-                    corners.append((begin, old))
-                    corners.append((begin + CLOCK_EDGE, new))
-        rise += period
-    return " ".join(f"{t * 1e9:.4f}n {'{vdd}' if high else '0'}" for t, high in corners)
+    first_edge = first_rise - UI if high_at_zero else first_rise
+    while first_edge - period >= CLOCK_EDGE / 2:
+        first_edge -= period
+    start, end = ("{vdd}", "0") if high_at_zero else ("0", "{vdd}")
+    delay = first_edge - CLOCK_EDGE / 2
+    width = UI - CLOCK_EDGE
+    return (f"PULSE({start} {end} {delay * 1e9:.4f}n {CLOCK_EDGE * 1e12:.0f}p "
+            f"{CLOCK_EDGE * 1e12:.0f}p {width * 1e9:.4f}n {period * 1e9:.4f}n)")
 
 
 def data_pwl(bits, amplitudes, first_change):
@@ -238,10 +233,10 @@ vdd_demux_data vdd_demux_data 0 {{vdd}}
 vdd_demux_edge vdd_demux_edge 0 {{vdd}}
 
 * CLOCKS
-vclk_d clk_d_source 0 PWL({square_clock(stop, 2 * UI, True)})
-vclkb_d clkb_d_source 0 PWL({square_clock(stop, 1 * UI, False)})
-vclk_e clk_e_source 0 PWL({square_clock(stop, 0.5 * UI, False)})
-vclkb_e clkb_e_source 0 PWL({square_clock(stop, 1.5 * UI, True)})
+vclk_d clk_d_source 0 {square_clock(2 * UI, True)}
+vclkb_d clkb_d_source 0 {square_clock(1 * UI, False)}
+vclk_e clk_e_source 0 {square_clock(0.5 * UI, False)}
+vclkb_e clkb_e_source 0 {square_clock(1.5 * UI, True)}
 xbuffer_clk_d clk_d_source 0 0 vdd vdd clk_d sky130_fd_sc_hd__clkbuf_4
 xbuffer_clkb_d clkb_d_source 0 0 vdd vdd clkb_d sky130_fd_sc_hd__clkbuf_4
 xbuffer_clk_e clk_e_source 0 0 vdd vdd clk_e sky130_fd_sc_hd__clkbuf_4
@@ -273,8 +268,10 @@ xdemux_edge slicer_c slicer_d clk_e clkb_e lane_clk edge0 edge1 edge2 edge3 0 vd
     for instance, prefix in (("rtl_data", "data"), ("rtl_edge", "edge")):
         for k in range(4):
             deck += f"x{instance}{k} lane_clk {prefix}{k} 0 0 vdd vdd {instance}{k} sky130_fd_sc_hd__dfxtp_1\n"
+    # Without minbreak, trap stopped on "timestep too small" where two clock corners
+    # coincide to within rounding.
     deck += f"""
-.options klu method=gear
+.options klu minbreak=1e-13
 .tran 5p {stop * 1e9:.1f}n 0 20p
 .control
 run

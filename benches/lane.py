@@ -25,7 +25,7 @@ CODE_WORKERS = 4
 FIRST_CLOCK = 1e-9
 P0_DELAY = 0.4e-9
 PI_PERIOD = 2 * UI
-CODE_HOLD = 3 * PI_PERIOD
+CODE_HOLD = 5 * PI_PERIOD
 SWEEP_SETTLE = 25e-9
 
 # SUPPLIES
@@ -233,7 +233,7 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
     deck = (
         body
         + initial
-        + ".options klu\n"
+        + ".options klu minbreak=1e-13\n"
         + f".tran 5p {stop:.5e} 0 20p\n"
         + ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
         + f"wrdata {data.name} " + " ".join(vectors) + "\n"
@@ -261,7 +261,8 @@ def clock_path_deck(corner_dir, codes, vdd):
 
 def clock_phases(corner_dir, vdd):
     # Each run settles the clock wire once and then steps through its share of the codes.
-    # A code is held for three PI periods, and the last two clk and clkb rises are kept.
+    # A code is held for five PI periods and the clk and clkb rises of the last two are
+    # kept, as a code step disturbs the PI's output for up to three periods.
     def one(first):
         codes = list(range(first, first + 64 // CODE_WORKERS))
         folder = corner_dir / f"codes{first:02d}"
@@ -273,10 +274,10 @@ def clock_phases(corner_dir, vdd):
             start = SWEEP_SETTLE + index * CODE_HOLD
             phases = []
             for name in ("v(dclk)", "v(dclkb)"):
-                edges = measure.rising_crossings(time, waves[name], vdd / 2, start + CODE_HOLD - 2 * PI_PERIOD)
-                edges = edges[edges < start + CODE_HOLD]
-                if len(edges) != 2:
-                    sys.exit(f"lane: {len(edges)} {name} rises in the window of code {code}")
+                edges = measure.rising_crossings(time, waves[name], vdd / 2, start + 3 * PI_PERIOD)
+                edges = edges[edges < start + CODE_HOLD][-2:]
+                if len(edges) != 2 or abs(edges[1] - edges[0] - PI_PERIOD) > 0.05 * PI_PERIOD:
+                    sys.exit(f"lane: no steady {name} in the window of code {code}")
                 phases.append(measure.phase_of(edges, UI))
             rows.append((code, *phases))
         return rows

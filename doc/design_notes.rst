@@ -64,13 +64,57 @@ Pads and channel
 Receiver
 --------
 
+- **Clock receiver trip point.** A plain inverter's trip point moved +47 mV
+  at slow and -40 mV at fast, mostly with temperature, and no choice of
+  sizes, lengths or threshold flavour cancelled it. The receiver now compares
+  the pad with its own res_high_po VDD/2 tap in a self-biased complementary
+  amplifier, still DC coupled, and its duty cycle is 50.0 to 50.7% at every
+  corner (``benches/rx_clock_path.sp``).
+- **Quadrature error in the divider.** The true clock lagged its complement
+  by one stage (40 ps), so i to q was 450 ps. A cross-coupled pair on the two
+  clock phases gives 495 to 501 ps.
+- **Phase interpolator too large and too weak at slow.** The first PI had
+  630 transistors, half of all transistors in the lane and half its
+  simulation time, and at slow its minimum pre-buffers could not swing their
+  6x6 um base load in half a period, so the clock lost edges. The present PI
+  mixes on one node with a 4.5x4.5 um MIM, has binary groups of identical
+  enable devices that make 16 equal units with no thermometer decode, six
+  ratioed latches for code retiming and an SR latch at the output, in 182
+  instances. It is monotonic at typical with steps of 17 to 52 ps.
+- **Latch loop in the code retiming.** The storage nodes of two code latches
+  were also driven by their buffers, which made a loop the pass gate could
+  not write, and the code sweep ran backwards. Each latch has its own storage
+  node now.
+- **PI linearity over corners.** The mix node's time constant against the
+  500 ps phase spacing changes about 1.6 times from fast to slow, so steps
+  reach 74 ps at slow next to each single-phase code and 84 ps at fast. Both
+  are over the specification's 62.5 ps. Unit currents that track the corner
+  are the next step, and the ``pi`` bench is not built yet.
+- **PI output disturbed after a code step.** In the lane's code sweep at
+  typical, a single-step code change moved one or two clock edges by up to
+  150 ps for up to three PI periods (for example 6 to 7: periods of 1974,
+  2152 and 1900 ps before 2 ns again). A static code is unaffected, but the
+  bang-bang loop steps the code by one, so the code retiming of the PI must
+  be fixed before the loop is closed. The sweep now holds each code for five
+  periods and keeps the last two.
 - **Slicer hysteresis.** A NAND set-reset latch loaded the two StrongARM
   outputs differently depending on its state, which gave about 20 mV of
-  hysteresis at typical. Equal inverters now buffer both outputs, and a
-  one-stage driver with a weak keeper replaces the NAND latch.
+  hysteresis at typical. Equal inverters now buffer both outputs. A later
+  output stage gated its pull-ups straight from the latch nodes and brought
+  back 2 to 5 mV for the same reason, so the pull-ups are driven through a
+  second inverter stage now, and the hysteresis is under 0.2 mV.
 - **Slicer slow at the slow corner.** With the NAND latch and a 2/0.25 um
   input pair, a 20 mV input took 510 ps to a full output at slow. A 3/0.18 um
-  pair, a 3 um tail and the one-stage latch give 365 ps (``benches/demux.py``).
+  pair, a 3 um tail and a one-stage latch gave 365 ps. The extra inverter
+  stage above first cost 41 ps (406 ps), and resizing it gives 348 ps
+  (``benches/demux.py``).
+- **Slicer offset from uneven kickback.** Every slicer input takes 2.6 fC
+  as the tail turns on, which moves ``in`` (200 ohm and 150 fF, like the pad)
+  about eight times more than ``ref`` on its 1.8 pF, so the slicers showed up
+  to +4.4 mV of offset at fast and failed the 5 mV case of ``demux``. A pair
+  of half-width LVT dummies, switched by a delayed copy of the clock, returns
+  about 70% of the charge to both inputs. The offset is +0.4 mV at typical,
+  -1.3 mV at slow and +2.0 mV at fast.
 
 Simulation
 ----------
@@ -85,6 +129,11 @@ Simulation
   moved the TX launch delay by 2 ps and ran 3.3 times faster, and they use
   the KLU solver, which ran the whole lane about 1.3 times faster than the
   default one.
+- **Coincident clock corners.** With trapezoidal integration ngspice stopped
+  with "timestep too small" where corners of two clock sources met, with PWL
+  or PULSE sources alike. A minimum break of 0.1 fs (``minbreak=1e-13``)
+  avoids it without moving the margins, where Gear integration moved the
+  setup margin by 8 ps.
 - **Mismatch seeds.** The corner header's own ``.option seed`` wins over a
   second one, so every mismatch sample was equal until the copied header
   lost that line.

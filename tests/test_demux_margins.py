@@ -85,3 +85,93 @@ def test_bit_errors_found_at_best_alignment():
     received[3] = not received[3]
     received[20] = not received[20]
     assert demux.count_bit_errors(received, sent) == (2, 5)
+
+
+def test_window_picks_its_own_edges():
+    rises = [1e-9, 3e-9, 5e-9, 7e-9]
+    data = wave([0.8e-9, 2.3e-9, 4.6e-9, 6.3e-9, 8.3e-9])
+    early = demux.flop_margins(TIME, data, clock(rises), VDD / 2, 0.5e-9, 4e-9)
+    late = demux.flop_margins(TIME, data, clock(rises), VDD / 2, 4e-9)
+    assert early == (pytest.approx(0.2e-9, abs=2e-12), pytest.approx(1.3e-9, abs=2e-12))
+    assert late == (pytest.approx(0.4e-9, abs=2e-12), pytest.approx(1.3e-9, abs=2e-12))
+    with pytest.raises(demux.MeasureError):
+        demux.flop_margins(TIME, data, clock(rises), VDD / 2, 7.5e-9, 9e-9)
+
+
+def test_errors_split_by_segment():
+    sent = [bool(int(b)) for b in demux.PATTERN * 3]
+    received = sent[10:150]
+    for index in (5, 60, 61, 130):
+        received[index] = not received[index]
+    starts = [0, 64, 128]
+    assert demux.segment_errors(received, sent, 10, starts) == [1, 2, 1]
+    assert demux.segment_errors(received, sent, 10, [20, 64, 128]) == [1, 2, 1]
+    with pytest.raises(demux.MeasureError):
+        demux.segment_errors(received, sent, 60, starts)
+
+
+def test_resolve_time_in_window():
+    clk = clock([1e-9, 3e-9, 5e-9])
+    output = wave([1.3e-9, 3.15e-9, 5.4e-9])
+    delays = demux.resolve_times(TIME, clk, output, VDD, 2e-9, 4e-9)
+    # 10 % and 90 % of a 50 ps ramp are 20 ps past its centre
+    assert delays == [pytest.approx(0.17e-9, abs=2e-12)]
+    delays = demux.resolve_times(TIME, clk, output, VDD, 0.0)
+    assert sorted(delays) == [pytest.approx(d, abs=2e-12)
+                              for d in (0.17e-9, 0.32e-9, 0.42e-9)]
+
+
+def test_windows_cover_every_edge_once():
+    stop = 270e-9
+    windows = demux.amplitude_windows(stop)
+    assert len(windows) == len(demux.AMPLITUDES_MV)
+    assert windows[0][0] == demux.MEASURE_FROM
+    assert windows[-1][1] == stop
+    for (_, end), (start, _) in zip(windows[:-1], windows[1:]):
+        assert end == start
+    assert windows[1][0] == pytest.approx(
+        (demux.WARMUP_BITS + len(demux.PATTERN)) * demux.UI + demux.PIPELINE_DELAY)
+
+
+def test_data_steps_in_amplitude():
+    text = demux.data_pwl("11101", [0.005, 0.005, 0.02, 0.02, 0.02], 0.6e-9)
+    values = [float(v) for v in text.split()[1::2]]
+    times = [float(t.rstrip("n")) for t in text.split()[0::2]]
+    assert values == [0.005, 0.005, 0.02, 0.02, -0.02, -0.02, 0.02]
+    assert times[1:] == pytest.approx([1.575, 1.625, 2.575, 2.625, 3.575, 3.625])
+
+
+def test_clock_edges_where_asked():
+    for first_rise, high in ((2e-9, True), (1e-9, False), (0.5e-9, False), (1.5e-9, True)):
+        words = demux.square_clock(first_rise, high).strip("PULSE()").split()
+        start = 1.8 if words[0] == "{vdd}" else 0.0
+        end = 1.8 - start
+        delay, edge, _, width, period = (float(w.rstrip("np")) * (1e-12 if w.endswith("p") else 1e-9)
+                                         for w in words[2:])
+        corners_t = [0.0]
+        corners_v = [start]
+        t = delay
+        while t < 8e-9:
+            corners_t += [t, t + edge, t + edge + width, t + 2 * edge + width]
+            corners_v += [start, end, end, start]
+            t += period
+        level = np.interp(TIME, corners_t, corners_v)
+        rises = demux.crossings(TIME, level, 0.9, +1)
+        assert (start > 0) == high
+        assert rises[0] == pytest.approx(first_rise % 2e-9 or 2e-9, abs=1e-12)
+        assert np.diff(rises) == pytest.approx(2e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["missing", "columns", "stopped"])
+def test_bad_result_files_fail(tmp_path, case):
+    path = tmp_path / "waves.txt"
+    time = np.arange(0, 10e-9, 1e-12)
+    table = np.column_stack([time, np.zeros_like(time), time, np.ones_like(time)])
+    if case == "columns":
+        table = table[:, :2]
+    elif case == "stopped":
+        table = table[: time.size // 2]
+    if case != "missing":
+        np.savetxt(path, table)
+    with pytest.raises(demux.MeasureError):
+        demux.load_columns(str(path), ["v(a)", "v(b)"], time[-1])
