@@ -412,6 +412,7 @@ def main():
     tail_from = start + (len(bits) - PREAMBLE - TAIL + 8) * UI
     tail_to = start + (len(bits) - PREAMBLE) * UI
     mean_prbs = measure.mean_offset(time, pad, checked_from, checked_to, vdd / 2)
+    mean_preamble = measure.mean_offset(time, pad, checked_from - 16 * UI, checked_from, vdd / 2)
     mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
 
     # last 16 preamble bits at the near end, settled levels just ahead of each crossing
@@ -432,6 +433,7 @@ def main():
     print(f"bits_checked = {compared}")
     print(f"mean_offset_prbs_mv = {mean_prbs * 1e3:.2f}")
     print(f"mean_offset_1010_mv = {mean_tail * 1e3:.2f}")
+    print(f"mean_offset_preamble_mv = {mean_preamble * 1e3:.2f}")
     print(f"pad_eye_height_mv = {eye['height'] * 1e3:.1f}")
     print(f"pad_eye_width_ui = {eye['width']:.3f}")
     print(f"eye_first_mv = {first * 1e3:.1f}")

@@ -371,6 +371,12 @@ if clock_mean < -1e8
   echo error: clock_mean found no event
   let failures = failures + 1
 end
+let clock_mean_late = -1e9
+meas tran clock_mean_late avg v(far_m) from=35n to=40n
+if clock_mean_late < -1e8
+  echo error: clock_mean_late found no event
+  let failures = failures + 1
+end
 let clock_max = -1e9
 meas tran clock_max max v(far_m) from=20n to=40n
 if clock_max < -1e8
@@ -408,12 +414,14 @@ if clock_charge_driver < -1e8
   let failures = failures + 1
 end
 let clock_far_mean = 1000 * (clock_mean - vmid)
+let clock_far_mean_late = 1000 * (clock_mean_late - vmid)
 let clock_far_swing = 1000 * (clock_max - clock_min)
 let clock_near_swing = 1000 * (clock_near_max - clock_near_min)
 let clock_power_pre = -1e3 * 2 * vmid * clock_charge_pre / 20e-9
 let clock_power_driver = -1e3 * 2 * vmid * clock_charge_driver / 20e-9
 let clock_power = clock_power_pre + clock_power_driver
 echo clock_far_mean_mv = $&clock_far_mean
+echo clock_far_mean_late_mv = $&clock_far_mean_late
 echo clock_far_swing_mv = $&clock_far_swing
 echo clock_near_swing_mv = $&clock_near_swing
 echo clock_predriver_mw = $&clock_power_pre

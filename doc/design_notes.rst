@@ -116,6 +116,49 @@ Receiver
   about 70% of the charge to both inputs. The offset is +0.4 mV at typical,
   -1.3 mV at slow and +2.0 mV at fast.
 
+Forwarded clock at slow
+-----------------------
+
+The lane fails at the slow corner. The clock copy of the driver settles the
+clock wire's far end 87 mV under VDD/2 with 224 mVpp of swing, and the clock
+receiver stops toggling about 25 ns into the run, so the code sweep finds no
+steady slicer clock. Typical and fast are not affected.
+
+- **Cause in the driver.** Each line pre-charge is on only while the other
+  half transfers, about 275 to 300 ps of the 500 ps half period at slow, and
+  the line and plate paths form one RC of about 140 ps. The up cap holds
+  about 1.47 V and the down cap about 1.60 V of the ideal 1.71 V when its pass
+  switch opens, and the charge-sharing recursion then predicts about -100 mV
+  of mean, close to what is measured.
+- **Cause in the receiver.** The self-biased complementary amplifier has
+  high gain at DC and too little at 1 GHz at slow. With the wire's mean off
+  VDD/2 its output sits near a rail, and a 40 to 60 mV crossing of about
+  300 ps does not bring it back to the next stage's trip point.
+
+Three attempts are recorded, each with the lane's clock path at slow:
+
+1. Line pre-charge widths. The mean follows the ratio of the two line
+   pre-charge devices (16/7 um: -87 mV, 32/14: +38, 32/16: +51, 40/16: +53,
+   48/20: +77, 32/7: +71, 16/14: -149 mV), and the pre-charge code (11 or 31)
+   makes no difference. No ratio holds at every corner, and at +38 to +53 mV
+   the receiver still loses the clock.
+2. Pre-charge timing in the driver. Doubling the plate pre-charge devices
+   loaded the predriver and moved the transfer windows, giving +210 and
+   +652 mV. A predriver that orders its four outputs gave full line
+   pre-charge but shortened each transfer to about 250 ps, and the mean then
+   swung from +370 to -431 mV with the plate drive widths.
+3. Receiver variants. An NMOS pair with mirrored output, the same with a
+   resistor-load preamplifier, two cascaded self-biased stages and a
+   feedback-biased inverter were tried on 200 mVpp inputs and on replays of
+   the recorded pad waveforms. None toggles reliably at slow with the mean
+   60 mV off VDD/2, and none restores the lane's clock from the replays.
+
+The next step is a driver whose mean does not depend on the pre-charge
+widths (a faster final predriver stage with shorter dead times, or a clock
+variant of the predriver), together with a receiver of two wide-band
+limiting stages. Note also that res_high_po_0p35 measures about 320 ohm a
+square here, so the receiver's reference pair draws about 25 uA.
+
 Simulation
 ----------
 

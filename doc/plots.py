@@ -74,8 +74,8 @@ def channel(out):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("loss (dB)")
     at = -np.interp(500e6, frequency, gain)
-    axes.set_title(f"Middle 5 mm wire, ideal source into an open end, 25 C\n"
-                   f"{at:.2f} dB at 500 MHz; {NOTE} of the channel ladder", fontsize=8)
+    axes.set_title(f"Middle 5 mm wire into an open end, 25 C, {at:.2f} dB at 500 MHz\n"
+                   f"channel ladder with the pads as 55 fF; {NOTE}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
