@@ -140,13 +140,14 @@ def clock_wire():
 
 
 def code_pins(codes, prefix, vdd):
-    # static codes are tied to the rails, a code sweep steps them through kit buffers
+    # Static codes are tied to the rails. A sweep steps the codes through kit buffers, the first
+    # from time zero through the settling time and each later one from its own window.
     if len(codes) == 1:
         return " ".join(tie(b, "vdd_pi") for b in code_bits(codes[0], 6)), ""
     sources = ""
     for k in range(6):
         values = [code_bits(code, 6)[k] for code in codes]
-        pwl = bits_to_pwl(values, SWEEP_SETTLE - CODE_HOLD, CODE_HOLD, vdd)
+        pwl = bits_to_pwl(values, SWEEP_SETTLE, CODE_HOLD, vdd)
         sources += (
             f"V{prefix}{k} {prefix}{k}_src 0 {pwl}\n"
             f"X{prefix}buf{k} {prefix}{k}_src vss vss vdd_bench vdd_bench {prefix}{k} sky130_fd_sc_hd__buf_2\n"
