@@ -177,6 +177,11 @@ Simulation
   or PULSE sources alike. A minimum break of 0.1 fs (``minbreak=1e-13``)
   avoids it without moving the margins, where Gear integration moved the
   setup margin by 8 ps.
+- **Code sweep one window late.** The lane's code sweep started each code's
+  source one hold period early, so the phase kept for code c was that of
+  code c+1, and the prediction of the sampling offset was off by one step
+  (about 0.03 UI) at typical and fast. The sources now start at the settling
+  time, and a unit test checks the code held in every window.
 - **Mismatch seeds.** The corner header's own ``.option seed`` wins over a
   second one, so every mismatch sample was equal until the copied header
   lost that line.
