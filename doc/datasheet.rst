@@ -43,7 +43,49 @@ the mean are taken over them. A run this short shows no low error rate. Zero
 errors in 127 bits is all that it shows, and ngspice's devices add no noise
 in a transient.
 
-LANE_TABLE
+The figures are from the sign-off run of CI on 2026-12-19 (``lane`` bench,
+schematic). The lane does not run at slow, where the forwarded clock is lost
+at the receiver (see the design notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Fast
+     - Limit
+   * - PRBS7 bit errors
+     - 0 of 127
+     - 0 of 127
+     - 0
+   * - Far-end mean minus VDD/2, PRBS7 / 1010
+     - +19.1 / +13.1 mV
+     - +30.0 / +26.4 mV
+     - within 40 mV
+   * - Inner eye at the RX pad, height and width at VDD/2
+     - 287 mV, 0.74 UI
+     - 276 mV, 0.64 UI
+     - 200 mV, 0.55 UI at slow
+   * - Inner eye of the first / last 64 checked bits
+     - 315 / 293 mV
+     - 289 / 277 mV
+     - within 5 mV
+   * - Near-end swing, settled
+     - 284 mV
+     - 356 mV
+     -
+   * - Data PI code
+     - 18
+     - 29
+     -
+   * - Sampling offset from the pad-eye centre, lane / predicted
+     - -0.023 / -0.020 UI
+     - +0.043 / -0.005 UI
+     - within 0.05 UI
+   * - Energy
+     - 8.21 pJ/b
+     - 8.82 pJ/b
+     - 15 pJ/b at typical
 
 Energy by block
 ---------------
@@ -53,7 +95,39 @@ words of the PRBS7 block at the TX launch and divided by 128 bits. The bench
 sources, the neighbours and the kit flops standing in for the RTL are left
 out.
 
-ENERGY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Typical (pJ/b)
+     - Plan (pJ/b)
+   * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2
+     - 0.126 + 0.187 + 0.096 + 0.100 = 0.51
+     - 1.2
+   * - ``tx_predriver`` (main, post) and ``sc_driver``
+     - 0.584 + 0.920 = 1.50
+     - 1.3
+   * - Forwarded clock: ``tx_predriver`` and ``sc_driver`` copy
+     - 1.399 + 2.843 = 4.24
+     - 3.5
+   * - ``rx_clock_receiver`` and ``rx_clock_divider``
+     - 0.154 + 0.397 = 0.55
+     - 1.9
+   * - ``phase_interpolator`` x2
+     - 0.92
+     - 2.5
+   * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
+     - 0.271 + 0.018 + 0.185 = 0.47
+     - 0.6
+   * - ``pad_esd`` x4
+     - 0.00
+     -
+   * - Slice
+     - 8.21
+     - 11.0
+
+The forwarded-clock path takes half of the slice's energy. On a 16-wire bus
+it is shared, which gives about 4.2 pJ/b a wire from this run.
 
 Channel
 -------

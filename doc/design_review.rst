@@ -28,7 +28,10 @@ First review
        mean and errors are taken over the checked bits only.
      - ``lane`` prints the inner eyes of the first and last 64 checked bits
        and their difference (row ``eye_settled``, within 5 mV), at every
-       corner.
+       corner. Missed in CI: 22.1 mV at typical and 12.0 mV at fast. The
+       wire has settled (last preamble bits +7.7 mV, closing 1010 +13.1 mV at
+       typical), and the difference follows the two halves of PRBS7, whose
+       means are -15.6 and +50.7 mV. Kept as a listed miss.
    * - 2
      - A code trained on a model without the clock-path delay lands 0.3 to
        0.6 UI off the transistor eye.
@@ -37,8 +40,9 @@ First review
        slicer clock pins at every PI code, at the same corner.
      - ``lane`` picks its code from those runs and prints the sampling offset
        from the pad-eye centre against the prediction (row
-       ``sampling_prediction``, within 0.05 UI). The model takes over the
-       prediction later (``model``).
+       ``sampling_prediction``, within 0.05 UI): -0.003 UI at typical and
+       +0.047 UI at fast in CI, with zero bit errors. The model takes over
+       the prediction later (``model``).
    * - 3
      - The demux flops on the lane clock sample a slicer that may still be
        resolving, so weak bits repeat or drop.
@@ -46,14 +50,16 @@ First review
      - Each slicer output is captured on the opposite phase of its own PI,
        then retimed onto the lane clock with 200 ps of setup and hold.
      - ``demux`` at every corner with 5 to 300 mV slicer inputs (rows
-       ``demux_setup`` and ``demux_hold``), and ``lane`` error-free.
+       ``demux_setup`` and ``demux_hold``): at least 663 ps of setup and
+       385 ps of hold, at slow. ``lane`` is error-free at typical and fast
+       and does not run at slow, where the forwarded clock is lost.
    * - 4
      - With 0.2 pF/mm to ground the coupled middle wire loses 3.4 dB, outside
        the channel row.
      - Serious
      - 0.18 pF/mm to ground and 0.01 pF/mm to each neighbour, loss taken on
        the three-wire ladder terminated as in the lane.
-     - ``channel`` at typical (row ``channel_loss``).
+     - ``channel`` at typical (row ``channel_loss``): 3.18 dB.
    * - 5
      - After the TX clock stops, one or two receive clock edges still sample
        the held wire, so the first bits after idle are lost.
@@ -81,14 +87,15 @@ First review
      - Moderate
      - Post switches of the copy held static, clock path budgeted at 3.5 mW.
      - ``lane`` prints the energy of every block on its own supply at
-       typical (row ``energy``).
+       typical (row ``energy``): the clock copy's predriver and driver take
+       4.24 pJ/b of the slice's 8.21 pJ/b.
    * - 9
      - C_L without the coupling and the post caps gives a swing short of
        0.40 Vpp.
      - Moderate
      - C_S sized in simulation with the whole load.
      - ``lane`` prints the near-end swing and the pad inner eye at every
-       corner.
+       corner: 284 mV and 287 mV at typical, 356 mV and 276 mV at fast.
    * - 10
      - Threshold error was undercounted in the horizontal budget.
      - Moderate

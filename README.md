@@ -15,7 +15,23 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations in ngspice, in the sign-off run of CI (`signoff run signoff/articl.toml` on a clean clone, 2026-12-19), and none from the model or an extracted layout, as neither exists yet. The lane sends 224 bits and compares 127 bits of PRBS7, so a zero count shows no low error rate.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane (`lane`) | 0 of 127 | not run, see below | 0 of 127 | 0 |
+| Far-end mean minus VDD/2, PRBS7 | +19.1 mV | not run | +30.0 mV | ±40 mV |
+| Far-end mean minus VDD/2, 1010 | +13.1 mV | not run | +26.4 mV | ±40 mV |
+| Inner eye at the RX pad, PRBS7 | 287 mV, 0.74 UI | not run | 276 mV, 0.64 UI | 200 mV, 0.55 UI at slow |
+| Near-end swing, settled | 284 mV | not run | 356 mV | |
+| Data PI code chosen from the clock-path sweep | 18 | not run | 29 | |
+| Sampling offset from the pad-eye centre, lane / predicted | -0.023 / -0.020 UI | not run | +0.043 / -0.005 UI | within 0.05 UI |
+| Energy, whole slice at 1 Gb/s | 8.21 pJ/b | | | 15 pJ/b (stretch 8) |
+| Channel loss at 500 MHz, open end (`channel`) | 3.18 dB | | | 2.7 to 3.3 dB |
+| Demux setup / hold margin, 5 to 300 mV (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
+| Slicer resolve for 20 mV (`demux`) | 253 ps | 348 ps | 200 ps | 400 ps at slow |
+
+The lane does not run at the slow corner. There the driver's clock copy settles the clock wire 87 mV under VDD/2, and the clock receiver stops toggling, so the code sweep finds no slicer clock. Every row that is not met, and every part not built yet (the model, the logic, the flow, the driver layout, the half-speed and idle benches, the faults), is listed with its reason in `signoff/pending`. The stretch energy of 8 pJ/b is missed by 0.21 pJ/b at typical. The datasheet in `doc/datasheet.rst` gives the energy of each block.
 
 ## Blocks
 
@@ -37,7 +53,7 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 | `reference_divider` | `ref` | 1 |
 | `rx_demux` | `d_even d_odd clk clkb lane_clk q0..q3 divide` | 2 |
 
-`rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock.
+`rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
 ## Use
 
@@ -57,5 +73,5 @@ make test           # unit tests of the measurement code and the benches
 | `circuits/` | one SPICE subcircuit a block |
 | `benches/` | ngspice testbenches, the channel model and the lane script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | datasheet, design review, design notes, plots made by `doc/plots.py` |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
