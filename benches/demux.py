@@ -5,6 +5,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import kit_cells  # noqa: E402
+from measure import crossings  # noqa: E402
+
 UI = 1e-9
 CLOCK_EDGE = 50e-12
 AMPLITUDES_MV = (5, 20, 100, 300)
@@ -58,19 +62,6 @@ def check_waveform(time, values, name):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{name}: time is not increasing")
     return time, values
-
-
-def crossings(time, values, level, direction=0):
-    """Times where values pass level, linearly interpolated (direction +1 rising, -1 falling, 0 both)."""
-    offset = values - level
-    below = offset < 0
-    index = np.nonzero(below[:-1] != below[1:])[0]
-    if direction > 0:
-        index = index[below[index]]
-    elif direction < 0:
-        index = index[~below[index]]
-    fraction = offset[index] / (offset[index] - offset[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def flop_margins(time, data, clock, level, start=0.0, end=np.inf):
@@ -158,23 +149,6 @@ def amplitude_windows(stop):
 
 
 # DECK
-
-def kit_cells(pdk_root):
-    path = os.path.join(pdk_root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                        "sky130_fd_sc_hd.spice")
-    lines, keep = [], False
-    with open(path) as library:
-        for line in library:
-            if line.startswith(".subckt") and line.split()[1] in KIT_CELLS:
-                keep = True
-            if keep:
-                lines.append(line)
-            if keep and line.startswith(".ends"):
-                keep = False
-    if sum(line.startswith(".subckt") for line in lines) != len(KIT_CELLS):
-        raise MeasureError("kit cells not found in " + path)
-    return "".join(lines)
-
 
 def square_clock(first_rise, high_at_zero):
     """PULSE text for a 500 MHz clock with rising edges at first_rise + k * 2 UI (mid edge)."""
@@ -369,7 +343,6 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
-        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     except KeyError as missing:
         print(f"demux bench: {missing} is not set", file=sys.stderr)
         return 2
@@ -394,10 +367,10 @@ def main():
     os.makedirs(folder, exist_ok=True)
     try:
         with open(os.path.join(folder, "kit_cells.spice"), "w") as cells:
-            cells.write(kit_cells(pdk_root))
+            cells.write(kit_cells(KIT_CELLS))
         results = simulate(folder, header, netlist, bits, amplitudes, stop)
         margins, errors, resolve, power, reference_swing = measure(*results, bits, stop, vdd)
-    except MeasureError as problem:
+    except (MeasureError, ValueError) as problem:
         print(f"demux bench: {problem}", file=sys.stderr)
         return 1
 

@@ -2,7 +2,6 @@
 import concurrent.futures
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -10,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from kit import kit_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 UI = 1e-9
 WORD = 4
@@ -55,17 +54,6 @@ def env(name):
     if not value:
         sys.exit(f"lane: {name} is not set")
     return value
-
-
-def kit_cells(names):
-    text = KIT_CELLS.read_text()
-    blocks = []
-    for name in names:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-        if not found:
-            sys.exit(f"lane: kit cell {name} not found in {KIT_CELLS}")
-        blocks.append(found.group(0))
-    return "\n".join(blocks) + "\n"
 
 
 def bits_to_pwl(bits, start, step, high, edge=40e-12):

@@ -209,15 +209,24 @@ def eye_drift(time, value, bit_start, ui, bits, threshold, block=64, phases=100)
 
 # EDGES AND PHASES
 
-def rising_crossings(time, value, level, start=None):
-    """Instants at which value rises through level, linearly interpolated."""
+def crossings(time, value, level, direction=0):
+    """Instants at which value passes level, linearly interpolated (+1 rising, -1 falling, 0 both)."""
     time, value = _check_time(time, value)
-    above = value >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    crossings = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-    if start is not None:
-        crossings = crossings[crossings >= start]
-    return crossings
+    offset = value - level
+    below = offset < 0
+    index = np.nonzero(below[:-1] != below[1:])[0]
+    if direction > 0:
+        index = index[below[index]]
+    elif direction < 0:
+        index = index[~below[index]]
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_crossings(time, value, level, start=None):
+    """Instants at which value rises through level, from start on."""
+    rises = crossings(time, value, level, +1)
+    return rises if start is None else rises[rises >= start]
 
 
 def phase_of(instants, period):

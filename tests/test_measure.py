@@ -421,3 +421,13 @@ def test_settled_swing_needs_transitions():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(ValueError):
         measure.settled_swing(time, np.full_like(time, 1.2), 1e-9, 9e-9, 0.9, 30e-12)
+
+
+def test_crossings_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert measure.crossings(time, value, 1.0, +1) == pytest.approx([0.5])
+    assert measure.crossings(time, value, 1.0, -1) == pytest.approx([2.5])
+    assert measure.crossings(time, value, 1.0) == pytest.approx([0.5, 2.5])
+    with pytest.raises(ValueError):
+        measure.crossings(time[:-1], value, 1.0)
