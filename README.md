@@ -2,7 +2,7 @@
 
 Articl is one data slice of a 16-bit chiplet bus on a silicon interposer, built in SKY130 at 1.8 V. Each wire carries 1 Gb/s NRZ over 5 mm from a switched-capacitor driver to a half-rate receiver. A 1 GHz clock is forwarded on a matched wire through a copy of the driver, and the receiver places its data and edge clocks with two 6-bit phase interpolators.
 
-The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), about 0.4 Vpp at the near end. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
+The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF for a target of 0.40 Vpp at the near end, and the lane measures 284 mV of settled swing there at typical. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
 
 ```
  TX die                                                                   RX die
