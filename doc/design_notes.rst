@@ -182,6 +182,15 @@ Simulation
   code c+1, and the prediction of the sampling offset was off by one step
   (about 0.03 UI) at typical and fast. The sources now start at the settling
   time, and a unit test checks the code held in every window.
+- **Near-end swing sampled in the wrong bit.** The first lane script took
+  the near-end levels at a fixed point of the far-end bit timing, which the
+  near end leads by about half a UI, so it printed -284 mV. The swing is now
+  the mean settled high minus low, each taken 30 ps ahead of the next
+  crossing at the near end.
+- **Failed measures read as levels.** The TX path bench took a level below
+  0 V as the sign of a failed measure, and 31 nV of undershoot at fast
+  counted as two errors. Levels are preset to -1000 V and tested against
+  -1 V.
 - **Mismatch seeds.** The corner header's own ``.option seed`` wins over a
   second one, so every mismatch sample was equal until the copied header
   lost that line.
