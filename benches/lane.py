@@ -334,14 +334,12 @@ def pad_eye(time, pad, bits, first, count, t0, vdd):
     best = None
     for latency in range(WORD, 3 * WORD):
         start = t0 + (latency + first) * UI
-        height = measure.inner_eye(time, pad, start, UI, bits[first:first + count], vdd / 2)[0]
+        height, phase = measure.inner_eye(time, pad, start, UI, bits[first:first + count], vdd / 2)[:2]
         if best is None or height > best[1]:
-            best = (start, height)
+            best = (start, height, phase)
 
     # fold again with the best sampling point in the middle of the UI
-    start = best[0]
-    phase = measure.inner_eye(time, pad, start, UI, bits[first:first + count], vdd / 2)[1]
-    start += (phase - 0.5) * UI
+    start = best[0] + (best[2] - 0.5) * UI
     height, phase, width, centre = measure.inner_eye(time, pad, start, UI, bits[first:first + count], vdd / 2)
     if width == 0:
         centre = phase
@@ -404,9 +402,10 @@ def main():
     mean_preamble = measure.mean_offset(time, pad, checked_from - 16 * UI, checked_from, vdd / 2)
     mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
 
-    # last 16 preamble bits at the near end, settled levels just ahead of each crossing
+    # Last 16 preamble bits at the near end. Each level is read 0.1 UI ahead of the next
+    # crossing, because the near-end edge starts some 80 ps before it crosses VDD/2.
     preamble_end = start - 2 * UI
-    near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 30e-12)
+    near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 0.1 * UI)
 
     # energy over whole words of the checked block, at the TX launch
     energy_from = t0 + (PREAMBLE // WORD + 1) * WORD * UI

@@ -245,13 +245,11 @@ def wrap(phase):
 
 def settled_swing(time, value, start, stop, level, before):
     """Mean settled high minus mean settled low, each taken `before` ahead of the next crossing of level."""
-    time, value = _check_time(time, value)
-    inside = (time >= start) & (time <= stop)
-    above = value[inside] >= level
-    crossings = time[inside][1:][above[1:] != above[:-1]]
-    if len(crossings) < 3:
-        raise ValueError(f"{len(crossings)} crossings of {level} between {start:.4g} and {stop:.4g} s, need 3")
-    settled = sample(time, value, crossings[1:] - before)
+    passes = crossings(time, value, level)
+    passes = passes[(passes >= start) & (passes <= stop)]
+    if len(passes) < 3:
+        raise ValueError(f"{len(passes)} crossings of {level} between {start:.4g} and {stop:.4g} s, need 3")
+    settled = sample(time, value, passes[1:] - before)
     highs, lows = settled[settled > level], settled[settled < level]
     if not len(highs) or not len(lows):
         raise ValueError("no settled high or low level before the crossings")

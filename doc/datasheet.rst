@@ -70,9 +70,9 @@ at the receiver (see the design notes).
      - 315 / 293 mV
      - 289 / 277 mV
      - within 5 mV
-   * - Near-end swing, settled
-     - 284 mV
-     - 356 mV
+   * - Near-end swing, settled (recomputed from the same run's waveforms)
+     - 506 mV
+     - 467 mV
      -
    * - Data PI code
      - 18

@@ -184,9 +184,13 @@ Simulation
   time, and a unit test checks the code held in every window.
 - **Near-end swing sampled in the wrong bit.** The first lane script took
   the near-end levels at a fixed point of the far-end bit timing, which the
-  near end leads by about half a UI, so it printed -284 mV. The swing is now
-  the mean settled high minus low, each taken 30 ps ahead of the next
-  crossing at the near end.
+  near end leads by about half a UI, so it printed -284 mV. The swing then
+  became the mean settled high minus low, each taken 30 ps ahead of the next
+  crossing at the near end. The near-end edge starts about 80 ps before it
+  crosses VDD/2, so that read the edge and gave 284 mV at typical in CI. The
+  levels are now read 0.1 UI ahead of the crossing, which gives 506 mV at
+  typical and 467 mV at fast on the waveforms of the same CI run, and a test
+  with slow edges holds the function to it.
 - **Failed measures read as levels.** The TX path bench took a level below
   0 V as the sign of a failed measure, and 31 nV of undershoot at fast
   counted as two errors. Levels are preset to -1000 V and tested against

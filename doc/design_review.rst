@@ -95,7 +95,8 @@ First review
      - Moderate
      - C_S sized in simulation with the whole load.
      - ``lane`` prints the near-end swing and the pad inner eye at every
-       corner: 284 mV and 287 mV at typical, 356 mV and 276 mV at fast.
+       corner: 506 mV and 287 mV at typical, 467 mV and 276 mV at fast (the
+       swing recomputed from the CI run's waveforms, see the design notes).
    * - 10
      - Threshold error was undercounted in the horizontal budget.
      - Moderate

@@ -431,3 +431,15 @@ def test_crossings_by_direction():
     assert measure.crossings(time, value, 1.0) == pytest.approx([0.5, 2.5])
     with pytest.raises(ValueError):
         measure.crossings(time[:-1], value, 1.0)
+
+
+def test_settled_swing_reads_ahead_of_a_slow_edge():
+    # 1010 at +/-0.2 V around 0.9 V with 160 ps linear edges, so each crossing comes 80 ps into its edge
+    time = np.linspace(0, 20e-9, 40001)
+    bit = np.floor(time / 1e-9).astype(int)
+    level = np.where(bit % 2 == 0, 0.2, -0.2)
+    previous = np.where(bit % 2 == 0, -0.2, 0.2)
+    since = time - bit * 1e-9
+    value = 0.9 + np.where(since < 160e-12, previous + (level - previous) * since / 160e-12, level)
+    assert measure.settled_swing(time, value, 2e-9, 18e-9, 0.9, 100e-12) == pytest.approx(0.4, abs=0.005)
+    assert measure.settled_swing(time, value, 2e-9, 18e-9, 0.9, 30e-12) < 0.2
