@@ -70,7 +70,7 @@ at the receiver (see the design notes).
      - 315 / 293 mV
      - 289 / 277 mV
      - within 5 mV
-   * - Near-end swing, settled (recomputed from the same run's waveforms)
+   * - Near-end swing, settled
      - 506 mV
      - 467 mV
      -

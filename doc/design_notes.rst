@@ -189,7 +189,7 @@ Simulation
   crossing at the near end. The near-end edge starts about 80 ps before it
   crosses VDD/2, so that read the edge and gave 284 mV at typical in CI. The
   levels are now read 0.1 UI ahead of the crossing, which gives 506 mV at
-  typical and 467 mV at fast on the waveforms of the same CI run, and a test
+  typical and 467 mV at fast in the next CI run, and a test
   with slow edges holds the function to it.
 - **Failed measures read as levels.** The TX path bench took a level below
   0 V as the sign of a failed measure, and 31 nV of undershoot at fast

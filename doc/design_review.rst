@@ -95,8 +95,7 @@ First review
      - Moderate
      - C_S sized in simulation with the whole load.
      - ``lane`` prints the near-end swing and the pad inner eye at every
-       corner: 506 mV and 287 mV at typical, 467 mV and 276 mV at fast (the
-       swing recomputed from the CI run's waveforms, see the design notes).
+       corner: 506 mV and 287 mV at typical, 467 mV and 276 mV at fast.
    * - 10
      - Threshold error was undercounted in the horizontal budget.
      - Moderate

@@ -2,7 +2,7 @@
 
 Articl is one data slice of a 16-bit chiplet bus on a silicon interposer, built in SKY130 at 1.8 V. Each wire carries 1 Gb/s NRZ over 5 mm from a switched-capacitor driver to a half-rate receiver. A 1 GHz clock is forwarded on a matched wire through a copy of the driver, and the receiver places its data and edge clocks with two 6-bit phase interpolators.
 
-The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF, sized for a target of 0.40 Vpp at the near end. The near end settles at about 0.5 Vpp at typical, read from the waveforms of the CI run. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
+The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF, sized for a target of 0.40 Vpp at the near end. The near end settles at about 0.5 Vpp at typical in the CI run. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
 
 ```
  TX die                                                                   RX die
@@ -23,7 +23,7 @@ All figures come from schematic simulations in ngspice, in the sign-off run of C
 | Far-end mean minus VDD/2, PRBS7 | +19.1 mV | not run | +30.0 mV | ±40 mV |
 | Far-end mean minus VDD/2, 1010 | +13.1 mV | not run | +26.4 mV | ±40 mV |
 | Inner eye at the RX pad, PRBS7 | 287 mV, 0.74 UI | not run | 276 mV, 0.64 UI | 200 mV, 0.55 UI at slow |
-| Near-end swing, settled (recomputed, see below) | 506 mV | not run | 467 mV | |
+| Near-end swing, settled | 506 mV | not run | 467 mV | |
 | Data PI code chosen from the clock-path sweep | 18 | not run | 29 | |
 | Sampling offset from the pad-eye centre, lane / predicted | -0.023 / -0.020 UI | not run | +0.043 / -0.005 UI | within 0.05 UI |
 | Energy, whole slice at 1 Gb/s | 8.21 pJ/b | | | 15 pJ/b (stretch 8) |
@@ -31,7 +31,7 @@ All figures come from schematic simulations in ngspice, in the sign-off run of C
 | Demux setup / hold margin, 5 to 300 mV (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
 | Slicer resolve for 20 mV (`demux`) | 253 ps | 348 ps | 200 ps | 400 ps at slow |
 
-The lane does not run at the slow corner. There the driver's clock copy settles the clock wire 87 mV under VDD/2, and the clock receiver stops toggling, so the code sweep finds no slicer clock. Every row that is not met, and every part not built yet (the model, the logic, the flow, the driver layout, the half-speed and idle benches, the faults), is listed with its reason in `signoff/pending`. The stretch energy of 8 pJ/b is missed by 0.21 pJ/b at typical. The CI run printed a near-end swing of 284 mV at typical and 356 mV at fast, read on the edges. The measurement now reads each level 0.1 UI ahead of the next crossing, and the table gives its figures on the waveforms that the CI run wrote. The datasheet in `doc/datasheet.rst` gives the energy of each block.
+The lane does not run at the slow corner. There the driver's clock copy settles the clock wire 87 mV under VDD/2, and the clock receiver stops toggling, so the code sweep finds no slicer clock. Every row that is not met, and every part not built yet (the model, the logic, the flow, the driver layout, the half-speed and idle benches, the faults), is listed with its reason in `signoff/pending`. The stretch energy of 8 pJ/b is missed by 0.21 pJ/b at typical. An earlier CI run read the near-end levels on the edges and printed 284 mV at typical. Each level is now read 0.1 UI ahead of the next crossing. The datasheet in `doc/datasheet.rst` gives the energy of each block.
 
 ## Blocks
 
