@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import resource
 
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -15,3 +16,9 @@ def kit_cells(names):
             raise ValueError(f"kit cell {name} not found in {LIBRARY}")
         blocks.append(found.group(0))
     return "\n".join(blocks) + "\n"
+
+
+def child_cpu_seconds():
+    """CPU seconds used so far by finished child processes, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
