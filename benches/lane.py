@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 from kit import kit_cells  # noqa: E402
 
@@ -439,5 +440,20 @@ def main():
     print(f"energy_pj_per_bit = {total * 1e12:.3f}")
 
 
+def run_model():
+    from model import characterise
+
+    corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
+    figures = characterise.run(corner_dir, float(env("SIGNOFF_VDD")), env("SIGNOFF_CORNER"))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 if __name__ == "__main__":
-    main()
+    stage = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if stage == "model":
+        run_model()
+    elif stage == "lane":
+        main()
+    else:
+        sys.exit(f"lane: unknown stage {stage!r}, expected model or lane")
