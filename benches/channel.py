@@ -7,7 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 LADDER = Path(__file__).resolve().parent / "channel_ladder.spice"
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kit import child_cpu_seconds  # noqa: E402
+from model import channel  # noqa: E402
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -92,6 +99,23 @@ def main():
         fail(f"result {ratio} is not a positive number")
 
     print(f"loss_500mhz_db = {20 * math.log10(ratio):.4f}")
+
+    # vector fit against the ladder, both pulses from ngspice
+    try:
+        figures, fit_file = channel.characterise(run_dir / "fit", header, netlist)
+    except (channel.ChannelError, ValueError, np.linalg.LinAlgError) as error:
+        fail(f"fit: {error}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            fail(f"{name} is {value}")
+    print(f"fitted model in {fit_file}, {figures['fit_poles']} poles behind a "
+          f"{figures['fit_delay_ps']:.1f} ps T line")
+    print(f"fit_error_pct = {figures['fit_error_pct']:.4f}")
+    print(f"fft_pulse_error_pct = {figures['fft_pulse_error_pct']:.4f}")
+    print(f"fit_s_error_max = {figures['fit_s_error_max']:.3e}")
+    print(f"fit_largest_gain = {figures['fit_largest_gain']:.5f}")
+    print(f"ladder_pulse_peak_mv = {figures['ladder_peak_mv']:.1f}")
+    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

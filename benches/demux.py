@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import kit_cells  # noqa: E402
-from measure import crossings  # noqa: E402
+from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from measure import align, crossings, read_wrdata  # noqa: E402
 
 UI = 1e-9
 CLOCK_EDGE = 50e-12
@@ -96,20 +96,19 @@ def sample_after_edges(time, clock, signal, level, delay, start=0.0):
     return [bool(np.interp(edge + delay, time, signal) > level) for edge in edges]
 
 
-def count_bit_errors(received, sent):
-    """Errors of received against sent at the best alignment, and that alignment."""
+def align_bits(received, sent):
+    """Errors of received against sent at the best alignment that lies wholly inside sent,
+    and that alignment as the index in sent of the first received bit."""
     received = np.array(received, dtype=int)
     sent = np.array(sent, dtype=int)
     if received.size < 16:
         raise MeasureError("too few received bits to align")
-    best = None
-    for shift in range(sent.size - received.size + 1):
-        errors = int(np.sum(received != sent[shift:shift + received.size]))
-        if best is None or errors < best[0]:
-            best = (errors, shift)
-    if best is None:
+    if received.size > sent.size:
         raise MeasureError("received stream longer than the pattern")
-    return best
+    lag, errors, compared = align(sent, received, sent.size - received.size)
+    if compared != received.size:
+        raise MeasureError(f"best alignment compares {compared} of {received.size} bits")
+    return errors, -lag
 
 
 def segment_errors(received, sent, shift, starts):
@@ -248,6 +247,8 @@ xdemux_edge slicer_c slicer_d clk_e clkb_e lane_clk edge0 edge1 edge2 edge3 0 vd
 .options klu minbreak=1e-13
 .tran 5p {stop * 1e9:.1f}n 0 20p
 .control
+set wr_vecnames
+set wr_singlescale
 run
 {wave} {' '.join(probes)}
 wrdata supplies.txt {supplies}
@@ -257,15 +258,11 @@ wrdata supplies.txt {supplies}
     return deck, probes
 
 
-def load_columns(path, names, stop):
-    if not os.path.exists(path):
-        raise MeasureError(f"{path} was not written")
-    table = np.loadtxt(path, ndmin=2)
-    if table.ndim != 2 or table.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: expected {len(names)} vectors, found {table.shape[1] // 2}")
-    if table[-1, 0] < stop - 1e-12:
-        raise MeasureError(f"{path}: simulation stopped at {table[-1, 0] * 1e9:.3f} ns")
-    return table[:, 0], {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+def read_waves(path, names, stop):
+    time, columns = read_wrdata(path, names)
+    if time[-1] < stop - 1e-12:
+        raise MeasureError(f"{path}: simulation stopped at {time[-1] * 1e9:.3f} ns")
+    return time, columns
 
 
 # RUN
@@ -281,9 +278,9 @@ def simulate(folder, header, netlist, bits, amplitudes, stop):
                                 stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed, see {folder}/demux.log")
-    time, waves = load_columns(os.path.join(folder, "waves.txt"), probes, stop)
-    supply_time, currents = load_columns(os.path.join(folder, "supplies.txt"),
-                                         [f"i(vdd_{name})" for name in SUPPLIES], stop)
+    time, waves = read_waves(os.path.join(folder, "waves.txt"), probes, stop)
+    supply_time, currents = read_waves(os.path.join(folder, "supplies.txt"),
+                                       [f"i(vdd_{name})" for name in SUPPLIES], stop)
     return time, waves, supply_time, currents
 
 
@@ -308,7 +305,7 @@ def measure(time, waves, supply_time, currents, bits, stop, vdd):
         words = [sample_after_edges(time, waves["v(lane_clk)"], waves[f"v({instance}{k})"],
                                     level, 1.0e-9, MEASURE_FROM) for k in range(4)]
         received = [word[k] for word in zip(*words) for k in range(4)]
-        total, shift = count_bit_errors(received, sent)
+        total, shift = align_bits(received, sent)
         found = segment_errors(received, sent, shift, starts)
         print(f"# {instance}: {len(received)} bits, {total} errors, "
               f"first bit is pattern bit {shift}")
@@ -370,7 +367,7 @@ def main():
             cells.write(kit_cells(KIT_CELLS))
         results = simulate(folder, header, netlist, bits, amplitudes, stop)
         margins, errors, resolve, power, reference_swing = measure(*results, bits, stop, vdd)
-    except (MeasureError, ValueError) as problem:
+    except (MeasureError, ValueError, OSError) as problem:
         print(f"demux bench: {problem}", file=sys.stderr)
         return 1
 
@@ -390,6 +387,7 @@ def main():
     print(f"reference_swing_mv = {reference_swing * 1e3:.2f}")
     for name in SUPPLIES:
         print(f"{name}_power_uw = {power[name] * 1e6:.1f}")
+    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
     return 0
 
 

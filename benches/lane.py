@@ -4,13 +4,14 @@ import os
 import pathlib
 import subprocess
 import sys
+import time as clock
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from kit import kit_cells  # noqa: E402
+from kit import child_cpu_seconds, kit_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -27,6 +28,11 @@ P0_DELAY = 0.4e-9
 PI_PERIOD = 2 * UI
 CODE_HOLD = 5 * PI_PERIOD
 SWEEP_SETTLE = 25e-9
+SETTLE_OPEN = 12e-9
+SLICER_STAND_IN = 0.02
+HISTORY = 8
+LANE_RUNS = 2
+NEAR_END_TARGET = 0.40
 
 # SUPPLIES
 # One source a block, so that energy is read by block. Bench sources, neighbours and the
@@ -41,6 +47,7 @@ SUPPLIES = [
     ("clock_predriver", "vdd_clk_pre"),
     ("clock_driver", "vdd_clk_drv"),
     ("pad_esd", "vdd_pad"),
+    ("wire_hold", "vdd_wire_hold"),
     ("rx_clock_receiver", "vdd_rx_clk"),
     ("rx_clock_divider", "vdd_rx_div"),
     ("phase_interpolator", "vdd_pi"),
@@ -68,11 +75,6 @@ def bits_to_pwl(bits, start, step, high, edge=40e-12):
     return "PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
 
 
-def lane_pattern():
-    prbs = measure.prbs7(CHECKED + FILL)
-    return [1, 0] * (PREAMBLE // 2) + list(prbs) + [1, 0] * (TAIL // 2)
-
-
 def code_bits(code, width):
     return [(code >> k) & 1 for k in range(width)]
 
@@ -92,7 +94,20 @@ def header(corner_dir):
         "Vmid mid 0 {half}",
     ]
     lines += [f"V{net} {net} 0 {{vdd}}" for _, net in SUPPLIES]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + start_controls()
+
+
+def start_controls():
+    # The lane starts settled. wire_hold holds both wires at their low level from reset, so the
+    # operating point leaves them there, and lets go as the clock starts. settle stays closed
+    # until the clock wire has reached its level.
+    release = FIRST_CLOCK
+    return (
+        f"Vwire_hold wire_hold_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)\n"
+        "Xwire_hold_buf wire_hold_src vss vss vdd_bench vdd_bench wire_hold sky130_fd_sc_hd__buf_2\n"
+        f"Vsettle settle_src 0 PWL(0 {{vdd}} {SETTLE_OPEN:.4e} {{vdd}} {SETTLE_OPEN + 50e-12:.4e} 0)\n"
+        "Xsettle_buf settle_src vss vss vdd_bench vdd_bench settle sky130_fd_sc_hd__buf_2\n"
+    )
 
 
 def tie(bit, rail):
@@ -125,6 +140,7 @@ def clock_wire():
         f"Xch_clk caq_near clk_tx_pad cbq_near caq_far clk_rx_pad cbq_far vss channel_ladder\n"
         + quiet
         + "Xesd_crx clk_rx_pad vdd_pad vss pad_esd\n"
+        "Xhold_clk clk_rx_pad wire_hold vdd_wire_hold vss wire_hold\n"
     )
 
 
@@ -150,7 +166,7 @@ def receiver_clocks(codes, vdd):
     return (
         data_sources
         + edge_sources
-        + "Xcrx clk_rx_pad rx_clk vdd_rx_clk vss rx_clock_receiver\n"
+        + "Xcrx clk_rx_pad settle vss rx_clk vdd_rx_clk vss rx_clock_receiver\n"
         "Xrdiv rx_clk ii qq iib qqb vdd_rx_div vss rx_clock_divider\n"
         f"Xpi_data ii qq iib qqb {data} vss dclk dclkb vdd_pi vss phase_interpolator\n"
         f"Xpi_edge ii qq iib qqb {edge} vss eclk eclkb vdd_pi vss phase_interpolator\n"
@@ -174,7 +190,7 @@ def receiver_data(pad):
     )
 
 
-def transmitter(bits, t0, vdd):
+def transmitter(bits, t0, vdd, post_static=False):
     words = len(bits) // WORD
     rtl = ""
     for k in range(WORD):
@@ -196,12 +212,14 @@ def transmitter(bits, t0, vdd):
             f"R{side}b {side}_near mid 100k\nXesd_{side} {side}_far vdd_bench vss pad_esd\n"
         )
     codes = " ".join(tie(b, "vdd_tx_drv") for b in code_bits(CODE_DEFAULT, 5))
+    # With its serializer inputs held the post tap stays static, and the near end shows the main tap alone.
+    post = "vss vss vss vss" if post_static else "s0 s1 s2 s3"
     return (
         "Xdiv tx_clk p0 p1 p2 p3 vdd_tx_div vss tx_clock_divider\n"
         + rtl
         + "Xret d0 d1 d2 d3 p0 p1 p2 p3 m0 m1 m2 m3 s0 s1 s2 s3 vdd_tx_ret vss tx_retimer\n"
         "Xser_main m0 m1 m2 m3 p0 p1 p2 p3 ser_main vdd_tx_ser vss tx_serializer\n"
-        "Xser_post s0 s1 s2 s3 p0 p1 p2 p3 ser_post vdd_tx_ser vss tx_serializer\n"
+        f"Xser_post {post} p0 p1 p2 p3 ser_post vdd_tx_ser vss tx_serializer\n"
         "Xpre_main ser_main up upb dn dnb vdd_tx_pre vss tx_predriver\n"
         "Xpre_post ser_post pup pupb pdn pdnb vdd_tx_pre vss tx_predriver\n"
         f"Xdrv up upb dn dnb pup pupb pdn pdnb {codes} tx_pad vdd_tx_drv vss sc_driver\n"
@@ -209,10 +227,14 @@ def transmitter(bits, t0, vdd):
         f"Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder\n"
         + neighbours
         + "Xesd_rx rx_pad vdd_pad vss pad_esd\n"
+        "Xhold_data rx_pad wire_hold vdd_wire_hold vss wire_hold\n"
     )
 
 
 # RUNS
+
+RUN_COSTS = []
+
 
 def run_deck(folder, name, body, stop, vectors, initial=""):
     folder.mkdir(parents=True, exist_ok=True)
@@ -230,14 +252,29 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
         + ".endc\n.end\n"
     )
     (folder / f"{name}.sp").write_text(deck)
+    started = clock.monotonic()
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not data.exists():
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time, which the profile below needs
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_COSTS.append((f"{folder.name}/{name}", usage.ru_utime + usage.ru_stime, clock.monotonic() - started, stop))
+    if process.returncode != 0 or not data.exists():
         sys.exit(f"lane: ngspice failed on {folder / name}.sp, see {name}.log")
     return measure.read_wrdata(data, [v.lower() for v in vectors])
 
 
 # CLOCK PATH AT EVERY CODE
+
+def slicer_stand_in(pad):
+    # The clock-path decks carry no data, so the slicers see a quiet pad a little above the
+    # reference. With both inputs on ref they resolved from metastability at every clock.
+    return (
+        f"Vquiet quiet_src 0 {{half+{SLICER_STAND_IN}}}\n"
+        f"Rquiet quiet_src {pad} 200\n"
+        f"Cquiet {pad} vss 150f\n"
+    )
+
 
 def clock_path_deck(corner_dir, codes, vdd):
     return (
@@ -245,11 +282,12 @@ def clock_path_deck(corner_dir, codes, vdd):
         + clock_source()
         + clock_wire()
         + receiver_clocks(codes, vdd)
-        + receiver_data("ref")
+        + slicer_stand_in("quiet_pad")
+        + receiver_data("quiet_pad")
     )
 
 
-def clock_phases(corner_dir, vdd):
+def clock_phases(corner_dir, vdd, pool=None):
     # Each run settles the clock wire once and then steps through its share of the codes.
     # A code is held for five PI periods and the clk and clkb rises of the last two are
     # kept, as a code step disturbs the PI's output for up to three periods.
@@ -272,8 +310,20 @@ def clock_phases(corner_dir, vdd):
             rows.append((code, *phases))
         return rows
 
-    with concurrent.futures.ThreadPoolExecutor(CODE_WORKERS) as pool:
-        return sorted(row for rows in pool.map(one, range(0, 64, 64 // CODE_WORKERS)) for row in rows)
+    if pool is None:
+        with concurrent.futures.ThreadPoolExecutor(CODE_WORKERS) as own:
+            return clock_phases(corner_dir, vdd, own)
+    return sorted(row for rows in pool.map(one, range(0, 64, 64 // CODE_WORKERS)) for row in rows)
+
+
+def choose_code(phases, centre):
+    """Data PI code whose clk and clkb rises both lie nearest the pad-eye centre, and the
+    sampling offset it predicts. phases holds (code, clk phase, clkb phase) in UI."""
+    if not phases:
+        raise ValueError("no clock phases to choose a code from")
+    code, clk, clkb = min(phases, key=lambda p: (max(abs(measure.wrap(p[1] - centre)), abs(measure.wrap(p[2] - centre))), p[0]))
+    predicted = (measure.wrap(clk - centre) + measure.wrap(clkb - centre)) / 2
+    return code, predicted
 
 
 # WHOLE LANE
@@ -302,9 +352,9 @@ def launch_deck(corner_dir, bits, t0, vdd):
     return (
         header(corner_dir)
         + clock_source()
-        + transmitter(bits, t0, vdd)
+        + transmitter(bits, t0, vdd, post_static=True)
         + clock_wire()
-        + "Cslicer_inputs rx_pad vss 20f\nCclock_input clk_rx_pad vss 5f\n"
+        + "Cslicer_inputs rx_pad vss 20f\nCclock_input clk_rx_pad vss 15f\n"
     )
 
 
@@ -354,90 +404,202 @@ def received_bits(time, waves, vdd):
     return [int(samples[k][n]) for n in range(len(instants)) for k in range(4)]
 
 
+# SPLIT PRBS7 BLOCK
+
+def lane_runs(parts):
+    """Patterns of the transistor runs that share the checked PRBS7 block.
+
+    Each run opens with its own 1010 preamble. A later run first repeats the HISTORY bits
+    before its share, unchecked, so every checked bit sees its true history. Each share is
+    followed by FILL more bits of the sequence, and the first run closes with the 1010 tail.
+    Returns a list of (bits, first checked index, checked count).
+    """
+    # equal run lengths: the first share is shorter by the tail and longer by the history
+    first_share = (CHECKED - (parts - 1) * (TAIL - HISTORY)) // parts if parts > 0 else 0
+    if first_share <= HISTORY:
+        raise ValueError(f"cannot split {CHECKED} bits into {parts} runs")
+    prbs = list(measure.prbs7(CHECKED + FILL))
+    preamble = [1, 0] * (PREAMBLE // 2)
+    later = first_share + TAIL - HISTORY
+    bounds = [0] + [first_share + later * k for k in range(parts - 1)] + [CHECKED]
+    runs = []
+    for index in range(parts):
+        first, last = bounds[index], bounds[index + 1]
+        lead = HISTORY if index else 0
+        bits = preamble + prbs[first - lead:last] + prbs[last:last + FILL]
+        if index == 0:
+            bits += [1, 0] * (TAIL // 2)
+        bits += [0] * (-len(bits) % WORD)
+        runs.append((bits, PREAMBLE + lead, last - first))
+    return runs
+
+
+def lane_pattern():
+    """The whole pattern as one run: preamble, checked block, fill and 1010 tail."""
+    return lane_runs(1)[0][0]
+
+
+def splice(pieces):
+    """One waveform from the checked spans of several runs, laid end to end.
+
+    pieces holds (time, value, start, count): the span of count UI from start is kept, with
+    a margin of one UI before the first. The result starts its first checked bit where the
+    first piece did.
+    """
+    times, values = [], []
+    at = pieces[0][2]
+    for index, (time, value, start, count) in enumerate(pieces):
+        begin = start - UI if index == 0 else start
+        stop = start + count * UI + (UI if index == len(pieces) - 1 else 0)
+        keep = (time >= begin) & (time < stop)
+        if not keep.any():
+            raise ValueError(f"piece {index} holds no samples from {begin:.4g} to {stop:.4g} s")
+        times.append(time[keep] - start + at)
+        values.append(value[keep])
+        at += count * UI
+    return np.concatenate(times), np.concatenate(values)
+
+
+# FIGURES
+
+def lane_figures(corner_dir, runs, results, code, t0, vdd):
+    """Figures of the transistor lane from the waveforms of its runs."""
+    figures = {"bit_errors": 0, "bits_checked": 0}
+    pieces, checked_bits, clock_edges = [], [], [[], []]
+    joules, energy_bits = {}, 0
+    start = None
+    for (bits, first, count), (time, waves) in zip(runs, results):
+        check_launch(time, waves, t0, vdd)
+        received = received_bits(time, waves, vdd)
+        sent = bits[first:first + count]
+        _, errors, compared = measure.align(sent, received, len(received))
+        figures["bit_errors"] += errors
+        figures["bits_checked"] += compared
+
+        # every run has the first run's timing, shifted by its own history bits
+        if start is None:
+            start, _ = pad_eye(time, waves["v(rx_pad)"], bits, first, count, t0, vdd)
+            run_start = start
+        else:
+            run_start = start + (first - runs[0][1]) * UI
+        pieces.append((time, waves["v(rx_pad)"], run_start, count))
+        checked_bits += sent
+        for k, name in enumerate(("v(dclk)", "v(dclkb)")):
+            edges = measure.rising_crossings(time, waves[name], vdd / 2, run_start)
+            clock_edges[k] += list(edges[edges < run_start + count * UI])
+
+        # energy over the whole words of the checked share, at the TX launch
+        energy_from = t0 + (first // WORD + 1) * WORD * UI
+        words = count // WORD - 1
+        energy_to = energy_from + words * WORD * UI
+        for block, net in SUPPLIES:
+            used = measure.energy(time, np.full_like(time, vdd), waves[f"i(v{net})"], energy_from, energy_to)
+            joules[block] = joules.get(block, 0.0) + used
+        energy_bits += words * WORD
+
+    time, pad = splice(pieces)
+    eye_start = pieces[0][2]
+    height, _, width, centre = measure.inner_eye(time, pad, eye_start, UI, checked_bits, vdd / 2)
+    first_eye, last_eye = measure.eye_drift(time, pad, eye_start, UI, checked_bits, vdd / 2)
+    eye_centre = (eye_start / UI + (centre if width else 0.5)) % 1.0
+    sampled = [measure.wrap(measure.phase_of(edges, UI) - eye_centre) for edges in clock_edges]
+    mean_prbs = measure.mean_offset(time, pad, eye_start, eye_start + len(checked_bits) * UI, vdd / 2)
+
+    # preamble and closing 1010 of the first run, which carries the tail
+    bits, first, count = runs[0]
+    time, waves = results[0]
+    pad = waves["v(rx_pad)"]
+    tail_from = start + (count + FILL + 8) * UI
+    tail_to = start + (count + FILL + TAIL) * UI
+    mean_preamble = measure.mean_offset(time, pad, start - 16 * UI, start, vdd / 2)
+    mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
+
+    figures.update({
+        "mean_offset_prbs_mv": mean_prbs * 1e3,
+        "mean_offset_1010_mv": mean_tail * 1e3,
+        "mean_offset_preamble_mv": mean_preamble * 1e3,
+        "preamble_settled_mv": (mean_preamble - mean_tail) * 1e3,
+        "pad_eye_height_mv": height * 1e3,
+        "pad_eye_width_ui": width,
+        "eye_first_mv": first_eye * 1e3,
+        "eye_last_mv": last_eye * 1e3,
+        "eye_drift_mv": (first_eye - last_eye) * 1e3,
+        "pi_code": code,
+        "sampling_offset_ui": sum(sampled) / 2,
+        "sampling_offset_clk_ui": sampled[0],
+        "sampling_offset_clkb_ui": sampled[1],
+    })
+    per_block = {block: used / energy_bits for block, used in joules.items()}
+    return figures, per_block
+
+
 def main():
     corner = env("SIGNOFF_CORNER")
     corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
     vdd = float(env("SIGNOFF_VDD"))
     (corner_dir / "kit_cells.spice").write_text(
         kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
-    bits = lane_pattern()
     t0 = FIRST_CLOCK + P0_DELAY
+    runs = lane_runs(LANE_RUNS)
 
-    # data launch: pad-eye centre against the 1 GHz source
-    short = bits[:PREAMBLE + 64]
+    # DATA LAUNCH AND CLOCK PATH
+    # The launch run holds the post tap static. It gives the main tap's near-end swing and the
+    # pad-eye centre against the 1 GHz source, and runs beside the code sweep.
+    short = runs[0][0][:PREAMBLE + 64]
     short += [0] * (-len(short) % WORD)
-    time, waves = run_lane(corner_dir, "launch", short, None, t0, vdd)
+    with concurrent.futures.ThreadPoolExecutor(CODE_WORKERS) as pool:
+        launch = pool.submit(run_lane, corner_dir, "launch", short, None, t0, vdd)
+        phases = clock_phases(corner_dir, vdd, pool)
+        time, waves = launch.result()
     check_launch(time, waves, t0, vdd)
     start, eye = pad_eye(time, waves["v(rx_pad)"], short, PREAMBLE, 64, t0, vdd)
     centre = (start / UI + eye["centre"]) % 1.0
     print(f"launch pad eye {eye['height'] * 1e3:.1f} mV {eye['width']:.3f} UI, centre phase {centre:.3f} UI")
-
-    # clock path: choose the code that centres both data slicers
-    phases = clock_phases(corner_dir, vdd)
-    choice = min(phases, key=lambda p: max(abs(measure.wrap(p[1] - centre)), abs(measure.wrap(p[2] - centre))))
-    code = choice[0]
-    predicted = (measure.wrap(choice[1] - centre) + measure.wrap(choice[2] - centre)) / 2
-    with open(corner_dir / "clock_phases.csv", "w") as table:
-        table.write("code,clk_phase_ui,clkb_phase_ui\n")
-        table.writelines(f"{c},{a:.4f},{b:.4f}\n" for c, a, b in phases)
-
-    # whole lane at the chosen code
-    time, waves = run_lane(corner_dir, "prbs", bits, code, t0, vdd)
-    check_launch(time, waves, t0, vdd)
-    received = received_bits(time, waves, vdd)
-    lag, errors, compared = measure.align(bits[PREAMBLE:PREAMBLE + CHECKED], received, len(received))
-
-    pad = waves["v(rx_pad)"]
-    start, eye = pad_eye(time, pad, bits, PREAMBLE, CHECKED, t0, vdd)
-    first, last = measure.eye_drift(time, pad, start, UI, bits[PREAMBLE:PREAMBLE + CHECKED], vdd / 2)
-    eye_centre = (start / UI + eye["centre"]) % 1.0
-    checked_from, checked_to = start, start + CHECKED * UI
-    clock_edges = [measure.rising_crossings(time, waves[name], vdd / 2, checked_from) for name in ("v(dclk)", "v(dclkb)")]
-    clock_edges = [e[e < checked_to] for e in clock_edges]
-    sampled = [measure.wrap(measure.phase_of(e, UI) - eye_centre) for e in clock_edges]
-    offset = sum(sampled) / 2
-
-    tail_from = start + (len(bits) - PREAMBLE - TAIL + 8) * UI
-    tail_to = start + (len(bits) - PREAMBLE) * UI
-    mean_prbs = measure.mean_offset(time, pad, checked_from, checked_to, vdd / 2)
-    mean_preamble = measure.mean_offset(time, pad, checked_from - 16 * UI, checked_from, vdd / 2)
-    mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
 
     # Last 16 preamble bits at the near end. Each level is read 0.1 UI ahead of the next
     # crossing, because the near-end edge starts some 80 ps before it crosses VDD/2.
     preamble_end = start - 2 * UI
     near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 0.1 * UI)
 
-    # energy over whole words of the checked block, at the TX launch
-    energy_from = t0 + (PREAMBLE // WORD + 1) * WORD * UI
-    energy_to = energy_from + 32 * WORD * UI
-    per_block = {}
-    for block, net in SUPPLIES:
-        joules = measure.energy(time, np.full_like(time, vdd), waves[f"i(v{net})"], energy_from, energy_to)
-        per_block[block] = per_block.get(block, 0.0) + joules / 128
-    total = sum(per_block.values())
+    code, predicted = choose_code(phases, centre)
+    with open(corner_dir / "clock_phases.csv", "w") as table:
+        table.write("code,clk_phase_ui,clkb_phase_ui\n")
+        table.writelines(f"{c},{a:.4f},{b:.4f}\n" for c, a, b in phases)
 
-    print(f"corner {corner}, pi code {code}, lag {lag}")
-    print(f"bit_errors = {errors}")
-    print(f"bits_checked = {compared}")
-    print(f"mean_offset_prbs_mv = {mean_prbs * 1e3:.2f}")
-    print(f"mean_offset_1010_mv = {mean_tail * 1e3:.2f}")
-    print(f"mean_offset_preamble_mv = {mean_preamble * 1e3:.2f}")
-    print(f"pad_eye_height_mv = {eye['height'] * 1e3:.1f}")
-    print(f"pad_eye_width_ui = {eye['width']:.3f}")
-    print(f"eye_first_mv = {first * 1e3:.1f}")
-    print(f"eye_last_mv = {last * 1e3:.1f}")
-    print(f"eye_drift_mv = {(first - last) * 1e3:.2f}")
-    print(f"near_end_swing_mv = {near_swing * 1e3:.1f}")
-    print(f"pi_code = {code}")
-    print(f"sampling_offset_ui = {offset:.4f}")
-    print(f"sampling_offset_clk_ui = {sampled[0]:.4f}")
-    print(f"sampling_offset_clkb_ui = {sampled[1]:.4f}")
-    print(f"sampling_offset_predicted_ui = {predicted:.4f}")
-    print(f"sampling_offset_error_ui = {offset - predicted:.4f}")
+    # WHOLE LANE
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, code, t0, vdd)
+                for index, (bits, _, _) in enumerate(runs)]
+        results = [job.result() for job in jobs]
+    figures, per_block = lane_figures(corner_dir, runs, results, code, t0, vdd)
+    figures["near_end_swing_mv"] = near_swing * 1e3
+    figures["sampling_offset_predicted_ui"] = predicted
+    figures["sampling_offset_error_ui"] = figures["sampling_offset_ui"] - predicted
+
+    # CPU
+    lane_cpu = sum(cpu for name, cpu, _, _ in RUN_COSTS if name.startswith("prbs"))
+    lane_bits = sum(len(bits) for bits, _, _ in runs)
+    for name, cpu, wall, stop in RUN_COSTS:
+        print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns")
+
+    print(f"corner {corner}, pi code {code}, lane runs {len(runs)}")
+    for name in ("bit_errors", "bits_checked", "pi_code"):
+        print(f"{name} = {figures[name]}")
+    for name in ("mean_offset_prbs_mv", "mean_offset_1010_mv", "mean_offset_preamble_mv", "preamble_settled_mv",
+                 "eye_first_mv", "eye_last_mv", "eye_drift_mv"):
+        print(f"{name} = {figures[name]:.2f}")
+    print(f"pad_eye_height_mv = {figures['pad_eye_height_mv']:.1f}")
+    print(f"pad_eye_width_ui = {figures['pad_eye_width_ui']:.3f}")
+    print(f"near_end_swing_mv = {figures['near_end_swing_mv']:.1f}")
+    print(f"near_end_swing_target_mv = {NEAR_END_TARGET * 1e3:.0f}")
+    for name in ("sampling_offset_ui", "sampling_offset_clk_ui", "sampling_offset_clkb_ui",
+                 "sampling_offset_predicted_ui", "sampling_offset_error_ui"):
+        print(f"{name} = {figures[name]:.4f}")
     for block, joules in per_block.items():
         print(f"energy_{block}_pj = {joules * 1e12:.3f}")
-    print(f"energy_pj_per_bit = {total * 1e12:.3f}")
+    print(f"energy_pj_per_bit = {sum(per_block.values()) * 1e12:.3f}")
+    print(f"cpu_seconds = {child_cpu_seconds():.0f}")
+    print(f"cpu_seconds_per_bit = {lane_cpu / lane_bits:.2f}")
 
 
 def run_model():

@@ -23,8 +23,14 @@ Vclock source 0 pulse({mid-swing/2} {mid+swing/2} 0.2n 250p 250p {period/2-250p}
 Rsource source pad 200
 Cpad pad 0 150f
 
+* RECEIVER CONTROLS
+* settle is closed from the start and opens before the measured periods, hold stays low
+Vsettle settle_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
+Rsettle settle_src settle 1k
+Rhold hold 0 1k
+
 * CLOCK PATH
-Xreceiver pad rx_out vdd_rx 0 rx_clock_receiver
+Xreceiver pad settle hold rx_out vdd_rx 0 rx_clock_receiver
 Xdivider rx_out i q ib qb vdd_div 0 rx_clock_divider
 .ic v(xdivider.master)=0 v(xdivider.master_x)={vdd} v(xdivider.slave)={vdd} v(xdivider.slave_x)=0
 

@@ -1,25 +1,48 @@
-.subckt rx_clock_receiver in out vdd vss
+.subckt rx_clock_receiver in settle hold out vdd vss
 
-* MID-RAIL REFERENCE
-* A plain inverter trip point moves about +50 mV at slow and -40 mV at fast against VDD/2,
-* mostly with temperature, so the input is compared with a resistive tap instead.
-Xref_top vdd ref vss sky130_fd_pr__res_high_po_0p35 l=40 $ equal pair, long for a few uA
-Xref_bot ref vss vss sky130_fd_pr__res_high_po_0p35 l=40
-Xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ holds ref against tail kickback
+* COUPLING
+Xcouple in bias sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 160 fF, 8x the inverter gate load
+Cw_in in vss 3f $ est. wire, bottom plate on the pad side
 
-* INPUT AMPLIFIER
-Xamp_in_n amp_out in tail_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input pair, gate load under 10 fF
-Xamp_ref_n amp_bias ref tail_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xamp_in_p amp_out in tail_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x n for a mid-rail bias point
-Xamp_ref_p amp_bias ref tail_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail_n tail_n amp_bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased from the reference branch
-Xtail_p tail_p amp_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* INPUT INVERTER
+Xamp_p amp bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n for a mid-rail trip
+Xamp_n amp bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_bias bias vss 2f $ est. wire
+Cw_amp amp vss 2f $ est. wire
 
-* GAIN STAGES
-Xgain1_p mid amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small first load on amp_out
-Xgain1_n mid amp_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xgain2_p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the divider clock pins
-Xgain2_n out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* TRIP-POINT REPLICA
+* The feedback resistor is fed from a shorted copy of the input inverter, not from its
+* own output. Fed from the output, the averaging of a rail-to-rail square wave pulled
+* the duty cycle to the trip point over VDD (44% at 600 mVpp, typical).
+Xreplica_p replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the input inverter
+Xreplica_n replica replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_replica replica vss 1f $ est. wire
+
+* FEEDBACK
+* The hold switch sits at the quiet replica end. Next to bias it saw the whole clock
+* swing and rectified it, which moved bias 70 mV off the trip point at 600 mVpp.
+Xhold_n replica hold_b feedback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for low leakage
+Xhold_p replica hold feedback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfeedback feedback bias vss sky130_fd_pr__res_high_po_0p35 l=330 $ about 300 kohm, 50 ns with the coupling cap
+
+* SETTLE SWITCH
+* The switch is wide and carries a poly resistor in series, so the few kilohms stay linear.
+* A bare transmission gate rectified the coupling current and moved the duty cycle to 34%.
+Xsettle_n replica settle settle_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well under the series resistor
+Xsettle_p replica settle_b settle_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsettle_r settle_mid bias vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ about 3 kohm with its head
+
+* CONTROL INVERTERS
+Xsettle_inv_p settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, quasi-static controls
+Xsettle_inv_n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_inv_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhold_inv_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RESTORING STAGES
+Xgain_p mid amp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ trips below the amplifier, where its output swing is centred
+Xgain_n mid amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrive_p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the divider clock pins
+Xdrive_n out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Cw_mid mid vss 1f $ est. wire
 Cw_out out vss 3f $ est. wire
 

@@ -81,10 +81,20 @@ def test_bad_waveforms_fail(case):
 def test_bit_errors_found_at_best_alignment():
     sent = [bool(int(b)) for b in demux.PATTERN]
     received = sent[5:37]
-    assert demux.count_bit_errors(received, sent) == (0, 5)
+    assert demux.align_bits(received, sent) == (0, 5)
     received[3] = not received[3]
     received[20] = not received[20]
-    assert demux.count_bit_errors(received, sent) == (2, 5)
+    assert demux.align_bits(received, sent) == (2, 5)
+    assert demux.align_bits(sent[:40], sent) == (0, 0)
+    assert demux.align_bits(sent[24:], sent) == (0, 24)
+
+
+@pytest.mark.parametrize("case", ["short", "long", "not_bits"])
+def test_bad_bit_streams_fail(case):
+    sent = [int(b) for b in demux.PATTERN]
+    received = {"short": sent[:10], "long": sent + sent[:4], "not_bits": [2] * 32}[case]
+    with pytest.raises((demux.MeasureError, ValueError)):
+        demux.align_bits(received, sent)
 
 
 def test_window_picks_its_own_edges():
@@ -162,16 +172,36 @@ def test_clock_edges_where_asked():
         assert np.diff(rises) == pytest.approx(2e-9, abs=1e-12)
 
 
-@pytest.mark.parametrize("case", ["missing", "columns", "stopped"])
+def write_wrdata(path, names, table):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *names]) + "\n")
+        np.savetxt(handle, table)
+
+
+def test_result_file_read_by_name(tmp_path):
+    path = tmp_path / "waves.txt"
+    time = np.arange(0, 10e-9, 1e-12)
+    write_wrdata(path, ["v(b)", "v(a)"], np.column_stack([time, np.ones_like(time), 2 * time]))
+    read_time, columns = demux.read_waves(str(path), ["v(a)", "v(b)"], time[-1])
+    assert read_time[-1] == pytest.approx(time[-1])
+    assert columns["v(a)"][-1] == pytest.approx(2 * time[-1])
+    assert columns["v(b)"][-1] == 1.0
+
+
+@pytest.mark.parametrize("case", ["missing", "columns", "stopped", "garbled"])
 def test_bad_result_files_fail(tmp_path, case):
     path = tmp_path / "waves.txt"
     time = np.arange(0, 10e-9, 1e-12)
-    table = np.column_stack([time, np.zeros_like(time), time, np.ones_like(time)])
+    table = np.column_stack([time, np.zeros_like(time), np.ones_like(time)])
+    names = ["v(a)", "v(b)"]
     if case == "columns":
-        table = table[:, :2]
+        names = ["v(a)", "v(c)"]
     elif case == "stopped":
         table = table[: time.size // 2]
     if case != "missing":
-        np.savetxt(path, table)
-    with pytest.raises(demux.MeasureError):
-        demux.load_columns(str(path), ["v(a)", "v(b)"], time[-1])
+        write_wrdata(path, names, table)
+    if case == "garbled":
+        with open(path, "a") as handle:
+            handle.write("1e-8 0.5\n")
+    with pytest.raises((demux.MeasureError, ValueError, OSError)):
+        demux.read_waves(str(path), ["v(a)", "v(b)"], time[-1])

@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from kit import child_cpu_seconds, kit_cells  # noqa: E402
+
+CODES = 64
+FULL_PERIOD = 2e-9
+HALF_PERIOD = 4e-9
+FIRST_EDGE = 0.5e-9
+SETTLE_PERIODS = 5
+WATCH_PERIODS = 4
+# A hold of a whole number of periods plus an eighth moves each code change an eighth of a
+# period against the inputs, so the steps meet every phase of the update strobe.
+FULL_HOLD_PERIODS = 5.125
+HALF_HOLD_PERIODS = 3.125
+WORKERS = 2
+INPUT_EDGE = 40e-12
+SLICER_OFFSET = 0.03
+KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2")
+
+# Input drivers: a kit clock buffer and wire on each phase. The divider's own buffer rise and
+# fall (20 to 80 %) into two interpolators at each corner, measured once behind the clock
+# receiver, and the edges this driver gives the interpolator alone.
+INPUT_LOAD = "12f"
+DIVIDER_EDGES_PS = {"typical": (46, 39), "slow": (75, 62), "fast": (35, 29)}
+
+EDGE_NAMES = ("clk_rise", "clk_fall", "clkb_rise", "clkb_fall")
+SAMPLING_EDGES = ("clk_rise", "clkb_rise")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def code_bits(code):
+    return [(code >> k) & 1 for k in range(6)]
+
+
+# SWEEPS
+
+def sweep(codes, period, hold_periods):
+    """Code change instants of a sweep: the first code from time zero, each later one a hold apart."""
+    settle = FIRST_EDGE + SETTLE_PERIODS * period
+    changes = [0.0] + [settle + k * hold_periods * period for k in range(len(codes) - 1)]
+    stop = changes[-1] + hold_periods * period
+    return changes, stop
+
+
+def code_sources(codes, changes, vdd):
+    text = ""
+    for bit in range(6):
+        points = [(0.0, vdd * code_bits(codes[0])[bit])]
+        for code, previous, at in zip(codes[1:], codes[:-1], changes[1:]):
+            old, new = code_bits(previous)[bit], code_bits(code)[bit]
+            if old != new:
+                points += [(at, vdd * old), (at + INPUT_EDGE, vdd * new)]
+        pwl = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+        text += (f"Vcode{bit} code{bit}_src 0 PWL({pwl})\n"
+                 f"Xcode_buffer{bit} code{bit}_src 0 0 vdd_bench vdd_bench code{bit} sky130_fd_sc_hd__buf_2\n")
+    return text
+
+
+def phase_sources(period):
+    text = ""
+    for name, quarter in (("i", 0), ("q", 1), ("ib", 2), ("qb", 3)):
+        delay = FIRST_EDGE + quarter * period / 4 - INPUT_EDGE / 2
+        width = period / 2 - INPUT_EDGE
+        text += (f"V{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.5e} {INPUT_EDGE:.3e} {INPUT_EDGE:.3e} "
+                 f"{width:.5e} {period:.5e})\n"
+                 f"X{name}_buffer {name}_src 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__clkbuf_1\n"
+                 f"Cw_{name} {name} 0 {INPUT_LOAD} $ est. wire and the second interpolator\n")
+    return text
+
+
+def build_deck(header, netlist, codes, changes, stop, period, half_speed, vdd):
+    half = "{vdd}" if half_speed else "0"
+    return f"""phase interpolator bench
+.include {header}
+.include kit_cells.spice
+.include {netlist}
+
+* SUPPLIES
+Vbench vdd_bench 0 {{vdd}}
+Vpi vdd_pi 0 {{vdd}}
+Vload vdd_load 0 {{vdd}}
+Vref ref 0 {{vdd/2}}
+Vdata data 0 {{vdd/2+{SLICER_OFFSET}}}
+
+* PHASES
+{phase_sources(period)}
+* CODES
+{code_sources(codes, changes, vdd)}Vhalf half_src 0 {half}
+Xhalf_buffer half_src 0 0 vdd_bench vdd_bench half_speed sky130_fd_sc_hd__buf_2
+
+* INTERPOLATOR
+Xpi i q ib qb code0 code1 code2 code3 code4 code5 half_speed clk clkb vdd_pi 0 phase_interpolator
+
+* LOADS
+* The slicers see a fixed 30 mV, since a slicer resolving from zero at every clock only slows the solver.
+Xslicer_even data ref clk even even_b vdd_load 0 slicer
+Xslicer_odd data ref clkb odd odd_b vdd_load 0 slicer
+Xdemux even odd clk clkb lane_clk q0 q1 q2 q3 vdd_load vdd_load 0 rx_demux
+Clane_clk lane_clk 0 20f
+.ic v(xdemux.lane_div)=0
+
+.options klu minbreak=1e-13
+.tran 5p {stop:.5e} 0 20p
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata waves.txt v(i) v(clk) v(clkb) i(vpi)
+.endc
+.end
+"""
+
+
+def simulate(folder, header, netlist, codes, changes, stop, period, half_speed, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
+    (folder / "pi.sp").write_text(build_deck(header, netlist, codes, changes, stop, period, half_speed, vdd))
+    data = folder / "waves.txt"
+    if data.exists():
+        data.unlink()
+    with open(folder / "pi.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "pi.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not data.exists():
+        raise MeasureError(f"ngspice failed on {folder / 'pi.sp'}, see pi.log")
+    time, waves = measure.read_wrdata(data, ["v(i)", "v(clk)", "v(clkb)", "i(vpi)"])
+    if time[-1] < stop - 1e-12:
+        raise MeasureError(f"{folder.name}: simulation stopped at {time[-1] * 1e9:.3f} ns")
+    return time, waves
+
+
+# MEASUREMENT
+
+def output_edges(time, waves, vdd):
+    return {
+        "clk_rise": measure.crossings(time, waves["v(clk)"], vdd / 2, +1),
+        "clk_fall": measure.crossings(time, waves["v(clk)"], vdd / 2, -1),
+        "clkb_rise": measure.crossings(time, waves["v(clkb)"], vdd / 2, +1),
+        "clkb_fall": measure.crossings(time, waves["v(clkb)"], vdd / 2, -1),
+    }
+
+
+def reference_start(time, i_wave, period, vdd):
+    """Time of the first i rise, from all i rises on the nominal grid."""
+    rises = measure.crossings(time, i_wave, vdd / 2, +1)
+    rises = rises[rises > FIRST_EDGE + period]
+    if rises.size < 3:
+        raise MeasureError("the i input does not toggle")
+    index = np.round((rises - FIRST_EDGE) / period)
+    offsets = rises - FIRST_EDGE - index * period
+    if np.ptp(offsets) > 0.01 * period:
+        raise MeasureError("the i input is not periodic")
+    return FIRST_EDGE + float(np.mean(offsets))
+
+
+def settled_phases(edges, changes, stop, period, hold_periods):
+    """Phase (in periods, against the i rise) of each edge kind in the last whole period of every
+    code's hold."""
+    phases = {}
+    for name, instants in edges.items():
+        values = []
+        for index, start in enumerate(changes):
+            end = changes[index + 1] if index + 1 < len(changes) else stop
+            window = instants[(instants >= end - period) & (instants < end)]
+            if window.size != 1:
+                raise MeasureError(f"{window.size} {name} edges in the last period of code "
+                                   f"{index} of the sweep, expected 1")
+            values.append(float(window[0]))
+        phases[name] = np.array(values)
+    return phases
+
+
+def code_steps(phases, period, direction):
+    """Steps in seconds between neighbouring codes of a sweep that visits every code once and
+    returns to its first. Each step is taken the short way round, and the steps must add up to
+    exactly one period."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size != CODES + 1:
+        raise MeasureError(f"{phases.size} settled phases, expected {CODES + 1}")
+    steps = direction * measure.wrap(np.diff(phases)) * period
+    turn = steps.sum() / period
+    if abs(turn - 1) > 0.01:
+        raise MeasureError(f"the steps add up to {turn:.3f} periods, not one")
+    return steps
+
+
+def disturbance(edges, settled, changes, t_ref, period):
+    """Largest distance of an edge from its settled place in the watched periods after each
+    code change, in seconds. A lost or added edge counts as a whole period."""
+    worst = 0.0
+    where = None
+    for name, instants in edges.items():
+        for index in range(1, len(changes)):
+            start = changes[index]
+            phase = (settled[name][index] - t_ref) / period
+            first = np.ceil((start - t_ref) / period - phase)
+            for k in range(WATCH_PERIODS):
+                expected = t_ref + (first + k + phase) * period
+                near = instants[(instants > expected - period / 2) & (instants <= expected + period / 2)]
+                distance = period if near.size != 1 else abs(near[0] - expected)
+                if distance > worst:
+                    worst, where = distance, (name, index, k, near.size)
+    return worst, where
+
+
+def check_settled(phases, period, tolerance=0.02):
+    """The settled phase of each code must agree between the sweeps that visit it."""
+    worst = 0.0
+    for first, second in phases:
+        worst = max(worst, abs(measure.wrap(first - second)) * period)
+    if worst > tolerance * period:
+        raise MeasureError(f"settled phases of the same code differ by {worst * 1e12:.1f} ps")
+    return worst
+
+
+# RUNS
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def header_vdd(header):
+    with open(header) as text:
+        for line in text:
+            words = line.replace("=", " ").split()
+            if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+                return float(words[2])
+    raise MeasureError("no .param vdd in the header")
+
+
+def run_sweep(args):
+    folder, header, netlist, codes, period, hold_periods, half_speed, vdd = args
+    changes, stop = sweep(codes, period, hold_periods)
+    time, waves = simulate(folder, header, netlist, codes, changes, stop, period, half_speed, vdd)
+    edges = output_edges(time, waves, vdd)
+    t_ref = reference_start(time, waves["v(i)"], period, vdd)
+    settled = settled_phases(edges, changes, stop, period, hold_periods)
+    span = time >= changes[1] if len(changes) > 1 else time >= 0
+    power = -vdd * float(np.mean(waves["i(vpi)"][span]))
+    return changes, edges, settled, t_ref, power
+
+
+def main():
+    try:
+        header = os.path.abspath(env("SIGNOFF_HEADER"))
+        netlist = os.path.abspath(env("SIGNOFF_NETLIST"))
+        folder = pathlib.Path(os.path.abspath(env("SIGNOFF_DIR")))
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        vdd = header_vdd(header)
+
+        up = list(range(CODES)) + [0]
+        down = [0] + list(range(CODES - 1, 0, -1)) + [0]
+        middle = CODES // 2
+        full_runs = [
+            (folder / "full_up", header, netlist, up, FULL_PERIOD, FULL_HOLD_PERIODS, False, vdd),
+            (folder / "full_down", header, netlist, down, FULL_PERIOD, FULL_HOLD_PERIODS, False, vdd),
+        ]
+        half_runs = [
+            (folder / "half_low", header, netlist, up[:middle + 1], HALF_PERIOD, HALF_HOLD_PERIODS, True, vdd),
+            (folder / "half_high", header, netlist, up[middle:], HALF_PERIOD, HALF_HOLD_PERIODS, True, vdd),
+        ]
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            full = list(pool.map(run_sweep, full_runs))
+            half = list(pool.map(run_sweep, half_runs))
+
+        # full speed: steps from both sweeps, disturbance over every change of both
+        steps_full = []
+        worst_disturbance, worst_where = 0.0, None
+        for (changes, edges, settled, t_ref, _), direction, run in zip(full, (1, -1), ("up", "down")):
+            for name in SAMPLING_EDGES:
+                steps_full.append(code_steps((settled[name] - t_ref) / FULL_PERIOD, FULL_PERIOD, direction))
+            distance, where = disturbance(edges, settled, changes, t_ref, FULL_PERIOD)
+            if distance > worst_disturbance:
+                worst_disturbance, worst_where = distance, (run,) + where
+        up_phases = {name: (full[0][2][name] - full[0][3]) / FULL_PERIOD for name in SAMPLING_EDGES}
+        down_phases = {name: (full[1][2][name] - full[1][3]) / FULL_PERIOD for name in SAMPLING_EDGES}
+        pairs = []
+        for name in SAMPLING_EDGES:
+            for code in range(CODES):
+                pairs.append((up_phases[name][code], down_phases[name][(CODES - code) % CODES]))
+        agreement = check_settled(pairs, FULL_PERIOD)
+
+        # half speed: the two runs share code 32
+        steps_half = []
+        for name in SAMPLING_EDGES:
+            low = (half[0][2][name] - half[0][3]) / HALF_PERIOD
+            high = (half[1][2][name] - half[1][3]) / HALF_PERIOD
+            phases = np.concatenate([low, high[1:]])
+            steps_half.append(code_steps(phases, HALF_PERIOD, 1))
+    except (MeasureError, ValueError) as problem:
+        print(f"pi bench: {problem}", file=sys.stderr)
+        return 1
+
+    steps_full = np.concatenate(steps_full)
+    steps_half = np.concatenate(steps_half)
+    if worst_where is not None:
+        run, name, index, k, count = worst_where
+        print(f"# largest disturbance: {run} sweep, {name}, change {index}, period {k + 1} after it, "
+              f"{count} edge(s) in its window")
+    print(f"# input edges of the divider at {corner or 'this corner'}: "
+          f"{DIVIDER_EDGES_PS.get(corner, ('?', '?'))} ps rise and fall")
+    print(f"# settled phases of the up and down sweeps agree within {agreement * 1e12:.2f} ps")
+    print(f"# interpolator supply power {full[0][4] * 1e6:.0f} uW at 500 MHz, {half[0][4] * 1e6:.0f} uW at 250 MHz")
+    print(f"min_step_full_ps = {steps_full.min() * 1e12:.2f}")
+    print(f"max_step_full_ps = {steps_full.max() * 1e12:.2f}")
+    print(f"min_step_half_ps = {steps_half.min() * 1e12:.2f}")
+    print(f"max_step_half_ps = {steps_half.max() * 1e12:.2f}")
+    print(f"step_disturbance_ps = {worst_disturbance * 1e12:.2f}")
+    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

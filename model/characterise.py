@@ -1,0 +1,319 @@
+import concurrent.futures
+import importlib
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from model import eye, pulse
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+import kit  # noqa: E402
+import lane  # noqa: E402
+import measure  # noqa: E402
+
+UI = lane.UI
+PHASES = pulse.PHASES
+STEPS = PHASES * eye.UPSAMPLE
+SCAN_CODES = [7, 9, 11, 13, 15]
+DEFAULT_CODE = 11
+EDGE_OFFSET = 16
+JITTER_RMS_UI = 0.015
+DRIFT_UI_PER_US = 0.01
+SLICER_RANDOM_OFFSET = 0.040      # the specification's 3 sigma bound, applied as a static offset of either sign
+TARGET = 1e-12
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+CLOCK_CHUNKS = 2
+DITHER_WORDS = 10000
+LANES = 16
+INTERIOR_LANE = 7
+PRBS_BLOCKS = [(0, 96)]
+LANE_NEIGHBOUR_SEEDS = {"na": 0x35, "nb": 0x5A}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# BLOCK RUNS
+
+def block_runs(corner_dir, vdd):
+    """Launch, clock-path and driver runs at the corner, side by side."""
+    t0 = lane.FIRST_CLOCK + lane.P0_DELAY
+    chunk = -(-64 // CLOCK_CHUNKS)
+    jobs = {}
+    for index, (first, count) in enumerate(PRBS_BLOCKS):
+        bits, neighbours = pulse.launch_patterns(first, count)
+        jobs[f"launch{index}"] = (pulse.run_launch, corner_dir, f"launch{index}", bits, neighbours, t0, vdd)
+    for index in range(CLOCK_CHUNKS):
+        codes = list(range(index * chunk, min(64, (index + 1) * chunk)))
+        jobs[f"clock{index}"] = (pulse.clock_phases, corner_dir, f"clock{index}", codes, vdd)
+    jobs["driver"] = (pulse.driver_swings, corner_dir, "driver", SCAN_CODES, vdd)
+    slicer = slicer_module()
+    if slicer is not None:
+        jobs["slicer"] = (slicer.characterise, corner_dir / "slicer", os.environ["SIGNOFF_HEADER"],
+                          os.environ["SIGNOFF_NETLIST"], vdd)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
+        for name, future in futures.items():
+            results[name] = future.result()
+
+    records = []
+    for index, (first, count) in enumerate(PRBS_BLOCKS):
+        bits, neighbours = pulse.launch_patterns(first, count)
+        time, waves = results[f"launch{index}"]
+        records.append(pulse.Record(time, waves, t0, np.array(bits), neighbours, pulse.PREAMBLE + 8))
+    table = sorted(row for index in range(CLOCK_CHUNKS) for row in results[f"clock{index}"])
+    if [row[0] for row in table] != list(range(64)):
+        raise ModelError("the clock-path sweep lost codes")
+    return records, table, results["driver"], results.get("slicer")
+
+
+def slicer_module():
+    try:
+        module = importlib.import_module("slicer")
+    except ImportError:
+        return None
+    return module if hasattr(module, "characterise") else None
+
+
+def loop_module():
+    try:
+        return importlib.import_module("model.loop")
+    except ImportError:
+        return None
+
+
+# PULSES AND EYES
+
+def bus_sources(pulses, records, scale):
+    """Victim and aggressors of a bus lane on the fine grid, the aggressors moved to launch with the victim."""
+    data_delay = pulse.near_end_delay(records, "v(tx_pad)", "data")
+    victim = eye.Source(eye.upsample(pulses.responses["data"]) * scale, pulses.first["data"] * STEPS)
+    aggressors = {}
+    for side in ("na", "nb"):
+        # a neighbour lane launches its bit n with the victim's bit n
+        own_delay = pulse.near_end_delay(records, f"v({side}_near)", side)
+        start = pulses.first[side] * STEPS + int(round((data_delay - own_delay) * STEPS))
+        aggressors[side] = eye.Source(eye.upsample(pulses.responses[side]) * scale, start)
+    return victim, aggressors, data_delay
+
+
+def lane_eye(victim, aggressors, mean, threshold_offsets):
+    """Width at TARGET with jitter, its centre, and the inner height, for the worst threshold offset."""
+    peak = victim.start + int(np.argmax(victim.response))
+    positions = np.arange(peak - STEPS, peak + STEPS)
+    stat = eye.statistical_eye(victim, list(aggressors), mean, STEPS, positions)
+    worst = None
+    for offset in threshold_offsets:
+        ratio = eye.with_jitter(eye.error_ratio(stat, offset), JITTER_RMS_UI * STEPS)
+        width, centre = eye.opening(ratio, TARGET, STEPS)
+        if centre is None:
+            # a closed eye is centred on its lowest error ratio
+            centre = float(np.argmin(ratio))
+        if worst is None or width < worst["width"]:
+            worst = {"width": width, "ratio": ratio, "offset": offset, "centre": positions[0] + centre}
+    worst["height"] = eye.inner_height(stat, TARGET)
+    worst["positions"] = positions
+    return worst
+
+
+def pi_losses(table):
+    """Spread of the data sampling instant around the edge-locked point, over codes and both clocks (UI)."""
+    errors = []
+    for code, clk, clkb in table:
+        edge = table[(code + EDGE_OFFSET) % 64]
+        edge_mean = edge[1] + measure.wrap(edge[2] - edge[1]) / 2
+        for phase in (clk, clkb):
+            errors.append(measure.wrap(phase + 0.5 - edge_mean))
+    return max(errors) - min(errors)
+
+
+def pi_phases(table, centre):
+    phases = []
+    for code, clk, clkb in table:
+        phases.append((measure.wrap(clk - centre) + measure.wrap(clkb - centre)) / 2)
+    return [float(measure.wrap(p)) for p in phases]
+
+
+# MODEL
+
+def characterise(corner_dir, vdd, corner):
+    corner_dir = pathlib.Path(corner_dir).resolve()
+    corner_dir.mkdir(parents=True, exist_ok=True)
+    (corner_dir / "kit_cells.spice").write_text(
+        kit.kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
+    notes = []
+
+    records, table, swings, slicer = block_runs(corner_dir, vdd)
+    pulses = pulse.least_squares(records, "v(rx_pad)", vdd)
+    data_cursor = pulses.extras["data_cursor"]
+    mean = eye.upsample_periodic(pulses.mean)
+
+    systematic = 0.0
+    if slicer is None:
+        notes.append("slicer bench not available, systematic slicer offset taken as 0 mV")
+    else:
+        systematic = float(slicer["offset_mv"]) * 1e-3
+    offsets = [systematic - SLICER_RANDOM_OFFSET, systematic + SLICER_RANDOM_OFFSET]
+
+    # eyes at each pre-charge code, the response scaled by the settled swing
+    eyes, edge_gain = {}, {}
+    for code in SCAN_CODES:
+        scale = swings[code] / swings[DEFAULT_CODE]
+        victim, aggressors, data_delay = bus_sources(pulses, records, scale)
+        interior = lane_eye(victim, aggressors.values(), mean, offsets)
+        nominal = lane_eye(victim, aggressors.values(), mean, [systematic])
+        edges = [lane_eye(victim, [aggressors[side]], mean, offsets)["width"] for side in aggressors]
+        eyes[code] = {"interior": interior, "nominal": nominal}
+        edge_gain[code] = min(edges) - interior["width"]
+        if nominal["width"] == 0:
+            notes.append(f"the eye at pre-charge code {code} is closed at {TARGET:g}")
+
+    reference = eyes[DEFAULT_CODE]["nominal"]["centre"]
+    centre_phase = ((pulses.t0 / UI) + reference / STEPS) % 1.0
+    pi_phase = pi_phases(table, centre_phase)
+    inl = pi_losses(table)
+
+    best_code = max(SCAN_CODES, key=lambda code: (eyes[code]["interior"]["width"], -abs(code - DEFAULT_CODE)))
+    before_dither = eyes[best_code]["interior"]["width"] - inl
+
+    result = {
+        "corner": corner, "vdd": vdd, "pulses": pulses, "records": records, "table": table,
+        "swings": swings, "eyes": eyes, "edge_gain": edge_gain, "pi_phase": pi_phase, "inl": inl,
+        "best_code": best_code, "before_dither": before_dither, "dither": None, "relock": None,
+        "offsets": offsets, "systematic": systematic, "notes": notes, "data_cursor": data_cursor,
+        "centre_phase": centre_phase, "slicer": slicer, "corner_dir": corner_dir,
+    }
+
+    loop = loop_module()
+    if loop is None or not hasattr(loop, "loop_dither"):
+        notes.append("loop model not available, loop dither and relock left out")
+    else:
+        if before_dither > 0:
+            result["dither"] = loop.loop_dither(loop.GAIN_P, loop.GAIN_I, DRIFT_UI_PER_US, JITTER_RMS_UI,
+                                                before_dither, DITHER_WORDS, seed=1)
+        else:
+            notes.append("the eye is closed before loop dither, so dither is not run")
+        result["relock"] = loop.relock_after_idle(model_file(result), idle_us=10.0, drift_ui=0.1, seed=1)
+    result["width"] = before_dither - (2 * result["dither"]["peak_ui"] if result["dither"] else 0.0)
+    return result
+
+
+def lane_eye_height_mv(model, bits, first, count, code=DEFAULT_CODE):
+    """The model's inner eye at the RX pad over bits[first:first + count] of the lane's own pattern.
+
+    The neighbours carry the lane's bench patterns with the lane's timing, and the response is
+    scaled to the pre-charge code.
+    """
+    pulses = model["pulses"]
+    neighbours = {side: measure.prbs7(len(bits) + 8, seed=seed) for side, seed in LANE_NEIGHBOUR_SEEDS.items()}
+    wave = pulse.waveform(pulses, list(bits), neighbours)
+    if code != DEFAULT_CODE:
+        if code not in model["swings"]:
+            raise ModelError(f"no driver swing at pre-charge code {code}")
+        scale = model["swings"][code] / model["swings"][DEFAULT_CODE]
+        wave = np.tile(pulses.mean, len(bits)) + (wave - np.tile(pulses.mean, len(bits))) * scale
+    height, _ = pulse.eye_on_bits(wave, bits, first, count, model["data_cursor"])
+    return height * 1e3
+
+
+def model_file(model):
+    eyes = model["eyes"]
+    reference = eyes[DEFAULT_CODE]["nominal"]["centre"]
+    return {
+        "corner": model["corner"], "ui_ps": round(UI * 1e12, 3), "vdd": model["vdd"],
+        "pi_phase_ui": model["pi_phase"],
+        "edge_offset": EDGE_OFFSET,
+        "eye": {str(code): {"centre_ui": float((eyes[code]["nominal"]["centre"] - reference) / STEPS),
+                            "width_ui": float(eyes[code]["interior"]["width"] - model["inl"]),
+                            "height_mv": float(eyes[code]["interior"]["height"] * 1e3)}
+                for code in SCAN_CODES},
+        "bus_edge_width_gain_ui": float(model["edge_gain"][model["best_code"]]),
+        "jitter_rms_ui": JITTER_RMS_UI, "drift_ui_per_us": DRIFT_UI_PER_US,
+    }
+
+
+def pi_steps_ps(table):
+    means = [clk + measure.wrap(clkb - clk) / 2 for _, clk, clkb in table]
+    return [measure.wrap(means[(code + 1) % 64] - means[code]) * UI * 1e12 for code in range(64)]
+
+
+def launch_check(model):
+    """Transistor pad eye over the PRBS bits of the launch run, the model's on the same bits, and the
+    transistor eye's centre as a phase of the 1 GHz source."""
+    record = model["records"][0]
+    count = len(record.data) - pulse.PREAMBLE - model["data_cursor"] - 2
+    start, measured = lane.pad_eye(record.time, record.waves["v(rx_pad)"], list(record.data), pulse.PREAMBLE,
+                                   count, record.t0, model["vdd"])
+    wave = pulse.waveform(model["pulses"], list(record.data), record.neighbours)
+    fitted, _ = pulse.eye_on_bits(wave, list(record.data), pulse.PREAMBLE, count, model["data_cursor"])
+    centre = (start / UI + measured["centre"]) % 1.0
+    return measured["height"], fitted, centre
+
+
+def write_bathtub(model, path):
+    best = model["eyes"][model["best_code"]]["interior"]
+    centre = best["centre"]
+    with open(path, "w") as handle:
+        handle.write("offset_ui,error_ratio\n")
+        for position, ratio in zip(best["positions"], best["ratio"]):
+            handle.write(f"{(position - centre) / STEPS:.5f},{ratio:.4e}\n")
+
+
+def build(corner_dir, vdd, corner):
+    """The model at a corner, with model.json and bathtub.csv written into the run folder."""
+    model = characterise(corner_dir, vdd, corner)
+    (model["corner_dir"] / "model.json").write_text(json.dumps(model_file(model), indent=2) + "\n")
+    write_bathtub(model, model["corner_dir"] / "bathtub.csv")
+    return model
+
+
+def run(corner_dir, vdd, corner):
+    model = build(corner_dir, vdd, corner)
+
+    for note in model["notes"]:
+        print(f"note: {note}")
+    best = model["eyes"][model["best_code"]]["interior"]
+    steps = pi_steps_ps(model["table"])
+    launch, fitted, launch_centre = launch_check(model)
+    leading = {
+        "pulse_residual_mv": round(model["pulses"].residual_mv, 2),
+        "far_end_mean_mv": round(float(np.mean(model["pulses"].mean)) * 1e3, 2),
+        "launch_eye_height_mv": round(launch * 1e3, 1),
+        "launch_fit_error_pct": round(100 * (fitted - launch) / launch, 2),
+        "launch_centre_error_ui": round(float(measure.wrap(model["centre_phase"] - launch_centre)), 4),
+        "precharge_code": model["best_code"],
+    }
+    for target in eye.TARGETS:
+        width, _ = eye.opening(best["ratio"], target, STEPS)
+        leading[f"bathtub_width_ui_{target:.0e}".replace("-", "m")] = round(width, 4)
+    leading["pi_table_min_step_ps"] = round(min(steps), 1)
+    leading["pi_table_max_step_ps"] = round(max(steps), 1)
+    leading["pi_inl_loss_ui"] = round(model["inl"], 4)
+    if model["dither"]:
+        leading["loop_dither_peak_ui"] = round(model["dither"]["peak_ui"], 4)
+    leading["width_before_dither_ui"] = round(model["before_dither"], 4)
+    for name, value in leading.items():
+        print(f"{name} = {value}")
+
+    # the figures below are printed by the caller, the estimate's assumptions just above them
+    dither = (f"loop dither {2 * model['dither']['peak_ui']:.3f} UI peak to peak"
+              if model["dither"] else "no loop dither")
+    print(f"estimate at {TARGET:g} from the model at pre-charge code {model['best_code']}: "
+          f"{JITTER_RMS_UI} UI rms Gaussian jitter, slicer offset {model['systematic'] * 1e3:.1f} mV systematic "
+          f"and {SLICER_RANDOM_OFFSET * 1e3:.0f} mV of either sign as the random part (the specification's 3 sigma "
+          f"bound), far-end mean from the pulse fit, PI INL {model['inl']:.3f} UI, {dither}, no other noise. "
+          f"The bathtub widths above are before INL and dither.")
+    figures = {"eye_width_ui": round(model["width"], 4),
+               "eye_height_mv": round(lane_eye_height_mv(model, lane.lane_pattern(), lane.PREAMBLE, lane.CHECKED), 1)}
+    if model["relock"]:
+        figures["relock_words"] = model["relock"]["relock_words"]
+        figures["first_word_errors"] = model["relock"]["first_word_errors"]
+    figures["cpu_seconds"] = round(kit.child_cpu_seconds(), 1)
+    return figures

@@ -1,0 +1,89 @@
+// Request and acknowledge crossing that carries a control word out and a status word back.
+module articl_exchange #(
+  parameter int CONTROL_BITS = 8,
+  parameter int STATUS_BITS  = 8
+) (
+  // home side, cfg_clk
+  input  logic                    home_clk,
+  input  logic                    home_rst_n,
+  input  logic [CONTROL_BITS-1:0] home_control,
+  output logic [STATUS_BITS-1:0]  home_status,
+  output logic                    home_done,      // one cycle per finished round trip
+
+  // far side
+  input  logic                    far_clk,
+  input  logic                    far_rst_n,
+  output logic [CONTROL_BITS-1:0] far_control,
+  output logic                    far_update,
+  input  logic [STATUS_BITS-1:0]  far_status
+);
+
+  // HOME SIDE
+  logic                    request;
+  logic                    ack_seen;
+  logic                    ack_synced;
+  logic [CONTROL_BITS-1:0] control_hold;
+  logic [STATUS_BITS-1:0]  status_hold;
+  logic                    acknowledge;
+
+  articl_sync ack_sync (
+    .clk(home_clk), .rst_n(home_rst_n), .in(acknowledge), .out(ack_synced)
+  );
+
+  // A new round trip starts as soon as the last one returns, so the far side
+  // always sees a control word at most two round trips old.
+  always_ff @(posedge home_clk or negedge home_rst_n)
+    if (!home_rst_n) begin
+      request      <= 1'b0;
+      ack_seen     <= 1'b0;
+      control_hold <= '0;
+      home_status  <= '0;
+      home_done    <= 1'b0;
+    end else begin
+      home_done <= 1'b0;
+      if (ack_synced == request && ack_seen == request) begin
+        control_hold <= home_control;
+        request      <= ~request;
+      end
+      if (ack_synced != ack_seen) begin
+        ack_seen    <= ack_synced;
+        home_status <= status_hold;
+        home_done   <= 1'b1;
+      end
+    end
+
+  // FAR SIDE
+  logic request_synced;
+  logic request_seen;
+  logic capture_status;
+
+  articl_sync request_sync (
+    .clk(far_clk), .rst_n(far_rst_n), .in(request), .out(request_synced)
+  );
+
+  // Status is taken one cycle after the control word lands, so it already
+  // reflects that word (a cleared counter reads back as cleared).
+  always_ff @(posedge far_clk or negedge far_rst_n)
+    if (!far_rst_n) begin
+      request_seen   <= 1'b0;
+      far_control    <= '0;
+      far_update     <= 1'b0;
+      capture_status <= 1'b0;
+      status_hold    <= '0;
+      acknowledge    <= 1'b0;
+    end else begin
+      far_update     <= 1'b0;
+      capture_status <= 1'b0;
+      if (request_synced != request_seen) begin
+        request_seen   <= request_synced;
+        far_control    <= control_hold;
+        far_update     <= 1'b1;
+        capture_status <= 1'b1;
+      end
+      if (capture_status) begin
+        status_hold <= far_status;
+        acknowledge <= request_seen;
+      end
+    end
+
+endmodule

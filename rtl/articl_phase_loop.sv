@@ -1,0 +1,162 @@
+// Bang-bang phase detector, second-order loop and lock detector of one receive lane.
+module articl_phase_loop (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        word_phase,       // high on the second cycle of each word
+  input  logic [3:0]  data,             // q0..q3, q0 earliest
+  input  logic [3:0]  edges,            // e_k between q_k and q_k+1
+  input  logic        freeze,
+  input  logic [3:0]  gain_p,
+  input  logic [3:0]  gain_i,
+  input  logic [5:0]  edge_offset,
+  input  logic [5:0]  data_offset,      // two's complement, margin scan and centring
+  output logic [5:0]  data_code,
+  output logic [5:0]  edge_code,
+  output logic        locked
+);
+
+  localparam int PHASE_BITS    = 14;    // 6 code bits over 8 fraction bits
+  localparam int INTEGRAL_BITS = 16;    // 6 bits below the phase fraction
+
+  // PHASE DETECTOR
+  logic [3:0] data_last;
+  logic [3:0] edges_last;
+  logic [3:0] next_bit;
+  logic [3:0] transition;
+  logic [3:0] early;
+  logic [3:0] late;
+  logic [2:0] early_count;
+  logic [2:0] late_count;
+  logic [2:0] early_half;
+  logic [2:0] late_half;
+  logic [3:0] early_word;
+  logic [3:0] late_word;
+
+  assign next_bit   = {data[0], data_last[3:1]};
+  assign transition = data_last ^ next_bit;
+  assign early      = transition & ~(edges_last ^ data_last);
+  assign late       = transition & ~(edges_last ^ next_bit);
+
+  always_comb begin
+    early_count = '0;
+    late_count  = '0;
+    for (int k = 0; k < 4; k++) begin
+      early_count = early_count + 3'(early[k]);
+      late_count  = late_count + 3'(late[k]);
+    end
+  end
+
+  assign early_word = {1'b0, early_half} + {1'b0, early_count};
+  assign late_word  = {1'b0, late_half} + {1'b0, late_count};
+
+  // VOTE
+  logic vote_up;       // clock early, step the code up
+  logic vote_down;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      data_last  <= '0;
+      edges_last <= '0;
+      early_half <= '0;
+      late_half  <= '0;
+      vote_up    <= 1'b0;
+      vote_down  <= 1'b0;
+    end else begin
+      data_last  <= data;
+      edges_last <= edges;
+      if (!word_phase) begin
+        early_half <= early_count;
+        late_half  <= late_count;
+      end else begin
+        vote_up   <= early_word > late_word;
+        vote_down <= late_word > early_word;
+      end
+    end
+
+  // LOOP FILTER
+  // Each adder has a cycle of its own: the vote is filtered on the first cycle
+  // of a word, the step is summed on the second and lands on the next first.
+  logic signed [INTEGRAL_BITS-1:0] integral;
+  logic signed [INTEGRAL_BITS:0]   integral_sum;
+  logic signed [INTEGRAL_BITS-1:0] integral_step;
+  logic signed [PHASE_BITS-1:0]    proportional;
+  logic signed [PHASE_BITS-1:0]    phase_step;
+  logic        [PHASE_BITS-1:0]    phase;
+  logic        [3:0]               shift_p;
+  logic        [3:0]               shift_i;
+
+  assign shift_p = (gain_p > 4'd12) ? 4'd12 : gain_p;
+  assign shift_i = (gain_i > 4'd12) ? 4'd12 : gain_i;
+
+  always_comb begin
+    integral_step = '0;
+    integral_step[shift_i] = vote_up | vote_down;
+    if (vote_down) integral_step = -integral_step;
+  end
+
+  assign integral_sum = {integral[INTEGRAL_BITS-1], integral}
+                      + {integral_step[INTEGRAL_BITS-1], integral_step};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      integral     <= '0;
+      proportional <= '0;
+      phase_step   <= '0;
+      phase        <= '0;
+    end else if (!word_phase) begin
+      proportional <= '0;
+      if (vote_up)   proportional <= PHASE_BITS'(1) <<< shift_p;
+      if (vote_down) proportional <= -(PHASE_BITS'(1) <<< shift_p);
+      if (!freeze) begin
+        phase <= phase + phase_step;
+        if (integral_sum[INTEGRAL_BITS] != integral_sum[INTEGRAL_BITS-1])
+          integral <= integral_sum[INTEGRAL_BITS] ? {1'b1, {(INTEGRAL_BITS-1){1'b0}}}
+                                                   : {1'b0, {(INTEGRAL_BITS-1){1'b1}}};
+        else
+          integral <= integral_sum[INTEGRAL_BITS-1:0];
+      end
+    end else begin
+      phase_step <= proportional + PHASE_BITS'(integral >>> 6);
+    end
+
+  // CODES
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      data_code <= '0;
+      edge_code <= 6'd16;
+    end else begin
+      data_code <= phase[PHASE_BITS-1 -: 6] + data_offset;
+      edge_code <= phase[PHASE_BITS-1 -: 6] + edge_offset;
+    end
+
+  // LOCK DETECTOR
+  // A lane counts as locked once a 32-word window holds at least two votes each
+  // way. Windows with fewer than eight votes leave the flag alone, so a lane
+  // with no transitions never locks and a quiet idle does not unlock.
+  logic [4:0] window;
+  logic [5:0] up_votes;
+  logic [5:0] down_votes;
+  logic [6:0] all_votes;
+
+  assign all_votes = {1'b0, up_votes} + {1'b0, down_votes};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      window     <= '0;
+      up_votes   <= '0;
+      down_votes <= '0;
+      locked     <= 1'b0;
+    end else if (!word_phase) begin
+      window <= window + 5'd1;
+      if (window == 5'd31) begin
+        up_votes   <= 6'(vote_up);
+        down_votes <= 6'(vote_down);
+        if (all_votes >= 7'd8)
+          locked <= (up_votes >= 6'd2) && (down_votes >= 6'd2);
+      end else begin
+        up_votes   <= up_votes + 6'(vote_up);
+        down_votes <= down_votes + 6'(vote_down);
+      end
+    end
+
+endmodule

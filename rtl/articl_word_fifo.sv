@@ -1,0 +1,65 @@
+// Eight-word FIFO from a lane clock to the word clock of lane 0.
+module articl_word_fifo (
+  input  logic       write_clk,
+  input  logic       write_rst_n,
+  input  logic       write_enable,
+  input  logic [7:0] write_word,
+
+  input  logic       read_clk,
+  input  logic       read_rst_n,
+  input  logic       read_enable,
+  output logic [7:0] read_word,
+  output logic       empty
+);
+
+  logic [7:0][7:0] memory;
+
+  function automatic logic [3:0] to_gray(input logic [3:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  logic [3:0] write_pointer;
+  logic [3:0] write_gray;
+  logic [3:0] read_gray_synced;
+  logic       full;
+  logic [3:0] read_pointer;
+  logic [3:0] read_gray;
+  logic [3:0] write_gray_synced;
+
+  // WRITE SIDE
+
+  assign full = (write_gray == {~read_gray_synced[3:2], read_gray_synced[1:0]});
+
+  always_ff @(posedge write_clk or negedge write_rst_n)
+    if (!write_rst_n) begin
+      write_pointer <= '0;
+      write_gray    <= '0;
+      memory        <= '0;
+    end else if (write_enable && !full) begin
+      memory[write_pointer[2:0]] <= write_word;
+      write_pointer              <= write_pointer + 4'd1;
+      write_gray                 <= to_gray(write_pointer + 4'd1);
+    end
+
+  articl_sync #(.WIDTH(4)) read_pointer_sync (
+    .clk(write_clk), .rst_n(write_rst_n), .in(read_gray), .out(read_gray_synced)
+  );
+
+  // READ SIDE
+  articl_sync #(.WIDTH(4)) write_pointer_sync (
+    .clk(read_clk), .rst_n(read_rst_n), .in(write_gray), .out(write_gray_synced)
+  );
+
+  assign empty     = (read_gray == write_gray_synced);
+  assign read_word = memory[read_pointer[2:0]];
+
+  always_ff @(posedge read_clk or negedge read_rst_n)
+    if (!read_rst_n) begin
+      read_pointer <= '0;
+      read_gray    <= '0;
+    end else if (read_enable && !empty) begin
+      read_pointer <= read_pointer + 4'd1;
+      read_gray    <= to_gray(read_pointer + 4'd1);
+    end
+
+endmodule

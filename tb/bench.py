@@ -1,0 +1,327 @@
+import json
+import os
+import pathlib
+
+import cocotb
+import numpy as np
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+import harness
+from harness import CONTROL, IDLE, LANES, Bench
+from model import loop, word
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+RESULTS = pathlib.Path(os.environ.get("ARTICL_RESULTS", ROOT / "build" / "logic"))
+TRAIN_LIMIT_US = 400.0              # above the sum of the sequencer's own time-outs
+READY_LIMIT_US = 60.0
+CHECK_US = 2.0
+IDLE_US = 10.0
+CONSTANT_US = 200.0
+SCAN_SET = word.SCAN_SET
+
+
+def params(corner):
+    return word.read_params(CASES / f"model_{corner}.json")
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+
+    def check(self, what, passed):
+        self.checks.append([what, bool(passed)])
+        return passed
+
+    @property
+    def passed(self):
+        return bool(self.checks) and all(passed for _, passed in self.checks)
+
+    def save(self):
+        RESULTS.mkdir(parents=True, exist_ok=True)
+        record = {"case": self.name, "passed": self.passed, "checks": self.checks, "figures": self.figures}
+        (RESULTS / f"{self.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def finish(dut, *cases):
+    for case in cases:
+        case.save()
+        for what, passed in case.checks:
+            dut._log.info(f"{case.name}: {'pass' if passed else 'FAIL'} {what}")
+    failed = [case.name for case in cases if not case.passed]
+    assert not failed, f"failed: {', '.join(failed)}"
+
+
+class Words:
+    """Counting user words that can be switched to a constant."""
+
+    def __init__(self, seed):
+        self.counting = harness.counting_words(seed)
+        self.constant = None
+
+    def __call__(self, index):
+        if self.constant is not None:
+            return np.full(LANES, self.constant, dtype=np.uint8)
+        return self.counting(index)
+
+
+async def start(dut, bus, words):
+    bench = Bench(dut, bus, words)
+    cocotb.start_soon(bench.link())
+    return bench
+
+
+async def check_traffic(bench, case, duration_us=CHECK_US):
+    """Runs user words for a while and checks every received word."""
+    since = get_sim_time("ns")
+    await bench.write(CONTROL, 0)
+    case.check("user words delivered", await bench.wait_words(1, READY_LIMIT_US))
+    await Timer(duration_us, "us")
+    first, wrong = bench.compare(since)
+    case.figures["words_compared"] = int(len(wrong))
+    case.figures["bit_errors"] = int(wrong.sum())
+    case.check("received words match the words sent", len(wrong) > 100 and wrong.sum() == 0)
+
+
+# TRAINING
+
+async def train_case(dut, corner, seed):
+    case = Case(f"train_{corner}")
+    bench = await start(dut, word.Bus(params(corner), seed=seed), Words(seed))
+    result = await bench.train(TRAIN_LIMIT_US)
+    case.figures.update({key: result[key] for key in ("train_fail", "train_us", "words")})
+    case.check("sequencer finished within its time-outs", result["finished"])
+    case.check("train_fail clear", result["train_fail"] == 0)
+    case.check("every lane on a scan-set code", all(code in SCAN_SET for code in result["precharge_code"]))
+    case.check("every lane has an open width", min(result["lane_width"]) > 0)
+    await check_traffic(bench, case)
+    finish(dut, case)
+
+
+@cocotb.test()
+async def train_typical(dut):
+    await train_case(dut, "typical", 11)
+
+
+@cocotb.test()
+async def train_slow(dut):
+    await train_case(dut, "slow", 12)
+
+
+@cocotb.test()
+async def train_fast(dut):
+    await train_case(dut, "fast", 13)
+
+
+@cocotb.test()
+async def train_failing(dut):
+    dead_lane, closed_lane = 3, 12
+    dead = Case("train_fail_dead_lane")
+    closed = Case("train_fail_closed_eye")
+    bus = word.Bus(params("typical"), seed=14, dead={dead_lane: 0}, closed={closed_lane})
+    bench = await start(dut, bus, Words(14))
+    result = await bench.train(TRAIN_LIMIT_US)
+    for case, lane in ((dead, dead_lane), (closed, closed_lane)):
+        case.figures.update({"train_fail": result["train_fail"], "train_us": result["train_us"],
+                             "precharge_code": result["precharge_code"][lane], "lane_width": result["lane_width"][lane]})
+        case.check("sequencer finished within its time-outs", result["finished"])
+        case.check("train_fail set", result["train_fail"] == 1)
+        case.check("failed lane keeps code 11", result["precharge_code"][lane] == 11)
+        others = [width for index, width in enumerate(result["lane_width"]) if index not in (dead_lane, closed_lane)]
+        case.check("the other lanes train", min(others) > 0)
+    finish(dut, dead, closed)
+
+
+# IDLE
+
+async def ready(bench, case):
+    await bench.reset()
+    await bench.write(CONTROL, 0)
+    case.check("user words delivered after lock", await bench.wait_words(1, READY_LIMIT_US))
+    await Timer(CHECK_US, "us")
+
+
+async def idle_cycle(bench, case, drop=0, zero_last=False):
+    """One idle of IDLE_US with the clock stopped. Returns the figures of the exit."""
+    before = np.array(bench.error_log)
+    slips_before = [field["idle_slips"] for field in await bench.lanes()]
+    stops, starts = len(bench.stops), len(bench.starts)
+
+    if zero_last:
+        bench.words.constant = 0
+    await bench.write(CONTROL, IDLE)
+    while len(bench.stops) == stops:
+        await Timer(100, "ns")
+    stop_ns = bench.stops[-1]
+    last_before = len(bench.sent) - 1
+    bench.words.constant = None
+    if drop:
+        bench.bus.drop_edges(drop)
+
+    await Timer(stop_ns + IDLE_US * 1e3 - get_sim_time("ns"), "ns")
+    await bench.write(CONTROL, 0)
+    while len(bench.starts) == starts:
+        await Timer(100, "ns")
+    restart_ns = bench.starts[-1]
+    bench.record = []
+    first_after = len(bench.sent)
+    await bench.wait_words(400, READY_LIMIT_US)
+    after = np.array(bench.record)
+    bench.record = None
+    slips_after = [field["idle_slips"] for field in await bench.lanes()]
+
+    first, wrong = bench.compare()
+    last_received = last_before - first
+    delivered_before_stop = 0 <= last_received < len(bench.received) and bench.received[last_received][0] < stop_ns
+    return {
+        "idle_us": (restart_ns - stop_ns) / 1e3,
+        "relock_words": harness.relock(before[-512:], after),
+        "first_word_errors": bench.word_errors(first_after, first, wrong),
+        "bit_errors": int(wrong.sum()),
+        "words_compared": int(len(wrong)),
+        "last_word_before_stop": bool(delivered_before_stop and bench.word_errors(last_before, first, wrong) == 0),
+        "slips": [after_count - before_count for before_count, after_count in zip(slips_before, slips_after)],
+        "fill_taken_as_data": zero_last and bench.word_errors(last_before, first, wrong) != 0,
+    }
+
+
+@cocotb.test()
+async def idle(dut):
+    relock = Case("idle_relock")
+    last_word = Case("idle_last_word_before_stop")
+    fill = Case("idle_last_word_equals_fill")
+    drop_one = Case("idle_one_edge_dropped")
+    drop_three = Case("idle_three_edges_dropped")
+
+    signs = np.where(np.random.default_rng(21).random(LANES) < 0.5, -1.0, 1.0)
+    model = params("typical")
+    bus = word.Bus(model, seed=21, drift=word.linear_drift(model["drift_ui_per_us"], signs))
+    bench = await start(dut, bus, Words(21))
+    await ready(bench, relock)
+
+    result = await idle_cycle(bench, relock)
+    relock.figures.update({key: result[key] for key in ("idle_us", "relock_words", "first_word_errors", "bit_errors")})
+    relock.check("clock stopped for the idle time", result["idle_us"] >= IDLE_US)
+    relock.check("relock within 100 words", result["relock_words"] <= 100)
+    relock.check("first word after idle correct", result["first_word_errors"] == 0)
+    relock.check("no slip counted", max(result["slips"]) == 0)
+    relock.check("every word correct", result["bit_errors"] == 0)
+    last_word.check("last user word delivered before the clock stopped", result["last_word_before_stop"])
+
+    result = await idle_cycle(bench, fill, zero_last=True)
+    fill.figures.update({key: result[key] for key in ("first_word_errors", "bit_errors")})
+    fill.check("zero user words delivered once each, fill words never", result["bit_errors"] == 0)
+    fill.check("first word after idle correct", result["first_word_errors"] == 0)
+
+    for case, count in ((drop_one, 1), (drop_three, 3)):
+        result = await idle_cycle(bench, case, drop=count)
+        case.figures.update({key: result[key] for key in ("first_word_errors", "bit_errors")})
+        case.figures["slips"] = result["slips"]
+        case.check("first word after idle correct", result["first_word_errors"] == 0)
+        case.check("every word correct", result["bit_errors"] == 0)
+        case.check("a slip counted on every lane", min(result["slips"]) >= 1)
+    finish(dut, relock, last_word, fill, drop_one, drop_three)
+
+
+# LOOP ARITHMETIC
+
+def signed(value, bits):
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+@cocotb.test()
+async def loop_arithmetic(dut):
+    """Replays the RTL's own votes of lane 0 through model.loop and compares the phase, and
+    recomputes each vote from the samples the model gave."""
+    case = Case("loop_matches_model")
+    bench = await start(dut, word.Bus(params("typical"), seed=51), Words(51))
+    await ready(bench, case)
+    gains = await bench.read(harness.LOOP)
+    case.figures["gains_at_reset"] = [gains & 0xF, (gains >> 4) & 0xF]
+    case.check("gains at reset are the model's", gains & 0xFF == loop.GAIN_P | loop.GAIN_I << 4)
+    rtl = dut.dut.rx_lane[0].lane.loop
+    samples, words = [], []
+
+    def watch(data, edge):
+        samples.append((data[0].copy(), edge[0].copy()))
+        words.append((harness.value_of(rtl.word_phase), harness.value_of(rtl.vote_up) - harness.value_of(rtl.vote_down),
+                      harness.value_of(rtl.phase), signed(harness.value_of(rtl.integral), 16),
+                      signed(harness.value_of(rtl.proportional), 14)))
+
+    bench.watch = watch
+    await Timer(8, "us")
+    bench.watch = None
+
+    # A word ends on the edge after which word_phase reads 0 again.
+    ends = [index for index in range(1, len(words)) if words[index][0] == 0]
+    votes = np.array([words[index][1] for index in ends])
+    phases = np.array([words[index][2] for index in ends])
+    _, vote, phase, integral, proportional = words[ends[0]]
+    model = loop.Loop(1, loop.GAIN_P, loop.GAIN_I)
+    model.phase[:] = phase
+    model.phase_step[:] = proportional + (integral >> loop.INTEGRAL_SHIFT)
+    model.proportional[:] = vote << model.shift_p
+    model.integral[:] = np.clip(integral + (vote << model.shift_i), -loop.INTEGRAL_LIMIT, loop.INTEGRAL_LIMIT - 1)
+    mismatches = 0
+    for vote, phase in zip(votes[1:], phases[1:]):
+        model.update([vote])
+        mismatches += int(model.phase[0] != phase)
+    case.figures["loop_words"] = len(votes) - 1
+    case.figures["phase_mismatches"] = mismatches
+    case.check("phase of the RTL equals the model's, word by word", len(votes) > 400 and mismatches == 0)
+
+    # Each vote comes from eight data and eight edge samples taken a fixed number of
+    # cycles earlier. Every lag is tried and the best one must agree on every word.
+    data = np.concatenate([sample[0] for sample in samples])
+    edge = np.concatenate([sample[1] for sample in samples])
+    best = 0
+    for lag in range(1, 6):
+        agree = 0
+        for index, vote in zip(ends[4:], votes[4:]):
+            first = 4 * (index + 1 - 2 - lag)
+            if first < 0:
+                continue
+            agree += int(loop.bang_bang_vote(data[first:first + 9], edge[first:first + 8]) == vote)
+        best = max(best, agree)
+    case.figures["vote_agreement"] = best / max(1, len(votes) - 4)
+    case.check("every RTL vote equals the model's vote on the same samples", best == len(votes) - 4)
+    finish(dut, case)
+
+
+# ALIGNMENT AND CONSTANT WORDS
+
+@cocotb.test()
+async def word_starts(dut):
+    case = Case("word_start_positions")
+    bus = word.Bus(params("typical"), seed=31, starts=[lane % 8 for lane in range(LANES)])
+    bench = await start(dut, bus, Words(31))
+    await ready(bench, case)
+    first, wrong = bench.compare()
+    case.figures["bit_errors"] = int(wrong.sum())
+    case.check("all eight start positions deliver correct words", len(wrong) > 100 and wrong.sum() == 0)
+    finish(dut, case)
+
+
+@cocotb.test()
+async def constant_words(dut):
+    case = Case("constant_words_reversing_drift")
+    signs = np.where(np.random.default_rng(41).random(LANES) < 0.5, -1.0, 1.0)
+    model = params("typical")
+    drift = word.reversing_drift(model["drift_ui_per_us"], CONSTANT_US / 2, signs)
+    words = Words(41)
+    words.constant = 0
+    bench = await start(dut, word.Bus(model, seed=41, drift=drift), words)
+    await ready(bench, case)
+    start_ns = get_sim_time("ns")
+    await Timer(CONSTANT_US, "us")
+    end_ns = get_sim_time("ns")
+    first, wrong = bench.compare()
+    sent = sum(1 for time, _ in bench.sent if start_ns <= time < end_ns)
+    received = sum(1 for time, _ in bench.received if start_ns <= time < end_ns)
+    case.figures.update({"bit_errors": int(wrong.sum()), "words_sent": sent, "words_received": received})
+    case.check("every constant word correct", wrong.sum() == 0)
+    case.check("as many words received as sent", abs(sent - received) <= 1)
+    finish(dut, case)

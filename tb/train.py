@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import simulate  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Train all lanes of the logic on the word-accurate model.")
+    parser.add_argument("--params", required=True, help="model.json of the corner")
+    parser.add_argument("--out", required=True, help="codes.json to write")
+    parser.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args()
+
+    params = pathlib.Path(arguments.params).resolve()
+    out = pathlib.Path(arguments.out).resolve()
+    if not params.is_file():
+        sys.exit(f"train: {params} not found")
+    out.unlink(missing_ok=True)
+    folder = out.parent / "logic_train"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    runner = simulate.build(folder)
+    simulate.run(runner, folder, "training", ["train"],
+                 {"ARTICL_MODEL": str(params), "ARTICL_CODES": str(out), "ARTICL_SEED": str(arguments.seed)})
+    if not out.is_file():
+        sys.exit(f"train: no codes written, see {folder / 'training.log'}")
+    codes = json.loads(out.read_text())
+    print(f"train_fail = {codes['train_fail']}")
+    print(f"train_words = {codes['words']}")
+
+
+if __name__ == "__main__":
+    main()
