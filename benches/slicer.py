@@ -193,7 +193,7 @@ def resolve(folder, header, netlist, vdd):
     return delays, inputs
 
 
-def systematic_offset(folder, header, netlist):
+def input_offset(folder, header, netlist):
     return offset_from_log(run_ngspice(pathlib.Path(folder), "offset", offset_deck(header, netlist)))
 
 
@@ -205,10 +205,14 @@ def characterise(folder, header, netlist, vdd):
     (folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
     delays, _ = resolve(folder, header, netlist, vdd)
     return {"resolve_ps": float(worst(delays) * 1e12),
-            "offset_mv": systematic_offset(folder, header, netlist)}
+            "offset_mv": input_offset(folder, header, netlist)}
 
 
-def main():
+def main(arguments):
+    # "offset" alone is the mismatch bench, where each sample's header carries its own seed
+    if arguments not in ([], ["offset"]):
+        print("usage: slicer.py [offset]", file=sys.stderr)
+        return 2
     try:
         header, netlist, folder = (os.path.abspath(os.environ[name]) for name in
                                    ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -221,21 +225,25 @@ def main():
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-        delays, inputs = resolve(folder, header, netlist, vdd)
-        offset_mv = systematic_offset(folder, header, netlist)
+        if not arguments:
+            delays, inputs = resolve(folder, header, netlist, vdd)
+        offset_mv = input_offset(folder, header, netlist)
     except (MeasureError, ValueError, OSError) as problem:
         print(f"slicer bench: {problem}", file=sys.stderr)
         return 1
 
-    print(f"# input at the clock edges {inputs.min() * 1e3:+.2f} to {inputs.max() * 1e3:+.2f} mV")
-    for sign, name in ((+1, "positive"), (-1, "negative")):
-        print(f"# {name} input, slowest of {len(delays[sign])} edges "
-              f"{max(delays[sign]) * 1e12:.1f} ps")
-    print(f"resolve_ps = {worst(delays) * 1e12:.1f}")
-    print(f"systematic_offset_mv = {offset_mv:.2f}")
+    if arguments:
+        print(f"offset_mv = {offset_mv:.3f}")
+    else:
+        print(f"# input at the clock edges {inputs.min() * 1e3:+.2f} to {inputs.max() * 1e3:+.2f} mV")
+        for sign, name in ((+1, "positive"), (-1, "negative")):
+            print(f"# {name} input, slowest of {len(delays[sign])} edges "
+                  f"{max(delays[sign]) * 1e12:.1f} ps")
+        print(f"resolve_ps = {worst(delays) * 1e12:.1f}")
+        print(f"systematic_offset_mv = {offset_mv:.2f}")
     print(f"cpu_seconds = {child_cpu_seconds():.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,5 +1,8 @@
 import importlib.util
+import os
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -159,3 +162,22 @@ def test_offset_deck_wraps_the_mismatch_bench():
                           ".include /corner/cells.spice"]
     assert "alterparam offset" in text and text.rstrip().endswith(".end")
     assert ".param vdd" not in text.lower()
+
+
+# BENCH
+
+def test_bench_fails_without_its_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(tmp_path / "absent.spice"),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(BENCH)], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "resolve_ps" not in result.stdout
+
+
+def test_unknown_mode_refused():
+    assert slicer.main(["offsets"]) == 2
+    assert slicer.main(["offset", "resolve"]) == 2
