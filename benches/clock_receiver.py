@@ -21,14 +21,17 @@ WORKERS = 2
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 # DUTY CASES
+# Opening settle leaves the coupling node up to 27 mV off the trip point, depending on
+# where in the clock period it opens, and that decays with the feedback time constant
+# (near 40 ns at slow). The duty cycle is read five time constants later.
 FIRST_EDGE = 1e-9
-SETTLE_OPEN = 15e-9
-DUTY_FROM = 30e-9
-DUTY_STOP = 52e-9
+SETTLE_OPEN = 5e-9
+DUTY_FROM = 200e-9
+DUTY_STOP = 222e-9
 
 # START-UP
-# The clock wire starts at VDD and charge sharing brings it to its level within
-# about 30 clock periods, which an exponential of 8 ns follows.
+# The lane's clock wire, started at VDD, reaches its level at slow with a time constant
+# near 8 ns, so the stimulus adds that decay to the clock.
 STARTUP_SWING_MV = 150
 STARTUP_SHIFT_MV = -150
 STARTUP_DECAY = 8e-9
@@ -38,9 +41,9 @@ STARTUP_TAIL_PERIODS = 10
 # HOLD
 # hold rises 100 ns before the stop and falls 100 ns after the restart, as the sequencer does.
 HOLD_SWING_MV = 300
-HOLD_REST_MV = 200  # wire's DC low level below its mean, near half the near-end swing
-HOLD_ON = 40e-9
-HOLD_STOP = 140e-9
+HOLD_REST_MV = 200  # the lane's clock wire rests 206 to 234 mV under its running mean after the stop
+HOLD_ON = 200e-9
+HOLD_STOP = 300e-9
 HOLD_REST = 1.5e-6
 HOLD_AFTER = 150e-9
 HOLD_QUIET = 2e-9  # the output's last edge follows the pad's last fall by well under this

@@ -23,7 +23,7 @@ WORD = 4
 FIRST_CLOCK = 1e-9
 P0_DELAY = 0.4e-9
 CODE_DEFAULT = 11
-DATA_CODE = 18
+DATA_CODE = 18  # the typical lane's code in the last sign-off run
 EDGE_OFFSET = 16
 
 # TRANSMIT SEGMENTS
@@ -41,7 +41,7 @@ LATENCY = {"tx_clock_gate": 0, "tx_clock_divider": 0, "tx_retimer": 2, "tx_seria
 LINE_LATENCY = 5
 
 # RECEIVE WINDOW
-RECEIVE_FROM = 6e-9
+RECEIVE_FROM = 12e-9
 RECEIVE_SPAN = 12e-9
 SLICER_SWING = 0.15
 
@@ -59,7 +59,6 @@ TRANSMIT_SUPPLIES = (
 RECEIVE_SUPPLIES = (
     ("clock_predriver", "vdd_clk_pre"),
     ("clock_driver", "vdd_clk_drv"),
-    ("clock_pad_esd", "vdd_clk_pad"),
     ("rx_clock_receiver", "vdd_rx_clk"),
     ("rx_clock_divider", "vdd_rx_div"),
     ("phase_interpolator_data", "vdd_pi_data"),
@@ -252,7 +251,7 @@ def transmit_deck(folder, ports, bits, t0, vdd):
 
     # The slicers' input gates stand as a capacitor, as in the lane's launch run.
     deck += "Cslicer_inputs rx_pad vss 20f\n"
-    deck += wire_hold_loads(ports, ("rx_pad",))
+    deck += wire_hold_load(ports, "rx_pad")
 
     # The wire starts at mid-rail, so a short preamble settles it.
     deck += (
@@ -262,15 +261,12 @@ def transmit_deck(folder, ports, bits, t0, vdd):
     return deck
 
 
-def wire_hold_loads(ports, pads):
-    # held open, as in operation; its figure is the leakage of both wires' holds
+def wire_hold_load(ports, pad):
+    # enable low, as in operation, so that the figure is the hold's leakage
     if "wire_hold" not in ports:
         return ""
-    return "".join(
-        instance(f"hold{index}", "wire_hold", ports["wire_hold"],
-                 {"pad": pad, "enable": "vss", "vdd": "vdd_wire_hold", "vss": "vss"})
-        for index, pad in enumerate(pads)
-    )
+    return instance("hold_data", "wire_hold", ports["wire_hold"],
+                    {"pad": pad, "enable": "vss", "vdd": "vdd_wire_hold", "vss": "vss"})
 
 
 def transmit_figures(time, currents, t0, vdd):
@@ -327,7 +323,7 @@ def receive_deck(folder, ports, vdd):
     )
     deck += instance("gate", "tx_clock_gate", ports["tx_clock_gate"],
                      {"clk_in": "clk_1g", "idle": "idle", "clk_out": "tx_clk", "vdd": "vdd_bench", "vss": "vss"})
-    deck += clock_wire(ports, "vdd_clk_pre", "vdd_clk_drv", "vdd_clk_pad", "tx_clk", "clk_rx_pad")
+    deck += clock_wire(ports, "vdd_clk_pre", "vdd_clk_drv", "vdd_bench", "tx_clk", "clk_rx_pad")
 
     receiver = {"in": "clk_rx_pad", "out": "rx_clk", "vdd": "vdd_rx_clk", "vss": "vss"}
     if "settle" in ports["rx_clock_receiver"]:
@@ -335,6 +331,9 @@ def receive_deck(folder, ports, vdd):
         # own level in the window (85 mV under mid-rail at slow), and with settle open the
         # coupling node followed it and the receiver stopped within 4 ns at slow.
         receiver.update({"settle": "vdd_bench", "hold": "vss"})
+    if "wire_hold" in ports:
+        deck += instance("hold_clk", "wire_hold", ports["wire_hold"],
+                         {"pad": "clk_rx_pad", "enable": "vss", "vdd": "vdd_bench", "vss": "vss"})
     deck += instance("crx", "rx_clock_receiver", ports["rx_clock_receiver"], receiver)
     deck += instance("rdiv", "rx_clock_divider", ports["rx_clock_divider"],
                      {"clk": "rx_clk", "i": "ii", "q": "qq", "ib": "iib", "qb": "qqb", "vdd": "vdd_rx_div", "vss": "vss"})
@@ -394,13 +393,14 @@ def receive_figures(time, currents, vdd):
 
 
 def check_receive_clocks(time, waves, vdd):
-    for name in ("v(rx_clk)", "v(dclk)", "v(eclk)", "v(lane_clk)"):
-        edges = measure.rising_crossings(time, waves[name], vdd / 2, RECEIVE_FROM)
-        edges = edges[edges < RECEIVE_FROM + RECEIVE_SPAN]
-        period = {"v(rx_clk)": UI, "v(lane_clk)": 4 * UI}.get(name, 2 * UI)
-        expected = round(RECEIVE_SPAN / period)
-        if abs(len(edges) - expected) > 1:
-            raise EnergyError(f"{name} rose {len(edges)} times in the receive window, expected {expected}")
+    # The PIs start irregularly from the operating point (data clock edges at 4.0, 5.2 and
+    # 8.9 ns at typical), so every clock must run at its own period through the window.
+    for name, period in (("v(rx_clk)", UI), ("v(dclk)", 2 * UI), ("v(eclk)", 2 * UI), ("v(lane_clk)", 4 * UI)):
+        edges = measure.rising_crossings(time, waves[name], vdd / 2)
+        edges = edges[(edges > RECEIVE_FROM - period) & (edges < RECEIVE_FROM + RECEIVE_SPAN + period)]
+        expected = round(RECEIVE_SPAN / period) + 1
+        if len(edges) < expected or np.max(np.abs(np.diff(edges) - period)) > 0.1 * period:
+            raise EnergyError(f"{name} does not run at its period through the receive window")
 
 
 # RUNS
@@ -509,7 +509,7 @@ def main():
             unit = "mw" if event == "static" else "pj"
             print(f"{block}_{event}_{unit} = {value:.5f}")
 
-    # the lane's PRBS7 block, as the lane's energy window sees it
+    # PRBS7 sent over and over, as in the lane's checked block
     bits = measure.prbs7(127)
     for block, value in energy.slice_breakdown(blocks, bits).items():
         print(f"model_{block}_pj = {value:.3f}")

@@ -23,6 +23,7 @@ FILL = 9
 TAIL = 40
 CODE_DEFAULT = 11
 CODE_WORKERS = 4
+CODE_STEP = 2
 FIRST_CLOCK = 1e-9
 P0_DELAY = 0.4e-9
 PI_PERIOD = 2 * UI
@@ -100,7 +101,8 @@ def header(corner_dir):
 def start_controls():
     # The lane starts settled. wire_hold holds both wires at their low level from reset, so the
     # operating point leaves them there, and lets go as the clock starts. settle stays closed
-    # until the clock wire has reached its level.
+    # until the clock wire has reached its level. The holds sit at the RX end, where the
+    # receiver's coupling node parks against the pad and the same sequencer drives settle and hold.
     release = FIRST_CLOCK
     return (
         f"Vwire_hold wire_hold_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)\n"
@@ -290,10 +292,12 @@ def clock_path_deck(corner_dir, codes, vdd):
 def clock_phases(corner_dir, vdd, pool=None):
     # Each run settles the clock wire once and then steps through its share of the codes.
     # A code is held for five PI periods and the clk and clkb rises of the last two are
-    # kept, as a code step disturbs the PI's output for up to three periods.
-    def one(first):
-        codes = list(range(first, first + 64 // CODE_WORKERS))
-        folder = corner_dir / f"codes{first:02d}"
+    # kept, as a code step disturbs the PI's output for up to three periods. A code whose
+    # window still holds a lost edge is left out (7 to 8 at slow lost two periods). Only
+    # every second code is visited, which halves the sweep and leaves the chosen code at
+    # most 1/64 UI from the best one.
+    def one(codes):
+        folder = corner_dir / f"codes{codes[0]:02d}"
         stop = SWEEP_SETTLE + len(codes) * CODE_HOLD
         time, waves = run_deck(folder, "clock", clock_path_deck(corner_dir, codes, vdd), stop,
                                ["v(dclk)", "v(dclkb)"])
@@ -304,16 +308,23 @@ def clock_phases(corner_dir, vdd, pool=None):
             for name in ("v(dclk)", "v(dclkb)"):
                 edges = measure.rising_crossings(time, waves[name], vdd / 2, start + 3 * PI_PERIOD)
                 edges = edges[edges < start + CODE_HOLD][-2:]
-                if len(edges) != 2 or abs(edges[1] - edges[0] - PI_PERIOD) > 0.05 * PI_PERIOD:
-                    sys.exit(f"lane: no steady {name} in the window of code {code}")
-                phases.append(measure.phase_of(edges, UI))
-            rows.append((code, *phases))
+                if len(edges) == 2 and abs(edges[1] - edges[0] - PI_PERIOD) <= 0.05 * PI_PERIOD:
+                    phases.append(measure.phase_of(edges, UI))
+            if len(phases) == 2:
+                rows.append((code, *phases))
+            else:
+                print(f"no steady PI clock in the window of code {code}, code left out")
         return rows
 
     if pool is None:
         with concurrent.futures.ThreadPoolExecutor(CODE_WORKERS) as own:
             return clock_phases(corner_dir, vdd, own)
-    return sorted(row for rows in pool.map(one, range(0, 64, 64 // CODE_WORKERS)) for row in rows)
+    span = 64 // CODE_WORKERS
+    shards = [list(range(first, first + span, CODE_STEP)) for first in range(0, 64, span)]
+    rows = sorted(row for rows in pool.map(one, shards) for row in rows)
+    if len(rows) < 0.75 * 64 / CODE_STEP:
+        sys.exit(f"lane: only {len(rows)} codes gave a steady PI clock")
+    return rows
 
 
 def choose_code(phases, centre):

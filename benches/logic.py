@@ -13,16 +13,16 @@ sys.path.insert(0, str(ROOT / "tb"))
 import simulate  # noqa: E402
 from kit import child_cpu_seconds  # noqa: E402
 
-WORKERS = 3
+WORKERS = 4
 
-# Longest first, so that the three workers finish close together.
+# Longest first, so that the workers finish close together.
 GROUPS = [
     ["constant_words"],
     ["train_failing"],
     ["train_typical"],
     ["train_slow"],
     ["train_fast"],
-    ["idle", "word_starts"],
+    ["idle", "word_starts", "loop_arithmetic"],
 ]
 
 CASES = [
@@ -30,7 +30,7 @@ CASES = [
     "train_fail_dead_lane", "train_fail_closed_eye",
     "idle_relock", "idle_last_word_before_stop", "idle_last_word_equals_fill",
     "idle_one_edge_dropped", "idle_three_edges_dropped",
-    "word_start_positions", "constant_words_reversing_drift",
+    "word_start_positions", "constant_words_reversing_drift", "loop_matches_model",
 ]
 FIRST_WORD_CASES = ["idle_relock", "idle_last_word_equals_fill", "idle_one_edge_dropped", "idle_three_edges_dropped"]
 
@@ -40,14 +40,33 @@ def run_group(build, folder, results, index, cases):
     simulate.run(runner, build, "bench", cases, {"ARTICL_RESULTS": str(results)}, folder / f"group{index}")
 
 
+def reset_unknowns(text):
+    found = re.findall(r"^reset_unknowns = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise ValueError("the reset test printed no single reset_unknowns line")
+    return int(found[0])
+
+
 def reset_test(folder):
     completed = subprocess.run(["bash", str(ROOT / "tb/reset/run.sh"), str(folder / "reset")],
                                capture_output=True, text=True)
-    found = re.search(r"^reset_unknowns = (\d+)$", completed.stdout, re.M)
-    if completed.returncode != 0 or not found:
+    if completed.returncode != 0:
         sys.stderr.write(completed.stdout + completed.stderr)
         sys.exit("logic: the reset test did not run")
-    return int(found.group(1))
+    return reset_unknowns(completed.stdout)
+
+
+def summarise(records, unknowns):
+    """Figures of the bench from the case records (None for a case that left no record).
+    The relock and first-word figures are None when an idle case left no record."""
+    failures = sum(1 for record in records.values() if record is None or not record["passed"])
+    figures = {"cases": len(records) + 1, "failures": failures + (unknowns > 0), "reset_unknowns": unknowns,
+               "relock_words": None, "first_word_errors": None}
+    exits = [records.get(name) for name in FIRST_WORD_CASES]
+    if all(record is not None for record in exits):
+        figures["relock_words"] = exits[0]["figures"]["relock_words"]
+        figures["first_word_errors"] = sum(record["figures"]["first_word_errors"] for record in exits)
+    return figures
 
 
 def main():
@@ -68,29 +87,21 @@ def main():
     for name in CASES:
         path = results / f"{name}.json"
         records[name] = json.loads(path.read_text()) if path.exists() else None
-    for name, record in records.items():
-        if record is None:
+        if records[name] is None:
             print(f"case {name}: no result")
-        else:
-            print(f"case {name}: {'pass' if record['passed'] else 'FAIL'}")
-            for what, passed in record["checks"]:
-                if not passed:
-                    print(f"  failed check: {what}")
+            continue
+        print(f"case {name}: {'pass' if records[name]['passed'] else 'FAIL'}")
+        for what, passed in records[name]["checks"]:
+            if not passed:
+                print(f"  failed check: {what}")
 
-    unknowns = reset_test(folder)
-    failures = sum(1 for record in records.values() if record is None or not record["passed"])
-    print(f"cases = {len(records) + 1}")
-    print(f"failures = {failures + (unknowns > 0)}")
-    print(f"reset_unknowns = {unknowns}")
-
-    relock = records["idle_relock"]
-    exits = [records[name] for name in FIRST_WORD_CASES]
-    if relock is None or any(record is None for record in exits):
-        print(f"cpu_seconds = {child_cpu_seconds():.1f}")
-        sys.exit("logic: the idle cases gave no relock or first-word figures")
-    print(f"relock_words = {relock['figures']['relock_words']}")
-    print(f"first_word_errors = {sum(record['figures']['first_word_errors'] for record in exits)}")
+    figures = summarise(records, reset_test(folder))
+    for name in ("cases", "failures", "reset_unknowns", "relock_words", "first_word_errors"):
+        if figures[name] is not None:
+            print(f"{name} = {figures[name]}")
     print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    if figures["relock_words"] is None:
+        sys.exit("logic: the idle cases gave no relock or first-word figures")
 
 
 if __name__ == "__main__":

@@ -18,20 +18,28 @@ FIRST_EDGE = 0.5e-9
 SETTLE_PERIODS = 5
 WATCH_PERIODS = 4
 # A hold of a whole number of periods plus an eighth moves each code change an eighth of a
-# period against the inputs, so the steps meet every phase of the update strobe.
-FULL_HOLD_PERIODS = 5.125
+# period against the inputs, so the steps meet every phase of the update strobe. At full speed
+# every code is held for the four watched periods only, and its settled place is read from the
+# sweep in the other direction.
+FULL_HOLD_PERIODS = 4.125
 HALF_HOLD_PERIODS = 3.125
+SETTLED_AGREEMENT = 3e-12
+INPUT_SPREAD = 100e-12
+# The time step is held under 30 ps, against 20 ps in the lane, to keep the run time down. In a
+# 40 ns check at typical a 50 ps limit moved the absolute edge times by 4 to 6 ps.
+MAX_STEP = 30e-12
 WORKERS = 2
 INPUT_EDGE = 40e-12
 SLICER_OFFSET = 0.03
-KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2")
+KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__buf_2")
 
-# Input drivers: a kit clock buffer and wire on each phase. The divider's own buffer rise and
-# fall (20 to 80 %) into two interpolators at each corner, measured once behind the clock
-# receiver, and the edges this driver gives the interpolator alone.
-INPUT_LOAD = "12f"
-DIVIDER_EDGES_PS = {"typical": (46, 39), "slow": (75, 62), "fast": (35, 29)}
+# Input drivers: a kit clock buffer and wire on each phase. rx_clock_divider gives its i output
+# these rise and fall times (20 to 80 %, ps) into two interpolators, measured once at each
+# corner from a 1 GHz kit clock buffer, and a clkbuf_2 with 10 fF matches them within 25 ps.
+INPUT_LOAD = "10f"
+DIVIDER_EDGES_PS = {"typical": (102, 90), "slow": (124, 133), "fast": (89, 70)}
 
+CODE_VECTORS = tuple(f"v(code{bit})" for bit in range(6))
 EDGE_NAMES = ("clk_rise", "clk_fall", "clkb_rise", "clkb_fall")
 SAMPLING_EDGES = ("clk_rise", "clkb_rise")
 
@@ -47,10 +55,11 @@ def code_bits(code):
 # SWEEPS
 
 def sweep(codes, period, hold_periods):
-    """Code change instants of a sweep: the first code from time zero, each later one a hold apart."""
+    """Code change instants of a sweep: the first code from time zero, each later one a hold
+    apart, and a stop one period after the last hold so that its watched edges are all in."""
     settle = FIRST_EDGE + SETTLE_PERIODS * period
     changes = [0.0] + [settle + k * hold_periods * period for k in range(len(codes) - 1)]
-    stop = changes[-1] + hold_periods * period
+    stop = changes[-1] + (hold_periods + 1) * period
     return changes, stop
 
 
@@ -75,7 +84,7 @@ def phase_sources(period):
         width = period / 2 - INPUT_EDGE
         text += (f"V{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.5e} {INPUT_EDGE:.3e} {INPUT_EDGE:.3e} "
                  f"{width:.5e} {period:.5e})\n"
-                 f"X{name}_buffer {name}_src 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__clkbuf_1\n"
+                 f"X{name}_buffer {name}_src 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__clkbuf_2\n"
                  f"Cw_{name} {name} 0 {INPUT_LOAD} $ est. wire and the second interpolator\n")
     return text
 
@@ -112,12 +121,12 @@ Clane_clk lane_clk 0 20f
 .ic v(xdemux.lane_div)=0
 
 .options klu minbreak=1e-13
-.tran 5p {stop:.5e} 0 20p
+.tran 5p {stop:.5e} 0 {MAX_STEP:.0e}
 .control
 set wr_vecnames
 set wr_singlescale
 run
-wrdata waves.txt v(i) v(clk) v(clkb) i(vpi)
+wrdata waves.txt v(i) v(clk) v(clkb) i(vpi) {' '.join(CODE_VECTORS)}
 .endc
 .end
 """
@@ -135,7 +144,7 @@ def simulate(folder, header, netlist, codes, changes, stop, period, half_speed, 
         result = subprocess.run(["ngspice", "-b", "pi.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not data.exists():
         raise MeasureError(f"ngspice failed on {folder / 'pi.sp'}, see pi.log")
-    time, waves = measure.read_wrdata(data, ["v(i)", "v(clk)", "v(clkb)", "i(vpi)"])
+    time, waves = measure.read_wrdata(data, ["v(i)", "v(clk)", "v(clkb)", "i(vpi)", *CODE_VECTORS])
     if time[-1] < stop - 1e-12:
         raise MeasureError(f"{folder.name}: simulation stopped at {time[-1] * 1e9:.3f} ns")
     return time, waves
@@ -152,17 +161,46 @@ def output_edges(time, waves, vdd):
     }
 
 
+def pin_changes(time, waves, changes, vdd):
+    """Instant at which the code pins first move after each scheduled change, the first
+    entry kept as it is."""
+    moves = np.sort(np.concatenate([measure.crossings(time, waves[name], vdd / 2) for name in CODE_VECTORS]))
+    found = [changes[0]]
+    for index, at in enumerate(changes[1:], start=1):
+        end = changes[index + 1] if index + 1 < len(changes) else time[-1]
+        after = moves[(moves >= at) & (moves < end)]
+        if after.size == 0:
+            raise MeasureError(f"the code pins do not move after change {index}")
+        found.append(float(after[0]))
+    return found
+
+
+def transition_times(time, wave, vdd):
+    """Median 20 to 80 % rise and fall times of a periodic wave."""
+    result = []
+    for direction, first, second in ((+1, 0.2, 0.8), (-1, 0.8, 0.2)):
+        starts = measure.crossings(time, wave, first * vdd, direction)
+        ends = measure.crossings(time, wave, second * vdd, direction)
+        spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if not spans:
+            raise MeasureError("the input has no complete edge")
+        result.append(float(np.median(spans)))
+    return tuple(result)
+
+
 def reference_start(time, i_wave, period, vdd):
-    """Time of the first i rise, from all i rises on the nominal grid."""
+    """Time of the first i rise on the nominal grid, the median over all i rises. The i edge
+    moves a little with the interpolator's own selection, as it would behind the divider, so
+    that part stays in the measured phases."""
     rises = measure.crossings(time, i_wave, vdd / 2, +1)
     rises = rises[rises > FIRST_EDGE + period]
     if rises.size < 3:
         raise MeasureError("the i input does not toggle")
     index = np.round((rises - FIRST_EDGE) / period)
     offsets = rises - FIRST_EDGE - index * period
-    if np.ptp(offsets) > 0.01 * period:
-        raise MeasureError("the i input is not periodic")
-    return FIRST_EDGE + float(np.mean(offsets))
+    if np.ptp(offsets) > INPUT_SPREAD:
+        raise MeasureError(f"the i rises spread over {np.ptp(offsets) * 1e12:.0f} ps")
+    return FIRST_EDGE + float(np.median(offsets))
 
 
 def settled_phases(edges, changes, stop, period, hold_periods):
@@ -198,13 +236,14 @@ def code_steps(phases, period, direction):
 
 def disturbance(edges, settled, changes, t_ref, period):
     """Largest distance of an edge from its settled place in the watched periods after each
-    code change, in seconds. A lost or added edge counts as a whole period."""
+    code change, in seconds. settled holds the phase (in periods) of each edge kind for the code
+    of each change. A lost or added edge counts as a whole period."""
     worst = 0.0
     where = None
     for name, instants in edges.items():
         for index in range(1, len(changes)):
             start = changes[index]
-            phase = (settled[name][index] - t_ref) / period
+            phase = settled[name][index]
             first = np.ceil((start - t_ref) / period - phase)
             for k in range(WATCH_PERIODS):
                 expected = t_ref + (first + k + phase) * period
@@ -215,14 +254,23 @@ def disturbance(edges, settled, changes, t_ref, period):
     return worst, where
 
 
-def check_settled(phases, period, tolerance=0.02):
-    """The settled phase of each code must agree between the sweeps that visit it."""
+def check_settled(phases, period, tolerance=SETTLED_AGREEMENT):
+    """The settled phase (in periods) of each code must agree between the sweeps that visit it."""
     worst = 0.0
     for first, second in phases:
         worst = max(worst, abs(measure.wrap(first - second)) * period)
-    if worst > tolerance * period:
+    if worst > tolerance:
         raise MeasureError(f"settled phases of the same code differ by {worst * 1e12:.1f} ps")
     return worst
+
+
+def other_sweep(phases):
+    """Phases of an up sweep (codes 0 to 63 and 0) in the order of a down sweep (0, 63 to 1, 0),
+    and the other way round."""
+    phases = np.asarray(phases)
+    if phases.size != CODES + 1:
+        raise MeasureError(f"{phases.size} settled phases, expected {CODES + 1}")
+    return np.concatenate([phases[:1], phases[-2:0:-1], phases[-1:]])
 
 
 # RUNS
@@ -249,10 +297,11 @@ def run_sweep(args):
     time, waves = simulate(folder, header, netlist, codes, changes, stop, period, half_speed, vdd)
     edges = output_edges(time, waves, vdd)
     t_ref = reference_start(time, waves["v(i)"], period, vdd)
+    changes = pin_changes(time, waves, changes, vdd)
     settled = settled_phases(edges, changes, stop, period, hold_periods)
     span = time >= changes[1] if len(changes) > 1 else time >= 0
-    power = -vdd * float(np.mean(waves["i(vpi)"][span]))
-    return changes, edges, settled, t_ref, power
+    power = -vdd * float(np.trapezoid(waves["i(vpi)"][span], time[span]) / np.ptp(time[span]))
+    return changes, edges, settled, t_ref, power, transition_times(time, waves["v(i)"], vdd)
 
 
 def main():
@@ -279,21 +328,20 @@ def main():
             half = list(pool.map(run_sweep, half_runs))
 
         # full speed: steps from both sweeps, disturbance over every change of both
+        phases = [{name: (settled[name] - t_ref) / FULL_PERIOD for name in EDGE_NAMES}
+                  for _, _, settled, t_ref, _, _ in full]
         steps_full = []
-        worst_disturbance, worst_where = 0.0, None
-        for (changes, edges, settled, t_ref, _), direction, run in zip(full, (1, -1), ("up", "down")):
+        for run, direction in zip(phases, (1, -1)):
             for name in SAMPLING_EDGES:
-                steps_full.append(code_steps((settled[name] - t_ref) / FULL_PERIOD, FULL_PERIOD, direction))
-            distance, where = disturbance(edges, settled, changes, t_ref, FULL_PERIOD)
+                steps_full.append(code_steps(run[name], FULL_PERIOD, direction))
+        agreement = max(check_settled(zip(phases[0][name], other_sweep(phases[1][name])), FULL_PERIOD)
+                        for name in EDGE_NAMES)
+        worst_disturbance, worst_where = 0.0, None
+        for (changes, edges, _, t_ref, _, _), run, other in zip(full, ("up", "down"), phases[::-1]):
+            reference = {name: other_sweep(other[name]) for name in EDGE_NAMES}
+            distance, where = disturbance(edges, reference, changes, t_ref, FULL_PERIOD)
             if distance > worst_disturbance:
                 worst_disturbance, worst_where = distance, (run,) + where
-        up_phases = {name: (full[0][2][name] - full[0][3]) / FULL_PERIOD for name in SAMPLING_EDGES}
-        down_phases = {name: (full[1][2][name] - full[1][3]) / FULL_PERIOD for name in SAMPLING_EDGES}
-        pairs = []
-        for name in SAMPLING_EDGES:
-            for code in range(CODES):
-                pairs.append((up_phases[name][code], down_phases[name][(CODES - code) % CODES]))
-        agreement = check_settled(pairs, FULL_PERIOD)
 
         # half speed: the two runs share code 32
         steps_half = []
@@ -312,8 +360,10 @@ def main():
         run, name, index, k, count = worst_where
         print(f"# largest disturbance: {run} sweep, {name}, change {index}, period {k + 1} after it, "
               f"{count} edge(s) in its window")
-    print(f"# input edges of the divider at {corner or 'this corner'}: "
-          f"{DIVIDER_EDGES_PS.get(corner, ('?', '?'))} ps rise and fall")
+    divider = DIVIDER_EDGES_PS.get(corner)
+    if divider:
+        print(f"# i input rise and fall {divider[0]} and {divider[1]} ps from the divider at {corner}")
+    print(f"# i input rise and fall {full[0][5][0] * 1e12:.0f} and {full[0][5][1] * 1e12:.0f} ps in this bench")
     print(f"# settled phases of the up and down sweeps agree within {agreement * 1e12:.2f} ps")
     print(f"# interpolator supply power {full[0][4] * 1e6:.0f} uW at 500 MHz, {half[0][4] * 1e6:.0f} uW at 250 MHz")
     print(f"min_step_full_ps = {steps_full.min() * 1e12:.2f}")

@@ -21,9 +21,9 @@ Cw_replica replica vss 1f $ est. wire
 * FEEDBACK
 * The hold switch sits at the quiet replica end. Next to bias it saw the whole clock
 * swing and rectified it, which moved bias 70 mV off the trip point at 600 mVpp.
-Xhold_n replica hold_b feedback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for low leakage
-Xhold_p replica hold feedback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfeedback feedback bias vss sky130_fd_pr__res_high_po_0p35 l=330 $ about 300 kohm, 50 ns with the coupling cap
+Xhold_n replica hold_b feedback vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under the resistor, so it neither adds to the time constant nor rectifies
+Xhold_p replica hold feedback vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeedback feedback bias vss sky130_fd_pr__res_high_po_0p35 l=165 $ about 150 kohm, 24 ns with the coupling cap and near 40 ns with the input load at slow
 
 * SETTLE SWITCH
 * The switch is wide and carries a poly resistor in series, so the few kilohms stay linear.
@@ -39,7 +39,7 @@ Xhold_inv_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 Xhold_inv_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESTORING STAGES
-Xgain_p mid amp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ trips below the amplifier, where its output swing is centred
+Xgain_p mid amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same ratio as the amplifier, so the trip points track
 Xgain_n mid amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive_p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the divider clock pins
 Xdrive_n out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -28,8 +28,6 @@ TARGET = 1e-12
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 CLOCK_CHUNKS = 2
 DITHER_WORDS = 10000
-LANES = 16
-INTERIOR_LANE = 7
 PRBS_BLOCKS = [(0, 96)]
 LANE_NEIGHBOUR_SEEDS = {"na": 0x35, "nb": 0x5A}
 
@@ -68,10 +66,11 @@ def block_runs(corner_dir, vdd):
         bits, neighbours = pulse.launch_patterns(first, count)
         time, waves = results[f"launch{index}"]
         records.append(pulse.Record(time, waves, t0, np.array(bits), neighbours, pulse.PREAMBLE + 8))
-    table = sorted(row for index in range(CLOCK_CHUNKS) for row in results[f"clock{index}"])
+    table = sorted(row for index in range(CLOCK_CHUNKS) for row in results[f"clock{index}"][0])
+    late = sorted(code for index in range(CLOCK_CHUNKS) for code in results[f"clock{index}"][1])
     if [row[0] for row in table] != list(range(64)):
         raise ModelError("the clock-path sweep lost codes")
-    return records, table, results["driver"], results.get("slicer")
+    return records, table, late, results["driver"], results.get("slicer")
 
 
 def slicer_module():
@@ -150,7 +149,10 @@ def characterise(corner_dir, vdd, corner):
         kit.kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
     notes = []
 
-    records, table, swings, slicer = block_runs(corner_dir, vdd)
+    records, table, late, swings, slicer = block_runs(corner_dir, vdd)
+    if late:
+        notes.append(f"PI codes {late} had no clock rise in the last period of their hold, "
+                     "so an earlier rise stands for them")
     pulses = pulse.least_squares(records, "v(rx_pad)", vdd)
     data_cursor = pulses.extras["data_cursor"]
     mean = eye.upsample_periodic(pulses.mean)
@@ -166,7 +168,7 @@ def characterise(corner_dir, vdd, corner):
     eyes, edge_gain = {}, {}
     for code in SCAN_CODES:
         scale = swings[code] / swings[DEFAULT_CODE]
-        victim, aggressors, data_delay = bus_sources(pulses, records, scale)
+        victim, aggressors, _ = bus_sources(pulses, records, scale)
         interior = lane_eye(victim, aggressors.values(), mean, offsets)
         nominal = lane_eye(victim, aggressors.values(), mean, [systematic])
         edges = [lane_eye(victim, [aggressors[side]], mean, offsets)["width"] for side in aggressors]
@@ -188,7 +190,7 @@ def characterise(corner_dir, vdd, corner):
         "swings": swings, "eyes": eyes, "edge_gain": edge_gain, "pi_phase": pi_phase, "inl": inl,
         "best_code": best_code, "before_dither": before_dither, "dither": None, "relock": None,
         "offsets": offsets, "systematic": systematic, "notes": notes, "data_cursor": data_cursor,
-        "centre_phase": centre_phase, "slicer": slicer, "corner_dir": corner_dir,
+        "centre_phase": centre_phase, "slicer": slicer, "corner_dir": corner_dir, "late_codes": late,
     }
 
     loop = loop_module()
@@ -295,6 +297,7 @@ def run(corner_dir, vdd, corner):
         leading[f"bathtub_width_ui_{target:.0e}".replace("-", "m")] = round(width, 4)
     leading["pi_table_min_step_ps"] = round(min(steps), 1)
     leading["pi_table_max_step_ps"] = round(max(steps), 1)
+    leading["pi_sweep_late_codes"] = len(model["late_codes"])
     leading["pi_inl_loss_ui"] = round(model["inl"], 4)
     if model["dither"]:
         leading["loop_dither_peak_ui"] = round(model["dither"]["peak_ui"], 4)

@@ -28,9 +28,14 @@ EVENTS = {
     "rx_demux_edge": ("pi_cycle",),
 }
 
+# The wire hold counts only when the block table has it, as a lane built before the hold has none.
+OPTIONAL_EVENTS = {"wire_hold": ("static",)}
+
 # INSTANCES OF A SLICE
 # (block figure, the lane's supply it sits on, the stream it carries, shared by a bus)
 # A bus shares the forwarded clock from the TX gate to the RX divider, as the plan's budget does.
+# The shared blocks keep the figures they have with one lane's load. The buffers that would
+# carry the shared clocks to 16 lanes are not designed, and the bus figure leaves them out.
 SLICE = (
     ("tx_clock_gate", "tx_clock_gate", "clock", True),
     ("tx_clock_divider", "tx_clock_divider", "clock", False),
@@ -57,6 +62,8 @@ SLICE = (
     ("reference_divider", "reference_divider", None, False),
     ("rx_demux_data", "rx_demux", "data", False),
     ("rx_demux_edge", "rx_demux", "data", False),
+    ("wire_hold", "wire_hold", "data", False),
+    ("wire_hold", "wire_hold", "clock", True),
 )
 
 
@@ -104,34 +111,38 @@ def events_per_bit(event, activity):
 
 # ENERGY
 
-def check_blocks(blocks):
-    for block, events in EVENTS.items():
+def block_events(blocks):
+    """The events of every block in the table, which must hold each figure the slice needs."""
+    events = dict(EVENTS)
+    events.update({block: kinds for block, kinds in OPTIONAL_EVENTS.items() if block in blocks})
+    for block, kinds in events.items():
         if block not in blocks:
             raise ValueError(f"no figure for block {block}")
-        for event in events:
+        for event in kinds:
             value = blocks[block].get(event)
             if value is None or not np.isfinite(value):
                 raise ValueError(f"no {event} figure for block {block}")
-    unknown = sorted(set(blocks) - set(EVENTS))
+    unknown = sorted(set(blocks) - set(events))
     if unknown:
         raise ValueError(f"blocks {unknown} have no place in the slice")
+    return events
 
 
-def instance_energy(blocks, block, activity):
+def instance_energy(blocks, events, block, activity):
     """E = sum over the block's events of energy an event times events a bit."""
-    return sum(blocks[block][event] * events_per_bit(event, activity) for event in EVENTS[block])
+    return sum(blocks[block][event] * events_per_bit(event, activity) for event in events[block])
 
 
 def slice_breakdown(blocks, bits, shared=None):
     """Energy a bit of each of the lane's supplies, in pJ. shared picks the bus-shared or the
     per-wire instances, or all of them when None."""
-    check_blocks(blocks)
+    events = block_events(blocks)
     streams = stream_activity(bits)
     breakdown = {}
     for block, supply, stream, on_bus in SLICE:
-        if shared is not None and on_bus != shared:
+        if block not in events or (shared is not None and on_bus != shared):
             continue
-        breakdown[supply] = breakdown.get(supply, 0.0) + instance_energy(blocks, block, streams[stream])
+        breakdown[supply] = breakdown.get(supply, 0.0) + instance_energy(blocks, events, block, streams[stream])
     return breakdown
 
 

@@ -48,6 +48,8 @@ def slice_bits(bits, instants, opening, rng, uniform=None):
     if uniform is None:
         uniform = rng.random(instants.shape)
     chosen = np.where(uniform < wrong, neighbour, nearest)
+    if bits.ndim == 2:
+        return bits[np.arange(bits.shape[0])[:, None], chosen].astype(np.int8)
     return np.take_along_axis(bits, chosen, axis=-1).astype(np.int8)
 
 

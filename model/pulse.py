@@ -362,22 +362,31 @@ def clock_path_deck(corner_dir, codes, vdd):
 
 
 def clock_phases(corner_dir, name, codes, vdd):
-    """Phase in UI (absolute time modulo 1 ns) of the clk and clkb rises at each code."""
+    """Phase in UI (absolute time modulo 1 ns) of the clk and clkb rises at each code, and the
+    codes whose last held period had no rise of one of them."""
     stop = SWEEP_START + len(codes) * CODE_PERIODS * PI_PERIOD
     time, waves = lane.run_deck(corner_dir / name, "clock", clock_path_deck(corner_dir, codes, vdd), stop,
                                 ["v(dclk)", "v(dclkb)"])
-    rows = []
+    return sweep_phases(time, waves, codes, vdd)
+
+
+def sweep_phases(time, waves, codes, vdd):
+    # The last rise of each hold is kept. A PI that loses an edge after a code step can leave
+    # the last period empty, and such codes are returned so that the bench reports them.
+    rows, late = [], []
     for index, code in enumerate(codes):
         window = SWEEP_START + index * CODE_PERIODS * PI_PERIOD
         phases = []
         for vector in ("v(dclk)", "v(dclkb)"):
-            edges = measure.rising_crossings(time, waves[vector], vdd / 2, window + (CODE_PERIODS - 1) * PI_PERIOD)
+            edges = measure.rising_crossings(time, waves[vector], vdd / 2, window)
             edges = edges[edges < window + CODE_PERIODS * PI_PERIOD]
-            if len(edges) != 1:
-                raise PulseError(f"{len(edges)} {vector} rises in the last period of code {code}")
-            phases.append(measure.phase_of(edges, UI))
+            if not len(edges):
+                raise PulseError(f"no {vector} rise while code {code} is held")
+            if edges[-1] < window + (CODE_PERIODS - 1) * PI_PERIOD and code not in late:
+                late.append(code)
+            phases.append(measure.phase_of(edges[-1:], UI))
         rows.append((code, *phases))
-    return rows
+    return rows, late
 
 
 # PRE-CHARGE CODE SWEEP

@@ -7,10 +7,11 @@ from model import loop
 
 LANES = 16
 CYCLE_BITS = 4
-CYCLE_NS = 4.0
 HISTORY_BITS = 1024
 LATENCY_CYCLES = 4                  # wire, slicers and demux, in lane-clock cycles
 SCAN_SET = (7, 9, 11, 13, 15)
+OFFSETS = np.arange(CYCLE_BITS)
+WINDOW = np.arange(32)
 
 
 def read_params(path):
@@ -63,6 +64,7 @@ class Bus:
         self.skew = np.asarray(skew_ui if skew_ui is not None else self.rng.uniform(0.0, 1.0, lanes), dtype=float)
         self.dead = dict(dead or {})
         self.closed = set(closed)
+        self.rows = np.arange(lanes)[:, None]
         self.slips = np.zeros(lanes, dtype=np.int64)
         self.history = np.zeros((lanes, HISTORY_BITS), dtype=np.int8)
         self.sent_bits = 0
@@ -73,14 +75,19 @@ class Bus:
         self._openings = {}
 
     def opening(self, precharge):
-        """Opening without random jitter of each lane at its pre-charge code."""
-        key = tuple(int(code) for code in precharge)
+        """Opening without random jitter of each lane at its pre-charge code.
+
+        The widths already carry the PI table's INL, which the codes apply again here, so
+        INL is counted twice, on the safe side.
+        """
+        precharge = np.asarray(precharge, dtype=np.int64)
+        key = precharge.tobytes()
         if key not in self._openings:
             eyes = self.params["eye"]
             known = np.array(sorted(int(code) for code in eyes))
             width = np.zeros(self.lanes)
             centre = np.zeros(self.lanes)
-            for lane, code in enumerate(key):
+            for lane, code in enumerate(precharge):
                 eye = eyes[str(known[np.argmin(np.abs(known - code))])]
                 width[lane] = float(eye["width_ui"]) if float(eye["height_mv"]) > 0 else -1.0
                 centre[lane] = float(eye.get("centre_ui", 0.0))
@@ -122,14 +129,13 @@ class Bus:
         self.error_ui = loop.wrap_ui(data_phase)
 
         first = CYCLE_BITS * (self.received_cycles - LATENCY_CYCLES) - self.starts + self.slips
-        offsets = np.arange(CYCLE_BITS)
-        instants = np.concatenate([data_phase[:, None] + offsets, edge_phase[:, None] + offsets], axis=1)
+        instants = np.concatenate([data_phase[:, None] + OFFSETS, edge_phase[:, None] + OFFSETS], axis=1)
         instants += self.jitter * self.rng.standard_normal(instants.shape)
 
         # Sample relative to a window of the history so that indices stay small and positive.
         window_start = (first - 8).astype(np.int64)
-        window = (window_start[:, None] + np.arange(32)) % HISTORY_BITS
-        bits = np.take_along_axis(self.history, window, axis=1)
+        window = (window_start[:, None] + WINDOW) % HISTORY_BITS
+        bits = self.history[self.rows, window]
         sliced = loop.slice_bits(bits, instants + (first - window_start)[:, None], opening, self.rng)
         for lane, level in self.dead.items():
             sliced[lane] = level

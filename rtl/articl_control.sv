@@ -40,7 +40,7 @@ module articl_control
 
   // SHARED CONTROLS
   output logic                    prbs_mode,
-  output logic                    freeze,
+  output logic [LANES-1:0]        lane_freeze,
   output logic [3:0]              gain_p,
   output logic [3:0]              gain_i,
   output logic [5:0]              edge_offset,
@@ -243,6 +243,7 @@ module articl_control
   logic [3:0]             magnitude;
   logic [LANES-1:0]       scan_locked;
   logic [LANES-1:0]       open_zero;
+  logic [LANES-1:0]       code_closed;   // errors at offset 0 on this code
   logic [LANES-1:0]       side_done;
   logic [LANES-1:0][3:0]  margin_late;
   logic [LANES-1:0][3:0]  margin_early;
@@ -285,8 +286,13 @@ module articl_control
         precharge_code[5*i +: 5] <= scan_active ? scan_code : precharge_reg[i];
 
   // Outside the eye the data samples feed the phase detector wrong bits, so the
-  // loop is frozen while a scan offset is applied and relocks at zero between points.
-  assign freeze = freeze_reg || (scan_apply && magnitude != 4'd0);
+  // loops are frozen while a scan offset is applied and relock at offset 0
+  // between points. A lane with errors at offset 0 stays frozen for the rest
+  // of that code.
+  always_comb
+    for (int i = 0; i < LANES; i++)
+      lane_freeze[i] = freeze_reg
+                    || (scan_active && (code_closed[i] || (scan_apply && magnitude != 4'd0)));
 
   // Training always runs on PRBS7, whatever the control register holds.
   assign training  = (state < READY) || (state >= SCAN_CODE && state <= FINISH_LOCK);
@@ -322,6 +328,7 @@ module articl_control
       magnitude      <= '0;
       scan_locked    <= '0;
       open_zero      <= '0;
+      code_closed    <= '0;
       side_done      <= '0;
       margin_late    <= '0;
       margin_early   <= '0;
@@ -421,6 +428,7 @@ module articl_control
 
         // MARGIN SCAN
         SCAN_CODE: begin
+          code_closed <= '0;
           direction <= 1'b0;
           magnitude <= '0;
           timer     <= 16'(SETTLE_WORDS);
@@ -429,7 +437,7 @@ module articl_control
 
         SCAN_SETTLE:
           if (timer_done) begin
-            timer <= 16'(LOCK_WORDS);
+            timer <= 16'(SETTLE_WORDS * 4);
             state <= SCAN_LOCK;
           end
 
@@ -486,6 +494,7 @@ module articl_control
           for (int i = 0; i < LANES; i++)
             if (magnitude == 4'd0) begin
               open_zero[i]    <= !lane_bad[i];
+              code_closed[i]  <= lane_bad[i];
               side_done[i]    <= lane_bad[i];
               margin_late[i]  <= '0;
               margin_early[i] <= '0;

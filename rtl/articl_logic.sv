@@ -60,7 +60,7 @@ module articl_logic #(parameter int LANES = 16) (
   logic                   deliver_enable;
   logic [articl_pkg::MARK_BITS-1:0]   deliver_word;
   logic                   prbs_mode;
-  logic                   freeze;
+  logic [LANES-1:0]       lane_freeze;
   logic [3:0]             gain_p;
   logic [3:0]             gain_i;
   logic [5:0]             edge_offset;
@@ -94,7 +94,7 @@ module articl_logic #(parameter int LANES = 16) (
     .deliver_enable (deliver_enable),
     .deliver_word   (deliver_word),
     .prbs_mode      (prbs_mode),
-    .freeze         (freeze),
+    .lane_freeze    (lane_freeze),
     .gain_p         (gain_p),
     .gain_i         (gain_i),
     .edge_offset    (edge_offset),
@@ -197,7 +197,7 @@ module articl_logic #(parameter int LANES = 16) (
     articl_exchange #(.CONTROL_BITS(26 + 2 * articl_pkg::MARK_BITS), .STATUS_BITS(30)) exchange (
       .home_clk     (cfg_clk),
       .home_rst_n   (cfg_reset_n),
-      .home_control ({lane_offset[i], clear_toggle[i], freeze, gain_p, gain_i, edge_offset,
+      .home_control ({lane_offset[i], clear_toggle[i], lane_freeze[i], gain_p, gain_i, edge_offset,
                       prbs_mode, align_enable, idle_arm, idle_word, deliver_enable, deliver_word}),
       .home_status  ({lane_errors[i], lane_cleared[i], lane_code[i], lane_locked[i],
                       lane_state[i], lane_slips[i]}),

@@ -78,7 +78,7 @@ module articl_phase_loop (
   // of a word, the step is summed on the second and lands on the next first.
   logic signed [INTEGRAL_BITS-1:0] integral;
   logic signed [INTEGRAL_BITS:0]   integral_sum;
-  logic signed [INTEGRAL_BITS-1:0] integral_step;
+  logic        [INTEGRAL_BITS:0]   integral_unit;
   logic signed [PHASE_BITS-1:0]    proportional;
   logic signed [PHASE_BITS-1:0]    phase_step;
   logic        [PHASE_BITS-1:0]    phase;
@@ -88,14 +88,10 @@ module articl_phase_loop (
   assign shift_p = (gain_p > 4'd12) ? 4'd12 : gain_p;
   assign shift_i = (gain_i > 4'd12) ? 4'd12 : gain_i;
 
-  always_comb begin
-    integral_step = '0;
-    integral_step[shift_i] = vote_up | vote_down;
-    if (vote_down) integral_step = -integral_step;
-  end
-
-  assign integral_sum = {integral[INTEGRAL_BITS-1], integral}
-                      + {integral_step[INTEGRAL_BITS-1], integral_step};
+  // Up and down sums are formed side by side to keep one carry chain per cycle.
+  assign integral_unit = (INTEGRAL_BITS+1)'(1) << shift_i;
+  assign integral_sum  = vote_down ? {integral[INTEGRAL_BITS-1], integral} - integral_unit
+                                   : {integral[INTEGRAL_BITS-1], integral} + integral_unit;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -109,11 +105,12 @@ module articl_phase_loop (
       if (vote_down) proportional <= -(PHASE_BITS'(1) <<< shift_p);
       if (!freeze) begin
         phase <= phase + phase_step;
-        if (integral_sum[INTEGRAL_BITS] != integral_sum[INTEGRAL_BITS-1])
-          integral <= integral_sum[INTEGRAL_BITS] ? {1'b1, {(INTEGRAL_BITS-1){1'b0}}}
-                                                   : {1'b0, {(INTEGRAL_BITS-1){1'b1}}};
-        else
-          integral <= integral_sum[INTEGRAL_BITS-1:0];
+        if (vote_up || vote_down)
+          if (integral_sum[INTEGRAL_BITS] != integral_sum[INTEGRAL_BITS-1])
+            integral <= integral_sum[INTEGRAL_BITS] ? {1'b1, {(INTEGRAL_BITS-1){1'b0}}}
+                                                     : {1'b0, {(INTEGRAL_BITS-1){1'b1}}};
+          else
+            integral <= integral_sum[INTEGRAL_BITS-1:0];
       end
     end else begin
       phase_step <= proportional + PHASE_BITS'(integral >>> 6);

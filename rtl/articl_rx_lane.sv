@@ -207,7 +207,7 @@ module articl_rx_lane
           end
 
         // Exit fill words are found by their keystream at any of the eight
-        // word positions; a new position means clock edges were lost or gained.
+        // word positions. A new position means clock edges were lost or gained.
         GAP:
           if (|pair_match) begin
             if (cycle_parity != word_parity || pair_offset != word_offset)

@@ -56,15 +56,4 @@ module articl_tb;
 
   articl_logic #(.LANES(LANES)) dut (.*);
 
-  // TX MONITOR
-  // Counts TX clock edges and keeps the bits of the last one for the model.
-  logic [31:0]        tx_edges = '0;
-  logic [LANES*4-1:0] tx_sent  = '0;
-
-  always @(posedge tx_clk) begin
-    #10;
-    tx_edges <= tx_edges + 32'd1;
-    tx_sent  <= tx_bits;
-  end
-
 endmodule

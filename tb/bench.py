@@ -14,7 +14,7 @@ from model import loop, word
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RESULTS = pathlib.Path(os.environ.get("ARTICL_RESULTS", ROOT / "build" / "logic"))
-TRAIN_LIMIT_US = 400.0              # above the sum of the sequencer's own time-outs
+TRAIN_LIMIT_US = 400.0              # about twice a full training of healthy lanes
 READY_LIMIT_US = 60.0
 CHECK_US = 2.0
 IDLE_US = 10.0
@@ -144,17 +144,31 @@ async def ready(bench, case):
     await Timer(CHECK_US, "us")
 
 
-async def idle_cycle(bench, case, drop=0, zero_last=False):
-    """One idle of IDLE_US with the clock stopped. Returns the figures of the exit."""
+FAILED_EXIT = {"idle_us": 0.0, "relock_words": 512, "first_word_errors": 8 * LANES, "bit_errors": 8 * LANES,
+               "words_compared": 0, "last_word_before_stop": False, "slips": [0] * LANES}
+
+
+async def wait_for(count, limit_us):
+    """Waits until count() changes. Returns False on a time-out."""
+    start, now = count(), get_sim_time("us")
+    while count() == start:
+        if get_sim_time("us") - now > limit_us:
+            return False
+        await Timer(100, "ns")
+    return True
+
+
+async def idle_cycle(bench, drop=0, zero_last=False):
+    """One idle of IDLE_US with the clock stopped. Returns the figures of the exit, or None
+    when the clock never stopped or never restarted."""
     before = np.array(bench.error_log)
     slips_before = [field["idle_slips"] for field in await bench.lanes()]
-    stops, starts = len(bench.stops), len(bench.starts)
 
     if zero_last:
         bench.words.constant = 0
     await bench.write(CONTROL, IDLE)
-    while len(bench.stops) == stops:
-        await Timer(100, "ns")
+    if not await wait_for(lambda: len(bench.stops), READY_LIMIT_US):
+        return None
     stop_ns = bench.stops[-1]
     last_before = len(bench.sent) - 1
     bench.words.constant = None
@@ -163,8 +177,8 @@ async def idle_cycle(bench, case, drop=0, zero_last=False):
 
     await Timer(stop_ns + IDLE_US * 1e3 - get_sim_time("ns"), "ns")
     await bench.write(CONTROL, 0)
-    while len(bench.starts) == starts:
-        await Timer(100, "ns")
+    if not await wait_for(lambda: len(bench.starts), READY_LIMIT_US):
+        return None
     restart_ns = bench.starts[-1]
     bench.record = []
     first_after = len(bench.sent)
@@ -174,7 +188,7 @@ async def idle_cycle(bench, case, drop=0, zero_last=False):
     slips_after = [field["idle_slips"] for field in await bench.lanes()]
 
     first, wrong = bench.compare()
-    last_received = last_before - first
+    last_received = last_before - first + bench.compare_skipped
     delivered_before_stop = 0 <= last_received < len(bench.received) and bench.received[last_received][0] < stop_ns
     return {
         "idle_us": (restart_ns - stop_ns) / 1e3,
@@ -184,7 +198,6 @@ async def idle_cycle(bench, case, drop=0, zero_last=False):
         "words_compared": int(len(wrong)),
         "last_word_before_stop": bool(delivered_before_stop and bench.word_errors(last_before, first, wrong) == 0),
         "slips": [after_count - before_count for before_count, after_count in zip(slips_before, slips_after)],
-        "fill_taken_as_data": zero_last and bench.word_errors(last_before, first, wrong) != 0,
     }
 
 
@@ -202,7 +215,7 @@ async def idle(dut):
     bench = await start(dut, bus, Words(21))
     await ready(bench, relock)
 
-    result = await idle_cycle(bench, relock)
+    result = await idle_cycle(bench) or FAILED_EXIT
     relock.figures.update({key: result[key] for key in ("idle_us", "relock_words", "first_word_errors", "bit_errors")})
     relock.check("clock stopped for the idle time", result["idle_us"] >= IDLE_US)
     relock.check("relock within 100 words", result["relock_words"] <= 100)
@@ -211,13 +224,13 @@ async def idle(dut):
     relock.check("every word correct", result["bit_errors"] == 0)
     last_word.check("last user word delivered before the clock stopped", result["last_word_before_stop"])
 
-    result = await idle_cycle(bench, fill, zero_last=True)
+    result = await idle_cycle(bench, zero_last=True) or FAILED_EXIT
     fill.figures.update({key: result[key] for key in ("first_word_errors", "bit_errors")})
     fill.check("zero user words delivered once each, fill words never", result["bit_errors"] == 0)
     fill.check("first word after idle correct", result["first_word_errors"] == 0)
 
     for case, count in ((drop_one, 1), (drop_three, 3)):
-        result = await idle_cycle(bench, case, drop=count)
+        result = await idle_cycle(bench, drop=count) or FAILED_EXIT
         case.figures.update({key: result[key] for key in ("first_word_errors", "bit_errors")})
         case.figures["slips"] = result["slips"]
         case.check("first word after idle correct", result["first_word_errors"] == 0)

@@ -17,7 +17,6 @@ STATUS = 0x01
 LOOP = 0x02
 WORDS = 0x03
 LANE = 0x10
-ERRORS = 0x20
 
 TRAIN_START = 1 << 0
 IDLE = 1 << 1
@@ -25,9 +24,6 @@ PRBS_MODE = 1 << 4
 
 TRAIN_DONE = 1 << 0
 TRAIN_FAIL = 1 << 1
-IDLE_ACTIVE = 1 << 2
-ALL_LOCKED = 1 << 3
-
 
 UNKNOWN = str.maketrans("xXzZuUwW-", "000000000")
 
@@ -66,7 +62,7 @@ class Bench:
         self.error_log = collections.deque(maxlen=1024)
         self.record = None
         self.watch = None
-        self.tx_edges = 0
+        self.compare_skipped = 0
         self.ran_last = False
         self.lane_cycles = 0
         self.precharge = np.full(LANES, 11)
@@ -84,13 +80,11 @@ class Bench:
             now = get_sim_time("ns")
             run = value_of(dut.clock_run) == 1
 
-            edges = value_of(dut.tx_edges)
-            if edges != self.tx_edges:
-                bus.transmit(word.unpack(value_of(dut.tx_sent)))
-                self.tx_edges = edges
-
-            if self.ran_last and value_of(dut.rx_word_valid):
-                self.received.append((now, word_bytes(value_of(dut.rx_word))))
+            # A slot that ran had one TX edge and one edge of every lane clock.
+            if self.ran_last:
+                bus.transmit(word.unpack(value_of(dut.tx_bits)))
+                if value_of(dut.rx_word_valid):
+                    self.received.append((now, word_bytes(value_of(dut.rx_word))))
 
             if run and not self.ran_last:
                 self.starts.append(now)
@@ -204,6 +198,7 @@ class Bench:
         sent list of that word and the bit errors of each received word from it on."""
         sent = np.array([value for _, value in self.sent])
         received = np.array([value for time, value in self.received if time >= since_ns])
+        self.compare_skipped = 0
         if not len(received) or not len(sent):
             return 0, np.zeros(0, dtype=int)
         for lead in range(min(len(received), 64)):

@@ -5,7 +5,9 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import simulate  # noqa: E402
+from model import word  # noqa: E402
 
 
 def main():
@@ -19,6 +21,10 @@ def main():
     out = pathlib.Path(arguments.out).resolve()
     if not params.is_file():
         sys.exit(f"train: {params} not found")
+    try:
+        word.read_params(params)
+    except (KeyError, ValueError) as error:
+        sys.exit(f"train: {params} is not a usable model file ({error})")
     out.unlink(missing_ok=True)
     folder = out.parent / "logic_train"
     folder.mkdir(parents=True, exist_ok=True)

@@ -112,6 +112,14 @@ def test_breakdown_uses_the_lanes_supply_names():
     assert breakdown["rx_demux"] == pytest.approx(0.19)
 
 
+def test_wire_hold_counts_on_both_wires_when_present():
+    blocks = zero_table()
+    assert "wire_hold" not in energy.slice_breakdown(blocks, [1, 0])
+    blocks["wire_hold"] = {"static": 0.25}
+    assert energy.slice_breakdown(blocks, [1, 0])["wire_hold"] == pytest.approx(0.5)
+    assert energy.bus_energy_pj_per_bit(blocks, [1, 0], wires=4) == pytest.approx(0.25 + 0.25 / 4)
+
+
 # BUS
 
 def test_bus_shares_the_clock_path():
@@ -237,3 +245,34 @@ def test_transmit_fit_fails_without_a_supply():
     del currents["i(vvdd_driver)"]
     with pytest.raises(energy_blocks.EnergyError, match="sc_driver"):
         energy_blocks.transmit_figures(time, currents, t0, vdd)
+
+
+def square_waves(vdd, skip=None):
+    time = np.arange(0, 30e-9, 5e-12)
+    waves = {}
+    for name, period in (("v(rx_clk)", 1e-9), ("v(dclk)", 2e-9), ("v(eclk)", 2e-9), ("v(lane_clk)", 4e-9)):
+        phase = (time / period + 0.3) % 1.0
+        wave = np.where(phase < 0.5, vdd, 0.0)
+        if name == skip:
+            # one missing period in the middle of the window
+            lost = (time > 17e-9) & (time < 17e-9 + period)
+            wave[lost] = 0.0
+        waves[name] = wave
+    return time, waves
+
+
+def test_receive_clocks_pass_when_steady():
+    energy_blocks.check_receive_clocks(*square_waves(1.8), 1.8)
+
+
+@pytest.mark.parametrize("name", ["v(rx_clk)", "v(dclk)", "v(lane_clk)"])
+def test_receive_clocks_fail_on_a_lost_edge(name):
+    with pytest.raises(energy_blocks.EnergyError, match=name.replace("(", r"\(").replace(")", r"\)")):
+        energy_blocks.check_receive_clocks(*square_waves(1.8, skip=name), 1.8)
+
+
+def test_wire_hold_without_its_figure_fails():
+    blocks = zero_table()
+    blocks["wire_hold"] = {}
+    with pytest.raises(ValueError, match="wire_hold"):
+        energy.slice_energy_pj_per_bit(blocks, [1, 0])

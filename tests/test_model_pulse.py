@@ -48,8 +48,8 @@ def synthetic_records(mean=0.02, swap=False):
 
 
 def window_of(pulses, name, known):
+    # the known response over the lags that the fit chose
     first, response = known[name]
-    padded = np.zeros((pulses.first[name] - first) * P + len(pulses.responses[name]) + 40 * P)
     offset = -min(0, (pulses.first[name] - first) * P)
     padded = np.zeros(offset + len(response) + 40 * P)
     padded[offset:offset + len(response)] = response
@@ -156,3 +156,63 @@ def test_driver_sweep_holds_each_code_in_its_window(monkeypatch, tmp_path):
     main, post = pwl_points(lines["Vmain"]), pwl_points(lines["Vpost"])
     for n in range(1, 20):
         assert level_at(post, 1e-9 + (n + 0.5) * UI) == level_at(main, 1e-9 + (n - 0.5) * UI)
+
+
+# CLOCK SWEEP
+
+def square_wave(time, rises, period, vdd):
+    # a clock rising at each listed instant, high for half a period
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + period / 2)] = vdd
+    return wave
+
+
+def sweep_waves(phases, drop=()):
+    hold = pulse.CODE_PERIODS * pulse.PI_PERIOD
+    time = np.arange(0, pulse.SWEEP_START + len(phases) * hold, 5e-12)
+    rises = {"v(dclk)": [], "v(dclkb)": []}
+    for index, phase in enumerate(phases):
+        window = pulse.SWEEP_START + index * hold
+        for period in range(pulse.CODE_PERIODS):
+            if (index, period) in drop:
+                continue
+            at = window + period * pulse.PI_PERIOD + phase * UI + 0.3e-9
+            rises["v(dclk)"].append(at)
+            rises["v(dclkb)"].append(at + UI)
+    return time, {name: square_wave(time, at, pulse.PI_PERIOD, 1.8) for name, at in rises.items()}
+
+
+def test_sweep_reads_each_code_phase():
+    phases = [0.1, 0.2, 0.45, 0.05]
+    time, waves = sweep_waves(phases)
+    rows, late = pulse.sweep_phases(time, waves, [4, 5, 6, 7], 1.8)
+    assert [row[0] for row in rows] == [4, 5, 6, 7]
+    for (_, clk, clkb), phase in zip(rows, phases):
+        assert clk == pytest.approx((phase + 0.3) % 1.0, abs=0.01)
+        assert clkb == pytest.approx((phase + 0.3) % 1.0, abs=0.01)
+    assert late == []
+
+
+def test_sweep_reports_a_late_code_and_refuses_a_dead_one():
+    phases = [0.1, 0.2, 0.3]
+    time, waves = sweep_waves(phases, drop={(1, pulse.CODE_PERIODS - 1)})
+    _, late = pulse.sweep_phases(time, waves, [0, 1, 2], 1.8)
+    assert late == [1]
+    time, waves = sweep_waves(phases, drop={(2, period) for period in range(pulse.CODE_PERIODS)})
+    with pytest.raises(pulse.PulseError):
+        pulse.sweep_phases(time, waves, [0, 1, 2], 1.8)
+
+
+def test_neighbour_timing_matches_the_lane():
+    bits = [1, 0] * 40
+    text = lane.transmitter(bits, 1.4e-9, 1.8)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
+    from model import characterise
+
+    for side, seed in characterise.LANE_NEIGHBOUR_SEEDS.items():
+        pattern = measure.prbs7(len(bits) + 8, seed=seed)
+        points = pwl_points(lines[f"V{side}"])
+        for n in range(8, 60):
+            instant = 1.4e-9 + (pulse.NEIGHBOUR_START_UI + n + 0.5) * UI
+            assert level_at(points, instant) == pytest.approx(1.8 * pattern[n])

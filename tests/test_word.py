@@ -125,3 +125,74 @@ def test_packing_keeps_lane_zero_in_the_low_bits():
     assert value == (1 << 1) | (1 << 63)
     assert np.array_equal(word.unpack(value), bits)
     assert list(word.unpack_fields((7 << 6) | 9, 3, 6)) == [9, 7, 0]
+
+
+# BENCH SCOREBOARD AND SUMMARY
+
+def bench_modules():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    for folder in (root / "tb", root / "benches"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import harness
+    import logic
+    return harness, logic
+
+
+def test_scoreboard_lines_up_and_counts_bit_errors():
+    harness, _ = bench_modules()
+    bench = harness.Bench(None, None)
+    words = [np.full(16, value, dtype=np.uint8) for value in (3, 9, 27, 81, 243)]
+    bench.sent = [(10.0 * index, value) for index, value in enumerate(words)]
+    flipped = words[3].copy()
+    flipped[7] ^= 0x10
+    garbage = np.full(16, 0x55, dtype=np.uint8)
+    bench.received = [(1.0, garbage), (50.0, words[2]), (60.0, flipped), (70.0, words[4])]
+    first, wrong = bench.compare(since_ns=0.0)
+    assert first == 2
+    assert list(wrong) == [0, 1, 0]
+    assert bench.word_errors(3, first, wrong) == 1
+    assert bench.word_errors(1, first, wrong) == 128
+
+
+def test_scoreboard_with_nothing_matching_counts_every_bit():
+    harness, _ = bench_modules()
+    bench = harness.Bench(None, None)
+    bench.sent = [(0.0, np.zeros(16, dtype=np.uint8))]
+    bench.received = [(5.0, np.full(16, 1, dtype=np.uint8))]
+    _, wrong = bench.compare()
+    assert list(wrong) == [128]
+
+
+def record(passed, **figures):
+    return {"passed": passed, "checks": [["check", passed]], "figures": figures}
+
+
+def test_summary_counts_failed_and_missing_cases():
+    _, logic = bench_modules()
+    records = {name: record(True, relock_words=12, first_word_errors=0) for name in logic.CASES}
+    records["train_slow"] = record(False)
+    records["word_start_positions"] = None
+    records["idle_three_edges_dropped"] = record(True, first_word_errors=3)
+    figures = logic.summarise(records, unknowns=0)
+    assert figures["failures"] == 2
+    assert figures["relock_words"] == 12
+    assert figures["first_word_errors"] == 3
+    assert figures["cases"] == len(logic.CASES) + 1
+    assert logic.summarise(records, unknowns=4)["failures"] == 3
+
+
+def test_summary_without_an_idle_record_has_no_relock():
+    _, logic = bench_modules()
+    records = {name: record(True, relock_words=5, first_word_errors=0) for name in logic.CASES}
+    records["idle_relock"] = None
+    assert logic.summarise(records, unknowns=0)["relock_words"] is None
+
+
+def test_reset_line_is_read_and_a_garbled_log_refused():
+    _, logic = bench_modules()
+    assert logic.reset_unknowns("compiling\nreset_unknowns = 7\n") == 7
+    with pytest.raises(ValueError):
+        logic.reset_unknowns("reset_unknowns = x\n")
+    with pytest.raises(ValueError):
+        logic.reset_unknowns("")
