@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 import simulate  # noqa: E402
 from kit import child_cpu_seconds  # noqa: E402
 
-WORKERS = 4
+WORKERS = 3
 
 # Longest first, so that the workers finish close together.
 GROUPS = [

@@ -6,13 +6,15 @@ CODES_PER_UI = 32
 EDGE_OFFSET = 16
 WORD_BITS = 8
 WORD_NS = 8.0
-PHASE_FRACTION_BITS = 8             # phase accumulator below one code
-INTEGRAL_SHIFT = 6                  # integral carries six bits more than the phase
+PHASE_FRACTION_BITS = 14            # phase accumulator below one code, the integral's LSB
+STEP_SHIFT = 6                      # proportional step of gain 0 is 1/256 code
 INTEGRAL_LIMIT = 1 << 15            # 16-bit signed integral, saturating
 GAIN_LIMIT = 12
-GAIN_P = 6                          # loop_gain_p at reset: 1/4 code a vote
+GAIN_P = 4                          # loop_gain_p at reset: 1/16 code a vote
 GAIN_I = 2                          # loop_gain_i at reset
 APPLY_WORDS = 2                     # from the loop's phase to the clocks that sample
+RELOCK_BOOST = 3                    # added to gain_p for the first votes after idle
+RELOCK_VOTES = 64
 
 # SAMPLING AND RELOCK
 Q_1E12 = 7.034
@@ -83,6 +85,11 @@ class Loop:
         self.integral = np.zeros(lanes, dtype=np.int64)
         self.phase_step = np.zeros(lanes, dtype=np.int64)
         self.voted = np.zeros(lanes, dtype=bool)
+        self.boost_left = np.zeros(lanes, dtype=np.int64)
+
+    def relock(self):
+        """Start the larger proportional step that the logic applies after idle."""
+        self.boost_left[:] = RELOCK_VOTES
 
     @property
     def code(self):
@@ -94,8 +101,10 @@ class Loop:
 
         if not freeze:
             self.phase = (self.phase + self.phase_step) % (CODES << PHASE_FRACTION_BITS)
-        self.phase_step = self.proportional + (self.integral >> INTEGRAL_SHIFT)
-        self.proportional = vote << self.shift_p
+        self.phase_step = self.proportional + self.integral
+        shift = np.minimum(self.shift_p + np.where(self.boost_left > 0, RELOCK_BOOST, 0), GAIN_LIMIT)
+        self.proportional = vote << (shift + STEP_SHIFT)
+        self.boost_left -= (vote != 0) & (self.boost_left > 0)
         if not freeze:
             self.integral = np.clip(self.integral + (vote << self.shift_i), -INTEGRAL_LIMIT, INTEGRAL_LIMIT - 1)
         return self.code
@@ -237,6 +246,7 @@ def relock_after_idle(params, idle_us, drift_ui, seed, lanes=16, gain_p=GAIN_P, 
         locked_ui = wrap_ui(errors[-lock_words // 3:])
 
         # The codes are held through idle while the data moves by the idle drift.
+        loop.relock()
         resume = skew + sign * slope * lock_words + sign * idle_drift
         after, _ = simulate(loop, 512, phase, lambda word: resume + sign * slope * word,
                                 jitter, opening, rng)

@@ -161,7 +161,7 @@ module articl_control
       half_speed    <= 1'b0;
       freeze_reg    <= 1'b0;
       prbs_mode_reg <= 1'b1;
-      gain_p        <= 4'd6;
+      gain_p        <= 4'd4;
       gain_i        <= 4'd2;
       edge_offset   <= 6'd16;
       precharge_reg <= {LANES{5'd11}};
@@ -230,7 +230,7 @@ module articl_control
     SCAN_CODE, SCAN_SETTLE, SCAN_LOCK, SCAN_POINT, SCAN_MOVE, SCAN_GUARD, SCAN_CLEAR, SCAN_DWELL, SCAN_READ,
     SCAN_JUDGE, SCAN_RECOVER, SCAN_SCORE, FINISH, FINISH_SETTLE, FINISH_LOCK,
     IDLE_HOLD, IDLE_ARM, IDLE_FILL, IDLE_STOP, IDLE_WAIT, IDLE_RESTART, IDLE_EXIT,
-    IDLE_RELEASE, IDLE_REALIGN
+    IDLE_RELEASE, IDLE_REALIGN, DELIVER_STOP
   } state_t;
 
   state_t                 state;
@@ -258,6 +258,7 @@ module articl_control
   logic                   scan_apply;    // offset on the lanes, loop frozen away from zero
   logic [LANES-1:0]       trained_fail;
   logic                   training;
+  logic                   prbs_hold;     // PRBS7 on the wire outside training
 
   assign timer_done = (timer == 16'd0);
   assign scan_code  = 5'd7 + {code_index, 1'b0};
@@ -296,7 +297,7 @@ module articl_control
 
   // Training always runs on PRBS7, whatever the control register holds.
   assign training  = (state < READY) || (state >= SCAN_CODE && state <= FINISH_LOCK);
-  assign prbs_mode = prbs_mode_reg || training;
+  assign prbs_mode = prbs_hold || training;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -311,6 +312,7 @@ module articl_control
       align_enable   <= 1'b0;
       deliver_enable <= 1'b0;
       deliver_word   <= '0;
+      prbs_hold      <= 1'b1;
       idle_arm       <= 1'b0;
       idle_word      <= '0;
       in_service     <= '0;
@@ -399,21 +401,31 @@ module articl_control
             state        <= SERVICE;
           end
 
-        // The merge learns which lanes to wait for before any lane delivers,
-        // and every lane starts delivering at the same word.
+        // The merge learns which lanes to wait for before any lane delivers.
         SERVICE:
           if (merge_fresh == 2'd2 || timer_done) begin
-            deliver_word   <= count_mirror[MARK_BITS-1:0] + MARK_BITS'(64);
-            deliver_enable <= 1'b1;
             if (in_service != '1) train_fail <= 1'b1;
-            state          <= READY;
+            state <= READY;
           end
 
+        // USER WORDS
+        // Delivery starts and stops at a word mark, so every lane changes on the
+        // same word. User words reach the wire before the start mark, and PRBS7
+        // replaces them only after the stop mark has been sent.
         READY:
           if (idle_request) begin
             rx_hold <= 1'b1;
             timer   <= 16'(HOLD_WORDS);
             state   <= IDLE_HOLD;
+          end else if (deliver_enable && (prbs_mode_reg || start_pending)) begin
+            deliver_enable <= 1'b0;
+            deliver_word   <= count_mirror[MARK_BITS-1:0] + MARK_BITS'(64);
+            timer          <= 16'(GAP_WORDS);
+            state          <= DELIVER_STOP;
+          end else if (!deliver_enable && !prbs_mode_reg && !start_pending) begin
+            prbs_hold      <= 1'b0;
+            deliver_word   <= count_mirror[MARK_BITS-1:0] + MARK_BITS'(64);
+            deliver_enable <= 1'b1;
           end else if (start_pending) begin
             take_start  <= 1'b1;
             train_done  <= 1'b0;
@@ -629,6 +641,12 @@ module articl_control
           if ((lanes_fresh && (~run_lanes & in_service) == '0 && !mark) || timer_done) begin
             if (timer_done) train_fail <= 1'b1;
             state <= READY;
+          end
+
+        DELIVER_STOP:
+          if ((count_mirror[MARK_BITS-1:0] - deliver_word) < MARK_BITS'(64) || timer_done) begin
+            prbs_hold <= 1'b1;
+            state     <= READY;
           end
 
         default: state <= START;

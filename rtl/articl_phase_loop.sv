@@ -6,6 +6,7 @@ module articl_phase_loop (
   input  logic [3:0]  data,             // q0..q3, q0 earliest
   input  logic [3:0]  edges,            // e_k between q_k and q_k+1
   input  logic        freeze,
+  input  logic        relock,           // idle gap entered, boost the next votes
   input  logic [3:0]  gain_p,
   input  logic [3:0]  gain_i,
   input  logic [5:0]  edge_offset,
@@ -15,8 +16,11 @@ module articl_phase_loop (
   output logic        locked
 );
 
-  localparam int PHASE_BITS    = 14;    // 6 code bits over 8 fraction bits
-  localparam int INTEGRAL_BITS = 16;    // 6 bits below the phase fraction
+  localparam int PHASE_BITS    = 20;    // 6 code bits over 14 fraction bits
+  localparam int INTEGRAL_BITS = 16;    // same LSB as the phase
+  localparam int STEP_SHIFT    = 6;     // proportional unit is 1/256 code
+  localparam int RELOCK_BOOST  = 3;
+  localparam int RELOCK_VOTES  = 64;
 
   // PHASE DETECTOR
   logic [3:0] data_last;
@@ -37,14 +41,8 @@ module articl_phase_loop (
   assign early      = transition & ~(edges_last ^ data_last);
   assign late       = transition & ~(edges_last ^ next_bit);
 
-  always_comb begin
-    early_count = '0;
-    late_count  = '0;
-    for (int k = 0; k < 4; k++) begin
-      early_count = early_count + 3'(early[k]);
-      late_count  = late_count + 3'(late[k]);
-    end
-  end
+  assign early_count = 3'(early[0]) + 3'(early[1]) + 3'(early[2]) + 3'(early[3]);
+  assign late_count  = 3'(late[0]) + 3'(late[1]) + 3'(late[2]) + 3'(late[3]);
 
   assign early_word = {1'b0, early_half} + {1'b0, early_count};
   assign late_word  = {1'b0, late_half} + {1'b0, late_count};
@@ -84,9 +82,22 @@ module articl_phase_loop (
   logic        [PHASE_BITS-1:0]    phase;
   logic        [3:0]               shift_p;
   logic        [3:0]               shift_i;
+  logic        [4:0]               shift_boost;
+  logic        [6:0]               boost_left;
 
-  assign shift_p = (gain_p > 4'd12) ? 4'd12 : gain_p;
-  assign shift_i = (gain_i > 4'd12) ? 4'd12 : gain_i;
+  // After idle the step is larger for the first votes, so the held codes catch up
+  // with the idle drift quickly while the locked dither stays set by gain_p.
+  assign shift_boost = {1'b0, gain_p} + ((boost_left != '0) ? 5'(RELOCK_BOOST) : 5'd0);
+  assign shift_p     = (shift_boost > 5'd12) ? 4'd12 : shift_boost[3:0];
+  assign shift_i     = (gain_i > 4'd12) ? 4'd12 : gain_i;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      boost_left <= '0;
+    else if (relock)
+      boost_left <= 7'(RELOCK_VOTES);
+    else if (!word_phase && (vote_up || vote_down) && boost_left != '0)
+      boost_left <= boost_left - 7'd1;
 
   // Up and down sums are formed side by side to keep one carry chain per cycle.
   assign integral_unit = (INTEGRAL_BITS+1)'(1) << shift_i;
@@ -101,8 +112,8 @@ module articl_phase_loop (
       phase        <= '0;
     end else if (!word_phase) begin
       proportional <= '0;
-      if (vote_up)   proportional <= PHASE_BITS'(1) <<< shift_p;
-      if (vote_down) proportional <= -(PHASE_BITS'(1) <<< shift_p);
+      if (vote_up)   proportional <= PHASE_BITS'(1) <<< (shift_p + STEP_SHIFT);
+      if (vote_down) proportional <= -(PHASE_BITS'(1) <<< (shift_p + STEP_SHIFT));
       if (!freeze) begin
         phase <= phase + phase_step;
         if (vote_up || vote_down)
@@ -113,7 +124,9 @@ module articl_phase_loop (
             integral <= integral_sum[INTEGRAL_BITS-1:0];
       end
     end else begin
-      phase_step <= proportional + PHASE_BITS'(integral >>> 6);
+      // The integral is added whole, so a small drift is not lost to truncation
+      // and both signs of integral move the phase alike.
+      phase_step <= proportional + {{(PHASE_BITS-INTEGRAL_BITS){integral[INTEGRAL_BITS-1]}}, integral};
     end
 
   // CODES

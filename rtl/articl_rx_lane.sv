@@ -34,8 +34,11 @@ module articl_rx_lane
   output logic [3:0]           idle_slips
 );
 
-  localparam logic [6:0] SEED       = prbs_seed(LANE);
-  localparam logic [7:0] FIRST_WORD = prbs_word(SEED);
+  localparam logic [6:0]  SEED       = prbs_seed(LANE);
+  localparam logic [7:0]  FIRST_WORD = prbs_word(SEED);
+  localparam logic [15:0] SEED_PAIR  = {prbs_word(prbs_advance(SEED)), FIRST_WORD};
+  localparam logic [15:0] RUN_PAIR   = {prbs_word(prbs_advance(prbs_advance(SEED))),
+                                        prbs_word(prbs_advance(SEED))};
 
   typedef enum logic [2:0] {SEARCH, CONFIRM, ALIGNED, RUN, GAP} state_t;
 
@@ -59,6 +62,18 @@ module articl_rx_lane
     end
 
   // LOOP
+  // The step boost starts when the lane enters the idle gap. Only the zero
+  // fill words pass before the stop, and they carry no votes.
+  logic relock;
+  logic gap;
+  logic gap_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) gap_last <= 1'b0;
+    else        gap_last <= gap;
+
+  assign relock = gap && !gap_last;
+
   articl_phase_loop loop (
     .clk         (clk),
     .rst_n       (rst_n),
@@ -66,6 +81,7 @@ module articl_rx_lane
     .data        (data_in),
     .edges       (edge_in),
     .freeze      (freeze),
+    .relock      (relock),
     .gain_p      (gain_p),
     .gain_i      (gain_i),
     .edge_offset (edge_offset),
@@ -81,12 +97,20 @@ module articl_rx_lane
   logic [1:0]  align_offset;
   logic [1:0]  pair_offset;
   logic [15:0] fill_pair;               // the two exit fill words, first in the low byte
+  logic        searching;
 
-  always_comb
-    for (int o = 0; o < 4; o++) begin
-      align_match[o] = (history[16-o +: 8] == ALIGN_WORD);
-      pair_match[o]  = (history[8-o +: 16] == fill_pair);
-    end
+  // Each match is formed only in the state that reads it, to keep the
+  // simulator from comparing every lane cycle.
+  always_comb begin
+    align_match = '0;
+    pair_match  = '0;
+    if (searching)
+      for (int o = 0; o < 4; o++)
+        align_match[o] = (history[16-o +: 8] == ALIGN_WORD);
+    if (gap)
+      for (int o = 0; o < 4; o++)
+        pair_match[o] = (history[8-o +: 16] == fill_pair);
+  end
 
   always_comb begin
     align_offset = '0;
@@ -105,7 +129,8 @@ module articl_rx_lane
   logic                 word_event;
   logic [1:0]           confirm_count;
   logic [MARK_BITS-1:0] word_index;
-  logic [6:0]           keystream_state;
+  logic [15:0]          keystream;      // this word's keystream and the next, first bit in bit 0
+  logic [31:0]          keystream_ahead;
   logic [7:0]           keystream_word;
   logic                 writing;
   logic [MARK_BITS-1:0] fill_position;
@@ -115,20 +140,28 @@ module articl_rx_lane
 
   assign word_raw       = history[16-word_offset +: 8];
   assign word_event     = (cycle_parity == word_parity);
-  assign keystream_word = prbs_word(keystream_state);
+  assign keystream_word = keystream[7:0];
+  assign fill_pair      = keystream;
+  assign searching      = (state == SEARCH);
+  assign gap            = (state == GAP);
+
+  // Two more keystream words by the PRBS7 recurrence, bit n = bit n-7 ^ bit n-6.
+  always_comb begin
+    keystream_ahead[15:0] = keystream;
+    for (int n = 16; n < 32; n++)
+      keystream_ahead[n] = keystream_ahead[n-7] ^ keystream_ahead[n-6];
+  end
   assign fill_position  = word_index - idle_word;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      fill_pair     <= '0;
       fill_word     <= 1'b0;
       fill_last     <= 1'b0;
       deliver_start <= 1'b0;
     end else begin
-      fill_pair     <= {prbs_word(prbs_advance(keystream_state)), keystream_word};
       fill_word     <= idle_arm && (fill_position < MARK_BITS'(3));
       fill_last     <= (fill_position == MARK_BITS'(2));
-      deliver_start <= deliver_enable && (word_index == deliver_word);
+      deliver_start <= (word_index == deliver_word);
     end
 
   // Checked words go through one register before the counter and the FIFO.
@@ -144,7 +177,7 @@ module articl_rx_lane
       word_offset     <= '0;
       confirm_count   <= '0;
       word_index      <= '0;
-      keystream_state <= SEED;
+      keystream       <= SEED_PAIR;
       writing         <= 1'b0;
       idle_slips      <= '0;
       check_valid     <= 1'b0;
@@ -154,7 +187,6 @@ module articl_rx_lane
     end else begin
       check_valid   <= 1'b0;
       deliver_valid <= 1'b0;
-      if (!deliver_enable) writing <= 1'b0;
 
       case (state)
         SEARCH:
@@ -180,7 +212,7 @@ module articl_rx_lane
           if (word_event) begin
             if (word_raw == FIRST_WORD) begin
               word_index      <= MARK_BITS'(1);
-              keystream_state <= prbs_advance(SEED);
+              keystream       <= RUN_PAIR;
               confirm_count   <= '0;
               state           <= RUN;
             end else if (word_raw != ALIGN_WORD) begin
@@ -192,17 +224,15 @@ module articl_rx_lane
         RUN:
           if (word_event) begin
             word_index      <= word_index + MARK_BITS'(1);
-            keystream_state <= prbs_advance(keystream_state);
+            keystream       <= keystream_ahead[23:8];
             check_plain     <= word_raw ^ keystream_word;
             check_raw       <= word_raw;
+            if (deliver_start) writing <= deliver_enable;
             if (fill_word) begin
               if (fill_last) state <= GAP;
             end else begin
-              check_valid <= 1'b1;
-              if (deliver_enable && (writing || deliver_start)) begin
-                writing       <= 1'b1;
-                deliver_valid <= 1'b1;
-              end
+              check_valid   <= 1'b1;
+              deliver_valid <= deliver_start ? deliver_enable : writing;
             end
           end
 
@@ -215,7 +245,7 @@ module articl_rx_lane
             word_parity     <= cycle_parity;
             word_offset     <= pair_offset;
             word_index      <= word_index + MARK_BITS'(2);
-            keystream_state <= prbs_advance(prbs_advance(keystream_state));
+            keystream       <= keystream_ahead[31:16];
             state           <= RUN;
           end
 

@@ -8,7 +8,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
 import harness
-from harness import CONTROL, IDLE, LANES, Bench
+from harness import CONTROL, IDLE, LANES, PRBS_MODE, Bench
 from model import loop, word
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,6 +17,7 @@ RESULTS = pathlib.Path(os.environ.get("ARTICL_RESULTS", ROOT / "build" / "logic"
 TRAIN_LIMIT_US = 400.0              # about twice a full training of healthy lanes
 READY_LIMIT_US = 60.0
 CHECK_US = 2.0
+STOP_US = 1.5
 IDLE_US = 10.0
 CONSTANT_US = 200.0
 SCAN_SET = word.SCAN_SET
@@ -75,14 +76,23 @@ async def start(dut, bus, words):
 
 
 async def check_traffic(bench, case, duration_us=CHECK_US):
-    """Runs user words for a while and checks every received word."""
+    """Runs user words for a while, then PRBS7 again, and checks every received word."""
     since = get_sim_time("ns")
     await bench.write(CONTROL, 0)
     case.check("user words delivered", await bench.wait_words(1, READY_LIMIT_US))
     await Timer(duration_us, "us")
+
+    # Delivery stops at a word mark about 64 words after the write.
+    await bench.write(CONTROL, PRBS_MODE)
+    await Timer(STOP_US, "us")
+    stopped = len(bench.received)
+    await Timer(STOP_US, "us")
+    case.check("no words delivered in PRBS mode", len(bench.received) == stopped)
+
     first, wrong = bench.compare(since)
     case.figures["words_compared"] = int(len(wrong))
     case.figures["bit_errors"] = int(wrong.sum())
+    case.check("the first word delivered is a user word", bench.compare_skipped == 0)
     case.check("received words match the words sent", len(wrong) > 100 and wrong.sum() == 0)
 
 
@@ -97,6 +107,7 @@ async def train_case(dut, corner, seed):
     case.check("train_fail clear", result["train_fail"] == 0)
     case.check("every lane on a scan-set code", all(code in SCAN_SET for code in result["precharge_code"]))
     case.check("every lane has an open width", min(result["lane_width"]) > 0)
+    case.check("no words delivered while training", not bench.received)
     await check_traffic(bench, case)
     finish(dut, case)
 
@@ -262,7 +273,7 @@ async def loop_arithmetic(dut):
         samples.append((data[0].copy(), edge[0].copy()))
         words.append((harness.value_of(rtl.word_phase), harness.value_of(rtl.vote_up) - harness.value_of(rtl.vote_down),
                       harness.value_of(rtl.phase), signed(harness.value_of(rtl.integral), 16),
-                      signed(harness.value_of(rtl.proportional), 14)))
+                      signed(harness.value_of(rtl.proportional), 20), harness.value_of(rtl.boost_left)))
 
     bench.watch = watch
     await Timer(8, "us")
@@ -272,11 +283,12 @@ async def loop_arithmetic(dut):
     ends = [index for index in range(1, len(words)) if words[index][0] == 0]
     votes = np.array([words[index][1] for index in ends])
     phases = np.array([words[index][2] for index in ends])
-    _, vote, phase, integral, proportional = words[ends[0]]
+    _, vote, phase, integral, proportional, boost_left = words[ends[0]]
     model = loop.Loop(1, loop.GAIN_P, loop.GAIN_I)
     model.phase[:] = phase
-    model.phase_step[:] = proportional + (integral >> loop.INTEGRAL_SHIFT)
-    model.proportional[:] = vote << model.shift_p
+    model.phase_step[:] = proportional + integral
+    model.proportional[:] = vote << (model.shift_p + loop.STEP_SHIFT)
+    model.boost_left[:] = boost_left
     model.integral[:] = np.clip(integral + (vote << model.shift_i), -loop.INTEGRAL_LIMIT, loop.INTEGRAL_LIMIT - 1)
     mismatches = 0
     for vote, phase in zip(votes[1:], phases[1:]):

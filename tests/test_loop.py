@@ -45,7 +45,7 @@ def test_one_vote_reaches_the_phase_two_words_later():
     lanes.update([0])
     assert lanes.phase[0] == start[0]
     lanes.update([0])
-    assert lanes.phase[0] - start[0] == 64 + (4 >> 6)
+    assert lanes.phase[0] - start[0] == (64 << loop.STEP_SHIFT) + 4
     assert lanes.integral[0] == 4
 
 
@@ -53,9 +53,21 @@ def test_down_vote_steps_the_code_down_across_zero():
     lanes = loop.Loop(1, gain_p=8, gain_i=0, codes=0)
     for _ in range(3):
         lanes.update([-1])
-    # one code down, and the integral of -1 floors to one phase step more
-    assert lanes.phase[0] == (64 << 8) - 256 - 1
+    # one code down and one LSB of integral
+    assert lanes.phase[0] == (64 << loop.PHASE_FRACTION_BITS) - (1 << loop.PHASE_FRACTION_BITS) - 1
     assert lanes.code[0] == 62
+
+
+def test_integral_moves_the_phase_alike_for_both_signs():
+    up = loop.Loop(1, gain_p=0, gain_i=0, codes=32)
+    down = loop.Loop(1, gain_p=0, gain_i=0, codes=32)
+    for vote in (1, -1, 1, 0, 0, 0, 0):
+        up.update([vote])
+        down.update([-vote])
+    start = 32 << loop.PHASE_FRACTION_BITS
+    assert up.integral[0] == 1 and down.integral[0] == -1
+    assert up.phase[0] - start == start - down.phase[0]
+    assert up.phase[0] - start == (1 << loop.STEP_SHIFT) + 4
 
 
 def test_freeze_holds_phase_and_integral():
@@ -145,3 +157,26 @@ def test_missing_eye_is_refused():
     del params["eye"]["11"]
     with pytest.raises(KeyError):
         loop.relock_after_idle(params, 10, 0.1, seed=1, lanes=2)
+
+
+def test_relock_boost_lasts_its_votes_then_ends():
+    lanes = loop.Loop(1, gain_p=4, gain_i=0, codes=0)
+    lanes.relock()
+    steps = []
+    for _ in range(loop.RELOCK_VOTES + 2):
+        lanes.update([1])
+        steps.append(int(lanes.proportional[0]))
+    boosted = 1 << (4 + loop.RELOCK_BOOST + loop.STEP_SHIFT)
+    assert steps[:loop.RELOCK_VOTES] == [boosted] * loop.RELOCK_VOTES
+    assert steps[loop.RELOCK_VOTES:] == [1 << (4 + loop.STEP_SHIFT)] * 2
+
+
+def test_relock_boost_counts_only_votes():
+    lanes = loop.Loop(1, gain_p=4, gain_i=0, codes=0)
+    lanes.relock()
+    for _ in range(10):
+        lanes.update([0])
+    assert lanes.boost_left[0] == loop.RELOCK_VOTES
+    lanes.update([-1])
+    assert lanes.boost_left[0] == loop.RELOCK_VOTES - 1
+    assert lanes.proportional[0] == -(1 << (4 + loop.RELOCK_BOOST + loop.STEP_SHIFT))
