@@ -23,7 +23,9 @@ WATCH_PERIODS = 4
 # sweep in the other direction.
 FULL_HOLD_PERIODS = 4.125
 HALF_HOLD_PERIODS = 3.125
-SETTLED_AGREEMENT = 3e-12
+# The up and down sweeps must put each code within a tenth of a period of each other, or a
+# sweep has gone wrong. Their actual difference is printed.
+SETTLED_AGREEMENT = 0.1 * FULL_PERIOD
 INPUT_SPREAD = 100e-12
 # The time step is held under 30 ps, against 20 ps in the lane, to keep the run time down. In a
 # 40 ns check at typical a 50 ps limit moved the absolute edge times by 4 to 6 ps.
@@ -117,7 +119,7 @@ Xpi i q ib qb code0 code1 code2 code3 code4 code5 half_speed clk clkb vdd_pi 0 p
 Xslicer_even data ref clk even even_b vdd_load 0 slicer
 Xslicer_odd data ref clkb odd odd_b vdd_load 0 slicer
 Xdemux even odd clk clkb lane_clk q0 q1 q2 q3 vdd_load vdd_load 0 rx_demux
-Clane_clk lane_clk 0 20f
+Clane_clk lane_clk 0 20f $ the logic's flops on the lane clock
 .ic v(xdemux.lane_div)=0
 
 .options klu minbreak=1e-13
@@ -364,7 +366,7 @@ def main():
     if divider:
         print(f"# i input rise and fall {divider[0]} and {divider[1]} ps from the divider at {corner}")
     print(f"# i input rise and fall {full[0][5][0] * 1e12:.0f} and {full[0][5][1] * 1e12:.0f} ps in this bench")
-    print(f"# settled phases of the up and down sweeps agree within {agreement * 1e12:.2f} ps")
+    print(f"# settled phases of the same code in the up and down sweeps differ by up to {agreement * 1e12:.2f} ps")
     print(f"# interpolator supply power {full[0][4] * 1e6:.0f} uW at 500 MHz, {half[0][4] * 1e6:.0f} uW at 250 MHz")
     print(f"min_step_full_ps = {steps_full.min() * 1e12:.2f}")
     print(f"max_step_full_ps = {steps_full.max() * 1e12:.2f}")

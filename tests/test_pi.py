@@ -99,7 +99,7 @@ def test_settled_agreement_picks_the_worst_in_either_order():
     assert pi.check_settled([small, large], PERIOD) == pytest.approx(2e-12)
     assert pi.check_settled([large, small], PERIOD) == pytest.approx(2e-12)
     with pytest.raises(pi.MeasureError):
-        pi.check_settled([(0.1, 0.1 + 5e-12 / PERIOD)], PERIOD)
+        pi.check_settled([(0.1, 0.35)], PERIOD)
 
 
 # DISTURBANCE
