@@ -87,8 +87,8 @@ def duty_wave(mean, swing, period, stop):
 
 
 def startup_wave(vdd, mean, swing, stop):
-    # Every corner carries the decay from VDD, with more points on the flat parts
-    # so that the linear steps follow the exponential.
+    # The decay from VDD is added at every corner of the clock and at extra points on the
+    # flat parts, so that the linear segments follow the exponential.
     points = [(0.0, mean - swing / 2)] + clock_points(mean, swing, PERIOD, FIRST_EDGE, stop)
     times = sorted({t for t, _ in points} | set(np.arange(0.0, stop, EDGE / 2).round(15)))
     base = np.interp(times, [t for t, _ in points], [v for _, v in points])
@@ -137,6 +137,7 @@ def deck(corner_dir, vdd, wave, settle, hold, stop, max_step):
         + "\n* RECEIVER AND DIVIDER\n"
         "Xrx pad settle hold rx_out vdd_rx vss rx_clock_receiver\n"
         "Xdiv rx_out i q ib qb vdd_div vss rx_clock_divider\n"
+        "\n* TWO PI INPUTS ON EACH PHASE\n"
         "Cpi_i i vss 10f\nCpi_q q vss 10f\nCpi_ib ib vss 10f\nCpi_qb qb vss 10f\n"
         ".ic v(xdiv.master)=0 v(xdiv.master_x)={vdd} v(xdiv.slave)={vdd} v(xdiv.slave_x)=0\n"
         ".options klu minbreak=1e-13\n"
@@ -144,7 +145,7 @@ def deck(corner_dir, vdd, wave, settle, hold, stop, max_step):
     )
 
 
-RUN_VECTORS = ["v(pad)", "v(rx_out)", "v(xrx.bias)", "v(i)"]
+RUN_VECTORS = ["v(pad)", "v(rx_out)", "v(xrx.bias)"]
 
 
 def run(folder, text):

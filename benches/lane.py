@@ -4,7 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
-import time as clock
+from time import monotonic
 
 import numpy as np
 
@@ -254,13 +254,13 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
         + ".endc\n.end\n"
     )
     (folder / f"{name}.sp").write_text(deck)
-    started = clock.monotonic()
+    started = monotonic()
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         # wait4 gives this run's own CPU time, which the profile below needs
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    RUN_COSTS.append((f"{folder.name}/{name}", usage.ru_utime + usage.ru_stime, clock.monotonic() - started, stop))
+    RUN_COSTS.append((f"{folder.name}/{name}", usage.ru_utime + usage.ru_stime, monotonic() - started, stop))
     if process.returncode != 0 or not data.exists():
         sys.exit(f"lane: ngspice failed on {folder / name}.sp, see {name}.log")
     return measure.read_wrdata(data, [v.lower() for v in vectors])
@@ -473,7 +473,7 @@ def splice(pieces):
 
 # FIGURES
 
-def lane_figures(corner_dir, runs, results, code, t0, vdd):
+def lane_figures(runs, results, code, t0, vdd):
     """Figures of the transistor lane from the waveforms of its runs."""
     figures = {"bit_errors": 0, "bits_checked": 0}
     pieces, checked_bits, clock_edges = [], [], [[], []]
@@ -582,7 +582,7 @@ def main():
         jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, code, t0, vdd)
                 for index, (bits, _, _) in enumerate(runs)]
         results = [job.result() for job in jobs]
-    figures, per_block = lane_figures(corner_dir, runs, results, code, t0, vdd)
+    figures, per_block = lane_figures(runs, results, code, t0, vdd)
     figures["near_end_swing_mv"] = near_swing * 1e3
     figures["sampling_offset_predicted_ui"] = predicted
     figures["sampling_offset_error_ui"] = figures["sampling_offset_ui"] - predicted

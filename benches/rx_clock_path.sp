@@ -6,7 +6,8 @@ Forwarded-clock receive path: clock receiver, divider and phase interpolator
 .param period={1n*(1+half_speed)}
 .param step={2*period/64}
 .param swing=0.25 mid={vdd/2}
-.param first_edge={0.2n+ceil((10n-0.2n)/period)*period}
+.param settled=200n
+.param first_edge={0.2n+ceil((settled-0.2n)/period)*period}
 .param pi_base=1.4n
 .param t_stop={first_edge+4.5*period}
 .param edge_code={code+16-64*floor((code+16)/64)}
@@ -24,7 +25,8 @@ Rsource source pad 200
 Cpad pad 0 150f
 
 * RECEIVER CONTROLS
-* settle is closed from the start and opens before the measured periods, hold stays low
+* settle is closed from the start and opens at 5 ns, hold stays low. The coupling node
+* needs five feedback time constants after settle opens, so measuring starts at 200 ns.
 Vsettle settle_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 Rsettle settle_src settle 1k
 Rhold hold 0 1k
@@ -65,14 +67,14 @@ Cload_clk_edge clk_edge 0 26f
 Cload_clkb_edge clkb_edge 0 26f
 
 * KLU with a 5 ps step lands within 2 ps of a 1 ps step
-.options klu
+.options klu minbreak=1e-13
 .tran 5p {t_stop} 0 20p
 
 * RECEIVER DUTY CYCLE
 * rx_out is inverted, so its high time is the low half of the pad clock
-.meas tran rx_rise when v(rx_out)=mid rise=1 td=10n
-.meas tran rx_fall when v(rx_out)=mid fall=1 td=10n
-.meas tran rx_next when v(rx_out)=mid rise=2 td=10n
+.meas tran rx_rise when v(rx_out)=mid rise=1 td={settled}
+.meas tran rx_fall when v(rx_out)=mid fall=1 td={settled}
+.meas tran rx_next when v(rx_out)=mid rise=2 td={settled}
 .meas tran rx_duty_pct param='100*((rx_fall-rx_rise)/(rx_next-rx_rise)-floor((rx_fall-rx_rise)/(rx_next-rx_rise)))'
 
 * PATH DELAY
@@ -99,9 +101,9 @@ Cload_clkb_edge clkb_edge 0 26f
 .meas tran clkb_rise_ps param='1e12*clkb_rise_time'
 
 * SUPPLY POWER
-.meas tran i_rx avg i(Vdd_rx) from=10n to={10n+4*period}
-.meas tran i_div avg i(Vdd_div) from=10n to={10n+4*period}
-.meas tran i_pi avg i(Vdd_pi) from=10n to={10n+4*period}
+.meas tran i_rx avg i(Vdd_rx) from={settled} to={settled+4*period}
+.meas tran i_div avg i(Vdd_div) from={settled} to={settled+4*period}
+.meas tran i_pi avg i(Vdd_pi) from={settled} to={settled+4*period}
 .meas tran p_rx_uw param='-1e6*vdd*i_rx'
 .meas tran p_div_uw param='-1e6*vdd*i_div'
 .meas tran p_pi_uw param='-1e6*vdd*i_pi'

@@ -12,15 +12,15 @@ Cw_amp amp vss 2f $ est. wire
 
 * TRIP-POINT REPLICA
 * The feedback resistor is fed from a shorted copy of the input inverter, not from its
-* own output. Fed from the output, the averaging of a rail-to-rail square wave pulled
-* the duty cycle to the trip point over VDD (44% at 600 mVpp, typical).
+* own output. Fed from the output, the feedback averaged a rail-to-rail square wave and
+* pulled the duty cycle towards the ratio of the trip point to VDD at large swings.
 Xreplica_p replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the input inverter
 Xreplica_n replica replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_replica replica vss 1f $ est. wire
 
 * FEEDBACK
 * The hold switch sits at the quiet replica end. Next to bias it saw the whole clock
-* swing and rectified it, which moved bias 70 mV off the trip point at 600 mVpp.
+* swing and rectified it, so the bias point moved with the swing.
 Xhold_n replica hold_b feedback vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under the resistor, so it neither adds to the time constant nor rectifies
 Xhold_p replica hold feedback vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfeedback feedback bias vss sky130_fd_pr__res_high_po_0p35 l=165 $ about 150 kohm, 24 ns with the coupling cap and near 40 ns with the input load at slow
