@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import json
 import os
 import pathlib
 import subprocess
@@ -22,15 +23,11 @@ CHECKED = 127
 FILL = 9
 TAIL = 40
 CODE_DEFAULT = 11
-CODE_WORKERS = 4
-CODE_STEP = 2
+EDGE_OFFSET = 16
+LANE_UNDER_TEST = 7  # an interior lane of the bus, with both neighbours
 FIRST_CLOCK = 1e-9
 P0_DELAY = 0.4e-9
-PI_PERIOD = 2 * UI
-CODE_HOLD = 5 * PI_PERIOD
-SWEEP_SETTLE = 25e-9
 SETTLE_OPEN = 12e-9
-SLICER_STAND_IN = 0.02
 HISTORY = 8
 LANE_RUNS = 2
 NEAR_END_TARGET = 0.40
@@ -136,7 +133,7 @@ def clock_wire():
     return (
         "Xpre_clk tx_clk cup cupb cdn cdnb vdd_clk_pre vss tx_predriver\n"
         f"Xdrv_clk cup cupb cdn cdnb {static} vdd_clk_drv {static} vdd_clk_drv "
-        + " ".join(tie(b, "vdd_clk_drv") for b in code_bits(CODE_DEFAULT, 5))
+        + code_pins(CODE_DEFAULT, 5, "vdd_clk_drv")
         + " clk_tx_pad vdd_clk_drv vss sc_driver\n"
         "Xesd_ctx clk_tx_pad vdd_pad vss pad_esd\n"
         f"Xch_clk caq_near clk_tx_pad cbq_near caq_far clk_rx_pad cbq_far vss channel_ladder\n"
@@ -146,32 +143,16 @@ def clock_wire():
     )
 
 
-def code_pins(codes, prefix, vdd):
-    # Static codes are tied to the rails. A sweep steps the codes through kit buffers, the first
-    # from time zero through the settling time and each later one from its own window.
-    if len(codes) == 1:
-        return " ".join(tie(b, "vdd_pi") for b in code_bits(codes[0], 6)), ""
-    sources = ""
-    for k in range(6):
-        values = [code_bits(code, 6)[k] for code in codes]
-        pwl = bits_to_pwl(values, SWEEP_SETTLE, CODE_HOLD, vdd)
-        sources += (
-            f"V{prefix}{k} {prefix}{k}_src 0 {pwl}\n"
-            f"X{prefix}buf{k} {prefix}{k}_src vss vss vdd_bench vdd_bench {prefix}{k} sky130_fd_sc_hd__buf_2\n"
-        )
-    return " ".join(f"{prefix}{k}" for k in range(6)), sources
+def code_pins(code, width, rail):
+    return " ".join(tie(b, rail) for b in code_bits(code, width))
 
 
-def receiver_clocks(codes, vdd):
-    data, data_sources = code_pins(codes, "dcode", vdd)
-    edge, edge_sources = code_pins([(code + 16) % 64 for code in codes], "ecode", vdd)
+def receiver_clocks(data_code, edge_code):
     return (
-        data_sources
-        + edge_sources
-        + "Xcrx clk_rx_pad settle vss rx_clk vdd_rx_clk vss rx_clock_receiver\n"
+        "Xcrx clk_rx_pad settle vss rx_clk vdd_rx_clk vss rx_clock_receiver\n"
         "Xrdiv rx_clk ii qq iib qqb vdd_rx_div vss rx_clock_divider\n"
-        f"Xpi_data ii qq iib qqb {data} vss dclk dclkb vdd_pi vss phase_interpolator\n"
-        f"Xpi_edge ii qq iib qqb {edge} vss eclk eclkb vdd_pi vss phase_interpolator\n"
+        f"Xpi_data ii qq iib qqb {code_pins(data_code, 6, 'vdd_pi')} vss dclk dclkb vdd_pi vss phase_interpolator\n"
+        f"Xpi_edge ii qq iib qqb {code_pins(edge_code, 6, 'vdd_pi')} vss eclk eclkb vdd_pi vss phase_interpolator\n"
         "Xref ref vdd_ref vss reference_divider\n"
     )
 
@@ -192,7 +173,7 @@ def receiver_data(pad):
     )
 
 
-def transmitter(bits, t0, vdd, post_static=False):
+def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT):
     words = len(bits) // WORD
     rtl = ""
     for k in range(WORD):
@@ -213,7 +194,7 @@ def transmitter(bits, t0, vdd, post_static=False):
             f"R{side} {side}_src {side}_mid 200\nC{side} {side}_mid {side}_near 220f\n"
             f"R{side}b {side}_near mid 100k\nXesd_{side} {side}_far vdd_bench vss pad_esd\n"
         )
-    codes = " ".join(tie(b, "vdd_tx_drv") for b in code_bits(CODE_DEFAULT, 5))
+    codes = code_pins(precharge, 5, "vdd_tx_drv")
     # With its serializer inputs held the post tap stays static, and the near end shows the main tap alone.
     post = "vss vss vss vss" if post_static else "s0 s1 s2 s3"
     return (
@@ -266,75 +247,30 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
     return measure.read_wrdata(data, [v.lower() for v in vectors])
 
 
-# CLOCK PATH AT EVERY CODE
+# TRAINING
 
-def slicer_stand_in(pad):
-    # The clock-path decks carry no data, so the slicers see a quiet pad a little above the
-    # reference. With both inputs on ref they resolved from metastability at every clock.
-    return (
-        f"Vquiet quiet_src 0 {{half+{SLICER_STAND_IN}}}\n"
-        f"Rquiet quiet_src {pad} 200\n"
-        f"Cquiet {pad} vss 150f\n"
-    )
-
-
-def clock_path_deck(corner_dir, codes, vdd):
-    return (
-        header(corner_dir)
-        + clock_source()
-        + clock_wire()
-        + receiver_clocks(codes, vdd)
-        + slicer_stand_in("quiet_pad")
-        + receiver_data("quiet_pad")
-    )
+def train_logic(corner_dir, model_file):
+    """Codes that the logic finds for every lane when trained on the model of this corner."""
+    out = corner_dir / "codes.json"
+    out.unlink(missing_ok=True)
+    with open(corner_dir / "train.log", "w") as log:
+        result = subprocess.run([sys.executable, str(ROOT / "tb/train.py"), "--params", str(model_file), "--out", str(out)],
+                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not out.is_file():
+        sys.exit(f"lane: the training run failed, see {corner_dir / 'train.log'}")
+    codes = json.loads(out.read_text())
+    for name in ("pi_code", "edge_code", "precharge_code", "lane_width"):
+        if len(codes.get(name, [])) != 16:
+            sys.exit(f"lane: {out} has no 16 values of {name}")
+    return codes
 
 
-def clock_phases(corner_dir, vdd, pool=None):
-    # Each run settles the clock wire once and then steps through its share of the codes.
-    # A code is held for five PI periods and the clk and clkb rises of the last two are
-    # kept, as a code step disturbs the PI's output for up to three periods. A code whose
-    # window still holds a lost edge is left out (7 to 8 at slow lost two periods). Only
-    # every second code is visited, which halves the sweep and leaves the chosen code at
-    # most 1/64 UI from the best one.
-    def one(codes):
-        folder = corner_dir / f"codes{codes[0]:02d}"
-        stop = SWEEP_SETTLE + len(codes) * CODE_HOLD
-        time, waves = run_deck(folder, "clock", clock_path_deck(corner_dir, codes, vdd), stop,
-                               ["v(dclk)", "v(dclkb)"])
-        rows = []
-        for index, code in enumerate(codes):
-            start = SWEEP_SETTLE + index * CODE_HOLD
-            phases = []
-            for name in ("v(dclk)", "v(dclkb)"):
-                edges = measure.rising_crossings(time, waves[name], vdd / 2, start + 3 * PI_PERIOD)
-                edges = edges[edges < start + CODE_HOLD][-2:]
-                if len(edges) == 2 and abs(edges[1] - edges[0] - PI_PERIOD) <= 0.05 * PI_PERIOD:
-                    phases.append(measure.phase_of(edges, UI))
-            if len(phases) == 2:
-                rows.append((code, *phases))
-            else:
-                print(f"no steady PI clock in the window of code {code}, code left out")
-        return rows
-
-    if pool is None:
-        with concurrent.futures.ThreadPoolExecutor(CODE_WORKERS) as own:
-            return clock_phases(corner_dir, vdd, own)
-    span = 64 // CODE_WORKERS
-    shards = [list(range(first, first + span, CODE_STEP)) for first in range(0, 64, span)]
-    rows = sorted(row for rows in pool.map(one, shards) for row in rows)
-    if len(rows) < 0.75 * 64 / CODE_STEP:
-        sys.exit(f"lane: only {len(rows)} codes gave a steady PI clock")
-    return rows
-
-
-def choose_code(phases, centre):
-    """Data PI code whose clk and clkb rises both lie nearest the pad-eye centre, and the
-    sampling offset it predicts. phases holds (code, clk phase, clkb phase) in UI."""
-    if not phases:
-        raise ValueError("no clock phases to choose a code from")
-    code, clk, clkb = min(phases, key=lambda p: (max(abs(measure.wrap(p[1] - centre)), abs(measure.wrap(p[2] - centre))), p[0]))
-    predicted = (measure.wrap(clk - centre) + measure.wrap(clkb - centre)) / 2
-    return code, predicted
+def predicted_offset(model_file, data_code, precharge):
+    """Sampling offset from the pad-eye centre that the model predicts for these codes, in UI."""
+    eye = model_file["eye"].get(str(precharge))
+    if eye is None:
+        raise ValueError(f"the model has no eye at pre-charge code {precharge}")
+    return float(measure.wrap(model_file["pi_phase_ui"][data_code] - eye["centre_ui"]))
 
 
 # WHOLE LANE
@@ -347,13 +283,14 @@ LANE_VECTORS = (
 LAUNCH_VECTORS = ["v(tx_pad)", "v(rx_pad)", "v(p0)"]
 
 
-def lane_deck(corner_dir, bits, code, t0, vdd):
+def lane_deck(corner_dir, bits, codes, t0, vdd):
+    data_code, edge_code, precharge = codes
     return (
         header(corner_dir)
         + clock_source()
-        + transmitter(bits, t0, vdd)
+        + transmitter(bits, t0, vdd, precharge=precharge)
         + clock_wire()
-        + receiver_clocks([code], vdd)
+        + receiver_clocks(data_code, edge_code)
         + receiver_data("rx_pad")
     )
 
@@ -373,12 +310,13 @@ def launch_deck(corner_dir, bits, t0, vdd):
 TX_START = ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
 
 
-def run_lane(corner_dir, name, bits, code, t0, vdd):
+def run_lane(corner_dir, name, bits, codes, t0, vdd):
+    """A transistor run of bits; codes is (data PI, edge PI, pre-charge), or None for the launch run."""
     stop = t0 + (len(bits) // WORD + 4) * WORD * UI
-    if code is None:
+    if codes is None:
         deck, vectors = launch_deck(corner_dir, bits, t0, vdd), LAUNCH_VECTORS
     else:
-        deck, vectors = lane_deck(corner_dir, bits, code, t0, vdd), LANE_VECTORS
+        deck, vectors = lane_deck(corner_dir, bits, codes, t0, vdd), LANE_VECTORS
     return run_deck(corner_dir / name, "lane", deck, stop, vectors, TX_START)
 
 
@@ -545,6 +483,9 @@ def lane_figures(runs, results, code, t0, vdd):
 
 
 def main():
+    from model import characterise, energy
+    import energy_blocks
+
     corner = env("SIGNOFF_CORNER")
     corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
     vdd = float(env("SIGNOFF_VDD"))
@@ -553,39 +494,49 @@ def main():
     t0 = FIRST_CLOCK + P0_DELAY
     runs = lane_runs(LANE_RUNS)
 
-    # DATA LAUNCH AND CLOCK PATH
-    # The launch run holds the post tap static. It gives the main tap's near-end swing and the
-    # pad-eye centre against the 1 GHz source, and runs beside the code sweep.
+    # MODEL AT THIS CORNER
+    model = characterise.build(corner_dir / "model", vdd, corner)
+    model_file = json.loads((corner_dir / "model" / "model.json").read_text())
+
+    # TRAINING, LAUNCH AND BLOCK ENERGIES
+    # The launch run holds the post tap static and gives the main tap's near-end swing.
     short = runs[0][0][:PREAMBLE + 64]
     short += [0] * (-len(short) % WORD)
-    with concurrent.futures.ThreadPoolExecutor(CODE_WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
         launch = pool.submit(run_lane, corner_dir, "launch", short, None, t0, vdd)
-        phases = clock_phases(corner_dir, vdd, pool)
+        blocks = pool.submit(energy_blocks.characterise, corner_dir / "energy", vdd)
+        codes = train_logic(corner_dir, corner_dir / "model" / "model.json")
         time, waves = launch.result()
+        blocks = blocks.result()
     check_launch(time, waves, t0, vdd)
-    start, eye = pad_eye(time, waves["v(rx_pad)"], short, PREAMBLE, 64, t0, vdd)
-    centre = (start / UI + eye["centre"]) % 1.0
-    print(f"launch pad eye {eye['height'] * 1e3:.1f} mV {eye['width']:.3f} UI, centre phase {centre:.3f} UI")
+    start, _ = pad_eye(time, waves["v(rx_pad)"], short, PREAMBLE, 64, t0, vdd)
 
     # Last 16 preamble bits at the near end. Each level is read 0.1 UI ahead of the next
     # crossing, because the near-end edge starts some 80 ps before it crosses VDD/2.
     preamble_end = start - 2 * UI
     near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 0.1 * UI)
 
-    code, predicted = choose_code(phases, centre)
-    with open(corner_dir / "clock_phases.csv", "w") as table:
-        table.write("code,clk_phase_ui,clkb_phase_ui\n")
-        table.writelines(f"{c},{a:.4f},{b:.4f}\n" for c, a, b in phases)
+    data_code = codes["pi_code"][LANE_UNDER_TEST]
+    edge_code = codes["edge_code"][LANE_UNDER_TEST]
+    precharge = codes["precharge_code"][LANE_UNDER_TEST]
+    predicted = predicted_offset(model_file, data_code, precharge)
 
-    # WHOLE LANE
+    # WHOLE LANE AT THE TRAINED CODES
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, code, t0, vdd)
+        jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, (data_code, edge_code, precharge), t0, vdd)
                 for index, (bits, _, _) in enumerate(runs)]
         results = [job.result() for job in jobs]
-    figures, per_block = lane_figures(runs, results, code, t0, vdd)
+    figures, per_block = lane_figures(runs, results, data_code, t0, vdd)
     figures["near_end_swing_mv"] = near_swing * 1e3
     figures["sampling_offset_predicted_ui"] = predicted
     figures["sampling_offset_error_ui"] = figures["sampling_offset_ui"] - predicted
+
+    # MODEL AGAINST THE TRANSISTORS
+    pattern = lane_pattern()
+    model_eye = characterise.lane_eye_height_mv(model, pattern, PREAMBLE, CHECKED, code=precharge)
+    checked = pattern[PREAMBLE:PREAMBLE + CHECKED]
+    lane_energy = sum(per_block.values()) * 1e12
+    model_energy = energy.slice_energy_pj_per_bit(blocks, checked)
 
     # CPU
     lane_cpu = sum(cpu for name, cpu, _, _ in RUN_COSTS if name.startswith("prbs"))
@@ -593,7 +544,11 @@ def main():
     for name, cpu, wall, stop in RUN_COSTS:
         print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns")
 
-    print(f"corner {corner}, pi code {code}, lane runs {len(runs)}")
+    print(f"corner {corner}, lane {LANE_UNDER_TEST} of the trained bus, lane runs {len(runs)}")
+    print(f"train_fail = {codes['train_fail']}")
+    print(f"lane_width_codes = {codes['lane_width'][LANE_UNDER_TEST]}")
+    print(f"precharge_code = {precharge}")
+    print(f"edge_code = {edge_code}")
     for name in ("bit_errors", "bits_checked", "pi_code"):
         print(f"{name} = {figures[name]}")
     for name in ("mean_offset_prbs_mv", "mean_offset_1010_mv", "mean_offset_preamble_mv", "preamble_settled_mv",
@@ -601,6 +556,8 @@ def main():
         print(f"{name} = {figures[name]:.2f}")
     print(f"pad_eye_height_mv = {figures['pad_eye_height_mv']:.1f}")
     print(f"pad_eye_width_ui = {figures['pad_eye_width_ui']:.3f}")
+    print(f"model_eye_height_mv = {model_eye:.1f}")
+    print(f"model_error_pct = {100 * (model_eye - figures['pad_eye_height_mv']) / figures['pad_eye_height_mv']:.2f}")
     print(f"near_end_swing_mv = {figures['near_end_swing_mv']:.1f}")
     print(f"near_end_swing_target_mv = {NEAR_END_TARGET * 1e3:.0f}")
     for name in ("sampling_offset_ui", "sampling_offset_clk_ui", "sampling_offset_clkb_ui",
@@ -608,7 +565,10 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
     for block, joules in per_block.items():
         print(f"energy_{block}_pj = {joules * 1e12:.3f}")
-    print(f"energy_pj_per_bit = {sum(per_block.values()) * 1e12:.3f}")
+    print(f"energy_pj_per_bit = {lane_energy:.3f}")
+    print(f"energy_model_pj_per_bit = {model_energy:.3f}")
+    print(f"energy_model_error_pct = {100 * (model_energy - lane_energy) / lane_energy:.2f}")
+    print(f"energy_bus_model_pj_per_bit = {energy.bus_energy_pj_per_bit(blocks, checked):.3f}")
     print(f"cpu_seconds = {child_cpu_seconds():.0f}")
     print(f"cpu_seconds_per_bit = {lane_cpu / lane_bits:.2f}")
 

@@ -50,10 +50,8 @@ def block_runs(corner_dir, vdd):
         codes = list(range(index * chunk, min(64, (index + 1) * chunk)))
         jobs[f"clock{index}"] = (pulse.clock_phases, corner_dir, f"clock{index}", codes, vdd)
     jobs["driver"] = (pulse.driver_swings, corner_dir, "driver", SCAN_CODES, vdd)
-    slicer = slicer_module()
-    if slicer is not None:
-        jobs["slicer"] = (slicer.characterise, corner_dir / "slicer", os.environ["SIGNOFF_HEADER"],
-                          os.environ["SIGNOFF_NETLIST"], vdd)
+    jobs["slicer"] = (slicer_module().characterise, corner_dir / "slicer", os.environ["SIGNOFF_HEADER"],
+                      os.environ["SIGNOFF_NETLIST"], vdd)
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -70,22 +68,15 @@ def block_runs(corner_dir, vdd):
     late = sorted(code for index in range(CLOCK_CHUNKS) for code in results[f"clock{index}"][1])
     if [row[0] for row in table] != list(range(64)):
         raise ModelError("the clock-path sweep lost codes")
-    return records, table, late, results["driver"], results.get("slicer")
+    return records, table, late, results["driver"], results["slicer"]
 
 
 def slicer_module():
-    try:
-        module = importlib.import_module("slicer")
-    except ImportError:
-        return None
-    return module if hasattr(module, "characterise") else None
+    return importlib.import_module("slicer")
 
 
 def loop_module():
-    try:
-        return importlib.import_module("model.loop")
-    except ImportError:
-        return None
+    return importlib.import_module("model.loop")
 
 
 # PULSES AND EYES
@@ -157,11 +148,7 @@ def characterise(corner_dir, vdd, corner):
     data_cursor = pulses.extras["data_cursor"]
     mean = eye.upsample_periodic(pulses.mean)
 
-    systematic = 0.0
-    if slicer is None:
-        notes.append("slicer bench not available, systematic slicer offset taken as 0 mV")
-    else:
-        systematic = float(slicer["offset_mv"]) * 1e-3
+    systematic = float(slicer["offset_mv"]) * 1e-3
     offsets = [systematic - SLICER_RANDOM_OFFSET, systematic + SLICER_RANDOM_OFFSET]
 
     # eyes at each pre-charge code, the response scaled by the settled swing
@@ -194,15 +181,12 @@ def characterise(corner_dir, vdd, corner):
     }
 
     loop = loop_module()
-    if loop is None or not hasattr(loop, "loop_dither"):
-        notes.append("loop model not available, loop dither and relock left out")
+    if before_dither > 0:
+        result["dither"] = loop.loop_dither(loop.GAIN_P, loop.GAIN_I, DRIFT_UI_PER_US, JITTER_RMS_UI,
+                                            before_dither, DITHER_WORDS, seed=1)
     else:
-        if before_dither > 0:
-            result["dither"] = loop.loop_dither(loop.GAIN_P, loop.GAIN_I, DRIFT_UI_PER_US, JITTER_RMS_UI,
-                                                before_dither, DITHER_WORDS, seed=1)
-        else:
-            notes.append("the eye is closed before loop dither, so dither is not run")
-        result["relock"] = loop.relock_after_idle(model_file(result), idle_us=10.0, drift_ui=0.1, seed=1)
+        notes.append("the eye is closed before loop dither, so dither is not run")
+    result["relock"] = loop.relock_after_idle(model_file(result), idle_us=10.0, drift_ui=0.1, seed=1)
     result["width"] = before_dither - (2 * result["dither"]["peak_ui"] if result["dither"] else 0.0)
     return result
 

@@ -35,23 +35,9 @@ def test_pwl_starts_with_the_bit_under_way_at_time_zero():
     assert np.all(np.diff(points[:, 0]) > 0)
 
 
-def test_code_sweep_holds_each_code_in_its_window():
-    codes = [5, 6, 7, 8]
-    _, sources = lane.code_pins(codes, "dcode", 1.8)
-    lines = {line.split()[0]: line for line in sources.splitlines() if line.startswith("V")}
-    for index, code in enumerate(codes):
-        middle = lane.SWEEP_SETTLE + (index + 0.5) * lane.CODE_HOLD
-        seen = 0
-        for bit in range(6):
-            text = lines[f"Vdcode{bit}"].split(" ", 3)[3]
-            seen |= int(level_at(pwl_points(text), middle) > 0.9) << bit
-        assert seen == code
-
-
 def test_static_code_ties_the_rails():
-    pins, sources = lane.code_pins([37], "dcode", 1.8)
-    assert sources == ""
-    assert pins.split() == ["vdd_pi", "vss", "vdd_pi", "vss", "vss", "vdd_pi"]
+    assert lane.code_pins(37, 6, "vdd_pi").split() == ["vdd_pi", "vss", "vdd_pi", "vss", "vss", "vdd_pi"]
+    assert lane.code_pins(11, 5, "vdd_tx_drv").split() == ["vdd_tx_drv", "vdd_tx_drv", "vss", "vdd_tx_drv", "vss"]
 
 
 # SPLIT PRBS7 BLOCK
@@ -110,30 +96,37 @@ def test_splice_of_an_empty_span_fails():
         lane.splice([(time, time, 2e-9, 3), (time, time, 20e-9, 3)])
 
 
-# CODE CHOICE
+# TRAINED CODES
 
-def test_code_centres_both_slicer_clocks():
-    phases = [(10, 0.30, 0.40), (11, 0.45, 0.52), (12, 0.50, 0.70)]
-    assert lane.choose_code(phases, 0.5)[0] == 11
-    assert lane.choose_code(phases[::-1], 0.5)[0] == 11
-    code, predicted = lane.choose_code(phases, 0.5)
-    assert predicted == pytest.approx(-0.015)
+MODEL_FILE = {"pi_phase_ui": [((code / 32.0 + 0.5) % 1.0) - 0.5 for code in range(64)],
+              "eye": {"11": {"centre_ui": 0.0}, "13": {"centre_ui": 0.1}}}
 
 
-def test_code_choice_wraps_the_phase():
-    phases = [(3, 0.97, 0.99), (4, 0.50, 0.50)]
-    code, predicted = lane.choose_code(phases, 0.02)
-    assert code == 3
-    assert predicted == pytest.approx(-0.04)
+def test_prediction_takes_the_code_phase_from_the_eye_centre():
+    assert lane.predicted_offset(MODEL_FILE, 4, 11) == pytest.approx(0.125)
+    assert lane.predicted_offset(MODEL_FILE, 4, 13) == pytest.approx(0.025)
+    assert lane.predicted_offset(MODEL_FILE, 8, 11) == pytest.approx(0.25)
 
 
-def test_no_phases_fails():
+def test_prediction_wraps_into_one_ui():
+    assert lane.predicted_offset(MODEL_FILE, 30, 11) == pytest.approx(-0.0625)
+    assert lane.predicted_offset(MODEL_FILE, 0, 13) == pytest.approx(-0.1)
+
+
+def test_prediction_at_a_code_the_model_lacks_fails():
     with pytest.raises(ValueError):
-        lane.choose_code([], 0.5)
+        lane.predicted_offset(MODEL_FILE, 4, 7)
 
 
-def test_clock_path_slicers_see_a_fixed_difference():
-    deck = lane.slicer_stand_in("quiet_pad")
-    assert "Rquiet quiet_src quiet_pad 200" in deck
-    assert f"{{half+{lane.SLICER_STAND_IN}}}" in deck
-    assert 0 < lane.SLICER_STAND_IN <= 0.05
+def test_lane_deck_uses_the_trained_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    bits = lane.lane_runs(1)[0][0]
+    deck = lane.lane_deck(tmp_path, bits, (5, 21, 13), 1.4e-9, 1.8)
+    data = [line for line in deck.splitlines() if line.startswith("Xpi_data")][0].split()
+    edge = [line for line in deck.splitlines() if line.startswith("Xpi_edge")][0].split()
+    driver = [line for line in deck.splitlines() if line.startswith("Xdrv ")][0].split()
+    # code pins run from bit 0, after the four phase inputs
+    assert data[5:11] == ["vdd_pi", "vss", "vdd_pi", "vss", "vss", "vss"]
+    assert edge[5:11] == ["vdd_pi", "vss", "vdd_pi", "vss", "vdd_pi", "vss"]
+    assert driver[9:14] == ["vdd_tx_drv", "vss", "vdd_tx_drv", "vdd_tx_drv", "vss"]
