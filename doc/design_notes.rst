@@ -119,45 +119,168 @@ Receiver
 Forwarded clock at slow
 -----------------------
 
-The lane fails at the slow corner. The clock copy of the driver settles the
-clock wire's far end 87 mV under VDD/2 with 224 mVpp of swing, and the clock
-receiver stops toggling about 25 ns into the run, so the code sweep finds no
-steady slicer clock. Typical and fast are not affected.
+The first lane failed at the slow corner. The clock copy of the driver settled
+the clock wire's far end 87 mV under VDD/2 with 224 mVpp of swing, and the
+DC-coupled clock receiver stopped toggling about 25 ns into the run.
 
 - **Cause in the driver.** Each line pre-charge is on only while the other
-  half transfers, about 275 to 300 ps of the 500 ps half period at slow, and
-  the line and plate paths form one RC of about 140 ps. The up cap holds
-  about 1.47 V and the down cap about 1.60 V of the ideal 1.71 V when its pass
-  switch opens, and the charge-sharing recursion then predicts about -100 mV
-  of mean, close to what is measured.
-- **Cause in the receiver.** The self-biased complementary amplifier has
-  high gain at DC and too little at 1 GHz at slow. With the wire's mean off
-  VDD/2 its output sits near a rail, and a 40 to 60 mV crossing of about
-  300 ps does not bring it back to the next stage's trip point.
+  half transfers, about 275 to 300 ps of the 500 ps half period at slow, so
+  the caps are not fully charged when the pass switch opens, and the
+  charge-sharing recursion predicts about -100 mV of mean.
+- **Cause in the receiver.** The self-biased amplifier had high gain at DC
+  and too little at 1 GHz at slow, so with the mean off VDD/2 its output sat
+  near a rail.
+- **Attempts.** Line pre-charge ratios (the mean moved from -149 to +77 mV
+  and no ratio held at every corner), pre-charge timing in the driver and
+  predriver (the mean swung by hundreds of millivolts with the drive widths),
+  and four DC-coupled receiver variants. None restored the clock at slow.
+- **Fix.** The receiver is AC coupled now. A 160 fF MIM couples the pad into
+  an inverter biased at its trip point, so the wire's mean drops out. The
+  lane carries PRBS7 error-free at slow with it (``lane``, schematic).
 
-Three attempts are recorded, each with the lane's clock path at slow:
+AC-coupled clock receiver
+-------------------------
 
-1. Line pre-charge widths. The mean follows the ratio of the two line
-   pre-charge devices (16/7 um: -87 mV, 32/14: +38, 32/16: +51, 40/16: +53,
-   48/20: +77, 32/7: +71, 16/14: -149 mV), and the pre-charge code (11 or 31)
-   makes no difference. No ratio holds at every corner, and at +38 to +53 mV
-   the receiver still loses the clock.
-2. Pre-charge timing in the driver. Doubling the plate pre-charge devices
-   loaded the predriver and moved the transfer windows, giving +210 and
-   +652 mV. A predriver that orders its four outputs gave full line
-   pre-charge but shortened each transfer to about 250 ps, and the mean then
-   swung from +370 to -431 mV with the plate drive widths.
-3. Receiver variants. An NMOS pair with mirrored output, the same with a
-   resistor-load preamplifier, two cascaded self-biased stages and a
-   feedback-biased inverter were tried on 200 mVpp inputs and on replays of
-   the recorded pad waveforms. None toggles reliably at slow with the mean
-   60 mV off VDD/2, and none restores the lane's clock from the replays.
+- **Duty cycle pulled by self-bias.** Biasing the inverter from its own
+  output averaged a rail-to-rail wave and pulled the duty cycle towards the
+  trip point over VDD. The bias now comes through 150 kohm of res_high_po
+  from a shorted replica of the inverter.
+- **Bare settle switch rectified.** A bare transmission gate for ``settle``
+  rectified the coupling current and gave 34% duty cycle with settle closed.
+  It is a wide gate in series with 3 kohm of poly now.
+- **Hold switch at the bias node.** A long, narrow ``hold`` switch next to the
+  bias node rectified the clock swing and set a time constant near 80 ns. The
+  switch is w=1/2 l=0.15 at the replica end now.
+- **Duty cycle read too early.** Opening ``settle`` leaves the bias node up
+  to 27 mV off its trip point, which decays with the feedback time constant.
+  First readings fell inside that decay, and the gain stage was retuned for
+  nothing. The receiver bench reads the duty cycle 195 ns after settle opens,
+  and the gain stage is back at its first ratio.
+- **Receive clock lost when settle opened early.** In a block run that started
+  the clock wire at mid-rail, the wire was still falling to its level (85 mV
+  under mid-rail at slow) when settle opened at 4 to 14 ns, and the receiver
+  stopped. The lane starts with ``wire_hold`` holding the wires at their low
+  level and opens settle at 12 ns, and the energy runs keep settle closed.
+- **Larger time step.** A 50 ps maximum step in place of 20 ps moved the PI
+  edges by about 30 ps, so the lane keeps 20 ps.
 
-The next step is a driver whose mean does not depend on the pre-charge
-widths (a faster final predriver stage with shorter dead times, or a clock
-variant of the predriver), together with a receiver of two wide-band
-limiting stages. Note also that res_high_po_0p35 measures about 320 ohm a
-square here, so the receiver's reference pair draws about 25 uA.
+Phase interpolator
+------------------
+
+The PI was redesigned for the corner limits and the code-step disturbance.
+Five binary groups of 16 equal units switch between two shared phase
+drivers and mix through res_high_po resistors onto two RC poles, and two
+self-biased comparators turn the difference of the true and complement
+filter nodes into all four output edges.
+
+- **Poly capacitance of the unit resistors.** 112 kohm units (0.69 x 236 um)
+  put about 8 fF each on the mix node, which then swung only 0.39 to 0.67 V,
+  and the clock stopped. The units are 80 kohm of 0.35 x 80 um now.
+- **Latch write against the keeper.** A long-channel keeper against a
+  minimum pass gate in series with the XOR left the storage node at 0.7 to
+  0.9 V. The keeper is switched off while the pass gate is open.
+- **First strobe too narrow.** It peaked at 0.56 V and wrote no latch.
+- **Phase drivers too weak.** A 2.5 um pull-up sagged to 1.42 V. The drivers
+  are 10.5/4.2 um.
+- **No clock at slow with single-ended detectors.** The mix common mode fell
+  to 0.66 V with a 0.44 V swing, under the detector's threshold, with inputs
+  from a kit clkbuf_1 whose edges were far slower than the divider's. The
+  bench drives the PI from clkbuf_2 now, and the detectors became the
+  differential comparators, which also removed falling-edge steps of 8 to
+  59 ps.
+- **Code captured half changed (open).** When the code pins move at the end
+  of the update strobe, a half-changed code is latched for one period (29 to
+  30 passed through 31 at typical). Attempts on ``step_disturbance_ps``:
+  single-ended detectors 72.5 ps at typical, differential comparators
+  53.8 ps, code flops clocked from ``clkb`` (reverted, because at half speed
+  and slow an XOR glitch was still captured and a clock edge was lost). The
+  design now gives 46.4 ps at typical, 326 ps at slow and 334 ps at fast. The
+  next step is to sample the code on an edge of the PI's own clock,
+  pre-decoded, and hold it while the strobe is open.
+- **Half speed at slow (open).** The two poles of about 0.95 ns each delay
+  the mix crossing by about half a period, so it lands on the next input
+  edge, and the smallest step is -22.6 ps. Only the first pole should take
+  the extra load.
+- **Cost.** The new PI has 216 transistors and 12 resistors and costs 0.65
+  CPU s a simulated ns alone at typical against 0.43 for the old one, and
+  its power rose from 0.93 to 1.85 pJ a PI cycle at typical.
+
+Model
+-----
+
+- **Neighbour cursors in the pulse fit.** The neighbours' cursors were first
+  found by correlating with the raw pad wave, which the data dominates. They
+  are found on the residue of the data-only fit now, and a synthetic test
+  recovers every source exactly. The lane's neighbours are PRBS7 at other
+  seeds, shifted copies of the data sequence, so the model's launch runs use
+  PRBS9 and PRBS11 on the neighbours.
+- **PI table from a disturbed sweep.** One or two held periods a code gave a
+  table spoilt by the code-step disturbance. Codes are held four periods and
+  the last rise is read, and a code with no rise in its last period is
+  printed.
+- **Eye width at slow (open).** The eye before INL and dither is 0.33 UI at
+  slow, as the plan's budget has it, but the PI table's INL takes 0.14 to
+  0.22 UI and the loop's dither 0.14 UI peak to peak, against 0.06 UI each.
+  Attempts: as built with loop gains 6/2, -0.073 UI; the same runs with
+  gains 4/2, +0.019 UI; codes held six periods, +0.047 UI (the best).
+- **Passivity enforcement.** scikit-rf's passivity enforcement spoilt the
+  in-band fit of the channel, so the fit is left without it. It is passive
+  in band, and its pulse is within 0.04% of the ladder's.
+
+Logic and loop
+--------------
+
+- **Scan counts leaked from the previous offset.** Words in flight when the
+  data-code offset changed were counted at the new point, so the early side
+  always measured zero. The counters are cleared 16 words after the new
+  offset has landed.
+- **Loop wandered at offsets beyond the eye.** The phase detector voted on
+  wrong bits. Loops are frozen while an offset is applied and relock at
+  offset 0 for 32 words between points, and a lane is frozen only for a
+  pre-charge code where it shows errors at offset 0.
+- **Integral truncated.** ``integral >>> 6`` dropped six bits, so a small
+  negative integral stepped the code down every word while a positive one
+  did nothing. The phase accumulator is 20 bits (6 code bits over 14
+  fraction bits), the integral is added whole, and the loop model uses the
+  same arithmetic, checked word by word in the logic bench.
+- **Scan words reached the user.** ``rx_word_valid`` was high in PRBS mode and
+  during the margin scan. Delivery now starts and stops at a word mark 64
+  words ahead, in user mode only.
+- **Dither against relock (open).** In the model, the peak dither falls with
+  the proportional step and the relock time rises with it. Peak dither and
+  worst relock over the test parameters (slow, typical, fast) and the
+  characterised slow model:
+
+  - gains 6/2: 0.100 to 0.126 UI, 50 to 198 words
+  - gains 5/2: 0.071 to 0.090 UI, 84 to 426 words
+  - gains 4/2 with a boost of 3 for 64 votes after idle: 0.059 to 0.072 UI,
+    57 to 326 words (kept)
+  - gains 3/1 with a boost of 4: 0.047 to 0.054 UI, 80 to 512 words
+  - a vote dead zone at gains 6 and 5: no better
+
+  The logic bench, at the test parameters, relocks in 17 words. The next
+  step is a relock boost tied to the phase error rather than a fixed count
+  of votes.
+- **Relock definition.** "Within 1.5 codes" never held, because the locked
+  loop itself wanders about 2 codes. A lane counts as relocked at its first
+  word back inside its own 5 to 95% band from before idle.
+- **Scoreboard on PRBS words.** The bench first lined up against PRBS words
+  delivered during training. It compares from the switch to user words.
+- **Bench time.** Icarus runs the 16-lane logic at about 1.3 CPU s a
+  simulated us. The fill-pair keystream is now a register advanced only with
+  the keystream, and the bench runs its cases on three workers, which
+  brought it from 1588 to 898 CPU s.
+
+Energy model
+------------
+
+- **PI start-up in the window.** The data PI's first edges came at 4.0, 5.2
+  and 8.9 ns at typical, and a window from 6 ns read 1.04 pJ a cycle against
+  a steady 0.93 pJ. The window starts at 12 ns, and every receive clock must
+  keep its period through it or the run fails.
+- **Run time.** The first block runs took 348 CPU s at fast. Moving the clock
+  copy into the receive run, three transmit segments instead of four and a
+  12 ns receive window brought them to about 200 CPU s.
 
 Simulation
 ----------
@@ -198,3 +321,9 @@ Simulation
 - **Mismatch seeds.** The corner header's own ``.option seed`` wins over a
   second one, so every mismatch sample was equal until the copied header
   lost that line.
+- **Control-language traps in the offset search.** ``meas ... v(in,ref)`` is
+  rejected inside ``.control``, so ``in`` and ``ref`` are measured apart.
+  ``>`` in ``let`` is no comparison (it gave 0.5), so the first search walked
+  to -100 mV, and it uses ``gt`` now. Vectors made by ``let`` after a run
+  belong to that run's plot, so the search bounds are kept in the ``const``
+  plot.

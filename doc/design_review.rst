@@ -4,7 +4,9 @@ Design review
 The slice plan was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits. They worked by hand
 calculation and ran no circuit. A second review of the plan added five cases
-on word alignment, constant data and idle. We keep every finding here with the
+on word alignment, constant data and idle, and a third review, of the plan as
+revised after the first lane lost its forwarded clock at slow, added five
+more. We keep every finding here with the
 test or run that covers it. Where the covering part is not built yet, the
 finding stands in ``signoff/pending`` under the key named in the last column.
 
@@ -66,22 +68,28 @@ First review
      - Serious
      - Enter and leave idle at word boundaries with a fill word on each side,
        marked invalid at the receiver.
-     - Waits for the idle bench, the model and the logic (``idle_bench``,
-       ``model``, ``logic``).
+     - Revised by the third review: three zero fill words before the stop and
+       two keystream fill words after the restart, marked by word count. The
+       logic bench's idle case (10 us, 0.1 UI of drift) gives a correct first
+       word and relocks in 17 words. The model prints ``first_word_errors``
+       at every corner. The transistor idle bench is not built yet
+       (``idle_bench``).
    * - 6
      - A dead lane trains as the widest, because PRBS7 maps all zeros to all
        zeros.
      - Serious
      - Non-zero generator seed, a word without a transition counts as eight
        errors, and a lane is locked only after its phase detector voted.
-     - Waits for the logic bench (``logic``).
+     - The logic bench's failing calibration case holds lane 3 dead and
+       closes lane 12's eye. Training ends with ``train_fail`` set, both lanes
+       keep code 11, and the other lanes train.
    * - 7
      - A 10 us idle on the whole transistor lane takes hours a corner.
      - Serious
      - The idle bench holds only the clock path and lets the solver take long
        steps through the quiet span.
-     - Waits for the idle bench (``idle_bench``). The whole sign-off run is
-       timed in CI.
+     - The idle bench is not built yet (``idle_bench``). The whole sign-off
+       run is timed in CI, and every bench prints its CPU seconds.
    * - 8
      - The forwarded-clock driver copy draws 2.84 mW in its main caps alone.
      - Moderate
@@ -101,8 +109,13 @@ First review
      - Moderate
      - Threshold error is slicer offset plus mean error, and the PI table is
        measured behind the real receiver and divider.
-     - Waits for the model and the slicer-offset bench (``model``,
-       ``slicer_offset_bench``).
+     - ``slicer_offset`` gives a 3 sigma band of -30.8 to +31.9 mV over 30
+       samples at typical. The model takes the slicer bench's systematic
+       offset plus 40 mV of either sign, the far-end mean from the pulse fit,
+       and the PI table measured behind the real receiver and divider.
+       ``model_eye_width`` is missed at slow, because the PI's INL and the
+       loop's dither each take more than their 0.06 UI (see the design
+       notes).
 
 Second review
 -------------
@@ -124,8 +137,9 @@ Second review
      - After training, send a known word on every lane, rotate each 4:8
        output until it matches, and pass words to one word clock through a
        small FIFO a lane. Test all eight start positions.
-     - Waits for the logic (``word_alignment``). The transistor lane finds
-       its bit offset by correlation, which the logic must replace.
+     - The logic bench runs all eight start positions of the word boundary,
+       with no error. The transistor lane still finds its bit offset by
+       correlation, as its demux outputs go to kit flops, not to the logic.
    * - 2
      - Unscrambled constant user words give the phase detector no
        transitions, so the loop drifts off and can lock a bit away.
@@ -133,7 +147,8 @@ Second review
      - Scramble user words with a PRBS7 a lane and descramble after word
        alignment. Logic case with constant words for 200 us under changing
        drift.
-     - Waits for the logic (``user_word_scrambler``).
+     - The logic bench sends constant user words for 200 us under drift that
+       reverses: 25,000 words, no error.
    * - 3
      - A floating clock wire leaks during a long idle, at fast process and
        125 C, and the receiver loses or gains clock edges on exit.
@@ -148,11 +163,75 @@ Second review
      - Send enough fill words before the stop to empty the receive path, at
        least three, and check in the logic bench that the last user word is
        delivered before the clock stops.
-     - Waits for the idle mode and the logic (``idle_flush_words``).
+     - The logic bench's idle case delivers the last user word before the
+       receive clock stops.
    * - 5
      - The receiver can't tell fill words from data, as the idle flag reaches
        each lane at an uncertain word.
      - Serious
      - Count words from alignment at both ends, agree the idle entry word over
        the sideband, and mark a fixed number of fill words by that count.
-     - Waits for the logic (``idle_fill_marking``).
+     - The logic bench sends a last user word equal to the fill word, and it
+       comes through with no error.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Releasing a forced-low ``hold`` loses clock edges, because the release
+       comes through the configuration clock's synchroniser up to 24 ns late
+       and every lane slips alike with no alarm.
+     - Serious
+     - ``hold`` only opens the feedback, is asserted 100 ns before the stop and
+       released 100 ns after the restart, and the output stays low because
+       the wire rests low. The exit fill carries each lane's keystream, so a
+       lane that slipped realigns and counts the slip.
+     - ``clock_receiver`` holds the wire at rest with ``hold`` high for 1 us:
+       no output edge at any corner, and the first edge after the rest within
+       2.2 ps of its place. The logic bench drops one and three forwarded-clock
+       edges in idle, and every lane gives a correct first word and counts one
+       slip. The transistor idle bench is not built yet (``idle_bench``).
+   * - 2
+     - ``hold`` asserted after the stop loses the parked offset, and the first
+       edges after exit have a duty cycle of 64 to 72%.
+     - Serious
+     - ``hold`` before the stop, and a leakage bound that keeps 100 mV of the
+       parked margin over 10 us at slow.
+     - ``clock_receiver`` prints the parked margin, 134.8 to 136.4 mV, with a
+       drift of 0.19 mV/us at slow, so about 2 mV over 10 us. The idle bench
+       with the duty cycle of the first eight edges is not built yet.
+   * - 3
+     - The AC-coupled receiver takes over 100 ns to recover from start-up, as
+       the clock wire falls from VDD and drives the coupling node near ground.
+     - Serious
+     - ``settle`` closes a few kilohms across the feedback from reset, and
+       ``wire_hold`` holds the wires at their low level until the clock starts.
+     - ``clock_receiver`` from power-on: duty cycle within 50 +/- 5% after
+       35.0 ns at slow, 25.9 ns at typical and 19.8 ns at fast.
+   * - 4
+     - The CPU budget does not close: the 240 ns lane costs 20 to 32 minutes
+       on one core.
+     - Serious
+     - Settled start, the PRBS7 block split over two runs on two cores, and
+       the cost a nanosecond cut in the PIs and slicers.
+     - The lane starts settled and runs two PRBS runs side by side (about
+       800 CPU s each at slow). The PI's cost a nanosecond rose with its
+       redesign, and the sign-off run is over 30 minutes (``cpu_budget``).
+   * - 5
+     - The port table lacked ``hold``, and nothing held the wires or drove the
+       hold.
+     - Moderate
+     - ``rx_clock_receiver`` has ``in settle hold out``, ``wire_hold`` (``pad
+       enable``) sits on the data and clock wires, and the register map has
+       ``rx_settle``, ``rx_hold``, ``wire_hold`` and ``idle_slips``.
+     - The lane instantiates both blocks with these ports, and the logic's
+       reset test and bench drive the three controls.
