@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from demux import MeasureError, check_waveform  # noqa: E402
 from kit import child_cpu_seconds, kit_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,10 +23,6 @@ WARMUP_CYCLES = 2
 MEASURED_CYCLES = 6
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
 PROBES = ["v(clk)", "v(q)", "v(in)", "v(ref)"]
-
-
-class MeasureError(Exception):
-    pass
 
 
 # INPUT PATTERN
@@ -46,18 +43,6 @@ def input_pwl(signs, amplitude, mid):
 
 
 # RESOLVE TIME
-
-def check_waveform(time, values, name):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
-        raise MeasureError(f"{name}: waveform missing or of the wrong shape")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError(f"{name}: waveform holds non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{name}: time is not increasing")
-    return time, values
-
 
 def resolve_times(time, clock, output, signs, vdd, skip):
     """Delay from each rising clock edge at vdd/2 to the output reaching 90 % of vdd (positive
