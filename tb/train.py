@@ -15,6 +15,7 @@ def main():
     parser.add_argument("--params", required=True, help="model.json of the corner")
     parser.add_argument("--out", required=True, help="codes.json to write")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--trace", help="CSV to write with every lane's data PI code and the sequencer state a word")
     arguments = parser.parse_args()
 
     params = pathlib.Path(arguments.params).resolve()
@@ -29,11 +30,19 @@ def main():
     folder = out.parent / "logic_train"
     folder.mkdir(parents=True, exist_ok=True)
 
+    settings = {"ARTICL_MODEL": str(params), "ARTICL_CODES": str(out), "ARTICL_SEED": str(arguments.seed)}
+    trace = None
+    if arguments.trace:
+        trace = pathlib.Path(arguments.trace).resolve()
+        trace.unlink(missing_ok=True)
+        settings["ARTICL_TRACE"] = str(trace)
+
     runner = simulate.build(folder)
-    simulate.run(runner, folder, "training", ["train"],
-                 {"ARTICL_MODEL": str(params), "ARTICL_CODES": str(out), "ARTICL_SEED": str(arguments.seed)})
+    simulate.run(runner, folder, "training", ["train"], settings)
     if not out.is_file():
         sys.exit(f"train: no codes written, see {folder / 'training.log'}")
+    if trace and not trace.is_file():
+        sys.exit(f"train: no trace written, see {folder / 'training.log'}")
     codes = json.loads(out.read_text())
     print(f"train_fail = {codes['train_fail']}")
     print(f"train_words = {codes['words']}")
