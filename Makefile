@@ -22,6 +22,6 @@ test:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# after a finished `make lane`
+# after a finished `make signoff`
 plots:
 	$(PYTHON) doc/plots.py

@@ -271,6 +271,17 @@ Logic and loop
   the keystream, and the bench runs its cases on three workers, which
   brought it from 1588 to 898 CPU s.
 
+Lane training
+-------------
+
+- **Trained code carries the model's drift (open).** The logic trains on a
+  model whose clock drifts by 1 UI in 100 us, and training takes 130 to
+  190 us, so the code at the end of training follows the drift. The
+  transistor lane has no drift, and with the code as trained it samples
+  0.24 UI after the pad-eye centre at typical and 0.12 UI before it at slow,
+  error-free but off centre. The model predicts both offsets within 0.01 UI.
+  The lane should take the code less the drift that the model accumulated.
+
 Energy model
 ------------
 

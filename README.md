@@ -1,8 +1,8 @@
 # Articl
 
-Articl is one data slice of a 16-bit chiplet bus on a silicon interposer, built in SKY130 at 1.8 V. Each wire carries 1 Gb/s NRZ over 5 mm from a switched-capacitor driver to a half-rate receiver. A 1 GHz clock is forwarded on a matched wire through a copy of the driver, and the receiver places its data and edge clocks with two 6-bit phase interpolators.
+Articl is one data slice of a 16-bit chiplet bus on a silicon interposer, built in SKY130 at 1.8 V. Each wire carries 1 Gb/s NRZ over 5 mm from a switched-capacitor driver to a half-rate receiver. A 1 GHz clock is forwarded on a matched wire through a copy of the driver, and the receiver places its data and edge clocks with two 6-bit phase interpolators, which a bang-bang CDR in the SystemVerilog logic steers. The logic is trained on a NumPy model of the bus, and the transistor lane runs with the codes that it finds.
 
-The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF, sized for a target of 0.40 Vpp at the near end. The near end settles at about 0.5 Vpp at typical in the CI run. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
+The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF, sized for a target of 0.40 Vpp at the near end. With the post tap held static the near end settles at 403 to 486 mV over the corners. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
 
 ```
  TX die                                                                   RX die
@@ -11,6 +11,7 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
  1 GHz -> tx_clock_gate -> tx_clock_divider                                                            |  reference_divider
               |                                                                                        |
               +-> tx_predriver -> sc_driver copy -> pad ~~ 5 mm ~~ pad -> rx_clock_receiver -> rx_clock_divider -> phase_interpolator x2
+                                                                       wire_hold -+   (AC coupled, settle, hold)                ^ codes from articl_logic
 ```
 
 ## Results
@@ -46,7 +47,8 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 | `tx_predriver` | `in up upb dn dnb` | 3 |
 | `sc_driver` | `up upb dn dnb post_up post_upb post_dn post_dnb code0..code4 pad` | 2 |
 | `pad_esd` | `pad` | 4 |
-| `rx_clock_receiver` | `in out` | 1 |
+| `rx_clock_receiver` | `in settle hold out` | 1 |
+| `wire_hold` | `pad enable` | 2 |
 | `rx_clock_divider` | `clk i q ib qb` | 1 |
 | `phase_interpolator` | `i q ib qb code0..code5 half_speed clk clkb` | 2 |
 | `slicer` | `in ref clk q qb` | 4 |
@@ -55,23 +57,43 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 
 `rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
+`rx_clock_receiver` is AC coupled: a MIM capacitor couples the pad into an inverter biased at its trip point from a replica, so the clock wire's mean drops out. `settle` shorts the feedback resistor with 3 kohm from reset, and `hold` opens the feedback in idle. Its output is inverted. `wire_hold` holds a wire at 0.30 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle. Both holds sit at the RX end.
+
+## Logic
+
+`rtl/articl_logic.sv` is one synthesisable top for all 16 wires, with a `tx_clk` domain (250 MHz, stops in idle), one `rx_lane_clk` domain a lane and a `cfg_clk` domain (125 MHz) for the registers and the training sequencer. It contains the PRBS7 generators and checkers, the additive PRBS7 scrambler of user words, the 8:4 and 4:8 stages, word alignment with a FIFO a lane, the bang-bang phase detector and second-order loop, the margin scan over the pre-charge codes 7, 9, 11, 13 and 15, and the idle protocol with fill words marked by word count.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0x00 | control | 0 train_start, 1 idle, 2 half_speed, 3 freeze, 4 prbs_mode |
+| 0x01 | status | 0 train_done, 1 train_fail, 2 idle_active, 3 all lanes locked, 4 rx_settle, 5 rx_hold, 6 wire_hold |
+| 0x02 | loop | 3:0 loop_gain_p (reset 4), 7:4 loop_gain_i (reset 2), 13:8 edge_offset (reset 16) |
+| 0x03 | words | word count since alignment |
+| 0x10 + i | lane i | 4:0 precharge_code (reset 11), 13:8 pi_code, 21:16 lane_width, 27:24 idle_slips |
+| 0x20 + i | errors i | 15:0 checker errors, cleared by a write |
+
+The cocotb bench in `tb/` closes the loops around the word-accurate view of the model (`model/word.py`, `model/loop.py`) in Icarus, and `tb/train.py` trains the 16 lanes on a corner's `model.json`.
+
 ## Use
 
-The project needs ngspice, Python 3 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, scikit-rf, cocotb, pytest, Matplotlib), the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 ```
 make setup lane     # install the Python packages, then run the transistor lane at typical
 make test           # unit tests of the measurement code and the benches
 ```
 
-`make signoff` runs every check at every corner, as CI does.
+`make signoff` runs every check at every corner, as CI does. `make bench BENCH=model CORNER=slow` runs one bench at one corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `benches/` | ngspice testbenches, the channel model and the lane script |
+| `benches/` | ngspice testbenches, the channel ladder and the lane script (`lane` and `model` stages) |
+| `model/` | the NumPy model: channel fit, pulse responses, statistical eye, loop, word-accurate lane, energy |
+| `rtl/` | the SystemVerilog logic |
+| `tb/` | the cocotb bench around the model, the training run and the Icarus reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, plots made by `doc/plots.py` |
-| `tests/` | unit tests, with inputs in `tests/cases/` |
+| `tests/` | unit tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
