@@ -4,11 +4,16 @@ Articl slice datasheet
 Articl is one wire of a 16-bit source-synchronous bus between two dies on a
 silicon interposer. It carries 1 Gb/s NRZ over a 5 mm wire from a
 switched-capacitor driver to a half-rate receiver, with a 1 GHz clock
-forwarded on a matched wire through a copy of the driver. All figures below
-are from schematic simulations in ngspice with the kit's continuous models,
-junction areas and estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout, and nothing here comes from the model, which
-is not built yet.
+forwarded on a matched wire through a copy of the driver. The SystemVerilog
+logic trains the 16 lanes on a NumPy model of the bus, and the transistor
+lane runs with the PI and pre-charge codes that the logic found for lane 7.
+
+Figures marked schematic come from ngspice with the kit's continuous models,
+junction areas and estimated wire loads. Figures marked model come from the
+NumPy model, whose blocks are characterised by short schematic runs at the
+same corner. No block is drawn yet, so no figure comes from an extracted
+layout. Unless a row says otherwise, every figure is from the sign-off run of
+CI on a clean clone on 2026-12-20 (``signoff run signoff/articl.toml``).
 
 Operating conditions
 --------------------
@@ -36,98 +41,284 @@ Operating conditions
 Lane on transistors
 -------------------
 
-The lane sends 48 bits of 1010, 127 bits of PRBS7 (x^7 + x^6 + 1), 9 more
-PRBS7 bits and 40 bits of 1010, 224 bits in all, with both neighbours driven
-by other PRBS7 streams. Only the 127 PRBS7 bits are compared, and the eye and
-the mean are taken over them. A run this short shows no low error rate. Zero
-errors in 127 bits is all that it shows, and ngspice's devices add no noise
-in a transient.
+The lane's PRBS7 block is split over two transistor runs on two cores. Each
+run opens with 48 bits of 1010, and the later one repeats 8 bits of history
+unchecked. Together they compare 127 bits of PRBS7 (x^7 + x^6 + 1) with both
+neighbours driven by other PRBS7 streams, and the first run closes with 40
+bits of 1010. The two runs simulate 372 bits in all. Eye and mean are taken
+over the checked bits only. A run this short shows no low error rate, and
+ngspice's devices add no noise in a transient.
 
-The figures are from the sign-off run of CI on 2026-12-19 (``lane`` bench,
-schematic). The lane does not run at slow, where the forwarded clock is lost
-at the receiver (see the design notes).
+The wires start settled: ``wire_hold`` holds them at their low level until the
+clock starts, and ``settle`` opens 12 ns into the run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (``lane``, schematic)
      - Typical
+     - Slow
      - Fast
      - Limit
    * - PRBS7 bit errors
      - 0 of 127
      - 0 of 127
+     - 10 of 127
      - 0
+   * - Codes from training: data PI, edge PI, pre-charge
+     - 43, 59, 11
+     - 56, 8, 15
+     - 58, 11, 7
+     -
    * - Far-end mean minus VDD/2, PRBS7 / 1010
-     - +19.1 / +13.1 mV
-     - +30.0 / +26.4 mV
+     - +18.6 / +15.0 mV
+     - +14.2 / +14.3 mV
+     - +29.4 / +28.0 mV
      - within 40 mV
+   * - Last 16 preamble bits minus the closing 1010
+     - -8.1 mV
+     - -9.4 mV
+     - -12.2 mV
+     - within 10 mV
    * - Inner eye at the RX pad, height and width at VDD/2
-     - 287 mV, 0.74 UI
-     - 276 mV, 0.64 UI
-     - 200 mV, 0.55 UI at slow
+     - 290 mV, 0.78 UI
+     - 273 mV, 0.75 UI
+     - 274 mV, 0.60 UI
+     - 200 mV, 0.55 UI at slow, extracted driver
    * - Inner eye of the first / last 64 checked bits
-     - 315 / 293 mV
-     - 289 / 277 mV
+     - 312 / 290 mV
+     - 321 / 273 mV
+     - 286 / 276 mV
      - within 5 mV
-   * - Near-end swing, settled
-     - 506 mV
-     - 467 mV
+   * - Near-end swing of the main tap, post tap static
+     - 434 mV
+     - 486 mV
+     - 403 mV
+     - 400 mV target
+   * - Sampling offset from the pad-eye centre, lane / model
+     - +0.239 / +0.237 UI
+     - -0.118 / -0.129 UI
+     - +0.307 / +0.426 UI
+     - within 0.05 UI of each other
+   * - Model eye height on the same bits, against the lane
+     - 287 mV, -1.0%
+     - 278 mV, +1.6%
+     - 272 mV, -0.8%
+     - within 20%
+   * - CPU seconds a simulated bit, PRBS runs
+     - 6.58
+     - 5.78
+     - 9.94
      -
-   * - Data PI code
-     - 18
-     - 29
-     -
-   * - Sampling offset from the pad-eye centre, lane / predicted
-     - -0.023 / -0.020 UI
-     - +0.043 / -0.005 UI
-     - within 0.05 UI
-   * - Energy
-     - 8.21 pJ/b
-     - 8.82 pJ/b
-     - 15 pJ/b at typical
+
+The pad-eye rows are held to the schematic driver until the driver is drawn
+and extracted, which the specification requires for them.
+
+Note that the trained code samples 0.24 UI after the pad-eye centre at
+typical, 0.12 UI before it at slow and 0.31 UI after it at fast, where the
+lane makes 10 errors in 127 bits. The logic trains on a model whose clock
+drifts by 1 UI in 100 us, and the code is taken where the drift has left it
+when training ends, while the transistor lane has no drift. At typical and
+slow the model predicts the offset within 0.01 UI. At fast the model's pulse
+fit puts the eye centre 0.12 UI off the transistor launch run, and the
+prediction misses by the same amount. The lane should take the code less the
+drift that the model accumulated, and the fit's centre at fast needs mending.
 
 Energy by block
 ---------------
 
-Each block has its own supply in the lane, and the energy is taken over 32
-words of the PRBS7 block at the TX launch and divided by 128 bits. The bench
-sources, the neighbours and the kit flops standing in for the RTL are left
-out.
+Each block has its own supply in the lane, and the energy is taken over the
+whole words of the checked PRBS7 block at the TX launch. The bench sources,
+the neighbours and the kit flops standing in for the RTL are left out. The
+energy model (``model/energy.py``) builds the same figure from short block
+runs at the corner and the pattern's activity, never from the lane.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Typical (pJ/b)
-     - Plan (pJ/b)
+   * - Block (pJ/b, schematic)
+     - Typical
+     - Slow
+     - Plan at typical
    * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2
-     - 0.126 + 0.187 + 0.096 + 0.100 = 0.51
+     - 0.126 + 0.187 + 0.097 + 0.098 = 0.51
+     - 0.116 + 0.174 + 0.090 + 0.093 = 0.47
      - 1.2
    * - ``tx_predriver`` (main, post) and ``sc_driver``
-     - 0.584 + 0.920 = 1.50
+     - 0.592 + 0.925 = 1.52
+     - 0.555 + 0.936 = 1.49
      - 1.3
    * - Forwarded clock: ``tx_predriver`` and ``sc_driver`` copy
-     - 1.399 + 2.843 = 4.24
+     - 1.399 + 2.842 = 4.24
+     - 1.283 + 2.426 = 3.71
      - 3.5
    * - ``rx_clock_receiver`` and ``rx_clock_divider``
-     - 0.154 + 0.397 = 0.55
+     - 0.160 + 0.443 = 0.60
+     - 0.149 + 0.414 = 0.56
      - 1.9
    * - ``phase_interpolator`` x2
-     - 0.92
+     - 1.88
+     - 1.74
      - 2.5
    * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
-     - 0.271 + 0.018 + 0.185 = 0.47
+     - 0.273 + 0.018 + 0.186 = 0.48
+     - 0.262 + 0.014 + 0.166 = 0.44
      - 0.6
-   * - ``pad_esd`` x4
+   * - ``pad_esd`` x4, ``wire_hold`` x2
+     - 0.00
      - 0.00
      -
-   * - Slice
-     - 8.21
+   * - Slice, lane
+     - 9.23
+     - 8.42
      - 11.0
+   * - Slice, energy model
+     - 9.20 (-0.4%)
+     - 8.41 (-0.2%)
+     -
+   * - Bus of 16 wires sharing one clock path, energy model, a wire
+     - 4.54
+     - 4.30
+     - about 6
 
-The forwarded-clock path takes half of the slice's energy. On a 16-wire bus
-it is shared, which gives about 4.2 pJ/b a wire from this run.
+The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
+missed by 1.23 pJ/b. The redesigned PIs take 1.85 pJ/b at typical, twice the
+first PI. On the bus the clock gate, clock predriver and driver copy, clock
+pads, receiver and RX divider are shared, as in the plan's budget. The
+buffers that would carry the receive clocks to 16 lanes are not designed and
+are left out of the bus figure.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Clock receiver duty cycle, worst of 150 and 600 mVpp, mean VDD/2 and +/-150 mV (``clock_receiver``)
+     - 48.8%
+     - 48.7%
+     - 49.4%
+     - 45 to 55%
+   * - Clock receiver, power-on to duty cycle within 50 +/- 5%, settle held
+     - 25.9 ns
+     - 35.0 ns
+     - 19.8 ns
+     -
+   * - Clock receiver output edges over 1 us with hold high, wire at rest
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Parked margin of the coupling node below its trip point / drift
+     - 135 mV / 0.12 mV/us
+     - 135 mV / 0.19 mV/us
+     - 136 mV / 0.12 mV/us
+     - 100 mV after 10 us
+   * - PI smallest / largest step at 500 MHz (``pi``)
+     - 17.4 / 40.6 ps
+     - 18.4 / 46.7 ps
+     - 21.6 / 38.3 ps
+     - above 0, at most 62.5 ps
+   * - PI smallest / largest step at 250 MHz, ``half_speed``
+     - 48.7 / 70.9 ps
+     - -22.6 / 138.5 ps
+     - 48.7 / 80.4 ps
+     - above 0, at most 125 ps
+   * - PI output displacement after a one-code step
+     - 46.4 ps
+     - 326 ps
+     - 334 ps
+     - 62.5 ps
+   * - Slicer resolve for 20 mV (``slicer``)
+     -
+     - 347 ps
+     -
+     - 400 ps at slow
+   * - Slicer offset, 30 mismatch samples (``slicer_offset``)
+     - mean +0.6 mV, sigma 10.5 mV, 3 sigma -30.8 to +31.9 mV
+     -
+     -
+     - within 40 mV
+   * - Demux setup / hold margin, 5 to 300 mV (``demux``)
+     - 743 / 506 ps
+     - 663 / 385 ps
+     - 688 / 601 ps
+     - 200 ps
+
+Model
+-----
+
+The model takes the pulse responses of the main tap and of each neighbour at
+the RX pad from a least-squares fit to a transistor launch run at the corner,
+the PI table from a sweep of all 64 codes through the real clock driver copy,
+wire, receiver and divider, the slicer's systematic offset and resolve time
+from the slicer bench's functions, and the loop from ``model/loop.py``. The
+eye width is an estimate at a 1e-12 error ratio that assumes 0.015 UI rms
+Gaussian random jitter, 40 mV of slicer offset of either sign on top of the
+systematic offset, the far-end mean from the pulse fit, the PI table's INL
+and twice the loop's peak dither at 1 UI per 100 us of drift, and no other
+noise. The random part of the reference divider's offset (2.3 mV sigma at
+typical) is not in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``model``, model)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Bathtub width at 1e-12, before INL and dither
+     - 0.539 UI
+     - 0.328 UI
+     - 0.609 UI
+     -
+   * - PI table INL loss / loop dither peak
+     - 0.112 / 0.052 UI
+     - 0.217 / 0.072 UI
+     - 0.023 / 0.044 UI
+     -
+   * - Eye width, estimate at 1e-12
+     - 0.323 UI
+     - -0.033 UI
+     - 0.499 UI
+     - 0.15 UI at slow
+   * - Eye height on the lane's pattern
+     - 287 mV
+     - 278 mV
+     - 276 mV
+     -
+   * - Relock after 10 us of idle with 0.1 UI of drift
+     - 15 words
+     - 512 words
+     - 44 words
+     - 100 words
+   * - Bit errors in the first word after idle
+     - 0
+     - 0
+     - 0
+     - 0
+
+Logic
+-----
+
+The cocotb bench closes the logic's loops around the word-accurate model in
+Icarus (``logic``, 14 cases with fixed seeds, 1001 CPU s). Every case passes:
+training at the three corners' test parameters, a dead lane and a closed eye
+that end in ``train_fail`` with code 11 kept, 10 us of idle with 0.1 UI of
+drift (first word correct, relock in 17 words), constant user words for
+200 us under drift that reverses (25,000 words, no error), all eight word
+start positions, the last user word delivered before the clock stops, a last
+user word equal to the fill word, one and three forwarded-clock edges dropped
+in idle (a correct first word and one slip counted a lane), the loop's
+arithmetic against the model word by word, and the Icarus reset test (no
+unknown output bit). Yosys maps the logic to 39,718 kit cells, 9,610 of them
+flops, before any flow.
 
 Channel
 -------
@@ -138,11 +329,24 @@ coefficient, 0.18 pF/mm to ground, 0.01 pF/mm to each neighbour and
 0.4 nH/mm. Each end carries a 96 fF bump and the ``pad_esd`` block (about
 55 fF at VDD/2), 150 fF in all. From an ideal source into the open end of the
 middle wire, with the neighbours terminated as in the lane, the loss at
-500 MHz is 3.18 dB at typical (``channel`` bench, schematic). With its bump
-and pad at the far end, as in the lane, it is about 4.4 dB.
+500 MHz is 3.18 dB at typical (``channel`` bench, schematic). A scikit-rf
+vector fit with 10 poles, the 46.9 ps delay taken out and a matched T line
+behind each transfer term, gives a pulse within 0.04% of the ladder's peak,
+and the ladder's pulse is within 0.24% of an FFT of its S21.
+
+Plots
+-----
+
+Every plot is made by ``doc/plots.py`` from the sign-off run's folders.
 
 .. image:: channel_loss.png
 
 .. image:: lane_eye_typical.png
 
-.. image:: clock_codes_typical.png
+.. image:: lane_eye_slow.png
+
+.. image:: model_bathtub_slow.png
+
+.. image:: training_trace.png
+
+.. image:: pi_steps.png

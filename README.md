@@ -16,23 +16,33 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-All figures come from schematic simulations in ngspice, in the sign-off run of CI (`signoff run signoff/articl.toml` on a clean clone, 2026-12-19), and none from the model or an extracted layout, as neither exists yet. The lane sends 224 bits and compares 127 bits of PRBS7, so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-20 (`signoff run signoff/articl.toml`). Lane, block and channel figures are schematic simulations in ngspice. Model figures are estimates of the NumPy model, whose blocks are characterised by schematic runs at the same corner. No figure comes from an extracted layout, as no block is drawn yet. The lane compares 127 bits of PRBS7 over two transistor runs (372 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (`lane`) | 0 of 127 | not run, see below | 0 of 127 | 0 |
-| Far-end mean minus VDD/2, PRBS7 | +19.1 mV | not run | +30.0 mV | ±40 mV |
-| Far-end mean minus VDD/2, 1010 | +13.1 mV | not run | +26.4 mV | ±40 mV |
-| Inner eye at the RX pad, PRBS7 | 287 mV, 0.74 UI | not run | 276 mV, 0.64 UI | 200 mV, 0.55 UI at slow |
-| Near-end swing, settled | 506 mV | not run | 467 mV | |
-| Data PI code chosen from the clock-path sweep | 18 | not run | 29 | |
-| Sampling offset from the pad-eye centre, lane / predicted | -0.023 / -0.020 UI | not run | +0.043 / -0.005 UI | within 0.05 UI |
-| Energy, whole slice at 1 Gb/s | 8.21 pJ/b | | | 15 pJ/b (stretch 8) |
-| Channel loss at 500 MHz, open end (`channel`) | 3.18 dB | | | 2.7 to 3.3 dB |
-| Demux setup / hold margin, 5 to 300 mV (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
-| Slicer resolve for 20 mV (`demux`) | 253 ps | 348 ps | 200 ps | 400 ps at slow |
+| PRBS7 bit errors, transistor lane at the trained codes (`lane`) | 0 of 127 | 0 of 127 | 10 of 127 | 0 |
+| Codes found by the logic on the model: data PI, pre-charge | 43, 11 | 56, 15 | 58, 7 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.6 / +15.0 mV | +14.2 / +14.3 mV | +29.4 / +28.0 mV | ±40 mV |
+| Inner eye at the RX pad, PRBS7, schematic driver | 290 mV, 0.78 UI | 273 mV, 0.75 UI | 274 mV, 0.60 UI | 200 mV, 0.55 UI at slow, extracted driver |
+| Near-end swing, main tap with the post tap static | 434 mV | 486 mV | 403 mV | 400 mV target |
+| Sampling offset from the pad-eye centre, lane / model | +0.239 / +0.237 UI | -0.118 / -0.129 UI | +0.307 / +0.426 UI | within 0.05 UI |
+| Model eye height against the lane, same bits | -1.0% | +1.6% | -0.8% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model | 9.23 / 9.20 pJ/b | 8.42 / 8.41 pJ/b | 9.89 / 9.84 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Energy a wire, 16 wires sharing one clock path, energy model | 4.54 pJ/b | 4.30 pJ/b | 4.82 pJ/b | |
+| Model eye width, estimate at 1e-12 (`model`) | 0.323 UI | -0.033 UI | 0.499 UI | 0.15 UI at slow |
+| Model relock after 10 us of idle, 0.1 UI of drift | 15 words | 512 words | 44 words | 100 words |
+| Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
+| Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 14, 17 words, 0 errors | | | 0, 100 words, 0 |
+| PI smallest / largest step, 500 MHz (`pi`) | 17.4 / 40.6 ps | 18.4 / 46.7 ps | 21.6 / 38.3 ps | above 0, at most 62.5 ps |
+| PI smallest / largest step, 250 MHz | 48.7 / 70.9 ps | -22.6 / 138.5 ps | 48.7 / 80.4 ps | above 0, at most 125 ps |
+| PI edge displacement after a one-code step | 46.4 ps | 326 ps | 334 ps | 62.5 ps |
+| Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`) | 48.8% | 48.7% | 49.4% | 45 to 55% |
+| Slicer resolve for 20 mV (`slicer`) | | 347 ps | | 400 ps at slow |
+| Slicer offset, 3 sigma of 30 mismatch samples (`slicer_offset`) | -30.8 to +31.9 mV | | | ±40 mV |
+| Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
+| Channel loss at 500 MHz / vector-fit pulse error (`channel`) | 3.18 dB / 0.04% | | | 2.7 to 3.3 dB / 5% |
 
-The lane does not run at the slow corner. There the driver's clock copy settles the clock wire 87 mV under VDD/2, and the clock receiver stops toggling, so the code sweep finds no slicer clock. Every row that is not met, and every part not built yet (the model, the logic, the flow, the driver layout, the half-speed and idle benches, the faults), is listed with its reason in `signoff/pending`. The stretch energy of 8 pJ/b is missed by 0.21 pJ/b at typical. An earlier CI run read the near-end levels on the edges and printed 284 mV at typical. Each level is now read 0.1 UI ahead of the next crossing. The datasheet in `doc/datasheet.rst` gives the energy of each block.
+The lane carries PRBS7 error-free at typical and slow, where the first lane lost its clock, with the AC-coupled clock receiver. Its codes come from the logic, trained on the model of the same corner in Icarus, and the model predicts where the lane samples within 0.01 UI at typical and slow. At fast the lane makes 10 errors in 127 bits. The trained code carries the drift that the model's clock has accumulated when training ends, and the model's eye centre is 0.12 UI off the transistors' at fast, so the lane samples 0.31 UI after the centre of a 0.60 UI eye (0.24 UI after it at typical). The open rows are listed with their reasons in `signoff/pending`: the lane's errors and sampling prediction at fast, the PI's half-speed steps and code-step disturbance at slow and fast, the model's eye width and relock at slow (the PI table's INL and the loop's dither each take about twice their budget), the eye drift of the first against the last 64 bits, and every part not built yet (the OpenROAD flow, the driver layout, the half-speed and idle benches, two faults). The stretch energy of 8 pJ/b is missed, as the redesigned PIs take 1.88 pJ/b. The whole sign-off run takes over an hour on 8 cores against the plan's 30 minutes. The datasheet in `doc/datasheet.rst` gives the energy of each block and every corner's figures.
 
 ## Blocks
 
