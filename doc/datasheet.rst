@@ -13,7 +13,10 @@ junction areas and estimated wire loads. Figures marked model come from the
 NumPy model, whose blocks are characterised by short schematic runs at the
 same corner. No block is drawn yet, so no figure comes from an extracted
 layout. Unless a row says otherwise, every figure is from the sign-off run of
-CI on a clean clone on 2026-12-20 (``signoff run signoff/articl.toml``).
+CI on a clean clone on 2026-12-20 (``signoff run signoff/articl.toml``). In
+that run the ``pi`` bench hit its 30-minute time-out at typical and fast, so
+its figures at those corners come from ``signoff sim`` runs of the same bench
+made after it.
 
 Operating conditions
 --------------------

@@ -16,7 +16,7 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-20 (`signoff run signoff/articl.toml`). Lane, block and channel figures are schematic simulations in ngspice. Model figures are estimates of the NumPy model, whose blocks are characterised by schematic runs at the same corner. No figure comes from an extracted layout, as no block is drawn yet. The lane compares 127 bits of PRBS7 over two transistor runs (372 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-20 (`signoff run signoff/articl.toml`). Lane, block and channel figures are schematic simulations in ngspice. In that run the `pi` bench hit its 30-minute time-out at typical and fast on the loaded machine, so its figures at those corners come from `signoff sim signoff/articl.toml pi` runs made after it with the same files, and the time-out is 75 minutes now. Model figures are estimates of the NumPy model, whose blocks are characterised by schematic runs at the same corner. No figure comes from an extracted layout, as no block is drawn yet. The lane compares 127 bits of PRBS7 over two transistor runs (372 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
