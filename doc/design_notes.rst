@@ -332,6 +332,14 @@ Simulation
 - **Mismatch seeds.** The corner header's own ``.option seed`` wins over a
   second one, so every mismatch sample was equal until the copied header
   lost that line.
+- **Bench time-outs on a loaded machine.** In the first whole sign-off run
+  with every part in place, signoff ran the corners of every bench side by
+  side, the load stood at 17 to 19 on 8 cores for an hour, and the ``pi``
+  bench (about 1300 to 1500 CPU s a corner on two processes) hit its
+  30-minute time-out at typical and fast. The lane at fast took 77 minutes.
+  The time-outs are 110 minutes for the lane, 75 for ``pi`` and 60 for
+  ``model`` and ``logic`` now, and the run's length stands in the pending
+  list as ``cpu_budget``.
 - **Control-language traps in the offset search.** ``meas ... v(in,ref)`` is
   rejected inside ``.control``, so ``in`` and ``ref`` are measured apart.
   ``>`` in ``let`` is no comparison (it gave 0.5), so the first search walked
