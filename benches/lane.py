@@ -23,7 +23,6 @@ CHECKED = 127
 FILL = 9
 TAIL = 40
 CODE_DEFAULT = 11
-EDGE_OFFSET = 16
 LANE_UNDER_TEST = 7  # an interior lane of the bus, with both neighbours
 FIRST_CLOCK = 1e-9
 P0_DELAY = 0.4e-9

@@ -1,5 +1,4 @@
 import concurrent.futures
-import importlib
 import json
 import os
 import pathlib
@@ -7,13 +6,14 @@ import sys
 
 import numpy as np
 
-from model import eye, pulse
+from model import eye, loop, pulse
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 import kit  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
+import slicer  # noqa: E402
 
 UI = lane.UI
 PHASES = pulse.PHASES
@@ -50,7 +50,7 @@ def block_runs(corner_dir, vdd):
         codes = list(range(index * chunk, min(64, (index + 1) * chunk)))
         jobs[f"clock{index}"] = (pulse.clock_phases, corner_dir, f"clock{index}", codes, vdd)
     jobs["driver"] = (pulse.driver_swings, corner_dir, "driver", SCAN_CODES, vdd)
-    jobs["slicer"] = (slicer_module().characterise, corner_dir / "slicer", os.environ["SIGNOFF_HEADER"],
+    jobs["slicer"] = (slicer.characterise, corner_dir / "slicer", os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], vdd)
 
     results = {}
@@ -69,14 +69,6 @@ def block_runs(corner_dir, vdd):
     if [row[0] for row in table] != list(range(64)):
         raise ModelError("the clock-path sweep lost codes")
     return records, table, late, results["driver"], results["slicer"]
-
-
-def slicer_module():
-    return importlib.import_module("slicer")
-
-
-def loop_module():
-    return importlib.import_module("model.loop")
 
 
 # PULSES AND EYES
@@ -140,7 +132,7 @@ def characterise(corner_dir, vdd, corner):
         kit.kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
     notes = []
 
-    records, table, late, swings, slicer = block_runs(corner_dir, vdd)
+    records, table, late, swings, slicer_figures = block_runs(corner_dir, vdd)
     if late:
         notes.append(f"PI codes {late} had no clock rise in the last period of their hold, "
                      "so an earlier rise stands for them")
@@ -148,7 +140,7 @@ def characterise(corner_dir, vdd, corner):
     data_cursor = pulses.extras["data_cursor"]
     mean = eye.upsample_periodic(pulses.mean)
 
-    systematic = float(slicer["offset_mv"]) * 1e-3
+    systematic = float(slicer_figures["offset_mv"]) * 1e-3
     offsets = [systematic - SLICER_RANDOM_OFFSET, systematic + SLICER_RANDOM_OFFSET]
 
     # eyes at each pre-charge code, the response scaled by the settled swing
@@ -177,10 +169,9 @@ def characterise(corner_dir, vdd, corner):
         "swings": swings, "eyes": eyes, "edge_gain": edge_gain, "pi_phase": pi_phase, "inl": inl,
         "best_code": best_code, "before_dither": before_dither, "dither": None, "relock": None,
         "offsets": offsets, "systematic": systematic, "notes": notes, "data_cursor": data_cursor,
-        "centre_phase": centre_phase, "slicer": slicer, "corner_dir": corner_dir, "late_codes": late,
+        "centre_phase": centre_phase, "slicer": slicer_figures, "corner_dir": corner_dir, "late_codes": late,
     }
 
-    loop = loop_module()
     if before_dither > 0:
         result["dither"] = loop.loop_dither(loop.GAIN_P, loop.GAIN_I, DRIFT_UI_PER_US, JITTER_RMS_UI,
                                             before_dither, DITHER_WORDS, seed=1)
