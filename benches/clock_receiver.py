@@ -21,9 +21,9 @@ WORKERS = 2
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 # DUTY CASES
-# Opening settle leaves the coupling node up to 27 mV off the trip point, depending on
-# where in the clock period it opens, and that decays with the feedback time constant
-# (near 40 ns at slow). The duty cycle is read five time constants later.
+# Opening settle at 5 ns, before the coupling node has followed the wire's first step,
+# leaves it off the trip point, and that decays with the feedback time constant (near
+# 40 ns at slow). The duty cycle is read five time constants later.
 FIRST_EDGE = 1e-9
 SETTLE_OPEN = 5e-9
 DUTY_FROM = 200e-9

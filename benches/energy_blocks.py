@@ -41,7 +41,9 @@ LATENCY = {"tx_clock_gate": 0, "tx_clock_divider": 0, "tx_retimer": 2, "tx_seria
 LINE_LATENCY = 5
 
 # RECEIVE WINDOW
-RECEIVE_FROM = 12e-9
+# With settle closed the receiver follows the clock wire's start only once its rise slows:
+# at slow rx_clk runs from 15 ns and both PIs from 20 ns, so the window opens at 26 ns.
+RECEIVE_FROM = 26e-9
 RECEIVE_SPAN = 12e-9
 SLICER_SWING = 0.15
 
@@ -327,13 +329,18 @@ def receive_deck(folder, ports, vdd):
 
     receiver = {"in": "clk_rx_pad", "out": "rx_clk", "vdd": "vdd_rx_clk", "vss": "vss"}
     if "settle" in ports["rx_clock_receiver"]:
-        # settle stays closed. The clock wire starts at mid-rail and is still falling to its
-        # own level in the window (85 mV under mid-rail at slow), and with settle open the
-        # coupling node followed it and the receiver stopped within 4 ns at slow.
+        # settle stays closed through the window, and the clock wire starts as in the lane:
+        # wire_hold holds it at its low level until the clock starts. Started at mid-rail, the
+        # wire was still falling to its own level in the window (85 mV under mid-rail at slow),
+        # which the 5 ns settle path could not follow, and the receiver stopped at slow.
         receiver.update({"settle": "vdd_bench", "hold": "vss"})
     if "wire_hold" in ports:
+        deck += (
+            f"Vwire_hold wire_hold_src 0 PWL(0 {{vdd}} {FIRST_CLOCK:.4e} {{vdd}} {FIRST_CLOCK + 50e-12:.4e} 0)\n"
+            "Xwire_hold_buf wire_hold_src vss vss vdd_bench vdd_bench wire_hold sky130_fd_sc_hd__buf_2\n"
+        )
         deck += instance("hold_clk", "wire_hold", ports["wire_hold"],
-                         {"pad": "clk_rx_pad", "enable": "vss", "vdd": "vdd_bench", "vss": "vss"})
+                         {"pad": "clk_rx_pad", "enable": "wire_hold", "vdd": "vdd_bench", "vss": "vss"})
     deck += instance("crx", "rx_clock_receiver", ports["rx_clock_receiver"], receiver)
     deck += instance("rdiv", "rx_clock_divider", ports["rx_clock_divider"],
                      {"clk": "rx_clk", "i": "ii", "q": "qq", "ib": "iib", "qb": "qqb", "vdd": "vdd_rx_div", "vss": "vss"})
@@ -366,7 +373,8 @@ def receive_deck(folder, ports, vdd):
         f"Xrtl_{name}{k} lane_clk {name}{k} vss vss vdd_bench vdd_bench {name}r{k} sky130_fd_sc_hd__dfxtp_1\n"
         for name in ("q", "e") for k in range(4)
     )
-    deck += ".ic v(clk_tx_pad)={vdd/2} v(clk_rx_pad)={vdd/2}\n"
+    if "wire_hold" not in ports:
+        deck += ".ic v(clk_tx_pad)={vdd/2} v(clk_rx_pad)={vdd/2}\n"
     return deck
 
 

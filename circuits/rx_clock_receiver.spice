@@ -26,11 +26,13 @@ Xhold_p replica hold feedback vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 Xfeedback feedback bias vss sky130_fd_pr__res_high_po_0p35 l=165 $ about 150 kohm, 24 ns with the coupling cap and near 40 ns with the input load at slow
 
 * SETTLE SWITCH
-* The switch is wide and carries a poly resistor in series, so the few kilohms stay linear.
-* A bare transmission gate rectified the coupling current and moved the duty cycle to 34%.
+* The switch carries a poly resistor in series, so the path stays linear. A bare transmission
+* gate rectified the coupling current and moved the duty cycle to 34%. With 3 kohm the coupling
+* current still moved the replica and the switch by 10 to 25 mV, which the coupling node kept
+* when settle opened; 23 kohm cuts that current and leaves 1 to 7 mV.
 Xsettle_n replica settle settle_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well under the series resistor
 Xsettle_p replica settle_b settle_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsettle_r settle_mid bias vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ about 3 kohm with its head
+Xsettle_r settle_mid bias vss sky130_fd_pr__res_high_po_0p35 l=25 $ about 23 kohm, 5 ns with the coupling node, so settle still centres it within the 40 ns that benches hold it
 
 * CONTROL INVERTERS
 Xsettle_inv_p settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, quasi-static controls

@@ -54,7 +54,10 @@ rows are those of sign-off. ``make crossed`` runs them.
 Every figure below is from one run of the schematic netlists of commit
 39be28e on 2026-12-20, with ``signoff sim`` on two cores. The ``pi`` bench ran
 at ``slow_cold`` and ``fast_hot`` only, on an interim netlist of the
-interpolator's half-speed change, which differs from the committed file. The ``lane`` and ``model`` benches were not run at the
+interpolator's half-speed change, which differs from the committed file.
+On 2026-12-20 the ``pi`` bench was run again at ``slow_cold`` on the committed
+interpolator of commit e9a2d24, and stopped at the first code of its first
+sweep, as before. The ``lane`` and ``model`` benches were not run at the
 crossings.
 
 ``make crossed`` fails as things stand. The receiver misses its rows at
@@ -83,7 +86,20 @@ Findings
   wires at 0.34 VDD, and with the hold released they drift to VDD.
 - **The phase interpolator stops at slow and cold.** In the ``pi`` bench its
   outputs stay low from 8 ns on, through the whole sweep, while its inputs
-  from the kit's clock buffers run. At ``fast_hot`` it meets every row.
+  from the kit's clock buffers run. At ``fast_hot`` it meets every row. The
+  ``pi`` bench at ``slow_cold`` was run again on the committed netlist (see
+  below) and stopped the same way. In the first 12 ns of its first deck the
+  two filtered mix nodes swing from 0.46 to 0.98 V about a mean of 0.72 V,
+  under mid-rail because the phase drivers' PMOS are weak there. At that
+  common mode the four-high stack of each self-biased output comparator has
+  little headroom: the true comparator's output reaches 0.95 V at most,
+  which the next inverter hardly passes, and ``clkb`` stays low throughout.
+  Two changes were run on that first 12 ns only. Low-threshold NMOS in the
+  comparators' input pairs pulled the outputs lower (0.66 V at most), and
+  both stopped. PMOS pairs and tails of twice the width let ``clk`` run, but
+  the complement comparator's output still moved only from 0.16 to 0.74 V
+  for 0.45 V either way at its inputs, and ``clkb`` stayed low. Neither is
+  kept; the comparator needs another topology there. Not mended yet.
 - Every other bench meets its rows at every crossing. The data driver, the
   slicers, the demultiplexer and the TX path work at all four crossings.
 - The ``channel_loss`` row is defined at room temperature only, and the copper

@@ -51,7 +51,8 @@ over the checked bits only. A run this short shows no low error rate, and
 ngspice's devices add no noise in a transient.
 
 The wires start settled: ``wire_hold`` holds them at their low level until the
-clock starts, and ``settle`` opens 12 ns into the run.
+clock starts, and ``settle`` opens 40 ns into the run, when the clock wire has
+reached its level.
 
 .. list-table::
    :header-rows: 1

@@ -147,7 +147,7 @@ AC-coupled clock receiver
   from a shorted replica of the inverter.
 - **Bare settle switch rectified.** A bare transmission gate for ``settle``
   rectified the coupling current and gave 34% duty cycle with settle closed.
-  It is a wide gate in series with 3 kohm of poly now.
+  It is a wide gate in series with poly now (3 kohm, then 23 kohm, below).
 - **Hold switch at the bias node.** A long, narrow ``hold`` switch next to the
   bias node rectified the clock swing and set a time constant near 80 ns. The
   switch is w=1/2 l=0.15 at the replica end now.
@@ -160,15 +160,28 @@ AC-coupled clock receiver
   the clock wire at mid-rail, the wire was still falling to its level (85 mV
   under mid-rail at slow) when settle opened at 4 to 14 ns, and the receiver
   stopped. The lane starts with ``wire_hold`` holding the wires at their low
-  level and opens settle at 12 ns, and the energy runs keep settle closed.
+  level and opens settle at 12 ns (40 ns now, below), and the energy runs
+  keep settle closed.
 - **Larger time step.** A 50 ps maximum step in place of 20 ps moved the PI
   edges by about 30 ps, so the lane keeps 20 ps.
 
-- **Receiver leaves settle off its trip point (open).** With settle closed
-  the bias node sits 20 to 28 mV over the replica, and after settle opens it
-  takes about 250 ns at slow to centre, where the plan expects nanoseconds.
-  The transistor lane checks bits from about 53 ns, so its sampling phase
-  still drifts while it checks, and the model's sweep waits 200 ns for it.
+- **Receiver leaves settle off its trip point.** With ``settle`` closed the
+  coupling current ran through the 3 kohm settle path into the replica, and
+  the nonlinear switch and replica held the coupling node 10 to 25 mV off
+  the trip point. The lane also opened settle at 12 ns, while the clock
+  wire's mean was still rising (it reaches its level by 34 ns at slow).
+  After settle opened, the node took about 250 ns at slow to centre, the PI
+  phases moved by up to 90 ps, and the model's sweep waited 200 ns. Wider,
+  low-threshold and re-ratioed switches were run in the model's clock-path
+  deck at the three corners: the charge left by the opening switch changed
+  sign between corners, and none moved the PI phases by less than 13 ps
+  everywhere. The series poly resistor is 23 kohm now, which cuts the
+  coupling current through the switch, and the lane and model decks open
+  settle at 40 ns. In that deck the PI phases are 1, 6 and 8 ps (typical,
+  slow, fast) from their final place just after settle opens and within
+  2 ps 24 ns later, so the model's sweep waits 56 ns. The receiver bench,
+  which opens settle at 5 ns on a wire still falling from VDD, now reaches
+  50 +/- 5 % duty 43, 53 and 35 ns after power-on (it was 26, 35 and 20 ns).
 - **Receiver at slow process and -40 C (open).** At ss, 1.71 V and -40 C the
   first inverter, biased at its own trip point, has too little overdrive,
   so with 150 mVpp at the pad the receiver gives no edges. Eight variants
@@ -355,11 +368,18 @@ Energy model
 
 - **PI start-up in the window.** The data PI's first edges came at 4.0, 5.2
   and 8.9 ns at typical, and a window from 6 ns read 1.04 pJ a cycle against
-  a steady 0.93 pJ. The window starts at 12 ns, and every receive clock must
+  a steady 0.93 pJ. The window starts at 12 ns (26 ns now, below), and every receive clock must
   keep its period through it or the run fails.
 - **Run time.** The first block runs took 348 CPU s at fast. Moving the clock
   copy into the receive run, three transmit segments instead of four and a
   12 ns receive window brought them to about 200 CPU s.
+- **Receive run started at mid-rail.** The receive run started the clock
+  wire at mid-rail with ``settle`` closed. With the 23 kohm settle path the
+  coupling node could no longer follow the wire's fall to its own level, and
+  at slow ``rx_clk`` stopped in the window. The run now starts the wire as
+  the lane does, held at its low level by ``wire_hold`` until the clock
+  starts. The receiver then follows the wire's rise from 15 ns at slow and
+  the PIs run from 20 ns, so the window starts at 26 ns.
 
 Simulation
 ----------
@@ -383,6 +403,15 @@ Simulation
   and the lane and model decks use them now. A 15 or 25 ps maximum step moved
   the pad crossings by over 3 ps, and a looser abstol and vntol changed the
   operating point, so neither is used.
+- **Where the lane's time goes.** The first 30 ns of a PRBS run of the lane
+  at typical, run alone with other runs beside it, took 120 CPU s whole,
+  109 without the eight kit flops that stand in for the logic, 81 without
+  the four slicers, both demultiplexers and the reference as well, and 42
+  without the two PIs as well. The PIs take a third, the slicers and
+  demultiplexers a quarter, the flops a tenth, and the TX, both channels,
+  the clock receiver and the divider the remaining third. A looser abstol
+  and vntol, a 30 ps maximum step, or both took 121, 115 and 104 CPU s
+  against 113 for the same deck, so none of them is used.
 - **Operating point of the lane at fast.** At fast the lane's operating point
   failed by every gmin and source stepping ("singular matrix" at a node of
   the clock ladder), and ngspice fell back to a transient start of 141 CPU s

@@ -214,7 +214,7 @@ Third review
      - The AC-coupled receiver takes over 100 ns to recover from start-up, as
        the clock wire falls from VDD and drives the coupling node near ground.
      - Serious
-     - ``settle`` closes a few kilohms across the feedback from reset, and
+     - ``settle`` closes 23 kohm across the feedback from reset, and
        ``wire_hold`` holds the wires at their low level until the clock starts.
      - ``clock_receiver`` from power-on: duty cycle within 50 +/- 5% after
        35.0 ns at slow, 25.9 ns at typical and 19.8 ns at fast.

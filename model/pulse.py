@@ -350,11 +350,11 @@ def longest_run(flags):
 
 # CLOCK PATH
 
-# The clock receiver comes out of settle with its coupling node about 20 mV over the trip point.
-# While that decays (30 ns at typical, 54 ns at slow) the rx_clk duty cycle moves, and the PI
-# phases with it by up to 95 ps at slow, so codes are read only after a wait. The lane's
-# sequencer trains long after start-up.
-SETTLE_WAIT = 200e-9
+# When settle opens at 40 ns the clock receiver's coupling node is 1 to 7 mV off where it ends,
+# and the PI phases move by up to 8 ps while that decays (slow and fast). In the clock-path deck
+# of this sweep they were within 2 ps of their final place 24 ns later, so codes are read after
+# a wait of 56 ns, which the check below holds. The lane's sequencer trains long after start-up.
+SETTLE_WAIT = 56e-9
 SWEEP_START = lane.SETTLE_OPEN + SETTLE_WAIT
 SETTLED_DRIFT_PS = 5.0            # largest phase move over the last 40 ns of the wait
 CODE_PERIODS = 4                  # PI periods a code is held; the last one is read

@@ -248,14 +248,15 @@ def test_transmit_fit_fails_without_a_supply():
 
 
 def square_waves(vdd, skip=None):
-    time = np.arange(0, 30e-9, 5e-12)
+    time = np.arange(0, energy_blocks.RECEIVE_FROM + energy_blocks.RECEIVE_SPAN + 6e-9, 5e-12)
+    middle = energy_blocks.RECEIVE_FROM + energy_blocks.RECEIVE_SPAN / 2
     waves = {}
     for name, period in (("v(rx_clk)", 1e-9), ("v(dclk)", 2e-9), ("v(eclk)", 2e-9), ("v(lane_clk)", 4e-9)):
         phase = (time / period + 0.3) % 1.0
         wave = np.where(phase < 0.5, vdd, 0.0)
         if name == skip:
             # one missing period in the middle of the window
-            lost = (time > 17e-9) & (time < 17e-9 + period)
+            lost = (time > middle) & (time < middle + period)
             wave[lost] = 0.0
         waves[name] = wave
     return time, waves
