@@ -13,7 +13,7 @@ junction areas and estimated wire loads. Figures marked model come from the
 NumPy model, whose blocks are characterised by short schematic runs at the
 same corner. No block is drawn yet, so no figure comes from an extracted
 layout. Unless a row says otherwise, every figure is from the sign-off run of
-CI on a clean clone on 2026-12-20 at commit 3a987a8
+CI on a clean clone on 2026-12-20 at commit ef42fbb
 (``signoff run signoff/articl.toml``).
 
 Operating conditions
@@ -68,38 +68,38 @@ reached its level.
      - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - 47, 63, 13
-     - 58, 11, 7
-     - 58, 12, 7
+     - 45, 63, 11
+     - 59, 12, 7
+     - 60, 12, 11
      -
    * - Model's skew less drift of lane 7 at the end of training
      - -1.363 UI
-     - -1.000 UI
-     - -1.466 UI
+     - -1.025 UI
+     - -1.481 UI
      -
    * - Codes in the lane: data PI, edge PI
-     - 5, 21
+     - 2, 20
      - 26, 43
-     - 11, 29
+     - 13, 29
      -
    * - Far-end mean minus VDD/2, PRBS7 / 1010
-     - +19.0 / +15.8 mV
-     - +14.9 / +15.4 mV
-     - +30.1 / +28.7 mV
+     - +18.9 / +15.8 mV
+     - +14.8 / +15.4 mV
+     - +30.2 / +28.7 mV
      - within 40 mV
    * - Last 16 preamble bits minus the closing 1010
-     - -4.8 mV
-     - -6.5 mV
-     - -4.2 mV
+     - -5.4 mV
+     - -6.6 mV
+     - -4.1 mV
      - within 10 mV
    * - Inner eye at the RX pad, height and width at VDD/2
      - 290 mV, 0.86 UI
-     - 276 mV, 0.77 UI
+     - 275 mV, 0.77 UI
      - 278 mV, 0.87 UI
      - 200 mV, 0.55 UI at slow, extracted driver
    * - Inner eye of the first / last 64 checked bits
-     - 311 / 290 mV
-     - 321 / 276 mV
+     - 313 / 290 mV
+     - 321 / 275 mV
      - 286 / 282 mV
      - within 5 mV
    * - Near-end swing of the main tap, post tap static
@@ -108,19 +108,19 @@ reached its level.
      - 403 mV
      - 400 mV target
    * - Sampling offset from the pad-eye centre, lane / model
-     - +0.053 / +0.040 UI
-     - -0.047 / -0.039 UI
-     - -0.028 / -0.045 UI
+     - -0.026 / -0.042 UI
+     - -0.041 / -0.041 UI
+     - +0.038 / +0.018 UI
      - within 0.05 UI of each other
    * - Model eye height on the same bits, against the lane
      - 287 mV, -1.0%
-     - 276 mV, +0.3%
-     - 271 mV, -2.7%
+     - 276 mV, +0.4%
+     - 275 mV, -1.1%
      - within 20%
    * - CPU seconds a simulated bit, PRBS runs
-     - 2.98
-     - 3.11
-     - 3.60
+     - 2.81
+     - 3.07
+     - 3.70
      -
 
 The pad-eye rows are held to the schematic driver until the driver is drawn
@@ -167,11 +167,11 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.149 + 0.414 = 0.56
      - 1.9
    * - ``phase_interpolator`` x2
-     - 1.88
+     - 1.87
      - 1.74
      - 2.5
    * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
-     - 0.274 + 0.018 + 0.188 = 0.48
+     - 0.275 + 0.018 + 0.187 = 0.48
      - 0.263 + 0.014 + 0.172 = 0.45
      - 0.6
    * - ``pad_esd`` x4, ``wire_hold`` x2
@@ -179,20 +179,20 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.00
      -
    * - Slice, lane
-     - 9.24
-     - 8.43
+     - 9.22
+     - 8.42
      - 11.0
    * - Slice, energy model
-     - 9.20 (-0.4%)
-     - 8.41 (-0.2%)
+     - 9.22 (+0.0%)
+     - 8.40 (-0.3%)
      -
    * - Bus of 16 wires sharing one clock path, energy model, a wire
-     - 4.54
-     - 4.30
+     - 4.56
+     - 4.29
      - about 6
 
 The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
-missed by 1.24 pJ/b. The redesigned PIs take 1.88 pJ/b at typical, twice the
+missed by 1.22 pJ/b. The redesigned PIs take 1.87 pJ/b at typical, twice the
 first PI. On the bus the clock gate, clock predriver and driver copy, clock
 pads, receiver and RX divider are shared, as in the plan's budget. The
 buffers that would carry the receive clocks to 16 lanes are not designed and
@@ -211,13 +211,13 @@ Blocks
      - Limit
    * - Clock receiver duty cycle, worst of 150 and 600 mVpp, mean VDD/2 and +/-150 mV (``clock_receiver``)
      - 48.8%
-     - 48.7%
+     - 48.6%
      - 49.4%
      - 45 to 55%
-   * - Clock receiver, power-on to duty cycle within 50 +/- 5%, settle held
-     - 25.9 ns
-     - 35.0 ns
-     - 19.8 ns
+   * - Clock receiver, power-on to duty cycle within 50 +/- 5%, settle opened at 5 ns
+     - 42.9 ns
+     - 53.0 ns
+     - 34.8 ns
      -
    * - Clock receiver output edges over 1 us with hold high, wire at rest
      - 0
@@ -226,7 +226,7 @@ Blocks
      - 0
    * - Parked margin of the coupling node below its trip point / drift
      - 135 mV / 0.12 mV/us
-     - 135 mV / 0.19 mV/us
+     - 134 mV / 0.19 mV/us
      - 136 mV / 0.12 mV/us
      - 100 mV after 10 us
    * - PI smallest / largest step at 500 MHz (``pi``)
@@ -290,13 +290,13 @@ typical) is not in it.
      - 0.609 UI
      -
    * - PI table INL loss / loop dither peak
-     - 0.010 / 0.049 UI
-     - 0.043 / 0.068 UI
+     - 0.011 / 0.049 UI
+     - 0.043 / 0.069 UI
      - 0.005 / 0.044 UI
      -
    * - Eye width, estimate at 1e-12
-     - 0.431 UI
-     - 0.1497 UI
+     - 0.430 UI
+     - 0.1471 UI
      - 0.517 UI
      - 0.15 UI at slow
    * - Eye height on the lane's pattern
@@ -305,9 +305,9 @@ typical) is not in it.
      - 275 mV
      -
    * - Relock after 10 us of idle with 0.1 UI of drift
-     - 20 words
-     - 31 words
      - 12 words
+     - 31 words
+     - 11 words
      - 100 words
    * - Bit errors in the first word after idle
      - 0
@@ -319,7 +319,7 @@ Logic
 -----
 
 The cocotb bench closes the logic's loops around the word-accurate model in
-Icarus (``logic``, 14 cases with fixed seeds, 500 CPU s). Every case passes:
+Icarus (``logic``, 14 cases with fixed seeds, 528 CPU s). Every case passes:
 training at the three corners' test parameters, a dead lane and a closed eye
 that end in ``train_fail`` with code 11 kept, 10 us of idle with 0.1 UI of
 drift (first word correct, relock in 17 words), constant user words for

@@ -177,9 +177,12 @@ AC-coupled clock receiver
   sign between corners, and none moved the PI phases by less than 13 ps
   everywhere. The series poly resistor is 23 kohm now, which cuts the
   coupling current through the switch, and the lane and model decks open
-  settle at 40 ns. In that deck the PI phases are 1, 6 and 8 ps (typical,
-  slow, fast) from their final place just after settle opens and within
-  2 ps 24 ns later, so the model's sweep waits 56 ns. The receiver bench,
+  settle at 40 ns. In runs of that deck made for this on 2026-12-20, with a
+  single code held, the PI phases were 1, 6 and 8 ps (typical, slow, fast)
+  from their final place just after settle opened and within 2 ps 24 ns
+  later, so the model's sweep waits 56 ns. The lane's eye drift of the first
+  against the last 64 bits stayed as it was (22.5 and 45.5 mV at typical
+  and slow), so it does not come from the receiver's settling. The receiver bench,
   which opens settle at 5 ns on a wire still falling from VDD, now reaches
   50 +/- 5 % duty 43, 53 and 35 ns after power-on (it was 26, 35 and 20 ns).
 - **Receiver at slow process and -40 C (open).** At ss, 1.71 V and -40 C the
@@ -274,9 +277,11 @@ Model
   reaches 49.5 % with time constants of about 54 and 30 ns. The divider's
   i-to-q spacing moved from 676 to 514 ps at slow, so the first codes of the
   sweep were read up to 82 ps off, and the table's INL of 0.217 UI at slow
-  and 0.112 UI at typical came from that. The sweep now waits 200 ns after
+  and 0.112 UI at typical came from that. The sweep then waited 200 ns after
   settle opens and fails if a PI phase still moves by over 5 ps in the last
   40 ns of the wait. The INL is 0.043 UI at slow and 0.010 UI at typical.
+  Since the receiver's settle path changed (clock receiver notes) the wait
+  is 56 ns, with the same check.
 - **Half the codes measured.** ``code5`` swaps both PI inputs for their
   complements, which the divider delivers one UI later, so codes 32 to 63
   repeat codes 0 to 31 a UI later. A sweep of both halves agreed within
@@ -290,7 +295,10 @@ Model
   Attempts: as built with loop gains 6/2, -0.073 UI; the same runs with
   gains 4/2, +0.019 UI; codes held six periods, +0.047 UI; the table read
   after the receiver has settled (INL 0.043 UI), 0.1497 UI, the best, with
-  the loop's dither still at about twice its budget.
+  the loop's dither still at about twice its budget. After the receiver's
+  settle path changed, the sign-off run of 2026-12-20 at ef42fbb gave
+  0.1471 UI with the same INL; that change was not made for this row and is
+  not counted as an attempt.
 - **Passivity enforcement.** scikit-rf's passivity enforcement spoilt the
   in-band fit of the channel, so the fit is left without it. It is passive
   in band, and its pulse is within 0.04% of the ladder's.

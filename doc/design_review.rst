@@ -207,7 +207,7 @@ Third review
      - Serious
      - ``hold`` before the stop, and a leakage bound that keeps 100 mV of the
        parked margin over 10 us at slow.
-     - ``clock_receiver`` prints the parked margin, 134.8 to 136.4 mV, with a
+     - ``clock_receiver`` prints the parked margin, 133.7 to 135.8 mV, with a
        drift of 0.19 mV/us at slow, so about 2 mV over 10 us. The idle bench
        with the duty cycle of the first eight edges is not built yet.
    * - 3
@@ -216,17 +216,23 @@ Third review
      - Serious
      - ``settle`` closes 23 kohm across the feedback from reset, and
        ``wire_hold`` holds the wires at their low level until the clock starts.
-     - ``clock_receiver`` from power-on: duty cycle within 50 +/- 5% after
-       35.0 ns at slow, 25.9 ns at typical and 19.8 ns at fast.
+     - ``clock_receiver`` from power-on, settle opened at 5 ns: duty cycle
+       within 50 +/- 5% after 53.0 ns at slow, 42.9 ns at typical and
+       34.8 ns at fast. In the lane settle opens at 40 ns, when the clock
+       wire has reached its level, and the PI phases are within 8 ps of
+       their final place.
    * - 4
      - The CPU budget does not close: the 240 ns lane costs 20 to 32 minutes
        on one core.
      - Serious
      - Settled start, the PRBS7 block split over two runs on two cores, and
        the cost a nanosecond cut in the PIs and slicers.
-     - The lane starts settled and runs two PRBS runs side by side (about
-       800 CPU s each at slow). The PI's cost a nanosecond rose with its
-       redesign, and the sign-off run is over 30 minutes (``cpu_budget``).
+     - The lane starts settled and runs two PRBS runs side by side (410 to
+       460 CPU s each at typical and slow in the sign-off run). The PI's cost
+       a nanosecond rose with its redesign; the PIs take a third of the
+       lane's time and the slicers and demultiplexers a quarter. The
+       sign-off run takes 44 minutes, bound by 13,400 CPU s of simulation
+       in its rows (``cpu_budget``).
    * - 5
      - The port table lacked ``hold``, and nothing held the wires or drove the
        hold.

@@ -16,36 +16,36 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at commit 3a987a8 (`signoff run signoff/articl.toml`, 12:52 UTC). Lane, block and channel figures are schematic simulations in ngspice. Model figures are estimates of the NumPy model, whose blocks are characterised by schematic runs at the same corner. No figure comes from an extracted layout, as no block is drawn yet. The lane compares 127 bits of PRBS7 over two transistor runs (372 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at commit ef42fbb (`signoff run signoff/articl.toml`, 18:02 UTC). Lane, block and channel figures are schematic simulations in ngspice. Model figures are estimates of the NumPy model, whose blocks are characterised by schematic runs at the same corner. No figure comes from an extracted layout, as no block is drawn yet. The lane compares 127 bits of PRBS7 over two transistor runs (372 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane at the trained codes (`lane`) | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge | 47, 13 | 58, 7 | 58, 7 | |
-| Data PI code in the lane, less the model's skew and drift | 5 | 26 | 11 | |
-| Far-end mean minus VDD/2, PRBS7 / 1010 | +19.0 / +15.8 mV | +14.9 / +15.4 mV | +30.1 / +28.7 mV | ±40 mV |
-| Last 16 preamble bits minus the closing 1010 | -4.8 mV | -6.5 mV | -4.2 mV | ±10 mV |
-| Inner eye at the RX pad, PRBS7, schematic driver | 290 mV, 0.86 UI | 276 mV, 0.77 UI | 278 mV, 0.87 UI | 200 mV, 0.55 UI at slow, extracted driver |
+| Codes found by the logic on the model: data PI, pre-charge | 45, 11 | 59, 7 | 60, 11 | |
+| Data PI code in the lane, less the model's skew and drift | 2 | 26 | 13 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.9 / +15.8 mV | +14.8 / +15.4 mV | +30.2 / +28.7 mV | ±40 mV |
+| Last 16 preamble bits minus the closing 1010 | -5.4 mV | -6.6 mV | -4.1 mV | ±10 mV |
+| Inner eye at the RX pad, PRBS7, schematic driver | 290 mV, 0.86 UI | 275 mV, 0.77 UI | 278 mV, 0.87 UI | 200 mV, 0.55 UI at slow, extracted driver |
 | Near-end swing, main tap with the post tap static | 434 mV | 486 mV | 403 mV | 400 mV target |
-| Sampling offset from the pad-eye centre, lane / model | +0.053 / +0.040 UI | -0.047 / -0.039 UI | -0.028 / -0.045 UI | within 0.05 UI of each other |
-| Model eye height against the lane, same bits | -1.0% | +0.3% | -2.7% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model | 9.24 / 9.20 pJ/b | 8.43 / 8.41 pJ/b | 9.88 / 9.84 pJ/b | 15 pJ/b at typical (stretch 8) |
-| Energy a wire, 16 wires sharing one clock path, energy model | 4.54 pJ/b | 4.30 pJ/b | 4.81 pJ/b | |
-| Model eye width, estimate at 1e-12 (`model`) | 0.431 UI | 0.150 UI (0.1497) | 0.517 UI | 0.15 UI at slow |
-| Model PI INL and loop dither, peak | 0.010 / 0.049 UI | 0.043 / 0.068 UI | 0.005 / 0.044 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift | 20 words | 31 words | 12 words | 100 words |
+| Sampling offset from the pad-eye centre, lane / model | -0.026 / -0.042 UI | -0.041 / -0.041 UI | +0.038 / +0.018 UI | within 0.05 UI of each other |
+| Model eye height against the lane, same bits | -1.0% | +0.4% | -1.1% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model | 9.22 / 9.22 pJ/b | 8.42 / 8.40 pJ/b | 9.86 / 9.85 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Energy a wire, 16 wires sharing one clock path, energy model | 4.56 pJ/b | 4.29 pJ/b | 4.83 pJ/b | |
+| Model eye width, estimate at 1e-12 (`model`) | 0.430 UI | 0.147 UI | 0.517 UI | 0.15 UI at slow |
+| Model PI INL and loop dither, peak | 0.011 / 0.049 UI | 0.043 / 0.069 UI | 0.005 / 0.044 UI | |
+| Model relock after 10 us of idle, 0.1 UI of drift | 12 words | 31 words | 11 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
 | Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 14, 17 words, 0 errors | | | 0, 100 words, 0 |
 | PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
 | PI smallest / largest step, 250 MHz | 48.5 / 76.8 ps | 29.2 / 97.4 ps | 40.2 / 93.1 ps | above 0, at most 125 ps |
 | PI edge displacement after a one-code step | 69.8 ps | 317.5 ps | 333.6 ps | 62.5 ps |
-| Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`) | 48.8% | 48.7% | 49.4% | 45 to 55% |
+| Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`) | 48.8% | 48.6% | 49.4% | 45 to 55% |
 | Slicer resolve for 20 mV (`slicer`) | | 347 ps | | 400 ps at slow |
 | Slicer offset, 3 sigma of 30 mismatch samples (`slicer_offset`) | -30.8 to +31.9 mV | | | ±40 mV |
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
 | Channel loss at 500 MHz / vector-fit pulse error (`channel`) | 3.18 dB / 0.04% | | | 2.7 to 3.3 dB / 5% |
 
-The lane carries PRBS7 error-free at every corner with the codes that the logic found on the model of the same corner. The logic's codes carry the skew and drift that the model gives lane 7, which the transistor lane lacks, so the lane takes each trained code less that shift through the PI table, and the model predicts where the lane samples within 0.018 UI at every corner. The model's eye width at slow misses the specification's 0.15 UI by 0.0003 UI, with the loop's dither still at about twice its budget. The open rows are listed with their reasons in `signoff/pending`: the model's eye width at slow, the PI's code-step disturbance, the eye drift of the first against the last 64 bits at typical and slow, the crossed-corner failures of the clock receiver and PI at slow process and -40 C (`doc/crossed_corners.rst`), and every part not built yet (the OpenROAD flow, the driver layout and its fault, the half-speed and idle benches). The stretch energy of 8 pJ/b is missed, as the PIs take 1.88 pJ/b. The whole sign-off run took 52 minutes on 8 cores (32 for its rows, 17 for its three faults), against the plan's 30 minutes. The datasheet in `doc/datasheet.rst` gives the energy of each block and every corner's figures.
+The lane carries PRBS7 error-free at every corner with the codes that the logic found on the model of the same corner. The logic's codes carry the skew and drift that the model gives lane 7, which the transistor lane lacks, so the lane takes each trained code less that shift through the PI table, and the model predicts where the lane samples within 0.020 UI at every corner. The clock receiver now leaves `settle` within 8 ps of its final phase, and the model's PI sweep waits 56 ns for it instead of 200 ns. The model's eye width at slow misses the specification's 0.15 UI by 0.003 UI, with the loop's dither still at about twice its budget. The open rows are listed with their reasons in `signoff/pending`: the model's eye width at slow, the PI's code-step disturbance, the eye drift of the first against the last 64 bits at typical and slow, the crossed-corner failures of the clock receiver and PI at slow process and -40 C (`doc/crossed_corners.rst`), and every part not built yet (the OpenROAD flow, the driver layout and its fault, the half-speed and idle benches). The stretch energy of 8 pJ/b is missed, as the PIs take 1.87 pJ/b. The whole sign-off run took 44 minutes on 8 cores (32 for its rows, 12 for its three faults), against the plan's 30 minutes; its simulations used 13,400 CPU s for the rows alone, so the run is bound by CPU time, and the PIs and slicers take over half of the lane's. The datasheet in `doc/datasheet.rst` gives the energy of each block and every corner's figures.
 
 ## Blocks
 
