@@ -298,7 +298,12 @@ Model
   the loop's dither still at about twice its budget. After the receiver's
   settle path changed, the sign-off run of 2026-12-20 at ef42fbb gave
   0.1471 UI with the same INL; that change was not made for this row and is
-  not counted as an attempt.
+  not counted as an attempt. A scan of the loop model alone (nothing built
+  from it) shows the trade that is left: a proportional gain of 3 in place
+  of 4 brings the dither peak at slow to 0.053 to 0.061 UI over three seeds,
+  which would leave 0.163 UI or more, but relock after idle at slow then
+  takes 512 words, and 113 to 163 words with a relock boost of 4 or 5 or
+  128 boosted votes, against 100.
 - **Passivity enforcement.** scikit-rf's passivity enforcement spoilt the
   in-band fit of the channel, so the fit is left without it. It is passive
   in band, and its pulse is within 0.04% of the ladder's.
