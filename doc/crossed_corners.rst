@@ -493,6 +493,15 @@ At ``slow_cold`` the bench stopped at the start-up case, so its hold figures
 were read from the hold run's waveforms with the bench's own functions, and its
 CPU time is that of a separate run of the same bench.
 
+After the receiver's settle path became 23 kohm (commit ef42fbb), the bench
+was run again at the four crossings on 2026-12-20 (``signoff sim`` on eight
+cores). It now runs to the end at ``slow_cold`` and prints a stuck output as
+0% duty: 0% at 150 mVpp and 42.9% at 600 mVpp there, as before, with no
+settled start-up. At ``fast_hot``, ``ss_rc_low`` and ``ff_rc_high`` the worst
+duty cycle is 49.50, 48.71 and 49.29%, start-up takes 36.9, 43.0 and 43.8 ns
+with settle opened at 5 ns, no edge comes with hold high, and the parked
+margin is 132.4 to 136.8 mV.
+
 Block energy
 ------------
 
