@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import child_cpu_seconds, kit_cells, released_control  # noqa: E402
 from model import energy  # noqa: E402
 from model.energy import transitions_per_bit, word_toggles_per_bit  # noqa: E402
 
@@ -335,10 +335,7 @@ def receive_deck(folder, ports, vdd):
         # which the 5 ns settle path could not follow, and the receiver stopped at slow.
         receiver.update({"settle": "vdd_bench", "hold": "vss"})
     if "wire_hold" in ports:
-        deck += (
-            f"Vwire_hold wire_hold_src 0 PWL(0 {{vdd}} {FIRST_CLOCK:.4e} {{vdd}} {FIRST_CLOCK + 50e-12:.4e} 0)\n"
-            "Xwire_hold_buf wire_hold_src vss vss vdd_bench vdd_bench wire_hold sky130_fd_sc_hd__buf_2\n"
-        )
+        deck += released_control("wire_hold", FIRST_CLOCK)
         deck += instance("hold_clk", "wire_hold", ports["wire_hold"],
                          {"pad": "clk_rx_pad", "enable": "wire_hold", "vdd": "vdd_bench", "vss": "vss"})
     deck += instance("crx", "rx_clock_receiver", ports["rx_clock_receiver"], receiver)

@@ -18,6 +18,14 @@ def kit_cells(names):
     return "\n".join(blocks) + "\n"
 
 
+def released_control(name, release):
+    """A control pin held high from reset and released at `release`, driven by a kit buffer."""
+    return (
+        f"V{name} {name}_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)\n"
+        f"X{name}_buf {name}_src vss vss vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2\n"
+    )
+
+
 def child_cpu_seconds():
     """CPU seconds used so far by finished child processes, ngspice runs among them."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

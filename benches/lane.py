@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import child_cpu_seconds, kit_cells, released_control  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -100,13 +100,7 @@ def start_controls():
     # operating point leaves them there, and lets go as the clock starts. settle stays closed
     # until the clock wire has reached its level. The holds sit at the RX end, where the
     # receiver's coupling node parks against the pad and the same sequencer drives settle and hold.
-    release = FIRST_CLOCK
-    return (
-        f"Vwire_hold wire_hold_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)\n"
-        "Xwire_hold_buf wire_hold_src vss vss vdd_bench vdd_bench wire_hold sky130_fd_sc_hd__buf_2\n"
-        f"Vsettle settle_src 0 PWL(0 {{vdd}} {SETTLE_OPEN:.4e} {{vdd}} {SETTLE_OPEN + 50e-12:.4e} 0)\n"
-        "Xsettle_buf settle_src vss vss vdd_bench vdd_bench settle sky130_fd_sc_hd__buf_2\n"
-    )
+    return released_control("wire_hold", FIRST_CLOCK) + released_control("settle", SETTLE_OPEN)
 
 
 def tie(bit, rail):
