@@ -257,6 +257,13 @@ filter nodes into all four output edges.
   latch with a hold gate from its own output saved 14 transistors with edges
   unchanged within 1 ps, but at slow it left the heaviest latch 100 ps of
   margin to the strobe's close instead of 200 ps, so it was not kept.
+- **PI at slow process and -40 C (open).** At ss, 1.71 V and -40 C the PI
+  outputs stay low (``pi`` bench at ``slow_cold``, run on the committed
+  netlist on 2026-12-20). The mix nodes sit at 0.72 V there, and the
+  self-biased output comparators, four devices high, lose their gain: the
+  true one reaches 0.95 V at most and ``clkb`` never rises. Low-threshold
+  input NMOS and PMOS sides twice as wide were run on the first 12 ns and
+  neither kept both outputs running; the crossed-corners note has the runs.
 
 Model
 -----
