@@ -6,9 +6,17 @@ specification, the plan and the locked limits. They worked by hand
 calculation and ran no circuit. A second review of the plan added five cases
 on word alignment, constant data and idle, and a third review, of the plan as
 revised after the first lane lost its forwarded clock at slow, added five
-more. We keep every finding here with the
-test or run that covers it. Where the covering part is not built yet, the
-finding stands in ``signoff/pending`` under the key named in the last column.
+more. A fourth review read the built slice block by block, ran short decks at
+the three corners and at slow process, 1.71 V and -40 C, and timed the
+synthesised logic. A fifth review, of the plan as revised after the fourth,
+worked six more cases by hand.
+
+We keep every finding here with the test or run that covers it as the
+repository stands. Where the covering part is not built yet, the finding
+stands in ``signoff/pending`` under the key named in the last column. Unless a
+row names another run, its figures come from the sign-off run of 2026-12-20 at
+commit ef42fbb, from schematic simulations for the lane and the blocks and
+from model estimates for the ``model`` bench.
 
 First review
 ------------
@@ -29,23 +37,28 @@ First review
      - Every transistor pattern opens with at least 48 bits of 1010, and eye,
        mean and errors are taken over the checked bits only.
      - ``lane`` prints the inner eyes of the first and last 64 checked bits
-       and their difference (row ``eye_settled``, within 5 mV), at every
-       corner. Missed in CI: 22.1 mV at typical and 12.0 mV at fast. The
-       wire has settled (last preamble bits +7.7 mV, closing 1010 +13.1 mV at
-       typical), and the difference follows the two halves of PRBS7, whose
-       means are -15.6 and +50.7 mV. Kept as a listed miss.
+       and their difference (row ``eye_settled``, within 5 mV) at every
+       corner. It is missed at typical and slow with 22.5 and 45.5 mV and met
+       at fast with 3.9 mV. The wire has settled, as the last 16 preamble bits
+       sit within 7 mV of the closing 1010 (row ``preamble_settled``: -5.4,
+       -6.6 and -4.1 mV). The difference did not move when the receiver's
+       settling was cut to 8 ps, so we take it as that of the two halves of
+       PRBS7, whose worst patterns differ. Kept as a listed miss under the
+       ``eye_settled`` row.
    * - 2
      - A code trained on a model without the clock-path delay lands 0.3 to
        0.6 UI off the transistor eye.
      - Serious
      - Simulate the data launch delay and the forwarded-clock path to the
        slicer clock pins at every PI code, at the same corner.
-     - The model sweeps the forwarded-clock path at every PI code after the
-       receiver has settled, and ``lane`` runs at the codes that the logic
-       found on it, less the model's skew and drift. Row
-       ``sampling_prediction`` (within 0.05 UI) gives +0.014, -0.008 and
-       +0.018 UI at typical, slow and fast in the sign-off run of 2026-12-20,
-       with zero bit errors.
+     - The model sweeps the forwarded-clock path through the driver copy,
+       wire, receiver and divider after the receiver has settled, codes 0 to
+       31 on the two PIs loaded as in the lane, and takes codes 32 to 63 a UI
+       later. ``lane`` runs at the codes that the logic found on the model,
+       less the model's skew and drift. The lane samples -0.026, -0.041 and
+       +0.038 UI from the pad-eye centre at typical, slow and fast, where the
+       model predicts -0.042, -0.041 and +0.018 UI, so row
+       ``sampling_prediction`` (within 0.05 UI) is met with zero bit errors.
    * - 3
      - The demux flops on the lane clock sample a slicer that may still be
        resolving, so weak bits repeat or drop.
@@ -53,16 +66,18 @@ First review
      - Each slicer output is captured on the opposite phase of its own PI,
        then retimed onto the lane clock with 200 ps of setup and hold.
      - ``demux`` at every corner with 5 to 300 mV slicer inputs (rows
-       ``demux_setup`` and ``demux_hold``): at least 663 ps of setup and
-       385 ps of hold, at slow. ``lane`` is error-free at typical and fast
-       and does not run at slow, where the forwarded clock is lost.
+       ``demux_setup`` and ``demux_hold``) gives at least 663 ps of setup and
+       385 ps of hold, both at slow. ``lane`` is error-free at typical, slow
+       and fast, 0 errors in 127 bits at each (row ``prbs_corners``).
    * - 4
      - With 0.2 pF/mm to ground the coupled middle wire loses 3.4 dB, outside
        the channel row.
      - Serious
      - 0.18 pF/mm to ground and 0.01 pF/mm to each neighbour, loss taken on
        the three-wire ladder terminated as in the lane.
-     - ``channel`` at typical (row ``channel_loss``): 3.18 dB.
+     - ``channel`` gives 3.18 dB at typical on that ladder (row
+       ``channel_loss``), and the vector-fit pulse lies within 0.04% of the
+       ladder's (row ``channel_fit``).
    * - 5
      - After the TX clock stops, one or two receive clock edges still sample
        the held wire, so the first bits after idle are lost.
@@ -72,39 +87,47 @@ First review
      - Revised by the third review: three zero fill words before the stop and
        two keystream fill words after the restart, marked by word count. The
        logic bench's idle case (10 us, 0.1 UI of drift) gives a correct first
-       word and relocks in 17 words. The model prints ``first_word_errors``
-       at every corner. The transistor idle bench is not built yet
-       (``idle_bench``).
+       word and relocks in 17 words, and ``model`` gives no error in the first
+       word at any corner (row ``model_first_word``). The transistor idle
+       bench is not built yet (``idle_bench``, row ``idle_clock_phase``).
    * - 6
      - A dead lane trains as the widest, because PRBS7 maps all zeros to all
        zeros.
      - Serious
      - Non-zero generator seed, a word without a transition counts as eight
        errors, and a lane is locked only after its phase detector voted.
-     - The logic bench's failing calibration case holds lane 3 dead and
-       closes lane 12's eye. Training ends with ``train_fail`` set, both lanes
-       keep code 11, and the other lanes train.
+     - The logic bench's failing training case holds lane 3 at 0 and closes
+       lane 12's eye. Training ends with ``train_fail`` set, both lanes keep
+       code 11, and the other lanes train. A lane held at 1 and a zeroed
+       generator, which the review also asked for, are not run.
    * - 7
      - A 10 us idle on the whole transistor lane takes hours a corner.
      - Serious
      - The idle bench holds only the clock path and lets the solver take long
        steps through the quiet span.
-     - The idle bench is not built yet (``idle_bench``). The whole sign-off
-       run is timed in CI, and every bench prints its CPU seconds.
+     - The idle bench is not built yet (``idle_bench``). Every bench that
+       sign-off runs prints its CPU seconds, and the sign-off run took 44
+       minutes on 8 cores, with 13,400 CPU s of simulation in its rows
+       (``cpu_budget``).
    * - 8
      - The forwarded-clock driver copy draws 2.84 mW in its main caps alone.
      - Moderate
      - Post switches of the copy held static, clock path budgeted at 3.5 mW.
-     - ``lane`` prints the energy of every block on its own supply at
-       typical (row ``energy``): the clock copy's predriver and driver take
-       4.24 pJ/b of the slice's 8.21 pJ/b.
+     - ``lane`` prints the energy of every block on its own supply (row
+       ``energy`` at typical). The clock copy's predriver and driver take
+       4.24 pJ/b of the slice's 9.22 pJ/b at typical, against the 3.5 mW of
+       the budget.
    * - 9
      - C_L without the coupling and the post caps gives a swing short of
        0.40 Vpp.
      - Moderate
      - C_S sized in simulation with the whole load.
-     - ``lane`` prints the near-end swing and the pad inner eye at every
-       corner: 506 mV and 287 mV at typical, 467 mV and 276 mV at fast.
+     - ``lane`` prints the main tap's near-end swing, from its launch run with
+       the post tap static, and the pad inner eye at every corner. They are
+       434, 486 and 403 mV of swing and 290, 275 and 278 mV of eye at
+       typical, slow and fast. The swing against the 0.40 Vpp target stands under
+       ``near_end_swing``. The pad-eye rows are judged on the schematic
+       driver until the drawn driver is extracted (``driver_layout``).
    * - 10
      - Threshold error was undercounted in the horizontal budget.
      - Moderate
@@ -114,9 +137,9 @@ First review
        samples at typical. The model takes the slicer bench's systematic
        offset plus 40 mV of either sign, the far-end mean from the pulse fit,
        and the PI table measured behind the real receiver and divider.
-       ``model_eye_width`` is missed at slow, because the PI's INL and the
-       loop's dither each take more than their 0.06 UI (see the design
-       notes).
+       ``model_eye_width`` is missed at slow with 0.1471 UI against 0.15 UI.
+       The table's INL takes 0.043 UI, inside its 0.06 UI, but the loop's
+       dither takes 0.138 UI peak to peak (fourth review, finding 8).
 
 Second review
 -------------
@@ -138,9 +161,10 @@ Second review
      - After training, send a known word on every lane, rotate each 4:8
        output until it matches, and pass words to one word clock through a
        small FIFO a lane. Test all eight start positions.
-     - The logic bench runs all eight start positions of the word boundary,
-       with no error. The transistor lane still finds its bit offset by
-       correlation, as its demux outputs go to kit flops, not to the logic.
+     - The logic bench starts its lanes at all eight positions of the word
+       boundary, and every word comes through with no error. The transistor
+       lane finds its bit offset by trying every lag against the bits sent,
+       as its demux outputs go to kit flops, not to the logic.
    * - 2
      - Unscrambled constant user words give the phase detector no
        transitions, so the loop drifts off and can lock a bit away.
@@ -156,7 +180,13 @@ Second review
      - Serious
      - In idle, hold each wire at its last level with a weak, switched
        divider of kit resistors. DC check at fast process and 125 C.
-     - Waits for the idle mode (``idle_wire_hold``).
+     - ``make crossed``, outside CI, finds the held levels with the driver,
+       pads and receivers leaking (``wire_hold_leakage``, commit 39be28e):
+       0.339 to 0.359 VDD at fast process and 125 C, under the 0.41 VDD
+       bound. The stopped driver leaks 0.9 to 1.2 uA through its up pass
+       switch, a thousand times the plan's figure, and a released wire rises
+       to VDD. The idle bench that would hold the wires through 10 us is not
+       built yet (``idle_wire_hold``).
    * - 4
      - The last user word before idle stays stuck in the receive pipeline,
        which needs up to 13 UI after its last bit is sampled.
@@ -196,20 +226,24 @@ Third review
        released 100 ns after the restart, and the output stays low because
        the wire rests low. The exit fill carries each lane's keystream, so a
        lane that slipped realigns and counts the slip.
-     - ``clock_receiver`` holds the wire at rest with ``hold`` high for 1 us:
-       no output edge at any corner, and the first edge after the rest within
-       2.2 ps of its place. The logic bench drops one and three forwarded-clock
-       edges in idle, and every lane gives a correct first word and counts one
-       slip. The transistor idle bench is not built yet (``idle_bench``).
+     - ``clock_receiver`` rests the wire 200 mV under its running mean for
+       1.5 us with ``hold`` high, and no output edge comes at any corner (row
+       ``clock_receiver_hold``). It also prints the shift of the first edge
+       after the rest, which no row judges. The logic bench drops one and
+       three forwarded-clock edges in idle, and every lane gives a correct
+       first word and counts a slip. The transistor idle bench, which would
+       count the divider's edges against an unbroken clock, is not built yet
+       (``idle_bench``).
    * - 2
      - ``hold`` asserted after the stop loses the parked offset, and the first
        edges after exit have a duty cycle of 64 to 72%.
      - Serious
      - ``hold`` before the stop, and a leakage bound that keeps 100 mV of the
        parked margin over 10 us at slow.
-     - ``clock_receiver`` prints the parked margin, 133.7 to 135.8 mV, with a
-       drift of 0.19 mV/us at slow, so about 2 mV over 10 us. The idle bench
-       with the duty cycle of the first eight edges is not built yet.
+     - ``clock_receiver`` prints the parked margin, 133.7 to 135.8 mV over
+       the corners, with a drift of 0.19 mV/us at slow, so about 2 mV over
+       10 us. The idle bench with the duty cycle of the first eight edges is
+       not built yet (``idle_bench``).
    * - 3
      - The AC-coupled receiver takes over 100 ns to recover from start-up, as
        the clock wire falls from VDD and drives the coupling node near ground.
@@ -218,21 +252,24 @@ Third review
        ``wire_hold`` holds the wires at their low level until the clock starts.
      - ``clock_receiver`` from power-on, settle opened at 5 ns: duty cycle
        within 50 +/- 5% after 53.0 ns at slow, 42.9 ns at typical and
-       34.8 ns at fast. In the lane settle opens at 40 ns, when the clock
-       wire has reached its level, and the PI phases are within 8 ps of
-       their final place.
+       34.8 ns at fast. The lane and the model open settle at 40 ns, when the
+       clock wire has reached its level. In runs of the model's clock-path
+       deck on 2026-12-20 the PI phases were within 8 ps of their final place
+       as settle opened, and the model's sweep fails if a phase still moves
+       by more than 5 ps in the last 40 ns of its 56 ns wait.
    * - 4
      - The CPU budget does not close: the 240 ns lane costs 20 to 32 minutes
        on one core.
      - Serious
      - Settled start, the PRBS7 block split over two runs on two cores, and
        the cost a nanosecond cut in the PIs and slicers.
-     - The lane starts settled and runs two PRBS runs side by side (410 to
-       460 CPU s each at typical and slow in the sign-off run). The PI's cost
-       a nanosecond rose with its redesign; the PIs take a third of the
-       lane's time and the slicers and demultiplexers a quarter. The
-       sign-off run takes 44 minutes, bound by 13,400 CPU s of simulation
-       in its rows (``cpu_budget``).
+     - The lane starts settled and runs its two PRBS runs side by side, at
+       2.81, 3.07 and 3.70 CPU s a bit at typical, slow and fast. The PI's
+       cost a nanosecond rose with its redesign, and in a profile at typical
+       the PIs took a third of the lane's time and the slicers and
+       demultiplexers a quarter (design notes, Simulation). The sign-off run
+       took 44 minutes, bound by 13,400 CPU s of simulation in its rows
+       (``cpu_budget``).
    * - 5
      - The port table lacked ``hold``, and nothing held the wires or drove the
        hold.
@@ -240,5 +277,242 @@ Third review
      - ``rx_clock_receiver`` has ``in settle hold out``, ``wire_hold`` (``pad
        enable``) sits on the data and clock wires, and the register map has
        ``rx_settle``, ``rx_hold``, ``wire_hold`` and ``idle_slips``.
-     - The lane instantiates both blocks with these ports, and the logic's
-       reset test and bench drive the three controls.
+     - The lane instantiates the receiver and both ``wire_hold`` blocks with
+       these ports, with ``hold`` tied low and ``settle`` and ``wire_hold``
+       released by kit buffers. The logic drives the three controls and
+       carries the registers, and the Icarus reset test finds no unknown bit
+       on them (row ``logic_reset``). No bench checks when the logic moves
+       them.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At slow process, 1.71 V and -40 C the driver's clock copy leaves the
+       clock wire's far end 582 mV under VDD/2, and its low level (0.11 V)
+       under the held level of ``wire_hold``. ``line_pc_up`` is gated by
+       ``dnb``, whose low window there is 267 ps a period against 430 ps for
+       ``upb``.
+     - Serious
+     - Each line pre-charges in its own half's idle phase, with a
+       non-overlap. A wider switch is a knife edge (24 um gives -55 mV there
+       but +40.4 mV on the data wire at fast), so it was not taken.
+     - Being built, and not in the repository yet. The driver as it stands
+       gives -582 mV in ``sc_driver_check`` at ``slow_cold`` (``make
+       crossed``, commit 39be28e). No row reads that testbench, so the fix is
+       to be checked with its clock and data cases at the three corners and
+       at every crossing. Waits under ``crossed_clock_wire``.
+   * - 2
+     - At slow process, 1.71 V and -40 C the PI's output comparators stop.
+       Four stacked devices with self-biased tails need 1.77 V of thresholds
+       from 1.35 V, and ``clkb`` never rises.
+     - Serious
+     - Every stage with one threshold under the supply, for example a
+       tri-state inverter mixer.
+     - Not built. ``pi`` runs at the three sign-off corners, and at
+       ``slow_cold`` (``make crossed`` on the interpolator of commit e9a2d24)
+       its outputs stay low from 8 ns on. Two sizing changes were run and
+       neither was kept (crossed-corners note, Findings). Waits under
+       ``crossed_pi``.
+   * - 3
+     - At slow process, 1.71 V and -40 C the clock receiver's first stage,
+       biased at its own trip point, draws 12 uA, gains 5 dB at 1 GHz and
+       gives no edges at 150 mVpp.
+     - Serious
+     - A low-threshold first stage and a second AC-coupled stage biased from
+       the first one's mean.
+     - Not built. ``clock_receiver`` at ``slow_cold`` (``make crossed`` after
+       commit ef42fbb) gives 0% duty at 150 mVpp and 42.9% at 600 mVpp. The
+       low-threshold variants in the crossed-corners note were run and none
+       was kept. Waits under ``crossed_receiver``.
+   * - 4
+     - The PI latches a half-changed binary code when its pins move at the
+       close of the update strobe. A 7 to 8 step moves 15 units, and edges
+       moved by up to 318 ps at slow and 334 ps at fast. The locked loop
+       steps the code about once every 15 words, while the model and the
+       lane sample at settled codes only, so nothing counts the errors.
+     - Serious
+     - Decode to one unit a step, capture the code in a flop bank on the
+       PI's own ``clkb``, apply the measured displacement after every step
+       in the model, and step the codes in one lane run.
+     - Not built. Row ``pi_step_disturbance`` (at most 62.5 ps) is missed at
+       every corner with 69.8, 317.5 and 333.6 ps at typical, slow and fast.
+       The lane ties the code pins of both PIs, and the model reads its PI
+       table at settled codes. Waits under the ``pi_step_disturbance`` row.
+       The lane run with stepping codes and the model's displacement are not
+       in ``signoff/pending`` yet.
+   * - 5
+     - Synthesised for sky130hd (42,351 cells, 9,820 flops) and timed at
+       ss_100C_1v60 with the 5% derate, the logic misses timing at slow by 5
+       to 9 ns a lane. The loop's one-cycle accumulate at 250 MHz takes
+       8.96 ns against 3.64 ns, the TX keystream restart misses by 3.2 ns and
+       the sequencer timer by 0.7 ns.
+     - Serious
+     - Word logic at the 125 MHz word rate, pipelined loop sums, duplicated
+       votes and a precomputed restart.
+     - Not built. The loop still runs on the 250 MHz lane clock, and no flow
+       script is committed, so the logic has not been timed again. The slack
+       rows (``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``
+       and ``flow_hold_fast``) wait under ``flow``.
+   * - 6
+     - The lane's neighbours are PWL sources through 200 ohm and 220 fF with
+       no pre-charge. They swing about 0.26 V against the victim's 0.39 V,
+       so crosstalk in the lane and the model is understated by about a
+       third. Their near ends have no pads, and the launch runs load the
+       wires with ideal capacitors.
+     - Moderate
+     - Each neighbour gets its own predriver and driver with pads at both
+       ends, and the launch runs get real next stages.
+     - Being built, and not in the repository yet. The lane and the model's
+       launch run still drive the neighbours as above, and the launch runs
+       load the receive pads with 20 fF and 15 fF capacitors. The fix is to
+       be checked by crosstalk, pad eye and model eye before and after, at
+       every corner. Waits under ``real_aggressors``.
+   * - 7
+     - The logic bench trains on ``tests/cases/model_*.json``, which hold
+       figures from the plan's budgets, none simulated.
+     - Moderate
+     - Write them from a sign-off ``model`` run with a committed generator.
+     - Not built. The three files are still the placeholders, and no
+       generator is committed. The lane's own training takes the
+       ``model.json`` that the model writes at its corner, so only the logic
+       bench's rows rest on the placeholders. Not in ``signoff/pending``
+       yet.
+   * - 8
+     - The model takes the loop's dither as a peak on a 1e-12 bathtub. The
+       dither is real hunting (0.062 to 0.070 UI peak over seeds, no growth
+       over 100k words, 0.017 UI rms) that no gain pair brings to 0.03 UI,
+       and ``model_eye_width`` subtracts its peak to peak.
+     - Moderate
+     - Convolve the dither's distribution with the random jitter in the
+       statistical eye and print the bound beside it. Try a lower gain with
+       a run-length relock boost.
+     - Not built. ``model`` still subtracts the PI table's INL and twice the
+       peak dither from the bathtub width and gives 0.1471 UI at slow, with
+       0.069 UI of peak dither. In a scan of the loop model alone a proportional gain of 3
+       brought the peak to 0.053 to 0.061 UI, but relock then took 113 words
+       or more with a boost (design notes, Model). Waits under the
+       ``model_eye_width`` row.
+   * - 9
+     - ``sc_driver`` carries its estimated wire loads as ideal capacitors,
+       which LVS refuses in a drawn cell.
+     - Moderate
+     - An include of the wire loads taken by schematic runs only, and folded
+       switches in the schematic.
+     - Being built, and not in the repository yet. The schematic still holds
+       five ideal capacitors and unfolded switches of up to 30 um. The
+       driver's layout, DRC, LVS, extraction and row come with it. Waits
+       under ``driver_layout``, and its planted layout fault under
+       ``fault_layout``.
+   * - 10
+     - Each PI takes 0.92 mW at typical, 712 uW of it in its phase drivers,
+       against an estimated 0.2 to 0.3 mW for a tri-state inverter mixer.
+     - Moderate
+     - The mixer of finding 2.
+     - Not built. ``lane`` gives the two PIs 1.87 pJ/b of the slice's
+       9.22 pJ/b at typical, inside the ``energy`` row's 15 pJ/b and over
+       the stretch 8 pJ/b. Waits under ``energy_stretch``, and the mixer
+       under ``crossed_pi``.
+
+The fourth review also noted that the specification's swing formula with
+alpha = C_S/(C_S+C_L) gives 339 mV at our C_S and measured C_L (1.41 pF),
+while charge conservation on this topology gives 3rVDD/(2+r) with
+r = C_S/C_L, or 387 mV. That is the reading under which alpha = 0.16 gives
+0.40 Vpp. C_S stays at 220 fF, and the measured swing stands under
+``near_end_swing``.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - If ``hold`` opens only the first stage's feedback, the receiver's
+       second stage relaxes to its trip point over a 10 us idle. Its output
+       then idles at mid-rail, or the first edges after exit come 60 to
+       90 ps late, past the 50 ps of ``idle_clock_phase``.
+     - Serious
+     - ``settle`` and ``hold`` act on both stages, and the leakage bound
+       covers both coupling nodes.
+     - Not built. The receiver has one AC-coupled stage, and the second
+       comes with the fix of the fourth review's finding 3
+       (``crossed_receiver``). The idle bench that would print both parked
+       margins and the duty cycle of the first eight edges is not built
+       (``idle_bench``, row ``idle_clock_phase``).
+   * - 2
+     - A flop bank behind a binary decoder still captures wrong codes. A 15
+       to 16 step changes five pins and passes through code 0 or 31, and the
+       edge PI's bank captures ``edge_offset`` steps after the data PI's, so
+       some offset lands in the decoder's settling (about 0.6 ns at fast and
+       2 ns at slow).
+     - Serious
+     - Gray-coded pins moved by at most one code a word, so that any capture
+       gives the old or the new code, and the flow constrains the code
+       outputs.
+     - Not built. The logic still sends binary codes. ``pi`` moves the code
+       pins from PWL sources through kit buffers, each change an eighth of a
+       PI period later against the inputs than the one before, over all 64
+       codes both ways. It does not yet drive them from a kit flop on a
+       divide-by-two of ``clkb`` with a swept delay. Waits under the
+       ``pi_step_disturbance`` row, and the constraint under ``flow``.
+   * - 3
+     - A code bank that powers up with no net drive never recovers. It is
+       clocked only by the PI's own ``clkb``, which then never toggles, and
+       the lane clock divided from it never starts.
+     - Serious
+     - The bank loads a legal code asynchronously while ``rx_settle`` is
+       asserted from reset.
+     - Not built, as the PI has no code bank yet. The ``pi`` and lane runs
+       with the bank preset to all zeros, all ones and opposite phases come
+       with it. Not in ``signoff/pending`` yet.
+   * - 4
+     - The plan's energy budget added up to 9.3 mW, not 8.0, and left out the
+       code banks at 500 MHz (about 23 uW a kit flop).
+     - Moderate
+     - The budget is rebuilt from the first lane's blocks, with the new PI at
+       1.0 mW and the clock predriver cut by 0.35 mW, 8.1 mW in all.
+     - ``lane`` prints the energy of every block on its own supply, and the
+       slice takes 9.22 pJ/b at typical against the 15 pJ/b of row
+       ``energy``. The new PI, the cut predriver and the code banks are not
+       built, and the stretch 8 pJ/b waits under ``energy_stretch``.
+   * - 5
+     - The rows, ``lane_half``, ``idle``, the flow and four faults need about
+       26,000 CPU s, 55 minutes of 8 cores with perfect packing, before the
+       real neighbours and code banks.
+     - Moderate
+     - The plan states that the 30-minute aim is not met by this design,
+       keeps 100 minutes as the bound and allows the fast lane three runs.
+     - The sign-off run took 44 minutes on 8 cores (32 for its rows, 12 for
+       its three faults) without ``lane_half``, ``idle``, the flow and the
+       driver's layout fault, and every bench prints its CPU seconds. The
+       lane still takes two PRBS runs at every corner. Waits under
+       ``cpu_budget``.
+   * - 6
+     - A dither histogram hides its tail. N words read zero below 1/N, and a
+       two-code excursion once in 10^6 words moves each 1e-12 edge by about
+       0.03 UI.
+     - Moderate
+     - The histogram comes from the loop model with the same jitter, drift
+       and latency, mapped through the PI table. The model prints N, mean,
+       rms, peak to peak, a fitted tail and both openings, and the row takes
+       the extrapolated one.
+     - Not built. ``model`` runs the loop for 10,000 words on 16 lanes with
+       an ideal PI and prints the peak only, and the known-answer case with
+       a planted rare excursion is not written. Waits under the
+       ``model_eye_width`` row.
