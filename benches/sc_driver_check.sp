@@ -1,5 +1,6 @@
 SC driver check, data wire and forwarded clock wire at code 11
 .include $ROOT/benches/channel_ladder.spice
+.include $ROOT/circuits/sc_driver_wires.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param data_on=1 clock_on=0
 
@@ -174,6 +175,7 @@ Xbuf_post post_src 0 0 vdd_logic vdd_logic post sky130_fd_sc_hd__buf_2
 Xpredriver_main data up upb dn dnb vdd_main_pre 0 tx_predriver
 Xpredriver_post post post_up post_upb post_dn post_dnb vdd_post_pre 0 tx_predriver
 Xdriver up upb dn dnb post_up post_upb post_dn post_dnb vdd_driver vdd_driver 0 vdd_driver 0 near_m vdd_driver 0 sc_driver
+Xdriver_wires xdriver.up_plate xdriver.dn_plate xdriver.up_line xdriver.dn_line xdriver.upb_buf xdriver.dn_buf xdriver.up_line_pcb xdriver.dn_line_pc near_m 0 sc_driver_wires
 
 * CHANNEL
 Xchannel near_a near_m near_b far_a far_m far_b 0 channel_ladder
