@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells, released_control  # noqa: E402
+from kit import child_cpu_seconds, driver_wire_loads, kit_cells, released_control  # noqa: E402
 from model import energy  # noqa: E402
 from model.energy import transitions_per_bit, word_toggles_per_bit  # noqa: E402
 
@@ -187,6 +187,7 @@ def clock_wire(ports, predriver_supply, driver_supply, pad_supply, clock_in, far
                  {"in": clock_in, "up": "cup", "upb": "cupb", "dn": "cdn", "dnb": "cdnb",
                   "vdd": predriver_supply, "vss": "vss"})
         + instance("drv_clk", "sc_driver", ports["sc_driver"], nets)
+        + driver_wire_loads("Xdrv_clk", "clk_tx_pad")
         + instance("esd_ctx", "pad_esd", ports["pad_esd"], {"pad": "clk_tx_pad", "vdd": pad_supply, "vss": "vss"})
         + f"Xch_clk cqa_near clk_tx_pad cqb_near cqa_far {far_pad} cqb_far vss channel_ladder\n"
         + quiet_neighbours("cq")
@@ -241,6 +242,7 @@ def transmit_deck(folder, ports, bits, t0, vdd):
               "pad": "tx_pad", "vdd": "vdd_driver", "vss": "vss"}
     driver.update(numbered("code", [tie(b, "vdd_driver") for b in code_bits(CODE_DEFAULT, 5)]))
     deck += instance("drv", "sc_driver", ports["sc_driver"], driver)
+    deck += driver_wire_loads("Xdrv", "tx_pad")
     deck += instance("esd_tx", "pad_esd", ports["pad_esd"], {"pad": "tx_pad", "vdd": "vdd_pad", "vss": "vss"})
     deck += "Xch dqa_near tx_pad dqb_near dqa_far rx_pad dqb_far vss channel_ladder\n"
     deck += quiet_neighbours("dq")

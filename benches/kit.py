@@ -83,7 +83,7 @@ def driver_wire_loads(instance, pad, ground="vss"):
         raise ValueError(f"sc_driver in {netlist} is neither the schematic nor an extraction (lacks {missing})")
 
     wires = CIRCUITS / "sc_driver_wires.spice"
-    ports = subckt_text(wires.read_text(), "sc_driver_wires").split("\n", 1)[0].split()[2:]
+    ports = subckt_text(wires.read_text(), "sc_driver_wires").split("\n", 1)[0].split("params:")[0].split()[2:]
     inner = instance.lower()
     nets = [pad if port == "pad" else ground if port == "vss" else f"{inner}.{port}" for port in ports]
     return f".include {wires}\n{instance}_wires {' '.join(nets)} sc_driver_wires\n"

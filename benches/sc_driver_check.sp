@@ -2,7 +2,7 @@ SC driver check, data wire and forwarded clock wire at code 11
 .include $ROOT/benches/channel_ladder.spice
 .include $ROOT/circuits/sc_driver_wires.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param data_on=1 clock_on=0
+.param data_on=1 clock_on=0 square_on=0
 
 * SUPPLIES
 Vdd_logic vdd_logic 0 {vdd}
@@ -97,8 +97,10 @@ Vpost post_word 0 pwl(
 + 185.020n 0
 + )
 * 1 GHz clock for the clock case, and the post input held at 1
-Vclock data_src data_word pulse(0 {vdd*clock_on} 0.48n 40p 40p 460p 1n)
-Vpost_hold post_src post_word {vdd*clock_on}
+Vclock data_src data_square pulse(0 {vdd*clock_on} 0.48n 40p 40p 460p 1n)
+* 1010 at 1 Gb/s for the settled near-end swing with the post input held at 1
+Vsquare data_square data_word pulse(0 {vdd*square_on} 0.98n 40p 40p 960p 2n)
+Vpost_hold post_src post_word {vdd*(clock_on+square_on)}
 * neighbours, other PRBS7 phases
 Vneighbour_a neighbour_a 0 pwl(
 + 0.000n 0 6.980n 0 7.020n {vdd} 8.980n {vdd} 9.020n 0 12.980n 0
@@ -175,6 +177,8 @@ Xbuf_post post_src 0 0 vdd_logic vdd_logic post sky130_fd_sc_hd__buf_2
 Xpredriver_main data up upb dn dnb vdd_main_pre 0 tx_predriver
 Xpredriver_post post post_up post_upb post_dn post_dnb vdd_post_pre 0 tx_predriver
 Xdriver up upb dn dnb post_up post_upb post_dn post_dnb vdd_driver vdd_driver 0 vdd_driver 0 near_m vdd_driver 0 sc_driver
+* The estimated wire loads fit the schematic driver only, so once the driver has its
+* layout this testbench is run with --schematic.
 Xdriver_wires xdriver.up_plate xdriver.dn_plate xdriver.up_line xdriver.dn_line xdriver.upb_buf xdriver.dn_buf xdriver.up_line_pcb xdriver.dn_line_pc near_m 0 sc_driver_wires
 
 * CHANNEL
@@ -425,10 +429,58 @@ let clock_power = clock_power_pre + clock_power_driver
 echo clock_far_mean_mv = $&clock_far_mean
 echo clock_far_mean_late_mv = $&clock_far_mean_late
 echo clock_far_swing_mv = $&clock_far_swing
+let clock_low_vdd = clock_min / (2 * vmid)
+echo clock_low_vdd = $&clock_low_vdd
 echo clock_near_swing_mv = $&clock_near_swing
 echo clock_predriver_mw = $&clock_power_pre
 echo clock_driver_mw = $&clock_power_driver
 echo clock_power_mw = $&clock_power
+
+* SETTLED NEAR-END SWING
+* 1010 at 1 Gb/s with the post input held at 1, 40 ns. Each level is read 100 ps
+* ahead of the next crossing of VDD/2, as in the lane, over the last eight crossings.
+destroy all
+alterparam clock_on=0
+alterparam square_on=1
+reset
+tran 10p 40n 0 20p
+let vmid = v(mid)[0]
+let high_sum = 0
+let low_sum = 0
+let edge = 1
+while edge < 5
+  let t_rise = -1e9
+  meas tran t_rise when v(near_m)=$&vmid rise=$&edge td=31n
+  let t_fall = -1e9
+  meas tran t_fall when v(near_m)=$&vmid fall=$&edge td=31n
+  if t_rise < -1e8
+    echo error: t_rise found no event
+    let failures = failures + 1
+  end
+  if t_fall < -1e8
+    echo error: t_fall found no event
+    let failures = failures + 1
+  end
+  let t_low = t_rise - 100e-12
+  let t_high = t_fall - 100e-12
+  let level_low = -1e9
+  meas tran level_low find v(near_m) at=$&t_low
+  let level_high = -1e9
+  meas tran level_high find v(near_m) at=$&t_high
+  if level_low < -1e8
+    echo error: level_low found no event
+    let failures = failures + 1
+  end
+  if level_high < -1e8
+    echo error: level_high found no event
+    let failures = failures + 1
+  end
+  let low_sum = low_sum + level_low
+  let high_sum = high_sum + level_high
+  let edge = edge + 1
+end
+let settled_swing = 1000 * (high_sum - low_sum) / 4
+echo near_settled_swing_mv = $&settled_swing
 if failures > 0
   quit 1
 end

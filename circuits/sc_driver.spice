@@ -9,26 +9,27 @@ Xcap_dn dn_line dn_plate sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ equal to C_U
 * gate, taken from the predriver's inverted output so that the copy lags the
 * gate by two stages. The line pre-charge is gated by the gate and its copy
 * together, which opens it for the whole idle phase less that lag.
-Xupb_buf_n upb_buf up vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives the up pass, plate drive and plate precharge
-Xupb_buf_p upb_buf up vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ fast rise turns the up pass off before dn_buf rises
-Xdn_buf_n dn_buf dnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same delay as the up copy on its lighter load
-Xdn_buf_p dn_buf dnb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xupb_buf_n upb_buf up vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ drives the up pass, plate drive and plate precharge
+Xupb_buf_p upb_buf up vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ fast rise turns the up pass off before dn_buf rises
+Xdn_buf_n dn_buf dnb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ same delay as the up copy on its lighter load
+Xdn_buf_p dn_buf dnb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * UP HALF
-* Only pmos touch up_line and only nmos touch dn_line. The two halves are
-* mirror images, so both transfers see the same overdrive at every corner.
-Xpass_up pad upb_buf up_line vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ about 2x the down pass, so both halves settle alike
-Xdrive_up up_plate upb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=38.89 ps=38.89 $ sets the up transfer at ss and -40 C, where the pmos has the least overdrive
-Xline_pc_up up_line up_line_pcb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ on while upb and its copy are both high
+* The up line dips under ground as its plate falls, and the down line rises
+* over VDD as its plate rises, so only pmos touch up_line and only nmos touch
+* dn_line, whose junctions stay reverse biased there.
+Xpass_up pad upb_buf up_line vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ 1.8x the down pass for the weaker pmos
+Xdrive_up up_plate upb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ sets the up transfer at ss and -40 C, where the pmos has the least overdrive
+Xline_pc_up up_line up_line_pcb vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=6 ad=4.06 as=5.413 pd=29.74 ps=39.65 $ on while upb and its copy are both high, full at ss and -40 C
 Xup_nand_n1 up_line_pcb upb_buf up_nand_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xup_nand_n2 up_nand_mid upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xup_nand_p1 up_line_pcb upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the precharge off as upb falls
 Xup_nand_p2 up_line_pcb upb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DOWN HALF
-Xpass_dn pad dn_buf dn_line vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ mirror of the up half
-Xdrive_dn dn_plate dn_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xline_pc_dn dn_line dn_line_pc vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ on while dn and its copy are both low
+Xpass_dn pad dn_buf dn_line vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ mirror of the up half
+Xdrive_dn dn_plate dn_buf vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+Xline_pc_dn dn_line dn_line_pc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ on while dn and its copy are both low, its junction offsets the up line's
 Xdn_nor_p1 dn_nor_mid dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdn_nor_p2 dn_line_pc dn_buf dn_nor_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdn_nor_n1 dn_line_pc dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the precharge off as dn rises
@@ -38,13 +39,13 @@ Xdn_nor_n2 dn_line_pc dn_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 * The plate drive shares its gate with the pass switch, so each plate is
 * driven by an inverter whose other leg is the code array. Precharge then
 * starts as the pass switch opens, which the 1 GHz clock copy needs.
-Xpc_up_data up_plate upb_buf pc_up_mid vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.83 ps=19.83 $ about half the array resistance at code 11
+Xpc_up_data up_plate upb_buf pc_up_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ about half the array resistance at code 11
 Xpc_up_code0 pc_up_mid code0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xpc_up_code1 pc_up_mid code1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xpc_up_code2 pc_up_mid code2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xpc_up_code3 pc_up_mid code3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xpc_up_code4 pc_up_mid code4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
-Xpc_dn_data dn_plate dn_buf pc_dn_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 2.5x the nmos array
+Xpc_dn_data dn_plate dn_buf pc_dn_mid vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54 $ 2x the nmos array
 Xpc_dn_code0 pc_dn_mid code0_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08
 Xpc_dn_code1 pc_dn_mid code1_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
 Xpc_dn_code2 pc_dn_mid code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16

@@ -35,7 +35,7 @@ def test_schematic_gets_the_loads(tmp_path, monkeypatch):
     assert include == f".include {ROOT / 'circuits' / 'sc_driver_wires.spice'}"
     words = line.split()
     assert words[0] == "Xdrv_clk_wires" and words[-1] == "sc_driver_wires"
-    wires = (ROOT / "circuits" / "sc_driver_wires.spice").read_text().splitlines()[0].split()[2:]
+    wires = (ROOT / "circuits" / "sc_driver_wires.spice").read_text().splitlines()[0].split("params:")[0].split()[2:]
     assert len(words) == len(wires) + 2
     for port, net in zip(wires, words[1:-1]):
         expected = {"pad": "clk_pad", "vss": "vss"}.get(port, f"xdrv_clk.{port}")
