@@ -57,8 +57,9 @@ at ``slow_cold`` and ``fast_hot`` only, on an interim netlist of the
 interpolator's half-speed change, which differs from the committed file.
 On 2026-12-20 the ``pi`` bench was run again at ``slow_cold`` on the committed
 interpolator of commit e9a2d24, and stopped at the first code of its first
-sweep, as before. The ``lane`` and ``model`` benches were not run at the
-crossings.
+sweep, as before. The figures of ``sc_driver_check`` and
+``wire_hold_leakage`` come from the runs named in their own sections. The
+``lane`` and ``model`` benches were not run at the crossings.
 
 ``make crossed`` fails as things stand. The receiver misses its rows at
 ``slow_cold``, and the two channel rows, defined at typical only, miss at every
@@ -75,12 +76,14 @@ Findings
   600 mVpp its duty cycle is 43.1%. The ``rx_clock_path`` testbench and the
   receive run of ``energy_blocks`` lose the receive clock for the same reason.
   The block is unchanged, and this case is an open item.
-- **The forwarded clock wire sits low at slow and cold.** The driver copy
-  leaves the far end of the clock wire 582 mV under VDD/2 with 358 mVpp of
-  swing (``sc_driver_check``). The coupling capacitor of the receiver removes
-  the mean, but the wire's low level (0.11 V) lies well under the 0.30 VDD
-  that ``wire_hold`` pulls it to in idle, so at the stop the hold lifts the
-  wire and takes from the receiver's parked margin.
+- **The forwarded clock wire sat low at slow and cold.** The first driver
+  pre-charged its up line while ``dnb`` was low, a window of 267 ps a period
+  at ``slow_cold`` against 430 ps for the up transfer. The up line reached
+  only 1.05 V of 1.71 V, and the clock wire's far end sat 582 mV under VDD/2
+  with its low level (0.11 V) under the 0.30 VDD that ``wire_hold`` pulls it
+  to. Each line now pre-charges through its own half's idle phase (see
+  Driver below), and the clock wire's far end sits 18.6 mV under VDD/2 there,
+  with its low level at 0.38 VDD.
 - **The wires leak about 1 uA at fast process and 125 C**, a thousand times
   the figure that the hold divider was sized for. The hold still keeps both
   wires at 0.34 VDD, and with the hold released they drift to VDD.
@@ -351,54 +354,100 @@ from the run logs.
 Driver
 ------
 
+Each half of ``sc_driver`` runs its pass switch, plate drive and plate
+pre-charge from a local inverter on the predriver's inverted output (``up``
+for the up half, ``dnb`` for the down half), so that this copy lags the
+half's own gate by two stages. The line pre-charge is gated by the gate and
+its copy together: a NAND of ``upb`` and its copy for the up line, and a NOR
+of ``dn`` and its copy for the down line. It opens only after the pass switch
+has opened, and closes as soon as the gate starts to move, so each line
+pre-charges for its own half's idle phase less the lag. In the clock case at
+``slow_cold`` the up and down lines now pre-charge for 479 and 534 ps a
+period.
+
+The new windows alone, with the first switch sizes, still left the clock
+wire 278 mV under VDD/2 at ``slow_cold``. The up plate drive (16 um of pmos)
+could not lift the plate within the transfer there, and the up line ended
+each transfer about 0.6 V over the pad. With that drive doubled the wire sat
+36 mV under VDD/2 at ``slow_cold`` and 68 mV over it at ``slow``, because at
+ss the pmos up transfer weakens from 125 C to -40 C far more than the nmos
+down transfer. The pass switches, both plate drives and both line pre-charge
+switches were then widened, which shrinks the part of the transfer that
+depends on temperature, until the clock wire sat within 20 mV of VDD/2 at
+every corner and crossing.
+
+The figures below are from ``sc_driver_check`` on the schematic with its
+estimated wire loads, at commit 08a4189 before and commit 7ca4bc6 after, run
+on 2026-12-20 with the same testbench (the settled swing and the clock's low
+level were added to it for this comparison). The near-end swing is read
+100 ps ahead of each crossing on 1010 at 1 Gb/s with the post input held,
+as in the lane.
+
 .. list-table::
    :header-rows: 1
 
-   * - ``sc_driver_check``
+   * - ``sc_driver_check``, before / after
      - slow_cold
      - fast_hot
      - ss_rc_low
      - ff_rc_high
-   * - Near-end swing with the post tap (mV)
-     - 854
-     - 993
-     - 935
-     - 1147
-   * - Far-end mean minus VDD/2, 1010 / PRBS7 (mV)
-     - -21.2 / -4.0
-     - +15.4 / +23.8
-     - +14.4 / +21.1
-     - +14.7 / +20.5
-   * - Far-end eye height (mV) / width (UI)
-     - 301 / 0.94
-     - 228 / 0.84
-     - 219 / 0.78
-     - 339 / 0.91
-   * - Input to pad delay, rise / fall (ps)
-     - 454 / 467
-     - 360 / 369
-     - 445 / 466
-     - 269 / 294
-   * - Data energy (pJ/b)
-     - 1.43
-     - 1.32
-     - 1.30
-     - 1.78
    * - Clock wire far-end mean minus VDD/2 (mV)
-     - -582
-     - +3
-     - -22
-     - -27
-   * - Clock wire far-end / near-end swing (mV)
-     - 358 / 706
-     - 230 / 849
-     - 212 / 800
-     - 431 / 1002
-   * - Clock copy power (mW)
-     - 3.30
-     - 3.69
-     - 3.44
-     - 5.20
+     - -581.8 / -18.6
+     - +3.4 / +7.7
+     - -21.6 / +5.9
+     - -27.1 / +5.5
+   * - Clock wire far-end low level (VDD)
+     - 0.063 / 0.377
+     - 0.436 / 0.435
+     - 0.427 / 0.435
+     - 0.370 / 0.385
+   * - Clock wire far-end swing (mV)
+     - 359 / 393
+     - 230 / 248
+     - 213 / 242
+     - 431 / 456
+   * - Far-end mean minus VDD/2, 1010 (mV)
+     - -21.2 / -13.0
+     - +15.4 / +13.0
+     - +14.4 / +7.5
+     - +14.7 / +11.3
+   * - Far-end mean minus VDD/2, PRBS7 (mV)
+     - -4.0 / +1.8
+     - +23.8 / +24.0
+     - +21.1 / +16.6
+     - +20.5 / +19.1
+   * - Settled near-end swing, post held (mV)
+     - 437 / 443
+     - 397 / 418
+     - 389 / 397
+     - 500 / 517
+   * - Far-end eye height (mV)
+     - 301 / 312
+     - 228 / 231
+     - 219 / 227
+     - 339 / 340
+   * - Input to pad delay, rise / fall (ps)
+     - 454 / 467, 556 / 509
+     - 360 / 369, 434 / 407
+     - 445 / 466, 546 / 524
+     - 269 / 294, 332 / 319
+   * - Data driver energy (pJ/b)
+     - 0.93 / 1.16
+     - 0.75 / 1.00
+     - 0.74 / 0.98
+     - 1.14 / 1.43
+   * - Clock predriver and driver copy power (mW)
+     - 1.16 + 2.13 / 1.01 + 3.86
+     - 1.36 + 2.34 / 1.15 + 3.47
+     - 1.28 + 2.16 / 1.11 + 3.36
+     - 1.51 + 3.68 / 1.28 + 4.94
+
+The clock wire's mean is measured over 20 to 40 ns of a run started at
+VDD/2, and over 35 to 40 ns it differs by less than 0.3 mV after the change.
+The local inverters and the wider switches cost about 1 mW on the clock copy
+and 0.25 pJ/b on the data driver, and they add 26 to 102 ps from the
+predriver's input to the pad. The clock path shares the cell, so the clock
+and data delays still match.
 
 Receive clock path
 ------------------
@@ -574,7 +623,7 @@ wires at or under 0.41 VDD, the clock wire's low level at the fast corner.
 .. list-table::
    :header-rows: 1
 
-   * - ``wire_hold_leakage``
+   * - ``wire_hold_leakage``, first driver / driver of commit 7ca4bc6
      - fast_hot
      - fast_hot_high
      - fast_hot_rc_high
@@ -582,36 +631,49 @@ wires at or under 0.41 VDD, the clock wire's low level at the fast corner.
      - 0.302
      - 0.302
      - 0.302
-   * - Data wire held (VDD) / shift by leakage (mV)
-     - 0.342 / +67
-     - 0.347 / +84
-     - 0.359 / +107
-   * - Clock wire held (VDD) / shift by leakage (mV)
-     - 0.339 / +63
-     - 0.344 / +79
-     - 0.355 / +101
+   * - Data wire held (VDD)
+     - 0.342 / 0.346
+     - 0.347 / 0.351
+     - 0.359 / 0.364
+   * - Data wire shift by leakage (mV)
+     - +67 / +75
+     - +84 / +92
+     - +107 / +117
+   * - Clock wire held (VDD)
+     - 0.339 / 0.344
+     - 0.344 / 0.349
+     - 0.355 / 0.361
+   * - Clock wire shift by leakage (mV)
+     - +63 / +71
+     - +79 / +87
+     - +101 / +111
    * - Leakage into the hold, data / clock (nA)
-     - 937 / 879
-     - 1172 / 1102
-     - 1121 / 1056
+     - 937 / 879, 1046 / 989
+     - 1172 / 1102, 1284 / 1215
+     - 1121 / 1056, 1227 / 1164
    * - Wire level with the hold released (VDD), data / clock
      - 0.999 / 0.999
      - 0.999 / 0.999
      - 0.999 / 0.999
 
+The second figures are from ``signoff sim`` of the schematic at commit
+7ca4bc6 on 2026-12-20, the first from the run of commit 39be28e.
+
 The leakage comes from the driver. With the driver's pad pin moved off the
 wire the data wire sits 0.1 mV from the divider's level, and with both pads'
-clamps moved off it nothing changes. The stopped driver leaves the 30 um up
-pass switch off with its line pre-charged to VDD, against a 7 um line
+clamps moved off it nothing changes. The stopped driver leaves the up pass
+switch off with its line pre-charged to VDD, against a smaller line
 pre-charge switch to ground on the down side, and at fast process and 125 C
-the difference is about 1 uA. At the typical, slow and fast corners the same
+the difference is about 1 uA. The wider switches of commit 7ca4bc6 (a 36 um
+up pass against 30 um) raised it by about 10%. At the typical, slow and fast corners the same
 deck gives shifts of 0.05, 2.2 and 0.01 mV.
 
-The hold keeps both wires at 0.34 to 0.36 VDD, under the clock wire's low level
+The hold keeps both wires at 0.34 to 0.37 VDD, under the clock wire's low level
 while it runs at ``fast_hot`` (0.43 VDD, from ``sc_driver_check``). That is the
 place the plan gives the hold, so that the receiver's parked margin only grows
 when the clock stops. Without the hold a wire reaches VDD, and at 0.6 mV/ns it
 moves 200 mV in about 0.3 us, a thousand times sooner than the plan assumed,
-so the hold must be asserted from the stop onwards. At ``slow_cold`` the clock
-wire runs 582 mV under VDD/2, so its low level (0.11 V) is under the held
-level there.
+so the hold must be asserted from the stop onwards. At ``slow_cold`` the first
+driver left the clock wire 582 mV under VDD/2, with its low level (0.11 V)
+under the held level. The driver of commit 7ca4bc6 keeps the running clock
+wire's low level at 0.38 VDD or more at every crossing, over the held level.

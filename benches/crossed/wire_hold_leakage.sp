@@ -24,6 +24,8 @@ Rsettle settle 0 1k
 Rslicer_clock slicer_clock 0 1k
 
 * DATA WIRE
+* The driver's estimated wire loads are capacitors, so this DC deck leaves them out and
+* serves the schematic and the extracted driver alike.
 Xpre_main stopped up upb dn dnb vdd_pre 0 tx_predriver
 Xpre_post stopped pup pupb pdn pdnb vdd_pre 0 tx_predriver
 Xdriver up upb dn dnb pup pupb pdn pdnb vdd_driver vdd_driver 0 vdd_driver 0 data_near vdd_driver 0 sc_driver
