@@ -366,9 +366,9 @@ pre-charges for its own half's idle phase less the lag. In the clock case at
 period.
 
 The new windows alone, with the first switch sizes, still left the clock
-wire 278 mV under VDD/2 at ``slow_cold``. The up plate drive (16 um of pmos)
-could not lift the plate within the transfer there, and the up line ended
-each transfer about 0.6 V over the pad. With that drive doubled the wire sat
+wire 278 mV under VDD/2 at ``slow_cold``. The up transfer was far from
+complete there, and the up line ended each transfer about 0.7 V over the
+pad. With the up plate drive doubled (16 to 32 um of pmos) the wire sat
 36 mV under VDD/2 at ``slow_cold`` and 68 mV over it at ``slow``, because at
 ss the pmos up transfer weakens from 125 C to -40 C far more than the nmos
 down transfer. The pass switches, both plate drives and both line pre-charge
