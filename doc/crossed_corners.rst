@@ -374,8 +374,7 @@ ss the pmos up transfer weakens from 125 C to -40 C far more than the nmos
 down transfer. The pass switches, both plate drives and both line pre-charge
 switches were then widened, which shrinks the part of the transfer that
 depends on temperature, until the clock wire sat within 20 mV of VDD/2 in this
-testbench at
-every corner and crossing.
+testbench at every corner and crossing.
 
 The figures below are from ``sc_driver_check`` on the schematic with its
 estimated wire loads, at commit 08a4189 before and commit 7ca4bc6 after, run
