@@ -162,48 +162,64 @@ NMOS_LEFT = [
     ("pc_up_code2", 6, 2, "code2", "vss", "pc_up_mid"),
     ("pc_up_code1", 3, 1, "code1", "vss", "pc_up_mid"),
     ("pc_up_code0", 1.5, 1, "code0", "vss", "pc_up_mid"),
-    ("pc_up_data", 14, 3, "upb", "pc_up_mid", "up_plate"),
     ("post_pc_up", 0.8, 1, "post_up", "vss", "post_up_plate"),
     ("post_pass_dn", 1.8, 1, "post_up", "post_dn_line", "pad"),
-]
-NMOS_RIGHT = [
-    ("pass_dn", 16, 4, "dn", "dn_line", "pad"),
-    ("drive_dn", 8, 2, "dn", "vss", "dn_plate"),
-    ("line_pc_dn", 7, 2, "up", "vss", "dn_line"),
     ("post_drive_dn", 1.2, 1, "post_up", "vss", "post_dn_plate"),
     ("post_line_pc_dn", 0.8, 1, "post_dn", "vss", "post_dn_line"),
+    ("upb_buf_n", 8, 2, "up", "vss", "upb_buf"),
+    ("up_nand_n2", 4, 1, "upb", "vss", "up_nand_mid"),
+    ("up_nand_n1", 4, 1, "upb_buf", "up_nand_mid", "up_line_pcb"),
+    ("pc_up_data", 14, 3, "upb_buf", "pc_up_mid", "up_plate"),
+]
+NMOS_RIGHT = [
+    ("pass_dn", 16, 4, "dn_buf", "dn_line", "pad"),
+    ("drive_dn", 8, 2, "dn_buf", "vss", "dn_plate"),
+    ("line_pc_dn", 7, 2, "dn_line_pc", "vss", "dn_line"),
+    ("dn_nor_n1", 2, 1, "dn", "vss", "dn_line_pc"),
+    ("dn_nor_n2", 1, 1, "dn_buf", "vss", "dn_line_pc"),
+    ("dn_buf_n", 6, 2, "dnb", "vss", "dn_buf"),
 ] + [("code%d_n" % k, 0.42, 1, "code%d" % k, "vss", "code%d_b" % k) for k in range(5)]
-PMOS_LEFT = [
-    ("drive_up", 16, 4, "upb", "vdd", "up_plate"),
-    ("line_pc_up", 16, 4, "dnb", "vdd", "up_line"),
+PMOS_LEFT = [("code%d_p" % k, 0.42, 1, "code%d" % k, "vdd", "code%d_b" % k) for k in (4, 3, 2, 1, 0)] + [
     ("post_drive_up", 3, 1, "post_dnb", "vdd", "post_up_plate"),
     ("post_line_pc_up", 2, 1, "post_upb", "vdd", "post_up_line"),
     ("post_pass_up", 4.5, 1, "post_dnb", "post_up_line", "pad"),
+    ("post_pc_dn", 2, 1, "post_dnb", "vdd", "post_dn_plate"),
+    ("upb_buf_p", 16, 4, "up", "vdd", "upb_buf"),
+    ("up_nand_p1", 4, 1, "upb", "vdd", "up_line_pcb"),
+    ("up_nand_p2", 2, 1, "upb_buf", "vdd", "up_line_pcb"),
+    ("line_pc_up", 16, 4, "up_line_pcb", "vdd", "up_line"),
+    ("drive_up", 32, 7, "upb_buf", "vdd", "up_plate"),
 ]
 PMOS_RIGHT = [
-    ("pass_up", 30, 6, "upb", "up_line", "pad"),
-    ("post_pc_dn", 2, 1, "post_dnb", "vdd", "post_dn_plate"),
-    ("pc_dn_data", 30, 6, "dn", "pc_dn_mid", "dn_plate"),
+    ("pass_up", 30, 6, "upb_buf", "up_line", "pad"),
+    ("pc_dn_data", 30, 6, "dn_buf", "pc_dn_mid", "dn_plate"),
+    ("dn_buf_p", 12, 3, "dnb", "vdd", "dn_buf"),
+    ("dn_nor_p1", 4, 1, "dn", "vdd", "dn_nor_mid"),
+    ("dn_nor_p2", 4, 1, "dn_buf", "dn_nor_mid", "dn_line_pc"),
     ("pc_dn_code0", 3.75, 1, "code0_b", "vdd", "pc_dn_mid"),
     ("pc_dn_code1", 7.5, 2, "code1_b", "vdd", "pc_dn_mid"),
     ("pc_dn_code2", 15, 3, "code2_b", "vdd", "pc_dn_mid"),
     ("pc_dn_code3", 30, 6, "code3_b", "vdd", "pc_dn_mid"),
     ("pc_dn_code4", 60, 12, "code4_b", "vdd", "pc_dn_mid"),
-] + [("code%d_p" % k, 0.42, 1, "code%d" % k, "vdd", "code%d_b" % k) for k in range(5)]
+]
 
 # channel tracks between the rows, bottom to top; nets on one track must not overlap
 TRACKS = [
-    ("pc_up_mid", "post_up", "post_dn"),
-    ("post_dn_line",),
-    ("up_plate", "dn_line"),
+    ("pc_up_mid", "dn_line"),
+    ("post_up", "up_nand_mid", "dn_line_pc"),
+    ("post_dn_line", "up_plate", "dn_plate"),
+    ("post_dn",),
     ("code0",), ("code1",), ("code2",), ("code3",), ("code4",),
-    ("upb", "dn_plate", "code0_b"),
-    ("post_up_line", "post_dn_plate", "code1_b"),
-    ("post_up_plate", "dn", "code2_b"),
-    ("pad", "up", "code3_b"),
-    ("dnb", "post_upb", "code4_b"),
+    ("up", "dnb"),
+    ("upb", "dn"),
+    ("upb_buf",),
+    ("post_up_plate", "up_line_pcb", "dn_buf"),
+    ("pad",),
+    ("post_dn_plate",),
+    ("code0_b",), ("code1_b",), ("code2_b",), ("code3_b",), ("code4_b",),
+    ("post_upb", "dn_nor_mid"),
     ("post_dnb", "pc_dn_mid"),
-    ("up_line",),
+    ("post_up_line", "up_line"),
 ]
 PORTS = ["up", "upb", "dn", "dnb", "post_up", "post_upb", "post_dn", "post_dnb",
          "code0", "code1", "code2", "code3", "code4", "pad"]
@@ -225,7 +241,7 @@ class Columns:
 
     def free(self, net, x, y0, y1, width):
         for other, ox, oy0, oy1, owidth in self.taken:
-            if other == net:
+            if other == net and abs(ox - x) < 1e-6:
                 continue
             if abs(ox - x) < (width + owidth) / 2 + 0.3 and y0 < oy1 + 0.3 and oy0 < y1 + 0.3:
                 return False
@@ -233,6 +249,11 @@ class Columns:
 
     def pick(self, net, x0, x1, y0, y1):
         y0, y1 = sorted((y0, y1))
+        shared = [ox for other, ox, _, _, width in self.taken if other == net and width == COLUMN]
+        for x in sorted(set(shared)):
+            if x0 + COLUMN / 2 - 1e-9 <= x <= x1 - COLUMN / 2 + 1e-9 and self.free(net, x, y0 - 0.3, y1 + 0.3, COLUMN):
+                self.claim(net, x, y0 - 0.3, y1 + 0.3)
+                return x
         x = snap(x0 + COLUMN / 2)
         while x <= x1 - COLUMN / 2 + 1e-9:
             if self.free(net, x, y0 - 0.3, y1 + 0.3, COLUMN):
@@ -247,7 +268,7 @@ def slot_width(device):
     stubs = 2 if a in ("vdd", "vss") else 3
     if name in ("pass_up", "pass_dn"):
         return max(nf * GATE_L + (nf + 1) * SD, PAD_STRAP + 0.3 + 0.8 * (stubs + 1))
-    return max(nf * GATE_L + (nf + 1) * SD, 0.8 * (stubs + 1))
+    return max(nf * GATE_L + (nf + 1) * SD, 0.8 * (stubs + 1) + 0.8 * (stubs - 2))
 
 
 def place_row(devices, kind, x, y, rail_y):
@@ -307,18 +328,16 @@ def build():
     for mos in (pass_dn, pass_up):
         cuts("via2", pad_x - PAD_STRAP / 2 + 0.1, mos.b_y - 0.12, pad_x + PAD_STRAP / 2 - 0.1, mos.b_y + 0.12, 0.2, 0.2)
     columns.claim("pad", pad_x, pass_dn.b_y - 0.2, pass_up.b_y + 0.2, PAD_STRAP)
+    label("met3", "pad", pad_x, (pass_dn.b_y + pass_up.b_y) / 2, PAD_STRAP / 2 - 0.1)
 
     # CAPACITORS above the p row
     cap_y = snap(p_top + 0.635 + 1.8)
     main_side, post_side = 10.3, 4.0
     caps = {}
-    caps["up"] = mim(x_left + 0.5, cap_y, main_side)
-    x = caps["up"][2] + 1.6
-    caps["post_up"] = mim(x, cap_y, post_side)
-    x = caps["post_up"][2] + 1.6
-    caps["post_dn"] = mim(x, cap_y, post_side)
-    x = max(caps["post_dn"][2] + 1.6, x_split + PAD_STRAP + 1.0)
-    caps["dn"] = mim(x, cap_y, main_side)
+    caps["up"] = mim(x_split - 1.2 - main_side, cap_y, main_side)
+    caps["post_dn"] = mim(caps["up"][0] - 1.6 - post_side, cap_y, post_side)
+    caps["post_up"] = mim(caps["post_dn"][0] - 1.6 - post_side, cap_y, post_side)
+    caps["dn"] = mim(x_split + PAD_STRAP + 1.2, cap_y, main_side)
 
     # stubs from every device terminal to its track
     terminals = []
@@ -360,7 +379,9 @@ def build():
             raise SystemExit("track %s reaches nothing" % net)
         spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
         box("met2", spans[net][0], y - 0.2, spans[net][1], y + 0.2)
-        if net in PORTS:
+        if "--spans" in sys.argv:
+            print("%-14s %6.2f %6.2f" % (net, spans[net][0], spans[net][1]))
+        if net in PORTS and net != "pad":
             label("met2", net, min(xs), y)
     for nets in TRACKS:
         ordered = sorted(nets, key=lambda net: spans[net][0])
