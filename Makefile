@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 BENCH ?= lane
 
-.PHONY: setup lane bench test signoff plots crossed
+.PHONY: setup lane bench test signoff plots crossed layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -18,6 +18,10 @@ bench:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# build/layout/sc_driver.gds and doc/sc_driver_layout.png
+layout:
+	$(PYTHON) layout/sc_driver.py
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
