@@ -95,8 +95,9 @@ class Mos:
         self.gate, self.a, self.b = gate, a, b
         self.length = nf * GATE_L + (nf + 1) * SD
 
-    def draw(self, x, y, a_bus, a_rail_y):
+    def draw(self, x, y, a_bus, a_rail_y, wide=False):
         """x, y: lower left of the diffusion. a_bus: y of a local met1 bus, or None to reach the rail."""
+        self.y = y
         w, top_y = self.finger, y + self.finger
         box("diff", x, y, x + self.length, top_y)
 
@@ -125,7 +126,12 @@ class Mos:
                 box("met1", cx - 0.13, end, cx + 0.13, top_y + 0.01)
             else:
                 box("met1", cx - 0.13, min(y - 0.01, self.b_y - 0.16), cx + 0.13, max(top_y + 0.01, self.b_y + 0.16))
-                box("via1", cx - 0.075, self.b_y - 0.075, cx + 0.075, self.b_y + 0.075)
+                if wide:
+                    cuts("via1", cx - 0.075, y + 0.08, cx + 0.075, top_y - 0.08, 0.15, 0.17)
+                else:
+                    box("via1", cx - 0.075, self.b_y - 0.075, cx + 0.075, self.b_y + 0.075)
+        if wide:
+            box("met2", x, y, x + self.length, top_y)
         box("met2", x, self.b_y - 0.2, x + self.length, self.b_y + 0.2)
         self.a_y = a_bus
         if a_bus is not None:
@@ -204,18 +210,15 @@ PMOS_RIGHT = [
 # channel tracks between the rows, bottom to top; nets on one track must not overlap
 TRACKS = [
     ("pc_up_mid", "dn_line"),
-    ("post_up", "up_nand_mid", "dn_line_pc"),
+    ("post_up", "up_nand_mid"),
     ("post_dn_line", "up_plate", "dn_plate"),
-    ("post_dn",),
     ("code0",), ("code1",), ("code2",), ("code3",), ("code4",),
-    ("up", "dnb"),
-    ("upb", "dn"),
-    ("upb_buf",),
-    ("post_up_plate", "up_line_pcb", "dn_buf"),
-    ("pad",),
-    ("post_dn_plate",),
+    ("post_dn_plate", "up", "dnb"),
+    ("post_dn", "upb", "dn"),
+    ("post_up_plate", "upb_buf", "dn_line_pc"),
+    ("pad", "dn_buf"),
     ("code0_b",), ("code1_b",), ("code2_b",), ("code3_b",), ("code4_b",),
-    ("post_upb", "dn_nor_mid"),
+    ("post_upb", "up_line_pcb", "dn_nor_mid"),
     ("post_dnb", "pc_dn_mid"),
     ("post_up_line", "up_line"),
 ]
@@ -278,7 +281,7 @@ def place_row(devices, kind, x, y, rail_y):
         name, width, nf, gate, a, b = device
         slot = slot_width(device)
         local = None if a in ("vdd", "vss") else y - 0.55
-        mos = Mos(name, kind, width, nf, gate, a, b).draw(x, y, local, rail_y)
+        mos = Mos(name, kind, width, nf, gate, a, b).draw(x, y, local, rail_y, wide=b == "pad")
         mos.slot = (x, x + slot)
         if slot > mos.length:
             box("met1", x, mos.gate_y - 0.16, x + slot, mos.gate_y + 0.16)
@@ -325,10 +328,10 @@ def build():
     pass_dn = next(m for m in nmos if m.name == "pass_dn")
     pass_up = next(m for m in pmos if m.name == "pass_up")
     pad_x = snap(x_split + PAD_STRAP / 2)
-    box("met3", pad_x - PAD_STRAP / 2, pass_dn.b_y - 0.2, pad_x + PAD_STRAP / 2, pass_up.b_y + 0.2)
+    box("met3", pad_x - PAD_STRAP / 2, pass_dn.y, pad_x + PAD_STRAP / 2, pass_up.y + pass_up.finger)
     for mos in (pass_dn, pass_up):
-        cuts("via2", pad_x - PAD_STRAP / 2 + 0.1, mos.b_y - 0.12, pad_x + PAD_STRAP / 2 - 0.1, mos.b_y + 0.12, 0.2, 0.2)
-    columns.claim("pad", pad_x, pass_dn.b_y - 0.2, pass_up.b_y + 0.2, PAD_STRAP)
+        cuts("via2", pad_x - PAD_STRAP / 2 + 0.1, mos.y + 0.1, pad_x + PAD_STRAP / 2 - 0.1, mos.y + mos.finger - 0.1, 0.2, 0.2)
+    columns.claim("pad", pad_x, pass_dn.y, pass_up.y + pass_up.finger, PAD_STRAP)
     label("met3", "pad", pad_x, (pass_dn.b_y + pass_up.b_y) / 2, PAD_STRAP / 2 - 0.1)
 
     # CAPACITORS above the p row
