@@ -127,11 +127,11 @@ class Mos:
             else:
                 box("met1", cx - 0.13, min(y - 0.01, self.b_y - 0.16), cx + 0.13, max(top_y + 0.01, self.b_y + 0.16))
                 if wide:
-                    cuts("via1", cx - 0.075, y + 0.08, cx + 0.075, top_y - 0.08, 0.15, 0.17)
+                    cuts("via1", cx - 0.075, y + 0.11, cx + 0.075, top_y - 0.11, 0.15, 0.17)
                 else:
                     box("via1", cx - 0.075, self.b_y - 0.075, cx + 0.075, self.b_y + 0.075)
-        if wide:
-            box("met2", x, y, x + self.length, top_y)
+        if wide:  # kept 0.28 um from the gate stack, as met2 over 3 um wide needs
+            box("met2", x, y + 0.05, x + self.length, top_y - 0.05)
         box("met2", x, self.b_y - 0.2, x + self.length, self.b_y + 0.2)
         self.a_y = a_bus
         if a_bus is not None:
@@ -170,34 +170,34 @@ NMOS_LEFT = [
     ("post_pass_dn", 1.8, 1, "post_up", "post_dn_line", "pad"),
     ("post_drive_dn", 1.2, 1, "post_up", "vss", "post_dn_plate"),
     ("post_line_pc_dn", 0.8, 1, "post_dn", "vss", "post_dn_line"),
-    ("upb_buf_n", 8, 2, "up", "vss", "upb_buf"),
+    ("upb_buf_n", 10, 2, "up", "vss", "upb_buf"),
     ("up_nand_n2", 4, 1, "upb", "vss", "up_nand_mid"),
     ("up_nand_n1", 4, 1, "upb_buf", "up_nand_mid", "up_line_pcb"),
-    ("pc_up_data", 14, 3, "upb_buf", "pc_up_mid", "up_plate"),
+    ("pc_up_data", 12, 3, "upb_buf", "pc_up_mid", "up_plate"),
 ]
 NMOS_RIGHT = [
-    ("pass_dn", 16, 4, "dn_buf", "dn_line", "pad"),
-    ("drive_dn", 8, 2, "dn_buf", "vss", "dn_plate"),
-    ("line_pc_dn", 7, 2, "dn_line_pc", "vss", "dn_line"),
+    ("pass_dn", 20, 4, "dn_buf", "dn_line", "pad"),
+    ("drive_dn", 20, 4, "dn_buf", "vss", "dn_plate"),
+    ("line_pc_dn", 12, 3, "dn_line_pc", "vss", "dn_line"),
     ("dn_nor_n1", 2, 1, "dn", "vss", "dn_line_pc"),
     ("dn_nor_n2", 1, 1, "dn_buf", "vss", "dn_line_pc"),
-    ("dn_buf_n", 6, 2, "dnb", "vss", "dn_buf"),
+    ("dn_buf_n", 9, 2, "dnb", "vss", "dn_buf"),
 ] + [("code%d_n" % k, 0.42, 1, "code%d" % k, "vss", "code%d_b" % k) for k in range(5)]
 PMOS_LEFT = [("code%d_p" % k, 0.42, 1, "code%d" % k, "vdd", "code%d_b" % k) for k in (4, 3, 2, 1, 0)] + [
     ("post_drive_up", 3, 1, "post_dnb", "vdd", "post_up_plate"),
     ("post_line_pc_up", 2, 1, "post_upb", "vdd", "post_up_line"),
     ("post_pass_up", 4.5, 1, "post_dnb", "post_up_line", "pad"),
     ("post_pc_dn", 2, 1, "post_dnb", "vdd", "post_dn_plate"),
-    ("upb_buf_p", 16, 4, "up", "vdd", "upb_buf"),
+    ("upb_buf_p", 20, 4, "up", "vdd", "upb_buf"),
     ("up_nand_p1", 4, 1, "upb", "vdd", "up_line_pcb"),
     ("up_nand_p2", 2, 1, "upb_buf", "vdd", "up_line_pcb"),
-    ("line_pc_up", 16, 4, "up_line_pcb", "vdd", "up_line"),
-    ("drive_up", 32, 7, "upb_buf", "vdd", "up_plate"),
+    ("line_pc_up", 28, 6, "up_line_pcb", "vdd", "up_line"),
+    ("drive_up", 40, 8, "upb_buf", "vdd", "up_plate"),
 ]
 PMOS_RIGHT = [
-    ("pass_up", 30, 6, "upb_buf", "up_line", "pad"),
-    ("pc_dn_data", 30, 6, "dn_buf", "pc_dn_mid", "dn_plate"),
-    ("dn_buf_p", 12, 3, "dnb", "vdd", "dn_buf"),
+    ("pass_up", 36, 8, "upb_buf", "up_line", "pad"),
+    ("pc_dn_data", 24, 5, "dn_buf", "pc_dn_mid", "dn_plate"),
+    ("dn_buf_p", 18, 4, "dnb", "vdd", "dn_buf"),
     ("dn_nor_p1", 4, 1, "dn", "vdd", "dn_nor_mid"),
     ("dn_nor_p2", 4, 1, "dn_buf", "dn_nor_mid", "dn_line_pc"),
     ("pc_dn_code0", 3.75, 1, "code0_b", "vdd", "pc_dn_mid"),
@@ -213,8 +213,8 @@ TRACKS = [
     ("post_up", "up_nand_mid"),
     ("post_dn_line", "up_plate", "dn_plate"),
     ("code0",), ("code1",), ("code2",), ("code3",), ("code4",),
-    ("post_dn_plate", "up", "dnb"),
-    ("post_dn", "upb", "dn"),
+    ("post_dn_plate", "dnb"),
+    ("post_dn", "up", "upb", "dn"),
     ("post_up_plate", "upb_buf", "dn_line_pc"),
     ("pad", "dn_buf"),
     ("code0_b",), ("code1_b",), ("code2_b",), ("code3_b",), ("code4_b",),
