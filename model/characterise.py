@@ -181,6 +181,12 @@ def characterise(corner_dir, vdd, corner):
         notes.append("the eye is closed before loop dither, so dither is not run")
     result["relock"] = loop.relock_after_idle(model_file(result), idle_us=10.0, drift_ui=0.1, seed=1)
     result["width"] = before_dither - (2 * result["dither"]["peak_ui"] if result["dither"] else 0.0)
+
+    # crosstalk at the best code, read where the statistical eye samples the victim
+    scale = swings[best_code] / swings[DEFAULT_CODE]
+    _, aggressors, _ = bus_sources(pulses, records, scale)
+    position = int(round(eyes[best_code]["nominal"]["centre"]))
+    result["crosstalk"] = eye.crosstalk(aggressors.values(), position, STEPS)
     return result
 
 
@@ -320,6 +326,7 @@ def run(corner_dir, vdd, corner):
           f"The bathtub widths above are before INL and dither.")
     figures = {"eye_width_ui": round(model["width"], 4),
                "eye_height_mv": round(lane_eye_height_mv(model, lane.lane_pattern(), lane.PREAMBLE, lane.CHECKED), 1)}
+    figures["crosstalk_mv"] = round(model["crosstalk"] * 1e3, 2)
     if model["relock"]:
         figures["relock_words"] = model["relock"]["relock_words"]
         figures["first_word_errors"] = model["relock"]["first_word_errors"]

@@ -44,6 +44,12 @@ def taps_at(source, position, steps):
     return values, own
 
 
+def crosstalk(aggressors, position, steps):
+    """Peak crosstalk at a sampling position: the sum over aggressors of every whole-UI tap's
+    magnitude, so the worst case of all their bits lining up against the victim."""
+    return float(sum(np.abs(taps_at(aggressor, position, steps)[0]).sum() for aggressor in aggressors))
+
+
 # DISTRIBUTIONS
 
 def spread(pdf, taps):

@@ -151,3 +151,17 @@ def test_lane_centre_with_a_missing_swing_fails():
     del swings[13]
     with pytest.raises(characterise.ModelError):
         characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9)
+
+
+def test_crosstalk_sums_every_tap_of_both_aggressors_at_the_position():
+    # +30 mV for half a UI, then -5 mV for a UI; the other aggressor -8 mV for a UI
+    first = eye.Source(np.concatenate([np.full(STEPS // 2, 0.030), np.full(STEPS, -0.005)]), 0)
+    second = eye.Source(np.full(STEPS, -0.008), 0)
+    assert eye.crosstalk([first, second], STEPS // 4, STEPS) == pytest.approx(0.043)
+    assert eye.crosstalk([second, first], STEPS // 4, STEPS) == pytest.approx(0.043)
+    assert eye.crosstalk([first, second], 3 * STEPS // 4, STEPS) == pytest.approx(0.013)
+
+    # a later start moves the taps with it
+    late = eye.Source(first.response, STEPS // 2)
+    assert eye.crosstalk([late], 3 * STEPS // 4, STEPS) == pytest.approx(0.035)
+    assert eye.crosstalk([], STEPS // 4, STEPS) == 0
