@@ -511,8 +511,10 @@ def lane_figures(runs, results, code, t0, vdd):
 
 
 def main():
-    from model import characterise, energy
+    import characterise
     import energy_blocks
+    from model import characterise as model_eye
+    from model import energy
 
     corner = env("SIGNOFF_CORNER")
     corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
@@ -563,7 +565,7 @@ def main():
 
     # MODEL AGAINST THE TRANSISTORS
     pattern = lane_pattern()
-    model_eye = characterise.lane_eye_height_mv(model, pattern, PREAMBLE, CHECKED, code=precharge)
+    model_height = model_eye.lane_eye_height_mv(model, pattern, PREAMBLE, CHECKED, code=precharge)
     checked = pattern[PREAMBLE:PREAMBLE + CHECKED]
     lane_energy = sum(per_block.values()) * 1e12
     model_energy = energy.slice_energy_pj_per_bit(blocks, checked)
@@ -589,8 +591,8 @@ def main():
         print(f"{name} = {figures[name]:.2f}")
     print(f"pad_eye_height_mv = {figures['pad_eye_height_mv']:.1f}")
     print(f"pad_eye_width_ui = {figures['pad_eye_width_ui']:.3f}")
-    print(f"model_eye_height_mv = {model_eye:.1f}")
-    print(f"model_error_pct = {100 * (model_eye - figures['pad_eye_height_mv']) / figures['pad_eye_height_mv']:.2f}")
+    print(f"model_eye_height_mv = {model_height:.1f}")
+    print(f"model_error_pct = {100 * (model_height - figures['pad_eye_height_mv']) / figures['pad_eye_height_mv']:.2f}")
     print(f"near_end_swing_mv = {figures['near_end_swing_mv']:.1f}")
     print(f"near_end_swing_target_mv = {NEAR_END_TARGET * 1e3:.0f}")
     for name in ("sampling_offset_ui", "sampling_offset_clk_ui", "sampling_offset_clkb_ui",
@@ -607,7 +609,7 @@ def main():
 
 
 def run_model():
-    from model import characterise
+    import characterise
 
     corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
     figures = characterise.run(corner_dir, float(env("SIGNOFF_VDD")), env("SIGNOFF_CORNER"))
@@ -618,7 +620,7 @@ def run_model():
 
 
 if __name__ == "__main__":
-    # the model imports this file as `lane`, and its runs must land in the same RUN_COSTS
+    # the block runs import this file as `lane`, and their runs must land in the same RUN_COSTS
     sys.modules.setdefault("lane", sys.modules[__name__])
     stage = sys.argv[1] if len(sys.argv) > 1 else "lane"
     if stage == "model":

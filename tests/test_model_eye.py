@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 from model import eye  # noqa: E402
 
 STEPS = 128
@@ -112,6 +113,10 @@ def test_pi_phases_relative_to_the_eye_centre():
 
 from model import pulse  # noqa: E402
 
+import lane  # noqa: E402
+
+LANE_PATTERN = (lane.lane_pattern(), lane.PREAMBLE, lane.CHECKED)
+
 
 def symmetric_pulses(delay=0, t0=1.4e-9):
     # a symbol response rising over samples 8 to 16 and falling over 40 to 48, symmetric about 28
@@ -122,16 +127,16 @@ def symmetric_pulses(delay=0, t0=1.4e-9):
 
 def test_lane_centre_is_the_middle_of_a_symmetric_pulse():
     swings = {code: 0.3 for code in characterise.SCAN_CODES}
-    centres = characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9)
+    centres = characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9, LANE_PATTERN)
     assert centres[characterise.DEFAULT_CODE] == pytest.approx((1.4 + 2 + 28 / 32) % 1.0, abs=0.005)
     assert set(centres) == set(characterise.SCAN_CODES)
 
 
 def test_lane_centre_follows_the_pulse_and_t0():
     swings = {code: 0.3 for code in characterise.SCAN_CODES}
-    base = characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9)[11]
-    later = characterise.lane_centres(symmetric_pulses(delay=8), swings, 2, [], 0.9)[11]
-    moved = characterise.lane_centres(symmetric_pulses(t0=1.5e-9), swings, 2, [], 0.9)[11]
+    base = characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9, LANE_PATTERN)[11]
+    later = characterise.lane_centres(symmetric_pulses(delay=8), swings, 2, [], 0.9, LANE_PATTERN)[11]
+    moved = characterise.lane_centres(symmetric_pulses(t0=1.5e-9), swings, 2, [], 0.9, LANE_PATTERN)[11]
     assert (later - base) % 1.0 == pytest.approx(0.25, abs=0.005)
     assert (moved - base) % 1.0 == pytest.approx(0.1, abs=0.005)
 
@@ -141,7 +146,7 @@ def test_closed_lane_eye_takes_the_fallback_centre_and_says_so():
     closed.mean[:] = 0.2
     swings = {code: 0.3 for code in characterise.SCAN_CODES}
     notes = []
-    centres = characterise.lane_centres(closed, swings, 2, notes, 0.37)
+    centres = characterise.lane_centres(closed, swings, 2, notes, 0.37, LANE_PATTERN)
     assert all(centre == pytest.approx(0.37) for centre in centres.values())
     assert any("closed" in note for note in notes)
 
@@ -150,7 +155,7 @@ def test_lane_centre_with_a_missing_swing_fails():
     swings = {code: 0.3 for code in characterise.SCAN_CODES}
     del swings[13]
     with pytest.raises(characterise.ModelError):
-        characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9)
+        characterise.lane_centres(symmetric_pulses(), swings, 2, [], 0.9, LANE_PATTERN)
 
 
 def test_crosstalk_sums_every_tap_of_both_aggressors_at_the_position():

@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 from model import pulse  # noqa: E402
 
+import characterise as bench  # noqa: E402
 import measure  # noqa: E402
 
 P = pulse.PHASES
@@ -37,14 +39,13 @@ def synthetic_records(mean=0.02, swap=False):
                           np.full(P, mean), 0.0, 1.4e-9)
     records = []
     for first, count in [(0, 72), (64, 72)]:
-        bits, neighbours = pulse.launch_patterns(first, count)
+        bits, neighbours = bench.launch_patterns(first, count)
         wave = pulse.waveform(pulses, bits, neighbours) + VDD / 2
         time = pulses.t0 + np.arange(len(wave)) * UI / P
         if swap:
             neighbours = {"na": neighbours["nb"], "nb": neighbours["na"]}
-        records.append(pulse.Record(time, {"v(rx_pad)": wave}, pulses.t0, np.array(bits), neighbours,
-                                    pulse.PREAMBLE + 8))
-    return records, known
+        records.append(bench.launch_record(time, {"v(rx_pad)": wave}, pulses.t0, bits, neighbours, bench.PREAMBLE + 8))
+    return records, known, time, wave
 
 
 def window_of(pulses, name, known):
@@ -78,7 +79,7 @@ def test_prbs_refuses_bad_seeds():
 
 
 def test_least_squares_recovers_every_source():
-    records, known = synthetic_records()
+    records, known, _, _ = synthetic_records()
     found = pulse.least_squares(records, "v(rx_pad)", VDD)
     for name in known:
         assert found.responses[name] == pytest.approx(window_of(found, name, known), abs=1e-6)
@@ -87,15 +88,15 @@ def test_least_squares_recovers_every_source():
 
 
 def test_least_squares_sees_swapped_neighbours():
-    records, known = synthetic_records(swap=True)
+    records, known, _, _ = synthetic_records(swap=True)
     found = pulse.least_squares(records, "v(rx_pad)", VDD)
     assert found.responses["na"] == pytest.approx(window_of(found, "nb", {"nb": known["nb"]}), abs=1e-6)
 
 
 def test_least_squares_refuses_a_short_record():
-    records, _ = synthetic_records()
-    short = pulse.Record(records[0].time[:70 * P], {"v(rx_pad)": records[0].waves["v(rx_pad)"][:70 * P]},
-                         records[0].t0, records[0].data, records[0].neighbours, records[0].first_row)
+    records, _, time, wave = synthetic_records()
+    short = bench.launch_record(time[:70 * P], {"v(rx_pad)": wave[:70 * P]}, records[0].t0, records[0].data,
+                                records[0].neighbours, records[0].first_row)
     with pytest.raises(pulse.PulseError):
         pulse.least_squares([short], "v(rx_pad)", VDD)
 
@@ -163,6 +164,7 @@ def test_symbols_refuse_garbled_bits():
 # DECKS
 
 import lane  # noqa: E402
+from model import characterise  # noqa: E402
 
 
 def pwl_points(text):
@@ -175,12 +177,12 @@ def level_at(points, instant):
 
 
 def test_launch_neighbours_carry_the_given_patterns():
-    bits, neighbours = pulse.launch_patterns(0, 32)
-    text = pulse.transmitter(bits, neighbours, 1.4e-9, 1.8)
+    bits, neighbours = bench.launch_patterns(0, 32)
+    text = bench.transmitter(bits, neighbours, 1.4e-9, 1.8)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
     for side, pattern in neighbours.items():
         points = pwl_points(lines[f"V{side}"])
-        start = 1.4e-9 + pulse.NEIGHBOUR_START_UI * UI
+        start = 1.4e-9 + bench.NEIGHBOUR_START_UI * UI
         for n in range(10, 40):
             assert level_at(points, start + (n + 0.5) * UI) == pytest.approx(1.8 * pattern[n])
     assert lines["Vna"] != lines["Vnb"]
@@ -190,10 +192,10 @@ def test_driver_sweep_holds_each_code_in_its_window(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     codes = [7, 9, 11, 13, 15]
-    text = pulse.driver_deck(tmp_path, codes, 1e-9, 1.8)
+    text = bench.driver_deck(tmp_path, codes, 1e-9, 1.8)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
     for index, code in enumerate(codes):
-        middle = 1e-9 + (index + 0.5) * pulse.DRIVER_HOLD_BITS * UI
+        middle = 1e-9 + (index + 0.5) * bench.DRIVER_HOLD_BITS * UI
         seen = sum(int(level_at(pwl_points(lines[f"Vpc{k}"]), middle) > 0.9) << k for k in range(5))
         assert seen == code
     main, post = pwl_points(lines["Vmain"]), pwl_points(lines["Vpost"])
@@ -212,24 +214,24 @@ def square_wave(time, rises, period, vdd):
 
 
 def sweep_waves(phases, drop=()):
-    hold = pulse.CODE_PERIODS * pulse.PI_PERIOD
-    time = np.arange(0, pulse.SWEEP_START + len(phases) * hold, 5e-12)
+    hold = bench.CODE_PERIODS * bench.PI_PERIOD
+    time = np.arange(0, bench.SWEEP_START + len(phases) * hold, 5e-12)
     rises = {"v(dclk)": [], "v(dclkb)": []}
     for index, phase in enumerate(phases):
-        window = pulse.SWEEP_START + index * hold
-        for period in range(pulse.CODE_PERIODS):
+        window = bench.SWEEP_START + index * hold
+        for period in range(bench.CODE_PERIODS):
             if (index, period) in drop:
                 continue
-            at = window + period * pulse.PI_PERIOD + phase * UI + 0.3e-9
+            at = window + period * bench.PI_PERIOD + phase * UI + 0.3e-9
             rises["v(dclk)"].append(at)
             rises["v(dclkb)"].append(at + UI)
-    return time, {name: square_wave(time, at, pulse.PI_PERIOD, 1.8) for name, at in rises.items()}
+    return time, {name: square_wave(time, at, bench.PI_PERIOD, 1.8) for name, at in rises.items()}
 
 
 def test_sweep_reads_each_code_phase():
     phases = [0.1, 0.2, 0.45, 0.05]
     time, waves = sweep_waves(phases)
-    rows, late = pulse.sweep_phases(time, waves, [4, 5, 6, 7], 1.8)
+    rows, late = bench.sweep_phases(time, waves, [4, 5, 6, 7], 1.8)
     assert [row[0] for row in rows] == [4, 5, 6, 7]
     for (_, clk, clkb), phase in zip(rows, phases):
         assert clk == pytest.approx((phase + 0.3) % 1.0, abs=0.01)
@@ -239,23 +241,21 @@ def test_sweep_reads_each_code_phase():
 
 def test_sweep_reports_a_late_code_and_refuses_a_dead_one():
     phases = [0.1, 0.2, 0.3]
-    time, waves = sweep_waves(phases, drop={(1, pulse.CODE_PERIODS - 1)})
-    _, late = pulse.sweep_phases(time, waves, [0, 1, 2], 1.8)
+    time, waves = sweep_waves(phases, drop={(1, bench.CODE_PERIODS - 1)})
+    _, late = bench.sweep_phases(time, waves, [0, 1, 2], 1.8)
     assert late == [1]
-    time, waves = sweep_waves(phases, drop={(2, period) for period in range(pulse.CODE_PERIODS)})
+    time, waves = sweep_waves(phases, drop={(2, period) for period in range(bench.CODE_PERIODS)})
     with pytest.raises(pulse.PulseError):
-        pulse.sweep_phases(time, waves, [0, 1, 2], 1.8)
+        bench.sweep_phases(time, waves, [0, 1, 2], 1.8)
 
 
 def test_neighbour_timing_matches_the_lane():
     bits = [1, 0] * 40
     text = lane.transmitter(bits, 1.4e-9, 1.8)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
-    from model import characterise
-
     for side, seed in characterise.LANE_NEIGHBOUR_SEEDS.items():
         pattern = measure.prbs7(len(bits) + 8, seed=seed)
         points = pwl_points(lines[f"V{side}"])
         for n in range(8, 60):
-            instant = 1.4e-9 + (pulse.NEIGHBOUR_START_UI + n + 0.5) * UI
+            instant = 1.4e-9 + (bench.NEIGHBOUR_START_UI + n + 0.5) * UI
             assert level_at(points, instant) == pytest.approx(1.8 * pattern[n])
