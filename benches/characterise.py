@@ -22,34 +22,15 @@ PHASES = pulse.PHASES
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 CLOCK_CHUNKS = 1
 PRBS_BLOCKS = [(0, 96)]
-NEIGHBOUR_START_UI = WORD + 0.3 - 8          # as the lane's neighbour sources, from t0
 
 
 # LAUNCH RUN
 
 def launch_patterns(prbs_from, prbs_count):
-    """A 1010 preamble and a block of the lane's PRBS7, padded to whole words, with independent neighbours."""
+    """A 1010 preamble and a block of the lane's PRBS7, padded to whole words, with the lane's neighbours."""
     data = [1, 0] * (PREAMBLE // 2) + list(measure.prbs7(prbs_from + prbs_count)[prbs_from:])
     data += [0] * (-len(data) % WORD)
-    neighbours = {side: pulse.prbs(order, len(data) + 16, seed) for side, (order, seed) in pulse.NEIGHBOUR_ORDERS.items()}
-    return data, neighbours
-
-
-def transmitter(bits, neighbours, t0, vdd):
-    # the lane's transmitter with the neighbour patterns given
-    text = lane.transmitter(bits, t0, vdd)
-    lines, replaced = [], 0
-    for line in text.splitlines():
-        name = line.split()[0] if line.strip() else ""
-        if name.startswith("V") and name[1:] in neighbours:
-            side = name[1:]
-            start = t0 + NEIGHBOUR_START_UI * UI
-            line = f"V{side} {side}_src 0 {lane.bits_to_pwl(list(neighbours[side]), start, UI, vdd)}"
-            replaced += 1
-        lines.append(line)
-    if replaced != len(neighbours):
-        raise pulse.PulseError("the lane's transmitter no longer has the neighbour sources this deck replaces")
-    return "\n".join(lines) + "\n"
+    return data, lane.neighbour_bits(data)
 
 
 LAUNCH_VECTORS = ["v(tx_pad)", "v(rx_pad)", "v(p0)", "v(na_near)", "v(nb_near)"]
@@ -57,13 +38,13 @@ LAUNCH_VECTORS = ["v(tx_pad)", "v(rx_pad)", "v(p0)", "v(na_near)", "v(nb_near)"]
 
 def launch_deck(corner_dir, bits, neighbours, t0, vdd):
     # The clock predriver stays as the gate's load. The driver copy and clock wire behind it
-    # are left out to save run time, as they do not move the data.
+    # are left out to save run time, as they do not couple to the data wire.
     return (
         lane.header(corner_dir)
         + lane.clock_source()
-        + transmitter(bits, neighbours, t0, vdd)
+        + lane.transmitter(bits, t0, vdd, neighbours=neighbours)
         + "Xpre_clk tx_clk cup cupb cdn cdnb vdd_clk_pre vss tx_predriver\n"
-        + "Cslicer_inputs rx_pad vss 20f\n"
+        + lane.data_wire_loads()
     )
 
 
@@ -239,6 +220,7 @@ def driver_deck(corner_dir, codes, t0, vdd):
         + "Xpre_main main_in up upb dn dnb vdd_tx_pre vss tx_predriver\n"
         + "Xpre_post post_in pup pupb pdn pdnb vdd_tx_pre vss tx_predriver\n"
         + "Xdrv up upb dn dnb pup pupb pdn pdnb pc0 pc1 pc2 pc3 pc4 tx_pad vdd_tx_drv vss sc_driver\n"
+        + kit.driver_wire_loads("Xdrv", "tx_pad")
         + "Xesd_tx tx_pad vdd_pad vss pad_esd\n"
         + "Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder\n"
         + quiet

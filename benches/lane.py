@@ -11,8 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import kit  # noqa: E402
 import measure  # noqa: E402
 from kit import child_cpu_seconds, kit_cells, released_control  # noqa: E402
+from model import pulse  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -27,6 +29,7 @@ LANE_UNDER_TEST = 7  # an interior lane of the bus, with both neighbours
 FIRST_CLOCK = 1e-9
 P0_DELAY = 0.4e-9
 SETTLE_OPEN = 40e-9   # the clock wire's mean has reached its level by 34 ns at slow
+NEIGHBOUR_START_UI = WORD + 0.3 - 8   # neighbour bit n + 4 starts 0.3 UI into data bit n, from t0
 HISTORY = 8
 LANE_RUNS = 2
 NEAR_END_TARGET = 0.40
@@ -129,7 +132,8 @@ def clock_wire():
         f"Xdrv_clk cup cupb cdn cdnb {static} vdd_clk_drv {static} vdd_clk_drv "
         + code_pins(CODE_DEFAULT, 5, "vdd_clk_drv")
         + " clk_tx_pad vdd_clk_drv vss sc_driver\n"
-        "Xesd_ctx clk_tx_pad vdd_pad vss pad_esd\n"
+        + kit.driver_wire_loads("Xdrv_clk", "clk_tx_pad")
+        + "Xesd_ctx clk_tx_pad vdd_pad vss pad_esd\n"
         f"Xch_clk caq_near clk_tx_pad cbq_near caq_far clk_rx_pad cbq_far vss channel_ladder\n"
         + quiet
         + "Xesd_crx clk_rx_pad vdd_pad vss pad_esd\n"
@@ -167,7 +171,34 @@ def receiver_data(pad):
     )
 
 
-def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT):
+def neighbour(side, bits, start, vdd):
+    """A neighbour of the data wire as a bus lane drives it: main and post streams from kit buffers,
+    each through its own predriver, into its own driver at code 11, with pads at both ends and
+    its own hold. Everything sits on vdd_bench, out of the slice energy."""
+    post = [0] + list(bits[:-1])
+    text = ""
+    for stream, pattern in (("main", bits), ("post", post)):
+        text += (f"V{side}_{stream} {side}_{stream}_src 0 {bits_to_pwl(list(pattern), start, UI, vdd)}\n"
+                 f"X{side}_{stream}_buf {side}_{stream}_src vss vss vdd_bench vdd_bench {side}_{stream} "
+                 "sky130_fd_sc_hd__buf_2\n"
+                 f"X{side}_pre_{stream} {side}_{stream} {side}_{stream}_up {side}_{stream}_upb "
+                 f"{side}_{stream}_dn {side}_{stream}_dnb vdd_bench vss tx_predriver\n")
+    gates = " ".join(f"{side}_{stream}_{pin}" for stream in ("main", "post") for pin in ("up", "upb", "dn", "dnb"))
+    return (
+        text
+        + f"X{side}_drv {gates} {code_pins(CODE_DEFAULT, 5, 'vdd_bench')} {side}_near vdd_bench vss sc_driver\n"
+        + kit.driver_wire_loads(f"X{side}_drv", f"{side}_near")
+        + f"Xesd_{side}_tx {side}_near vdd_bench vss pad_esd\n"
+        + f"Xesd_{side} {side}_far vdd_bench vss pad_esd\n"
+        + f"X{side}_hold {side}_far wire_hold vdd_bench vss wire_hold\n"
+    )
+
+
+def neighbour_bits(bits):
+    return pulse.neighbour_patterns(len(bits) + 16)
+
+
+def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT, neighbours=None):
     words = len(bits) // WORD
     rtl = ""
     for k in range(WORD):
@@ -179,15 +210,7 @@ def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT):
             f"Xdbuf{k} d{k}_src vss vss vdd_bench vdd_bench d{k}_in sky130_fd_sc_hd__buf_2\n"
             f"Xrtl_d{k} p0 d{k}_in vss vss vdd_bench vdd_bench d{k} sky130_fd_sc_hd__dfxtp_1\n"
         )
-    neighbours = ""
-    for side, seed in (("na", 0x35), ("nb", 0x5A)):
-        pattern = list(measure.prbs7(len(bits) + 8, seed=seed))
-        pwl = bits_to_pwl(pattern, t0 + WORD * UI + 0.3 * UI - 8 * UI, UI, vdd)
-        neighbours += (
-            f"V{side} {side}_src 0 {pwl}\n"
-            f"R{side} {side}_src {side}_mid 200\nC{side} {side}_mid {side}_near 220f\n"
-            f"R{side}b {side}_near mid 100k\nXesd_{side} {side}_far vdd_bench vss pad_esd\n"
-        )
+    neighbours = neighbour_bits(bits) if neighbours is None else neighbours
     codes = code_pins(precharge, 5, "vdd_tx_drv")
     # With its serializer inputs held the post tap stays static, and the near end shows the main tap alone.
     post = "vss vss vss vss" if post_static else "s0 s1 s2 s3"
@@ -200,11 +223,21 @@ def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT):
         "Xpre_main ser_main up upb dn dnb vdd_tx_pre vss tx_predriver\n"
         "Xpre_post ser_post pup pupb pdn pdnb vdd_tx_pre vss tx_predriver\n"
         f"Xdrv up upb dn dnb pup pupb pdn pdnb {codes} tx_pad vdd_tx_drv vss sc_driver\n"
-        "Xesd_tx tx_pad vdd_pad vss pad_esd\n"
-        f"Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder\n"
-        + neighbours
+        + kit.driver_wire_loads("Xdrv", "tx_pad")
+        + "Xesd_tx tx_pad vdd_pad vss pad_esd\n"
+        "Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder\n"
+        + "".join(neighbour(side, neighbours[side], t0 + NEIGHBOUR_START_UI * UI, vdd) for side in ("na", "nb"))
         + "Xesd_rx rx_pad vdd_pad vss pad_esd\n"
         "Xhold_data rx_pad wire_hold vdd_wire_hold vss wire_hold\n"
+    )
+
+
+def data_wire_loads():
+    """The data wire's next stage with its clocks held: the four slicers and the reference divider.
+    The clocks are held low, where each slicer rests between decisions."""
+    return (
+        "Xref ref vdd_ref vss reference_divider\n"
+        + "".join(f"Xsl_{name} rx_pad ref vss {name} {name}b vdd_slicer vss slicer\n" for name in ("de", "do", "ee", "eo"))
     )
 
 
@@ -312,13 +345,13 @@ def lane_deck(corner_dir, bits, codes, t0, vdd):
 
 
 def launch_deck(corner_dir, bits, t0, vdd):
-    # the receiver's input gates stand as capacitors, as nothing here clocks them
     return (
         header(corner_dir)
         + clock_source()
         + transmitter(bits, t0, vdd, post_static=True)
         + clock_wire()
-        + "Cslicer_inputs rx_pad vss 20f\nCclock_input clk_rx_pad vss 15f\n"
+        + data_wire_loads()
+        + "Xcrx clk_rx_pad settle vss rx_clk vdd_rx_clk vss rx_clock_receiver\n"
     )
 
 

@@ -13,7 +13,6 @@ DRIFT_UI_PER_US = 0.01
 SLICER_RANDOM_OFFSET = 0.040      # the specification's 3 sigma bound, applied as a static offset of either sign
 TARGET = 1e-12
 DITHER_WORDS = 10000
-LANE_NEIGHBOUR_SEEDS = {"na": 0x35, "nb": 0x5A}
 
 
 class ModelError(RuntimeError):
@@ -147,7 +146,7 @@ def characterise(blocks, pattern, corner, vdd):
 def lane_wave(pulses, swings, bits, code=DEFAULT_CODE):
     """Pad voltage minus VDD/2 for the lane's own pattern, the neighbours carrying the lane's bench
     patterns with the lane's timing and the response scaled to the pre-charge code."""
-    neighbours = {side: pulse.prbs(7, len(bits) + 8, seed) for side, seed in LANE_NEIGHBOUR_SEEDS.items()}
+    neighbours = pulse.neighbour_patterns(len(bits) + 16)
     wave = pulse.waveform(pulses, list(bits), neighbours)
     if code != DEFAULT_CODE:
         if code not in swings:

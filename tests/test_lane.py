@@ -197,3 +197,59 @@ def test_lane_deck_uses_the_trained_codes(tmp_path, monkeypatch):
     assert data[5:11] == ["vdd_pi", "vss", "vdd_pi", "vss", "vss", "vss"]
     assert edge[5:11] == ["vdd_pi", "vss", "vdd_pi", "vss", "vdd_pi", "vss"]
     assert driver[9:14] == ["vdd_tx_drv", "vss", "vdd_tx_drv", "vdd_tx_drv", "vss"]
+
+
+# NEXT STAGES AND DRIVER WIRE LOADS
+
+def instances(deck, cell):
+    return [line.split() for line in deck.splitlines() if line.startswith("X") and line.split()[-1] == cell]
+
+
+def test_launch_run_loads_each_wire_with_its_next_stage(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = lane.launch_deck(tmp_path, [1, 0] * 40, 1.4e-9, 1.8)
+    slicers = instances(deck, "slicer")
+    assert len(slicers) == 4
+    for line in slicers:
+        assert line[1:4] == ["rx_pad", "ref", "vss"]
+    assert [line[1] for line in instances(deck, "reference_divider")] == ["ref"]
+    assert [line[1:3] for line in instances(deck, "rx_clock_receiver")] == [["clk_rx_pad", "settle"]]
+    assert not [line for line in deck.splitlines() if line.startswith("C") and ("rx_pad" in line.split()[1:3])]
+
+
+def sc_driver_pads(deck):
+    # the pad pin sits three from the end, before vdd and vss
+    return sorted((line[0], line[-4]) for line in instances(deck, "sc_driver"))
+
+
+def test_every_driver_in_every_deck_gets_its_wire_loads(tmp_path, monkeypatch):
+    import characterise
+    import kit
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    calls = []
+
+    def loads(instance, pad):
+        calls.append((instance, pad))
+        return f"* loads of {instance}\n"
+
+    monkeypatch.setattr(kit, "driver_wire_loads", loads)
+    bits, neighbours = characterise.launch_patterns(0, 32)
+    writers = [
+        lambda: lane.lane_deck(tmp_path, bits, (5, 21, 11), 1.4e-9, 1.8),
+        lambda: lane.launch_deck(tmp_path, bits, 1.4e-9, 1.8),
+        lambda: characterise.launch_deck(tmp_path, bits, neighbours, 1.4e-9, 1.8),
+        lambda: characterise.clock_path_deck(tmp_path, [0, 1, 2], 1.8),
+        lambda: characterise.driver_deck(tmp_path, [7, 11], 1e-9, 1.8),
+    ]
+    for writer in writers:
+        calls.clear()
+        deck = writer()
+        drivers = sc_driver_pads(deck)
+        assert drivers and sorted(calls) == drivers
+        for instance, _ in drivers:
+            assert f"* loads of {instance}" in deck.splitlines()
+    drivers = sc_driver_pads(writers[0]())
+    assert ("Xna_drv", "na_near") in drivers and ("Xnb_drv", "nb_near") in drivers

@@ -164,7 +164,6 @@ def test_symbols_refuse_garbled_bits():
 # DECKS
 
 import lane  # noqa: E402
-from model import characterise  # noqa: E402
 
 
 def pwl_points(text):
@@ -178,14 +177,33 @@ def level_at(points, instant):
 
 def test_launch_neighbours_carry_the_given_patterns():
     bits, neighbours = bench.launch_patterns(0, 32)
-    text = bench.transmitter(bits, neighbours, 1.4e-9, 1.8)
+    text = lane.transmitter(bits, 1.4e-9, 1.8, neighbours=neighbours)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
     for side, pattern in neighbours.items():
-        points = pwl_points(lines[f"V{side}"])
-        start = 1.4e-9 + bench.NEIGHBOUR_START_UI * UI
+        points = pwl_points(lines[f"V{side}_main"])
+        post = pwl_points(lines[f"V{side}_post"])
+        start = 1.4e-9 + lane.NEIGHBOUR_START_UI * UI
         for n in range(10, 40):
             assert level_at(points, start + (n + 0.5) * UI) == pytest.approx(1.8 * pattern[n])
-    assert lines["Vna"] != lines["Vnb"]
+            assert level_at(post, start + (n + 1.5) * UI) == pytest.approx(1.8 * pattern[n])
+    assert lines["Vna_main"] != lines["Vnb_main"]
+
+
+def test_each_neighbour_has_its_own_driver_pads_and_hold_on_the_bench_supply():
+    bits, neighbours = bench.launch_patterns(0, 32)
+    text = lane.transmitter(bits, 1.4e-9, 1.8, neighbours=neighbours)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    for side in ("na", "nb"):
+        driver = lines[f"X{side}_drv"]
+        assert driver[-1] == "sc_driver" and driver[-4:-1] == [f"{side}_near", "vdd_bench", "vss"]
+        # pre-charge code 11 tied to the bench supply
+        assert driver[9:14] == ["vdd_bench", "vdd_bench", "vss", "vdd_bench", "vss"]
+        assert lines[f"X{side}_pre_main"][-3:] == ["vdd_bench", "vss", "tx_predriver"]
+        assert lines[f"X{side}_pre_post"][-3:] == ["vdd_bench", "vss", "tx_predriver"]
+        assert lines[f"Xesd_{side}_tx"] == [f"Xesd_{side}_tx", f"{side}_near", "vdd_bench", "vss", "pad_esd"]
+        assert lines[f"Xesd_{side}"] == [f"Xesd_{side}", f"{side}_far", "vdd_bench", "vss", "pad_esd"]
+        assert lines[f"X{side}_hold"][1:3] == [f"{side}_far", "wire_hold"]
+    assert not {"Rna", "Cna", "Rnab", "Rnb", "Cnb", "Rnbb"} & set(lines)
 
 
 def test_driver_sweep_holds_each_code_in_its_window(monkeypatch, tmp_path):
@@ -253,9 +271,8 @@ def test_neighbour_timing_matches_the_lane():
     bits = [1, 0] * 40
     text = lane.transmitter(bits, 1.4e-9, 1.8)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
-    for side, seed in characterise.LANE_NEIGHBOUR_SEEDS.items():
-        pattern = measure.prbs7(len(bits) + 8, seed=seed)
-        points = pwl_points(lines[f"V{side}"])
+    for side, pattern in pulse.neighbour_patterns(len(bits)).items():
+        points = pwl_points(lines[f"V{side}_main"])
         for n in range(8, 60):
-            instant = 1.4e-9 + (bench.NEIGHBOUR_START_UI + n + 0.5) * UI
+            instant = 1.4e-9 + (lane.NEIGHBOUR_START_UI + n + 0.5) * UI
             assert level_at(points, instant) == pytest.approx(1.8 * pattern[n])
