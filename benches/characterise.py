@@ -297,6 +297,16 @@ def launch_check(model, records, raws):
     return measured["height"], fitted, centre, (record.t0 / UI + middle) % 1.0
 
 
+def neighbour_swings(record, raw, vdd):
+    """Settled swing of each neighbour at its near end over the launch run's PRBS block, in mV."""
+    time, waves = raw
+    start = record.t0 + PREAMBLE * UI
+    stop = record.t0 + len(record.data) * UI
+    return {f"neighbour_{side}_swing_mv": round(measure.settled_swing(time, waves[f"v({side}_near)"], start, stop,
+                                                                       vdd / 2, 0.1 * UI) * 1e3, 1)
+            for side in ("na", "nb")}
+
+
 # MODEL AT THE CORNER
 
 def lane_pattern():
@@ -340,6 +350,7 @@ def run(corner_dir, vdd, corner):
         leading["launch_fit_error_pct"] = round(100 * (fitted - launch) / launch, 2)
         leading["launch_centre_error_ui"] = round(float(measure.wrap(model["centre_phase"] - launch_centre)), 4)
         leading["launch_fit_centre_error_ui"] = round(float(measure.wrap(fitted_centre - launch_centre)), 4)
+    leading.update(neighbour_swings(model["records"][0], model["raws"][0], model["vdd"]))
     leading["precharge_code"] = model["best_code"]
     for target in eye.TARGETS:
         width, _ = eye.opening(best["ratio"], target, model_eye.STEPS)

@@ -11,6 +11,13 @@ from model import pulse  # noqa: E402
 import characterise as bench  # noqa: E402
 import lane  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+@pytest.fixture(autouse=True)
+def schematic_netlist(monkeypatch):
+    # the driver's wire loads are written for the schematic sc_driver
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "circuits" / "sc_driver.spice"))
+
 UI = bench.UI
 VDD = 1.8
 HOLD = bench.CODE_PERIODS * bench.PI_PERIOD
@@ -103,7 +110,6 @@ def test_settle_drift_needs_rises_before_the_sweep():
 def run_on(monkeypatch, tmp_path, drift):
     codes = bench.sweep_codes(4)[1]
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     decks = []
 
     def fake_run(folder, name, body, stop, vectors, initial=""):

@@ -7,6 +7,13 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+@pytest.fixture(autouse=True)
+def schematic_netlist(monkeypatch):
+    # the driver's wire loads are written for the schematic sc_driver
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "circuits" / "sc_driver.spice"))
+
 
 def pwl_points(text):
     values = [float(field) for field in text[len("PWL("):-1].split()]
@@ -187,7 +194,6 @@ def test_drift_free_code_of_a_garbled_input_fails():
 
 def test_lane_deck_uses_the_trained_codes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     bits = lane.lane_runs(1)[0][0]
     deck = lane.lane_deck(tmp_path, bits, (5, 21, 13), 1.4e-9, 1.8)
     data = [line for line in deck.splitlines() if line.startswith("Xpi_data")][0].split()
@@ -207,7 +213,6 @@ def instances(deck, cell):
 
 def test_launch_run_loads_each_wire_with_its_next_stage(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     deck = lane.launch_deck(tmp_path, [1, 0] * 40, 1.4e-9, 1.8)
     slicers = instances(deck, "slicer")
     assert len(slicers) == 4
@@ -228,7 +233,6 @@ def test_every_driver_in_every_deck_gets_its_wire_loads(tmp_path, monkeypatch):
     import kit
 
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     calls = []
 
     def loads(instance, pad):

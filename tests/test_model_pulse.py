@@ -11,6 +11,13 @@ from model import pulse  # noqa: E402
 import characterise as bench  # noqa: E402
 import measure  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+@pytest.fixture(autouse=True)
+def schematic_netlist(monkeypatch):
+    # the driver's wire loads are written for the schematic sc_driver
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "circuits" / "sc_driver.spice"))
+
 P = pulse.PHASES
 UI = pulse.UI
 VDD = 1.8
@@ -208,7 +215,6 @@ def test_each_neighbour_has_its_own_driver_pads_and_hold_on_the_bench_supply():
 
 def test_driver_sweep_holds_each_code_in_its_window(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     codes = [7, 9, 11, 13, 15]
     text = bench.driver_deck(tmp_path, codes, 1e-9, 1.8)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
@@ -276,3 +282,17 @@ def test_neighbour_timing_matches_the_lane():
         for n in range(8, 60):
             instant = 1.4e-9 + (lane.NEIGHBOUR_START_UI + n + 0.5) * UI
             assert level_at(points, instant) == pytest.approx(1.8 * pattern[n])
+
+
+def test_neighbour_swings_read_each_near_end():
+    t0 = 1.4e-9
+    bits, neighbours = bench.launch_patterns(0, 32)
+    record = pulse.Record({}, t0, np.array(bits), neighbours, bench.PREAMBLE + 8)
+    time = np.arange(0, t0 + (len(bits) + 2) * UI, 5e-12)
+    toggle = np.floor((time - t0) / UI) % 2
+    waves = {"v(na_near)": 0.9 + 0.2 * (2 * toggle - 1), "v(nb_near)": 0.9 - 0.15 * (2 * toggle - 1)}
+    assert bench.neighbour_swings(record, (time, waves), 1.8) == {"neighbour_na_swing_mv": 400.0,
+                                                                  "neighbour_nb_swing_mv": 300.0}
+    waves["v(nb_near)"] = np.full_like(time, 0.9 + 0.3)
+    with pytest.raises(ValueError):
+        bench.neighbour_swings(record, (time, waves), 1.8)
