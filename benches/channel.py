@@ -14,7 +14,7 @@ LADDER = Path(__file__).resolve().parent / "channel_ladder.spice"
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kit import child_cpu_seconds  # noqa: E402
-from model import channel  # noqa: E402
+import channel_fit  # noqa: E402
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -102,8 +102,8 @@ def main():
 
     # vector fit against the ladder, both pulses from ngspice
     try:
-        figures, fit_file = channel.characterise(run_dir / "fit", header, netlist)
-    except (channel.ChannelError, ValueError, np.linalg.LinAlgError) as error:
+        figures, fit_file = channel_fit.characterise(run_dir / "fit", header, netlist)
+    except (channel_fit.ChannelError, ValueError, np.linalg.LinAlgError) as error:
         fail(f"fit: {error}")
     for name, value in figures.items():
         if not math.isfinite(value):

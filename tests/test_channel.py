@@ -70,6 +70,9 @@ import pytest  # noqa: E402
 
 from model import channel  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import channel_fit  # noqa: E402
+
 
 def rc_response(times, time_constant):
     # the trapezoid through a first-order low pass, by fine integration
@@ -130,7 +133,7 @@ def test_fit_subcircuit_reproduces_its_model(tmp_path):
     residues = np.array([[1e8, 2e8 + 1e8j], [3e8, -1e8 + 4e8j], [3e8, -1e8 + 4e8j], [2e8, 1e8 - 1e8j]])
     constants = np.array([0.3, 0.1, 0.1, 0.2])
     delay = 100e-12
-    (tmp_path / "fit.spice").write_text(channel.fit_subcircuit(poles, residues, constants, delay))
+    (tmp_path / "fit.spice").write_text(channel_fit.fit_subcircuit(poles, residues, constants, delay))
     deck = (
         "fit readback\n.include fit.spice\n"
         "Vs s 0 dc 0 ac 1\nRs s p1 50\nRl p2 0 50\nXfit p1 p2 channel_fit\n"
@@ -138,8 +141,8 @@ def test_fit_subcircuit_reproduces_its_model(tmp_path):
         "let v1r = real(v(p1))\nlet v1i = imag(v(p1))\nlet v2r = real(v(p2))\nlet v2i = imag(v(p2))\n"
         "wrdata out.txt v1r v1i v2r v2i\n.endc\n.end\n"
     )
-    channel.run_ngspice(tmp_path, "readback", deck)
-    frequency, columns = channel.read_table(tmp_path / "out.txt", ["v1r", "v1i", "v2r", "v2i"])
+    channel_fit.run_ngspice(tmp_path, "readback", deck)
+    frequency, columns = channel_fit.read_table(tmp_path / "out.txt", ["v1r", "v1i", "v2r", "v2i"])
     s = 1j * 2 * np.pi * frequency
 
     def model(term):
@@ -159,6 +162,6 @@ def test_fit_subcircuit_reproduces_its_model(tmp_path):
 def test_read_table_refuses_garbled_files(tmp_path):
     (tmp_path / "bad.txt").write_text("frequency v1r\n1e9 abc\n")
     with pytest.raises(channel.ChannelError):
-        channel.read_table(tmp_path / "bad.txt", ["v1r"])
+        channel_fit.read_table(tmp_path / "bad.txt", ["v1r"])
     with pytest.raises(channel.ChannelError):
-        channel.read_table(tmp_path / "absent.txt", ["v1r"])
+        channel_fit.read_table(tmp_path / "absent.txt", ["v1r"])
