@@ -84,11 +84,12 @@ def near_end_delay(records, raws, wave, source):
 
 # CLOCK PATH
 
-# When settle opens at 40 ns the clock receiver's coupling node is 1 to 7 mV off where it ends,
-# and the PI phases move by up to 8 ps while that decays (slow and fast). In the clock-path deck
-# of this sweep they were within 2 ps of their final place 24 ns later, so codes are read after
-# a wait of 56 ns, which the check below holds. The lane's sequencer trains long after start-up.
-SETTLE_WAIT = 56e-9
+# When settle opens at 40 ns the clock receiver's coupling node is still off where it ends, and
+# the PI phases move while that decays. With the driver whose lines pre-charge in their own idle
+# phase they still moved 8.7 ps over 56 to 96 ns at slow, against 2.7 ps before, decaying with
+# about 25 ns, so codes are read after a wait of 96 ns, which the check below holds. The lane's
+# sequencer trains long after start-up.
+SETTLE_WAIT = 96e-9
 SWEEP_START = lane.SETTLE_OPEN + SETTLE_WAIT
 SETTLED_DRIFT_PS = 5.0            # largest phase move over the last 40 ns of the wait
 CODE_PERIODS = 4                  # PI periods a code is held; the last one is read
