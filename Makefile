@@ -9,11 +9,11 @@ BENCH ?= lane
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
-lane:
+lane: layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
 
 # one bench at one corner, for example: make bench BENCH=demux CORNER=slow
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -23,7 +23,7 @@ test:
 layout:
 	$(PYTHON) layout/sc_driver.py
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
 # after a finished `make signoff`
@@ -31,13 +31,15 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # Outside CI: the shorter benches at the crossed corners of benches/crossed/crossed.toml, and the
-# held wire levels at fast process and 125 C. Every step runs, and the target fails if any step did.
+# held wire levels at fast process and 125 C. sc_driver_check carries the driver's estimated
+# wire loads, so it runs on the schematic. Every step runs, and the target fails if any step did.
 CROSSED := benches/crossed/crossed.toml
 CROSSINGS := slow_cold,fast_hot,ss_rc_low,ff_rc_high
 
-crossed:
+crossed: layout
 	status=0; \
-	$(SIGNOFF) sim $(CROSSED) channel slicer demux tx_path sc_driver_check rx_clock_path --corner $(CROSSINGS) -j 2 --out build/crossed/single || status=1; \
+	$(SIGNOFF) sim $(CROSSED) channel slicer demux tx_path rx_clock_path --corner $(CROSSINGS) -j 2 --out build/crossed/single || status=1; \
+	$(SIGNOFF) sim $(CROSSED) sc_driver_check --schematic --corner $(CROSSINGS) -j 2 --out build/crossed/driver || status=1; \
 	$(SIGNOFF) sim $(CROSSED) clock_receiver energy_blocks --corner $(CROSSINGS) -j 1 --out build/crossed/paired || status=1; \
 	$(SIGNOFF) sim $(CROSSED) wire_hold_leakage --corner fast_hot,fast_hot_high,fast_hot_rc_high -j 2 --out build/crossed/wire_hold || status=1; \
 	exit $$status
