@@ -45,6 +45,67 @@ Transmitter
   rise late, and the down transfer did not finish at slow (+384 mV on the
   clock wire). A wider NOR pull-up and down pass switch fixed it.
 
+- **Up line pre-charged in the other half's window.** ``line_pc_up`` was
+  gated by ``dnb``, whose low window at ss, 1.71 V and -40 C is 267 ps a
+  period against 430 ps for the up transfer. The up line reached 1.05 V of
+  1.71 V and the clock wire's far end sat 582 mV under VDD/2, its low level
+  (0.11 V) under the level that ``wire_hold`` holds. The same testbench showed
+  the sign-off slow corner 80 mV under as well. Each half now runs its pass
+  switch, plate drive and plate pre-charge from a local inverter on the
+  predriver's inverted output (``up``, ``dnb``), two stages behind its own
+  gate, and its line pre-charge from a NAND (up) or NOR (down) of the gate and
+  that copy. Each line then pre-charges for its own idle phase less the lag
+  (479 and 534 ps a period at ``slow_cold``), with 31 to 162 ps between any
+  two switches that must not overlap (``sc_driver_check``, schematic,
+  commit 7ca4bc6).
+- **Equal windows alone left the up transfer short at ss and -40 C.** With
+  the first sizes the clock wire still sat 278 mV low at ``slow_cold``, and the
+  up line ended each transfer 0.7 V over the pad. Doubling the up plate drive
+  gave -36 mV there but +68 mV at slow, because the PMOS transfer loses much
+  more from 125 C to -40 C than the NMOS one. By charge balance the far-end
+  mean moves about 23 mV for 10 fC of imbalance against some 500 fC moved by
+  each half a period, so a few per cent between the halves shows. Wider pass
+  switches and plate drives shrank that spread, and the down line's
+  pre-charge width then centred every corner. The clock wire's mean now lies
+  between -18.6 and +16.1 mV over the three corners and four crossings, and
+  the data wire's PRBS7 mean between +1.8 and +26.8 mV. The cost is about
+  1 mW on the clock copy at typical and 26 to 102 ps more from the predriver
+  input to the pad.
+
+Driver layout
+-------------
+
+The driver is drawn by ``layout/sc_driver.py``: an NMOS row on the ``vss``
+tap rail, a PMOS row in an n-well above it, a met2 track channel between
+them and the four MIMs above the PMOS row. The pass switches meet in the
+middle under a 1.6 um met3 pad strap.
+
+- **Contact enclosures.** The first DRC run found li and met1 enclosures of
+  0.02 to 0.06 um at the ends of contact columns. The strips now reach
+  0.08 um past the last licon and 0.06 um past the last mcon.
+- **Implant spacing.** Implants of neighbouring devices were 0.35 um apart
+  against 0.38 um. One implant now covers each row.
+- **Short met3 stubs** were under the minimum area. The met3 of every via2
+  and via3 is 0.6 um tall, and a second stub of a net reuses the first one's
+  column or keeps the full spacing.
+- **Wide drain plate too close to a gate stack.** The pass switch's drain
+  plate was 0.235 um from the gate stack's met2, where metal over 3 um wide
+  needs 0.28 um. The plate stops 0.05 um short of the diffusion edge.
+- **Post switches off the pad.** The first LVS found no via between the pad
+  strap and the pad track. The track now lands on the strap with a via2 row.
+- **Layout lifts the clock wire's mean.** The extracted driver puts the clock
+  wire's far end 13.6 to 16.5 mV higher than the schematic with its
+  estimated loads (``clock``, ``signoff/sc_driver.toml``, 13.6, 7.0 and
+  35.5 mV at typical, slow and fast). Runs on edited copies of the extracted
+  netlist at fast traced about half of it to the coupling between line and
+  pad across the pass switches' interleaved source and drain strips, which
+  grows with the finger count. The estimated loads (4 fF on each line, 8 fF
+  on the pad) are a quarter to a fifth of the extracted totals, because every
+  terminal reaches its track through a met3 stub across the channel. The row
+  keeps 4.5 mV of margin at fast, and the data wire's PRBS7 mean at fast is
+  +29.2 mV on the extracted driver (a copy of ``sc_driver_check`` with its
+  estimated loads set to zero, at commit 9bb0169).
+
 Pads and channel
 ----------------
 
@@ -89,7 +150,7 @@ Receiver
   500 ps phase spacing changes about 1.6 times from fast to slow, so steps
   reach 74 ps at slow next to each single-phase code and 84 ps at fast. Both
   are over the specification's 62.5 ps. Unit currents that track the corner
-  are the next step, and the ``pi`` bench is not built yet.
+  were the next step (see Phase interpolator below).
 - **PI output disturbed after a code step.** In the lane's code sweep at
   typical, a single-step code change moved one or two clock edges by up to
   150 ps for up to three PI periods (for example 6 to 7: periods of 1974,
@@ -311,6 +372,28 @@ Model
   which would leave 0.163 UI or more, but relock after idle at slow then
   takes 512 words, and 113 to 163 words with a relock boost of 4 or 5 or
   128 boosted votes, against 100.
+- **Neighbours under-driven.** Each neighbour of the data wire was a PWL
+  source through 200 ohm and 220 fF with no pre-charge and no pad at its near
+  end, and swung 266 to 294 mV against the victim's 390 mV, while the launch
+  run loaded the receive pads with ideal 20 fF and 15 fF. Each neighbour is
+  now its own pair of ``tx_predriver`` and an ``sc_driver`` with pads at both
+  ends, fed with PRBS9 and PRBS11 through kit buffers, in the lane and in the
+  launch run alike, and the launch run loads the wires with the four slicers,
+  the reference divider and the clock receiver. The neighbours now swing 410
+  to 460 mV. The crosstalk at the victim's sampling phase went from 31.1 to
+  33.5 mV at typical, 58.1 to 48.4 mV at slow and 25.5 to 28.7 mV at fast
+  (``model``, model bench at 86436e7 before and f1809f9 after, schematic
+  driver). Averaged over one UI about the victim's peak it hardly moved, so
+  the coupled charge was about right and the pulses are now shaped and timed
+  as a real driver makes them. The after figures include the new driver, and
+  no run separates the two.
+- **Clock path settles more slowly with the new driver.** At slow the model's
+  clock-path run stopped on its own check, the PI phase still moving 8.7 ps
+  over the 40 ns before the sweep (56 to 96 ns) against the 5 ps bound, where
+  the old driver gave 2.7 ps. The phase decays with about 25 ns. The sweep
+  now reads the codes 96 ns after ``settle`` opens, and the 5 ps check is
+  unchanged. The lane samples from about 50 ns on, so its sampling phase at
+  slow can still drift by a few ps over its checked bits.
 - **Passivity enforcement.** scikit-rf's passivity enforcement spoilt the
   in-band fit of the channel, so the fit is left without it. It is passive
   in band, and its pulse is within 0.04% of the ladder's.
