@@ -125,9 +125,10 @@ First review
      - ``lane`` prints the main tap's near-end swing, from its launch run with
        the post tap static, and the pad inner eye at every corner. They are
        434, 486 and 403 mV of swing and 290, 275 and 278 mV of eye at
-       typical, slow and fast. The swing against the 0.40 Vpp target stands under
-       ``near_end_swing``. The pad-eye rows are judged on the schematic
-       driver until the drawn driver is extracted (``driver_layout``).
+       typical, slow and fast (sign-off run at ef42fbb, first driver). The
+       swing against the 0.40 Vpp target stands under ``near_end_swing``.
+       The pad-eye rows are judged on the extracted driver since it was
+       drawn (README, results table).
    * - 10
      - Threshold error was undercounted in the horizontal budget.
      - Moderate
@@ -306,11 +307,12 @@ Fourth review
      - Each line pre-charges in its own half's idle phase, with a
        non-overlap. A wider switch is a knife edge (24 um gives -55 mV there
        but +40.4 mV on the data wire at fast), so it was not taken.
-     - Being built, and not in the repository yet. The driver as it stands
-       gives -582 mV in ``sc_driver_check`` at ``slow_cold`` (``make
-       crossed``, commit 39be28e). No row reads that testbench, so the fix is
-       to be checked with its clock and data cases at the three corners and
-       at every crossing. Waits under ``crossed_clock_wire``.
+     - ``sc_driver_check``, clock and data cases, on the schematic at the
+       three corners and the four crossings (commit 7ca4bc6): the clock
+       wire's far-end mean lies between -18.6 and +16.1 mV, its low level at
+       0.377 VDD or more, and the data wire's PRBS7 mean between +1.8 and
+       +26.8 mV. On the extracted driver the row ``clock_wire_mean`` of
+       ``signoff/sc_driver.toml`` holds it at every sign-off corner.
    * - 2
      - At slow process, 1.71 V and -40 C the PI's output comparators stop.
        Four stacked devices with self-biased tails need 1.77 V of thresholds
@@ -347,9 +349,8 @@ Fourth review
      - Not built. Row ``pi_step_disturbance`` (at most 62.5 ps) is missed at
        every corner with 69.8, 317.5 and 333.6 ps at typical, slow and fast.
        The lane ties the code pins of both PIs, and the model reads its PI
-       table at settled codes. Waits under the ``pi_step_disturbance`` row.
-       The lane run with stepping codes and the model's displacement are not
-       in ``signoff/pending`` yet.
+       table at settled codes. Waits under the ``pi_step_disturbance`` row,
+       and the lane run with stepping codes under ``lane_code_steps``.
    * - 5
      - Synthesised for sky130hd (42,351 cells, 9,820 flops) and timed at
        ss_100C_1v60 with the 5% derate, the logic misses timing at slow by 5
@@ -372,11 +373,12 @@ Fourth review
      - Moderate
      - Each neighbour gets its own predriver and driver with pads at both
        ends, and the launch runs get real next stages.
-     - Being built, and not in the repository yet. The lane and the model's
-       launch run still drive the neighbours as above, and the launch runs
-       load the receive pads with 20 fF and 15 fF capacitors. The fix is to
-       be checked by crosstalk, pad eye and model eye before and after, at
-       every corner. Waits under ``real_aggressors``.
+     - ``model`` prints the crosstalk at the victim's sampling phase and each
+       neighbour's near-end swing. The neighbours now swing 410 to 460 mV,
+       and the crosstalk went from 31.1, 58.1 and 25.5 mV to 33.5, 48.4 and
+       28.7 mV at typical, slow and fast (model bench at 86436e7 and
+       f1809f9, schematic driver). The lane's pad eye with the real
+       neighbours is in the README's results table.
    * - 7
      - The logic bench trains on ``tests/cases/model_*.json``, which hold
        figures from the plan's budgets, none simulated.
@@ -385,8 +387,8 @@ Fourth review
      - Not built. The three files are still the placeholders, and no
        generator is committed. The lane's own training takes the
        ``model.json`` that the model writes at its corner, so only the logic
-       bench's rows rest on the placeholders. Not in ``signoff/pending``
-       yet.
+       bench's rows rest on the placeholders. Waits under
+       ``logic_bench_corners``.
    * - 8
      - The model takes the loop's dither as a peak on a 1e-12 bathtub. The
        dither is real hunting (0.062 to 0.070 UI peak over seeds, no growth
@@ -408,11 +410,14 @@ Fourth review
      - Moderate
      - An include of the wire loads taken by schematic runs only, and folded
        switches in the schematic.
-     - Being built, and not in the repository yet. The schematic still holds
-       five ideal capacitors and unfolded switches of up to 30 um. The
-       driver's layout, DRC, LVS, extraction and row come with it. Waits
-       under ``driver_layout``, and its planted layout fault under
-       ``fault_layout``.
+     - ``signoff/sc_driver.toml``: zero DRC errors in the kit's KLayout deck
+       and in Magic, an LVS match of the folded schematic without its wire
+       loads, and the row ``clock_wire_mean`` on the extracted driver at
+       every corner. Its fault ``sc_driver_pad_via.patch`` leaves out the
+       via row between the pad strap and the down pass switch and is caught
+       by LVS. The loads sit in ``circuits/sc_driver_wires.spice``, which
+       ``kit.driver_wire_loads`` adds to schematic runs only (its unit
+       tests).
    * - 10
      - Each PI takes 0.92 mW at typical, 712 uW of it in its phase drivers,
        against an estimated 0.2 to 0.3 mW for a tri-state inverter mixer.
@@ -480,7 +485,7 @@ Fifth review
        asserted from reset.
      - Not built, as the PI has no code bank yet. The ``pi`` and lane runs
        with the bank preset to all zeros, all ones and opposite phases come
-       with it. Not in ``signoff/pending`` yet.
+       with it. Waits under ``pi_code_bank_start``.
    * - 4
      - The plan's energy budget added up to 9.3 mW, not 8.0, and left out the
        code banks at 500 MHz (about 23 uW a kit flop).
