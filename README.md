@@ -68,6 +68,8 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 | `reference_divider` | `ref` | 1 |
 | `rx_demux` | `d_even d_odd clk clkb lane_clk q0..q3 divide` | 2 |
 
+`sc_driver` is the one drawn block. `layout/sc_driver.py` draws it with klayout.db into `build/layout/sc_driver.gds` (`make layout`, about 86 x 43 um), and every bench of `signoff/articl.toml` simulates its extracted netlist, capacitance only. Its estimated wire loads sit in `circuits/sc_driver_wires.spice`, which benches add to schematic runs of the driver only. Each half of the driver runs its pass switch and plate switches from a local copy of its gate two stages late, and pre-charges its line through a NAND (up) or NOR (down) of the gate and that copy, so each line pre-charges for its own half's idle phase with a non-overlap against its own pass switch.
+
 `rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
 `rx_clock_receiver` is AC coupled: a MIM capacitor couples the pad into an inverter biased at its trip point from a replica, so the clock wire's mean drops out. `settle` shorts the feedback resistor with 23 kohm from reset, and `hold` opens the feedback in idle. Its output is inverted. `wire_hold` holds a wire at 0.30 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle. Both holds sit at the RX end.
@@ -89,32 +91,34 @@ The cocotb bench in `tb/` closes the loops around the word-accurate view of the 
 
 ## Use
 
-The project needs ngspice, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, scikit-rf, cocotb, pytest, Matplotlib), the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Yosys, Magic and Netgen, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, scikit-rf, cocotb, pytest, Matplotlib, KLayout's Python module), the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 ```
 make setup lane     # install the Python packages, then run the transistor lane at typical
 make test           # unit tests of the measurement code and the benches
 ```
 
-`make signoff` runs every check at every corner, as CI does. `make bench BENCH=model CORNER=slow` runs one bench at one corner. `make crossed` runs the shorter block benches outside CI at four crossings of process, supply, temperature and passives (`benches/crossed/crossed.toml`), and `doc/crossed_corners.rst` records what they gave.
+`make signoff` runs every check of the slice at every corner, and CI also runs `signoff run signoff/sc_driver.toml` for the drawn driver's DRC, LVS, row and layout fault. The lane, bench and sign-off targets draw the driver first (`make layout`). `make bench BENCH=model CORNER=slow` runs one bench at one corner. `make crossed` runs the shorter block benches outside CI at four crossings of process, supply, temperature and passives (`benches/crossed/crossed.toml`), and `doc/crossed_corners.rst` records what they gave.
 
-Three planted faults check that sign-off catches a slip. Each is a patch in `tests/faults/` that the run applies to a copy.
+Four planted faults check that sign-off catches a slip. Each is a patch in `tests/faults/` that the run applies to a copy.
 
 | Patch | Slip | Row that must fail |
 |---|---|---|
 | `logic_swapped_vote.patch` | early and late votes of the phase detector swapped | `logic_bench` |
 | `clock_replica_ratio.patch` | clock receiver's replica PMOS drawn at the NMOS width | `clock_receiver_duty` |
-| `post_cap_main_size.patch` | driver's post-tap capacitors drawn at the main-tap size | `model_first_word` |
+| `post_cap_main_size.patch` | driver's post-tap capacitors drawn at the main-tap size, in the schematic and the layout alike | `model_first_word` |
+| `sc_driver_pad_via.patch` | via row between the pad strap and the down pass switch left out of the layout (`signoff/sc_driver.toml`) | `lvs` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block |
+| `circuits/` | one SPICE subcircuit a block, and the driver's estimated wire loads |
+| `layout/` | the klayout.db script that draws `sc_driver` |
 | `benches/` | ngspice testbenches, the channel ladder and the lane script (`lane` and `model` stages) |
 | `model/` | the NumPy model: channel fit, pulse responses, statistical eye, loop, word-accurate lane, energy |
 | `rtl/` | the SystemVerilog logic |
 | `tb/` | the cocotb bench around the model, the training run and the Icarus reset test |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`articl.toml` for the slice, `sc_driver.toml` for the drawn driver), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, plots made by `doc/plots.py` |
 | `tests/` | unit tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
