@@ -7,12 +7,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-@pytest.fixture(autouse=True)
-def schematic_netlist(monkeypatch):
-    # the driver's wire loads are written for the schematic sc_driver
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "circuits" / "sc_driver.spice"))
+pytestmark = pytest.mark.usefixtures("schematic_driver_netlist")
 
 
 def pwl_points(text):

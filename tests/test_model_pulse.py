@@ -11,12 +11,8 @@ from model import pulse  # noqa: E402
 import characterise as bench  # noqa: E402
 import measure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-@pytest.fixture(autouse=True)
-def schematic_netlist(monkeypatch):
-    # the driver's wire loads are written for the schematic sc_driver
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "circuits" / "sc_driver.spice"))
+pytestmark = pytest.mark.usefixtures("schematic_driver_netlist")
 
 P = pulse.PHASES
 UI = pulse.UI
