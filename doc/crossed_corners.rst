@@ -451,7 +451,8 @@ and data delays still match.
 
 On the extracted driver (layout commit 219c95c, capacitance only) the
 driver's own clock bench (``clock`` of ``signoff/sc_driver.toml``, run at the
-crossings by ``signoff sim``) puts the clock wire's far-end mean at +13.3,
+crossings through an uncommitted copy of that configuration with the four
+corners added) puts the clock wire's far-end mean at +13.3,
 +30.0, +7.8 and +27.6 mV at ``slow_cold``, ``fast_hot``, ``ss_rc_low`` and
 ``ff_rc_high``. The layout lifts the mean by 13 to 17 mV against the
 schematic with its estimated loads, as at the sign-off corners (design notes,
