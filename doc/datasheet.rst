@@ -8,13 +8,17 @@ forwarded on a matched wire through a copy of the driver. The SystemVerilog
 logic trains the 16 lanes on a NumPy model of the bus, and the transistor
 lane runs with the PI and pre-charge codes that the logic found for lane 7.
 
-Figures marked schematic come from ngspice with the kit's continuous models,
-junction areas and estimated wire loads. Figures marked model come from the
-NumPy model, whose blocks are characterised by short schematic runs at the
-same corner. No block is drawn yet, so no figure comes from an extracted
-layout. Unless a row says otherwise, every figure is from the sign-off run of
-CI on a clean clone on 2026-12-20 at commit ef42fbb
-(``signoff run signoff/articl.toml``).
+The driver, ``sc_driver``, is drawn, and every bench of
+``signoff/articl.toml`` simulates its extracted netlist (capacitance only)
+with every other block as a schematic. Figures marked extracted come from
+such runs. Figures marked schematic come from ngspice with the kit's
+continuous models, junction areas and estimated wire loads, the driver's
+taken from ``circuits/sc_driver_wires.spice``. Figures marked model come
+from the NumPy model, whose blocks are characterised by short runs of the
+same netlists at the same corner. Unless a row says otherwise, every figure
+is from the sign-off run of CI on a clean clone on 2026-12-20 at commit
+892b0ab (``signoff run signoff/articl.toml`` and
+``signoff run signoff/sc_driver.toml``).
 
 Operating conditions
 --------------------
@@ -44,9 +48,11 @@ Lane on transistors
 
 The lane's PRBS7 block is split over two transistor runs on two cores. Each
 run opens with 48 bits of 1010, and the later one repeats 8 bits of history
-unchecked. Together they compare 127 bits of PRBS7 (x^7 + x^6 + 1) with both
-neighbours driven by other PRBS7 streams, and the first run closes with 40
-bits of 1010. The two runs simulate 372 bits in all. Eye and mean are taken
+unchecked. Together they compare 127 bits of PRBS7 (x^7 + x^6 + 1), and the
+first run closes with 40 bits of 1010. The two runs simulate 292 bits in
+all. Each neighbour of the data wire is its own pair of ``tx_predriver`` and
+an ``sc_driver`` with pads at both ends, fed with PRBS9 and PRBS11 through
+kit buffers. Eye and mean are taken
 over the checked bits only. A run this short shows no low error rate, and
 ngspice's devices add no noise in a transient.
 
@@ -57,7 +63,7 @@ reached its level.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``lane``, schematic)
+   * - Figure (``lane``, extracted driver)
      - Typical
      - Slow
      - Fast
@@ -68,63 +74,120 @@ reached its level.
      - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - 45, 63, 11
-     - 59, 12, 7
-     - 60, 12, 11
+     - 49, 2, 11
+     - 61, 13, 13
+     - 61, 13, 7
      -
    * - Model's skew less drift of lane 7 at the end of training
-     - -1.363 UI
-     - -1.025 UI
-     - -1.481 UI
+     - -1.430 UI
+     - -1.092 UI
+     - -1.507 UI
      -
    * - Codes in the lane: data PI, edge PI
-     - 2, 20
+     - 4, 21
      - 26, 43
      - 13, 29
      -
    * - Far-end mean minus VDD/2, PRBS7 / 1010
-     - +18.9 / +15.8 mV
-     - +14.8 / +15.4 mV
-     - +30.2 / +28.7 mV
+     - +18.2 / +11.4 mV
+     - +14.0 / +9.7 mV
+     - +29.0 / +24.3 mV
      - within 40 mV
    * - Last 16 preamble bits minus the closing 1010
-     - -5.4 mV
-     - -6.6 mV
-     - -4.1 mV
+     - -2.3 mV
+     - -3.5 mV
+     - -1.8 mV
      - within 10 mV
    * - Inner eye at the RX pad, height and width at VDD/2
+     - 284.7 mV, 0.90 UI
+     - 273.8 mV, 0.80 UI
+     - 277.4 mV, 0.90 UI
+     - 200 mV, 0.55 UI at slow
+   * - Inner eye of the first / last 64 checked bits
+     - 288.6 / 293.9 mV
+     - 295.9 / 280.7 mV
+     - 285.5 / 283.4 mV
+     - within 5 mV
+   * - Near-end swing of the main tap, post tap static
+     - 431 mV
+     - 478 mV
+     - 417 mV
+     - 400 mV target
+   * - Sampling offset from the pad-eye centre, lane / model
+     - +0.033 / +0.005 UI
+     - -0.031 / -0.044 UI
+     - +0.035 / +0.009 UI
+     - within 0.05 UI of each other
+   * - Model eye height on the same bits, against the lane
+     - 279 mV, -2.0%
+     - 274 mV, +0.1%
+     - 279 mV, +0.6%
+     - within 20%
+   * - CPU seconds of the lane bench / a simulated bit, PRBS runs
+     - 2438 / 3.98
+     - 2359 / 3.94
+     - 3095 / 4.89
+     -
+
+The table below sets the same lane on the schematic driver, with its
+estimated wire loads, beside the extracted driver. The schematic figures are
+from ``signoff sim signoff/articl.toml lane --schematic`` at the three
+corners on 2026-12-20 at commit 9bb0169, whose benches and circuits equal
+those of 892b0ab. The first driver's figures, with the neighbours driven as
+PWL sources, are those of the sign-off run at ef42fbb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``lane``
+     - Typical
+     - Slow
+     - Fast
+   * - Pad eye, first driver (schematic)
      - 290 mV, 0.86 UI
      - 275 mV, 0.77 UI
      - 278 mV, 0.87 UI
-     - 200 mV, 0.55 UI at slow, extracted driver
-   * - Inner eye of the first / last 64 checked bits
-     - 313 / 290 mV
-     - 321 / 275 mV
-     - 286 / 282 mV
-     - within 5 mV
-   * - Near-end swing of the main tap, post tap static
-     - 434 mV
-     - 486 mV
-     - 403 mV
-     - 400 mV target
-   * - Sampling offset from the pad-eye centre, lane / model
-     - -0.026 / -0.042 UI
-     - -0.041 / -0.041 UI
-     - +0.038 / +0.018 UI
-     - within 0.05 UI of each other
-   * - Model eye height on the same bits, against the lane
-     - 287 mV, -1.0%
-     - 276 mV, +0.4%
-     - 275 mV, -1.1%
-     - within 20%
-   * - CPU seconds a simulated bit, PRBS runs
-     - 2.81
-     - 3.07
-     - 3.70
-     -
+   * - Pad eye, schematic / extracted
+     - 286.5 / 284.7 mV, 0.90 / 0.90 UI
+     - 286.0 / 273.8 mV, 0.83 / 0.80 UI
+     - 279.5 / 277.4 mV, 0.92 / 0.90 UI
+   * - Far-end mean PRBS7, schematic / extracted
+     - +16.5 / +18.2 mV
+     - +11.3 / +14.0 mV
+     - +26.8 / +29.0 mV
+   * - Far-end mean 1010, schematic / extracted
+     - +10.2 / +11.4 mV
+     - +6.7 / +9.7 mV
+     - +22.7 / +24.3 mV
+   * - Near-end swing, schematic / extracted
+     - 445 / 431 mV
+     - 496 / 478 mV
+     - 416 / 417 mV
+   * - Slice energy, schematic / extracted
+     - 10.45 / 11.29 pJ/b
+     - 9.87 / 10.57 pJ/b
+     - 11.05 / 11.99 pJ/b
+   * - Data ``sc_driver``, schematic / extracted
+     - 1.18 / 1.35 pJ/b
+     - 1.18 / 1.33 pJ/b
+     - 1.19 / 1.37 pJ/b
+   * - Clock ``sc_driver`` copy, schematic / extracted
+     - 4.07 / 4.57 pJ/b
+     - 3.85 / 4.26 pJ/b
+     - 4.20 / 4.78 pJ/b
+   * - Inner eye, first minus last 64 bits, schematic / extracted
+     - -7.2 / -5.3 mV
+     - +4.6 / +15.3 mV
+     - +3.0 / +2.1 mV
+   * - Bit errors, schematic / extracted
+     - 0 / 0 of 127
+     - 0 / 0 of 127
+     - 0 / 0 of 127
 
-The pad-eye rows are held to the schematic driver until the driver is drawn
-and extracted, which the specification requires for them.
+The drawn driver costs 12 mV of pad eye at slow and about 2 mV at typical
+and fast, and 0.7 to 0.9 pJ/b of slice energy, over half of it in the clock
+copy. Its lines, pad and gate nets carry four to five times the estimated
+wiring. It lifts the far-end means by 1.2 to 3.0 mV.
 
 The logic trains on a model whose clock drifts by 1 UI in 100 us and whose
 bus gives every lane a random skew, and the code is taken where skew and
@@ -146,57 +209,61 @@ runs at the corner and the pattern's activity, never from the lane.
 .. list-table::
    :header-rows: 1
 
-   * - Block (pJ/b, schematic)
+   * - Block (pJ/b, extracted driver)
      - Typical
      - Slow
      - Plan at typical
    * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2
      - 0.126 + 0.187 + 0.097 + 0.098 = 0.51
      - 0.116 + 0.173 + 0.090 + 0.093 = 0.47
-     - 1.2
+     - 0.5
    * - ``tx_predriver`` (main, post) and ``sc_driver``
-     - 0.592 + 0.925 = 1.52
-     - 0.555 + 0.937 = 1.49
-     - 1.3
+     - 0.591 + 1.347 = 1.94
+     - 0.553 + 1.331 = 1.88
+     - 1.5
    * - Forwarded clock: ``tx_predriver`` and ``sc_driver`` copy
-     - 1.400 + 2.841 = 4.24
-     - 1.283 + 2.426 = 3.71
-     - 3.5
+     - 1.305 + 4.572 = 5.88
+     - 1.207 + 4.257 = 5.46
+     - 3.9
    * - ``rx_clock_receiver`` and ``rx_clock_divider``
-     - 0.160 + 0.444 = 0.60
-     - 0.149 + 0.414 = 0.56
-     - 1.9
+     - 0.158 + 0.444 = 0.60
+     - 0.148 + 0.414 = 0.56
+     - 0.7
    * - ``phase_interpolator`` x2
-     - 1.87
+     - 1.88
      - 1.74
-     - 2.5
+     - 1.0
    * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
-     - 0.275 + 0.018 + 0.187 = 0.48
-     - 0.263 + 0.014 + 0.172 = 0.45
-     - 0.6
+     - 0.274 + 0.018 + 0.188 = 0.48
+     - 0.262 + 0.014 + 0.172 = 0.45
+     - 0.5
    * - ``pad_esd`` x4, ``wire_hold`` x2
      - 0.00
      - 0.00
      -
    * - Slice, lane
-     - 9.22
-     - 8.42
-     - 11.0
+     - 11.29
+     - 10.57
+     - 8.1
    * - Slice, energy model
-     - 9.22 (+0.0%)
-     - 8.40 (-0.3%)
+     - 11.28 (-0.1%)
+     - 10.55 (-0.2%)
      -
    * - Bus of 16 wires sharing one clock path, energy model, a wire
-     - 4.56
-     - 4.29
-     - about 6
+     - 5.08
+     - 4.79
+     - about 4
 
 The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
-missed by 1.22 pJ/b. The redesigned PIs take 1.87 pJ/b at typical, twice the
-first PI. On the bus the clock gate, clock predriver and driver copy, clock
-pads, receiver and RX divider are shared, as in the plan's budget. The
-buffers that would carry the receive clocks to 16 lanes are not designed and
-are left out of the bus figure.
+missed by 3.29 pJ/b. The first driver gave 9.22 pJ/b at typical in the
+sign-off run at ef42fbb. Its line pre-charge timing and wider switches add
+about 1.2 pJ/b on the schematic (10.45 pJ/b, run above), most of it in the
+clock copy, which switches every nanosecond, and the drawn wiring adds
+0.84 pJ/b more. The PIs take 1.88 pJ/b at typical. On the bus the clock
+gate, clock predriver and driver copy, clock pads, receiver and RX divider
+are shared, as in the plan's budget. The buffers that would carry the
+receive clocks to 16 lanes are not designed and are left out of the bus
+figure. The neighbours' drivers sit on the bench supply and are not counted.
 
 Blocks
 ------
@@ -219,7 +286,7 @@ Blocks
      - 53.0 ns
      - 34.8 ns
      -
-   * - Clock receiver output edges over 1 us with hold high, wire at rest
+   * - Clock receiver output edges over 1.5 us with hold high, wire at rest
      - 0
      - 0
      - 0
@@ -265,8 +332,10 @@ Model
 
 The model takes the pulse responses of the main tap and of each neighbour at
 the RX pad from a least-squares fit to a transistor launch run at the corner,
+with the extracted driver, each neighbour driven by its own driver, and the
+four slicers, the reference divider and the clock receiver on the wires,
 the PI table from a sweep through the real clock driver copy, wire,
-receiver and divider after the receiver has settled (codes 0 to 31 on the
+receiver and divider 96 ns after ``settle`` opens (codes 0 to 31 on the
 two PIs, each loaded as in the lane, and codes 32 to 63 a UI later), the slicer's systematic offset and resolve time
 from the slicer bench's functions, and the loop from ``model/loop.py``. The
 eye width is an estimate at a 1e-12 error ratio that assumes 0.015 UI rms
@@ -284,29 +353,39 @@ typical) is not in it.
      - Slow
      - Fast
      - Limit
+   * - Neighbours' near-end swing, PRBS9 / PRBS11
+     - 417 / 407 mV
+     - 433 / 411 mV
+     - 447 / 423 mV
+     -
+   * - Crosstalk at the victim's sampling phase, both neighbours
+     - 35.8 mV
+     - 51.1 mV
+     - 28.5 mV
+     -
    * - Bathtub width at 1e-12, before INL and dither
-     - 0.539 UI
-     - 0.328 UI
-     - 0.609 UI
+     - 0.586 UI
+     - 0.398 UI
+     - 0.641 UI
      -
    * - PI table INL loss / loop dither peak
-     - 0.011 / 0.049 UI
-     - 0.043 / 0.069 UI
-     - 0.005 / 0.044 UI
+     - 0.013 / 0.048 UI
+     - 0.066 / 0.064 UI
+     - 0.012 / 0.044 UI
      -
    * - Eye width, estimate at 1e-12
-     - 0.430 UI
-     - 0.1471 UI
-     - 0.517 UI
+     - 0.478 UI
+     - 0.205 UI
+     - 0.541 UI
      - 0.15 UI at slow
    * - Eye height on the lane's pattern
-     - 287 mV
-     - 278 mV
+     - 279 mV
+     - 274 mV
      - 275 mV
      -
    * - Relock after 10 us of idle with 0.1 UI of drift
-     - 12 words
-     - 31 words
+     - 66 words
+     - 30 words
      - 11 words
      - 100 words
    * - Bit errors in the first word after idle
@@ -314,6 +393,17 @@ typical) is not in it.
      - 0
      - 0
      - 0
+   * - CPU seconds of the model bench
+     - 737
+     - 714
+     - 872
+     -
+
+The first driver with PWL neighbours gave eye widths of 0.430, 0.147 and
+0.517 UI and crosstalk of 31.1, 58.1 and 25.5 mV (sign-off run at ef42fbb,
+crosstalk from the model bench at 86436e7, which adds only that figure). The
+bathtub width at slow grew by 0.07 UI and the opening by 0.06 UI with the
+new driver and neighbours, and no run separates the two changes.
 
 Logic
 -----
@@ -330,6 +420,56 @@ in idle (a correct first word and one slip counted a lane), the loop's
 arithmetic against the model word by word, and the Icarus reset test (no
 unknown output bit). Yosys maps the logic to 39,718 kit cells, 9,610 of them
 flops, before any flow.
+
+Driver layout
+-------------
+
+``layout/sc_driver.py`` draws the driver with klayout.db: an NMOS row on
+the ``vss`` tap rail, a PMOS row in an n-well above it, a met2 track channel
+between them and the four MIMs above the PMOS row, with the pass switches
+meeting under a 1.6 um met3 pad strap. Every switch over 5 um is folded into
+fingers of at most 5 um, as in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``signoff/sc_driver.toml``, extracted
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - DRC errors, kit's KLayout deck and Magic
+     - 0
+     -
+     -
+     - 0
+   * - LVS, 52 devices and 16 ports
+     - match
+     -
+     -
+     - match
+   * - Cell area / wiring capacitance
+     - 3750 um2 (86.1 x 43.1 um) / 487 fF
+     -
+     -
+     -
+   * - Forwarded clock wire, far-end mean minus VDD/2 (``clock``)
+     - +13.6 mV
+     - +7.0 mV
+     - +35.5 mV
+     - within 40 mV
+   * - Forwarded clock wire, far-end low level
+     - 0.419 VDD
+     - 0.430 VDD
+     - 0.424 VDD
+     - over 0.30 VDD
+
+The same bench on the schematic with its estimated loads gives +0.0, -9.5
+and +21.2 mV, so the drawn wiring lifts the clock wire's mean by 14 to
+17 mV. About half of that is the coupling between each line and the pad
+across the pass switches' interleaved strips (design notes, Driver layout).
+
+.. image:: sc_driver_layout.png
 
 Channel
 -------
@@ -348,7 +488,9 @@ and the ladder's pulse is within 0.24% of an FFT of its S21.
 Plots
 -----
 
-Every plot is made by ``doc/plots.py`` from the sign-off run's folders.
+Every plot but the layout is made by ``doc/plots.py`` from the folders of
+the sign-off run at 892b0ab. The layout is rendered by
+``layout/sc_driver.py``.
 
 .. image:: channel_loss.png
 

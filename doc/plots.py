@@ -131,7 +131,7 @@ def lane_eye(corner_dir, corner, out):
     runs_named = " and ".join(f"prbs{index}" for index in range(len(runs)))
     axes.set_title(f"RX pad eye of lane {lane.LANE_UNDER_TEST} at {corner}, {checked} PRBS7 bits from {runs_named}\n"
                    f"inner {figures['pad_eye_height_mv']:.0f} mV, {figures['pad_eye_width_ui']:.2f} UI, "
-                   f"{corner} lane bench run, schematic\n{NOTE}", fontsize=8)
+                   f"{corner} lane bench run, extracted driver\n{NOTE}", fontsize=8)
     save(figure, out)
 
 

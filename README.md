@@ -16,24 +16,31 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at commit ef42fbb (`signoff run signoff/articl.toml`, 18:02 UTC). Lane, block and channel figures are schematic simulations in ngspice. Model figures are estimates of the NumPy model, whose blocks are characterised by schematic runs at the same corner. No figure comes from an extracted layout, as no block is drawn yet. The lane compares 127 bits of PRBS7 over two transistor runs (372 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at commit 892b0ab (`signoff run signoff/articl.toml` and `signoff run signoff/sc_driver.toml`, started 22:51 UTC). The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. Schematic-driver figures come from `signoff sim signoff/articl.toml lane --schematic` at the three corners at commit 9bb0169, whose benches and circuits equal those of 892b0ab, with the driver's estimated wire loads. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane at the trained codes (`lane`) | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge | 45, 11 | 59, 7 | 60, 11 | |
-| Data PI code in the lane, less the model's skew and drift | 2 | 26 | 13 | |
-| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.9 / +15.8 mV | +14.8 / +15.4 mV | +30.2 / +28.7 mV | ±40 mV |
-| Last 16 preamble bits minus the closing 1010 | -5.4 mV | -6.6 mV | -4.1 mV | ±10 mV |
-| Inner eye at the RX pad, PRBS7, schematic driver | 290 mV, 0.86 UI | 275 mV, 0.77 UI | 278 mV, 0.87 UI | 200 mV, 0.55 UI at slow, extracted driver |
-| Near-end swing, main tap with the post tap static | 434 mV | 486 mV | 403 mV | 400 mV target |
-| Sampling offset from the pad-eye centre, lane / model | -0.026 / -0.042 UI | -0.041 / -0.041 UI | +0.038 / +0.018 UI | within 0.05 UI of each other |
-| Model eye height against the lane, same bits | -1.0% | +0.4% | -1.1% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model | 9.22 / 9.22 pJ/b | 8.42 / 8.40 pJ/b | 9.86 / 9.85 pJ/b | 15 pJ/b at typical (stretch 8) |
-| Energy a wire, 16 wires sharing one clock path, energy model | 4.56 pJ/b | 4.29 pJ/b | 4.83 pJ/b | |
-| Model eye width, estimate at 1e-12 (`model`) | 0.430 UI | 0.147 UI | 0.517 UI | 0.15 UI at slow |
-| Model PI INL and loop dither, peak | 0.011 / 0.049 UI | 0.043 / 0.069 UI | 0.005 / 0.044 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift | 12 words | 31 words | 11 words | 100 words |
+| PRBS7 bit errors, transistor lane at the trained codes (`lane`), extracted driver | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
+| Codes found by the logic on the model: data PI, pre-charge | 49, 11 | 61, 13 | 61, 7 | |
+| Data PI code in the lane, less the model's skew and drift | 4 | 26 | 13 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010, extracted driver | +18.2 / +11.4 mV | +14.0 / +9.7 mV | +29.0 / +24.3 mV | ±40 mV |
+| Far-end mean minus VDD/2, PRBS7 / 1010, schematic driver | +16.5 / +10.2 mV | +11.3 / +6.7 mV | +26.8 / +22.7 mV | ±40 mV |
+| Last 16 preamble bits minus the closing 1010 | -2.3 mV | -3.5 mV | -1.8 mV | ±10 mV |
+| Inner eye at the RX pad, PRBS7, extracted driver | 284.7 mV, 0.90 UI | 273.8 mV, 0.80 UI | 277.4 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
+| Inner eye at the RX pad, PRBS7, schematic driver | 286.5 mV, 0.90 UI | 286.0 mV, 0.83 UI | 279.5 mV, 0.92 UI | |
+| Inner eye, first minus last 64 checked bits, extracted driver | -5.3 mV | +15.3 mV | +2.1 mV | ±5 mV |
+| Near-end swing, main tap with the post tap static, extracted / schematic driver | 431 / 445 mV | 478 / 496 mV | 417 / 416 mV | 400 mV target |
+| Sampling offset from the pad-eye centre, lane / model | +0.033 / +0.005 UI | -0.031 / -0.044 UI | +0.035 / +0.009 UI | within 0.05 UI of each other |
+| Model eye height against the lane, same bits | -2.0% | +0.1% | +0.6% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model, extracted driver | 11.29 / 11.28 pJ/b | 10.57 / 10.55 pJ/b | 11.99 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Energy, whole slice at 1 Gb/s, lane, schematic driver | 10.45 pJ/b | 9.87 pJ/b | 11.05 pJ/b | |
+| Energy a wire, 16 wires sharing one clock path, energy model | 5.08 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
+| Forwarded clock wire's far-end mean, driver alone (`clock`, `signoff/sc_driver.toml`), extracted | +13.6 mV | +7.0 mV | +35.5 mV | ±40 mV |
+| Driver DRC errors / LVS (`signoff/sc_driver.toml`) | 0 / match | | | 0 / match |
+| Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.8 mV | 51.1 mV | 28.5 mV | |
+| Model eye width, estimate at 1e-12 (`model`) | 0.478 UI | 0.205 UI | 0.541 UI | 0.15 UI at slow |
+| Model PI INL and loop dither, peak | 0.013 / 0.048 UI | 0.066 / 0.064 UI | 0.012 / 0.044 UI | |
+| Model relock after 10 us of idle, 0.1 UI of drift | 66 words | 30 words | 11 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
 | Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 14, 17 words, 0 errors | | | 0, 100 words, 0 |
 | PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
@@ -45,7 +52,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at c
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
 | Channel loss at 500 MHz / vector-fit pulse error (`channel`) | 3.18 dB / 0.04% | | | 2.7 to 3.3 dB / 5% |
 
-The lane carries PRBS7 error-free at every corner with the codes that the logic found on the model of the same corner. The logic's codes carry the skew and drift that the model gives lane 7, which the transistor lane lacks, so the lane takes each trained code less that shift through the PI table, and the model predicts where the lane samples within 0.020 UI at every corner. The clock receiver now leaves `settle` within 8 ps of its final phase, and the model's PI sweep waits 56 ns for it instead of 200 ns. The model's eye width at slow misses the specification's 0.15 UI by 0.003 UI, with the loop's dither still at about twice its budget. The open rows are listed with their reasons in `signoff/pending`: the model's eye width at slow, the PI's code-step disturbance, the eye drift of the first against the last 64 bits at typical and slow, the crossed-corner failures of the clock receiver and PI at slow process and -40 C (`doc/crossed_corners.rst`), and every part not built yet (the OpenROAD flow, the driver layout and its fault, the half-speed and idle benches). The stretch energy of 8 pJ/b is missed, as the PIs take 1.87 pJ/b. The whole sign-off run took 44 minutes on 8 cores (32 for its rows, 12 for its three faults), against the plan's 30 minutes; its simulations used 13,400 CPU s for the rows alone, so the run is bound by CPU time, and the PIs and slicers take over half of the lane's. The datasheet in `doc/datasheet.rst` gives the energy of each block and every corner's figures.
+The lane carries PRBS7 error-free at every corner on the extracted driver, with the codes that the logic found on the model of the same corner, and both pad-eye rows are met at slow on the extracted driver with real neighbours. Each line of the driver now pre-charges through its own half's idle phase, so the forwarded clock wire stays within 40 mV of VDD/2 at the three corners and at the four crossings (`doc/crossed_corners.rst`), where the first driver left it 582 mV low at ss, 1.71 V and -40 C. The drawn driver costs 12 mV of pad eye at slow and 0.7 to 0.9 pJ/b of slice energy against its schematic, and leaves the clock wire's mean at fast 4.5 mV inside its limit. Each neighbour of the data wire is now its own predriver and driver with pads at both ends, in the lane and in the model's characterisation, and the model's eye width at slow is 0.205 UI against the specification's 0.15 UI. The open rows are listed with their reasons in `signoff/pending`: the PI's code-step disturbance, the eye drift of the first against the last 64 bits at typical and slow, the crossed-corner failures of the clock receiver and PI at slow process and -40 C, and every part not built yet (the OpenROAD flow, the half-speed and idle benches, the code-stepping lane run). The stretch energy of 8 pJ/b is missed by 3.3 pJ/b, as the clock copy takes 5.9 pJ/b and the PIs 1.9. The whole CI run took 48 minutes on 8 cores (36 for the slice's rows, 11 for its three faults, under a minute for the driver's configuration), against the plan's 30 minutes and the 100-minute bound. The datasheet in `doc/datasheet.rst` gives the energy of each block, the driver's layout and every corner's figures.
 
 ## Blocks
 
