@@ -59,17 +59,17 @@ def pi_losses(table):
     errors = []
     for code, clk, clkb in table:
         edge = table[(code + EDGE_OFFSET) % 64]
-        edge_mean = edge[1] + pulse.wrap(edge[2] - edge[1]) / 2
+        edge_mean = edge[1] + loop.wrap_ui(edge[2] - edge[1]) / 2
         for phase in (clk, clkb):
-            errors.append(pulse.wrap(phase + 0.5 - edge_mean))
+            errors.append(loop.wrap_ui(phase + 0.5 - edge_mean))
     return max(errors) - min(errors)
 
 
 def pi_phases(table, centre):
     phases = []
     for code, clk, clkb in table:
-        phases.append((pulse.wrap(clk - centre) + pulse.wrap(clkb - centre)) / 2)
-    return [float(pulse.wrap(p)) for p in phases]
+        phases.append((loop.wrap_ui(clk - centre) + loop.wrap_ui(clkb - centre)) / 2)
+    return [float(loop.wrap_ui(p)) for p in phases]
 
 
 # MODEL
@@ -94,10 +94,11 @@ def characterise(blocks, pattern, corner, vdd):
     offsets = [systematic - SLICER_RANDOM_OFFSET, systematic + SLICER_RANDOM_OFFSET]
 
     # eyes at each pre-charge code, the response scaled by the settled swing
-    eyes, edge_gain = {}, {}
+    eyes, edge_gain, bus_aggressors = {}, {}, {}
     for code in SCAN_CODES:
         scale = swings[code] / swings[DEFAULT_CODE]
         victim, aggressors = bus_sources(pulses, delays, scale)
+        bus_aggressors[code] = aggressors
         interior = lane_eye(victim, aggressors.values(), mean, offsets)
         nominal = lane_eye(victim, aggressors.values(), mean, [systematic])
         edges = [lane_eye(victim, [aggressors[side]], mean, offsets)["width"] for side in aggressors]
@@ -136,10 +137,8 @@ def characterise(blocks, pattern, corner, vdd):
     result["width"] = before_dither - (2 * result["dither"]["peak_ui"] if result["dither"] else 0.0)
 
     # crosstalk at the best code, read where the statistical eye samples the victim
-    scale = swings[best_code] / swings[DEFAULT_CODE]
-    _, aggressors = bus_sources(pulses, delays, scale)
     position = int(round(eyes[best_code]["nominal"]["centre"]))
-    result["crosstalk"] = eye.crosstalk(aggressors.values(), position, STEPS)
+    result["crosstalk"] = eye.crosstalk(bus_aggressors[best_code].values(), position, STEPS)
     return result
 
 
@@ -189,7 +188,7 @@ def model_file(model):
         "corner": model["corner"], "ui_ps": round(UI * 1e12, 3), "vdd": model["vdd"],
         "pi_phase_ui": model["pi_phase"],
         "edge_offset": EDGE_OFFSET,
-        "eye": {str(code): {"centre_ui": float(pulse.wrap(centres[code] - centres[DEFAULT_CODE])),
+        "eye": {str(code): {"centre_ui": float(loop.wrap_ui(centres[code] - centres[DEFAULT_CODE])),
                             "width_ui": float(eyes[code]["interior"]["width"] - model["inl"]),
                             "height_mv": float(eyes[code]["interior"]["height"] * 1e3)}
                 for code in SCAN_CODES},
@@ -199,8 +198,8 @@ def model_file(model):
 
 
 def pi_steps_ps(table):
-    means = [clk + pulse.wrap(clkb - clk) / 2 for _, clk, clkb in table]
-    return [pulse.wrap(means[(code + 1) % 64] - means[code]) * UI * 1e12 for code in range(64)]
+    means = [clk + loop.wrap_ui(clkb - clk) / 2 for _, clk, clkb in table]
+    return [loop.wrap_ui(means[(code + 1) % 64] - means[code]) * UI * 1e12 for code in range(64)]
 
 
 def bathtub(model):

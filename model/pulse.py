@@ -40,11 +40,6 @@ def neighbour_patterns(count):
     return {side: prbs(order, count, seed) for side, (order, seed) in NEIGHBOUR_ORDERS.items()}
 
 
-def wrap(phase):
-    """A phase in periods, wrapped into [-0.5, 0.5)."""
-    return (phase + 0.5) % 1.0 - 0.5
-
-
 def symbols(bits):
     bits = np.asarray(bits)
     if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
