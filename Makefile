@@ -30,9 +30,10 @@ signoff: layout
 plots:
 	$(PYTHON) doc/plots.py
 
-# Outside CI: the shorter benches at the crossed corners of benches/crossed/crossed.toml, and the
-# held wire levels at fast process and 125 C. sc_driver_check carries the driver's estimated
-# wire loads, so it runs on the schematic. Every step runs, and the target fails if any step did.
+# Outside CI: the shorter benches at the crossed corners of benches/crossed/crossed.toml, and
+# held_levels at the three fast crossings at 125 C, where signoff sim judges its rows too.
+# sc_driver_check carries the driver's estimated wire loads, so it runs on the schematic.
+# Every step runs, and the target fails if any step did.
 CROSSED := benches/crossed/crossed.toml
 CROSSINGS := slow_cold,fast_hot,ss_rc_low,ff_rc_high
 
@@ -41,5 +42,5 @@ crossed: layout
 	$(SIGNOFF) sim $(CROSSED) channel slicer demux tx_path rx_clock_path --corner $(CROSSINGS) -j 2 --out build/crossed/single || status=1; \
 	$(SIGNOFF) sim $(CROSSED) sc_driver_check --schematic --corner $(CROSSINGS) -j 2 --out build/crossed/driver || status=1; \
 	$(SIGNOFF) sim $(CROSSED) clock_receiver energy_blocks --corner $(CROSSINGS) -j 1 --out build/crossed/paired || status=1; \
-	$(SIGNOFF) sim $(CROSSED) wire_hold_leakage --corner fast_hot,fast_hot_high,fast_hot_rc_high -j 2 --out build/crossed/wire_hold || status=1; \
+	$(SIGNOFF) sim $(CROSSED) held_levels --corner fast_hot,fast_hot_high,fast_hot_rc_high -j 2 --out build/crossed/held || status=1; \
 	exit $$status
