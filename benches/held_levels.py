@@ -33,7 +33,7 @@ LOW_FROM = 24e-9
 # trip point, and leakage then moves it over the idle.
 IDLE = 10e-6
 IDLE_STEPS = 10000
-PROBE_HZ = 1e5
+PROBE_HZ = 1e5  # well under the held pad's corner near 2 MHz, so the pad is an AC ground
 SWEEP_STEP = 0.025
 KEPT_MARGIN = 0.1
 COUPLING = (("first", "xreceiver.bias", "xreceiver.replica"),)  # name, node, trip-point replica
@@ -215,15 +215,19 @@ def running_deck(corner_dir):
 
 # RUNS
 
-def run(folder, name, text):
+def run(folder, name, text, data=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(text)
+    if data is not None:
+        (folder / data).unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / f"{name}.log").read_text()
     if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
         raise MeasureError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    if data is not None and not (folder / data).is_file():
+        raise MeasureError(f"ngspice wrote no {data} in {folder}")
     return output
 
 
@@ -351,9 +355,9 @@ def main():
         sweeps = {}
         for name, node, _ in COUPLING:
             folder = corner_dir / f"sweep_{name}"
-            run(folder, "sweep", idle_deck(corner_dir, pinned=node))
+            run(folder, "sweep", idle_deck(corner_dir, pinned=node), "sweep.dat")
             sweeps[name] = read_sweep(folder / "sweep.dat")
-        run(corner_dir / "running", "running", running_deck(corner_dir))
+        run(corner_dir / "running", "running", running_deck(corner_dir), "running.dat")
         time, waves = measure.read_wrdata(corner_dir / "running/running.dat", ["v(clock_far)", "v(deck_temp)"])
         count = int(round((RUN_STOP - LOW_FROM) / PERIOD))
         low, low_drift = low_level(time, waves["v(clock_far)"], LOW_FROM, PERIOD, count)
@@ -390,16 +394,18 @@ def main():
             start = parked_start(trip, share, mean, held["clock_held_v"])
             voltages, currents = sweeps[name]
             end = drift(voltages, currents, capacitance, start, IDLE, IDLE_STEPS)
+            kept = 0.0
+            if trip - start > KEPT_MARGIN:
+                kept = time_to_reach(voltages, currents, capacitance, start, trip - KEPT_MARGIN)
         except MeasureError as error:
             sys.exit(f"held_levels: {name}: {error}")
         leak = float(np.interp(start, voltages, currents))
-        kept = time_to_reach(voltages, currents, capacitance, start, trip - KEPT_MARGIN) if trip - start > KEPT_MARGIN else 0.0
         margins[name] = (trip - end) * 1e3
         print(f"{name}_trip_mv = {trip * 1e3:.2f}")
         print(f"{name}_share = {share:.4f}")
         print(f"{name}_node_ff = {capacitance * 1e15:.1f}")
         print(f"{name}_parked_start_margin_mv = {(trip - start) * 1e3:.2f}")
-        print(f"{name}_parked_leak_na = {leak * 1e9:.3f}")
+        print(f"{name}_parked_leak_pa = {leak * 1e12:.1f}")
         print(f"{name}_parked_margin_mv = {margins[name]:.2f}")
         print(f"{name}_relaxed_margin_mv = {(trip - held[f'{name}_relaxed_v']) * 1e3:.2f}")
         if np.isfinite(kept):

@@ -58,7 +58,7 @@ interpolator's half-speed change, which differs from the committed file.
 On 2026-12-20 the ``pi`` bench was run again at ``slow_cold`` on the committed
 interpolator of commit e9a2d24, and stopped at the first code of its first
 sweep, as before. The figures of ``sc_driver_check`` and
-``wire_hold_leakage`` come from the runs named in their own sections. The
+``held_levels`` come from the runs named in their own sections. The
 ``lane`` and ``model`` benches were not run at the crossings.
 
 ``make crossed`` fails as things stand. The receiver misses its rows at
@@ -86,7 +86,8 @@ Findings
   with its low level at 0.38 VDD.
 - **The wires leak about 1 uA at fast process and 125 C**, a thousand times
   the figure that the hold divider was sized for. The hold still keeps both
-  wires at 0.34 VDD, and with the hold released they drift to VDD.
+  wires at 0.35 to 0.37 VDD, at least 127 mV under the clock wire's running
+  low level, and with the hold released they drift to VDD.
 - **The phase interpolator stops at slow and cold.** In the ``pi`` bench its
   outputs stay low from 8 ns on, through the whole sweep, while its inputs
   from the kit's clock buffers run. At ``fast_hot`` it meets every row. The
@@ -621,68 +622,97 @@ have no limit.
 Wire hold against leakage
 -------------------------
 
-``benches/crossed/wire_hold_leakage.sp`` finds the DC operating point of the
-data and clock wires in idle. Each wire has its driver stopped low behind its
-predriver, both pads, the channel ladder and its receiver load (four slicers,
-or the clock receiver in hold). A second ``wire_hold`` with nothing on its
-pad gives the divider's own level. The deck then releases the holds and finds
-where the leakage alone takes the wires. Two rows of ``crossed.toml`` hold both
-wires at or under 0.41 VDD, the clock wire's low level at the fast corner.
+``benches/held_levels.py`` finds the DC operating point of the data and clock
+wires in idle. Each wire has its driver stopped low behind its predriver, both
+pads, the channel ladder and its receiver load (four slicers and the reference
+divider, or the clock receiver with ``hold`` asserted and ``settle`` open). A
+short transient of the clock's predriver, driver copy and wire gives the clock
+wire's running low level at the same corner. The bench sets 125 C itself, and
+in sign-off it runs at the fast corner. ``make crossed`` runs it at the three
+fast crossings at 125 C, where ``signoff sim`` judges its rows as well.
+
+The coupling node of the clock receiver keeps its charge when ``hold`` opens,
+so it parks under its trip point by its share of the pad step (k, from a
+small-signal run) times the fall from the running mean to the held level. A DC
+sweep with the node held by a source gives the leakage into it, which the
+bench integrates over 10 us of idle.
 
 .. list-table::
    :header-rows: 1
 
-   * - ``wire_hold_leakage``, first driver / driver of commit 7ca4bc6
+   * - ``held_levels``, commit 26360a2
      - fast_hot
      - fast_hot_high
      - fast_hot_rc_high
-   * - Divider alone (VDD)
-     - 0.302
-     - 0.302
-     - 0.302
+   * - Clock wire's running low level (VDD)
+     - 0.449
+     - 0.450
+     - 0.432
    * - Data wire held (VDD)
-     - 0.342 / 0.346
-     - 0.347 / 0.351
-     - 0.359 / 0.364
-   * - Data wire shift by leakage (mV)
-     - +67 / +75
-     - +84 / +92
-     - +107 / +117
+     - 0.347
+     - 0.352
+     - 0.365
    * - Clock wire held (VDD)
-     - 0.339 / 0.344
-     - 0.344 / 0.349
-     - 0.355 / 0.361
-   * - Clock wire shift by leakage (mV)
-     - +63 / +71
-     - +79 / +87
-     - +101 / +111
-   * - Leakage into the hold, data / clock (nA)
-     - 937 / 879, 1046 / 989
-     - 1172 / 1102, 1284 / 1215
-     - 1121 / 1056, 1227 / 1164
+     - 0.345
+     - 0.349
+     - 0.362
+   * - Data wire held minus the clock's low level (mV)
+     - -174.0
+     - -186.2
+     - -126.8
+   * - Clock wire held minus its low level (mV)
+     - -178.1
+     - -191.2
+     - -132.8
+   * - Current into the hold, data / clock (nA)
+     - 1060 / 1004
+     - 1300 / 1232
+     - 1242 / 1179
+   * - Coupling node's share of a pad step
+     - 0.901
+     - 0.901
+     - 0.912
+   * - Parked margin under the trip point, at the stop / after 10 us (mV)
+     - 261.4 / 260.4
+     - 285.0 / 284.0
+     - 259.3 / 258.5
+   * - Idle after which the parked margin falls to 100 mV (ms)
+     - 1.64
+     - 1.86
+     - 2.07
    * - Wire level with the hold released (VDD), data / clock
      - 0.999 / 0.999
      - 0.999 / 0.999
      - 0.999 / 0.999
 
-The second figures are from ``signoff sim`` of the schematic at commit
-7ca4bc6 on 2026-12-20, the first from the run of commit 39be28e.
+These figures are from ``signoff sim`` with the extracted ``sc_driver`` and the
+schematics of the other blocks. The fast_hot_high crossing is the fast corner
+at 125 C, so its column is also the sign-off figure.
 
 The leakage comes from the driver. With the driver's pad pin moved off the
-wire the data wire sits 0.1 mV from the divider's level, and with both pads'
-clamps moved off it nothing changes. The stopped driver leaves the up pass
-switch off with its line pre-charged to VDD, against a smaller line
-pre-charge switch to ground on the down side, and at fast process and 125 C
-the difference is about 1 uA. The wider switches of commit 7ca4bc6 (a 36 um
-up pass against 30 um) raised it by about 10%. At the typical, slow and fast corners the same
-deck gives shifts of 0.05, 2.2 and 0.01 mV.
+wire the data wire sat 0.1 mV from the divider's level, and with both pads'
+clamps moved off it nothing changed (the earlier DC deck, commit 39be28e). The
+stopped driver leaves the up pass switch off with its line pre-charged to VDD,
+against a smaller line pre-charge switch to ground on the down side, and at
+fast process and 125 C the difference is about 1 uA, a thousand times the
+figure that the hold divider was sized for. It lifts the held levels from the
+divider's 0.30 VDD to 0.345 to 0.365 VDD. The hold still keeps both wires 127 to
+191 mV under the clock wire's running low level, which is the place the plan
+gives it, so the receiver's parked margin only grows when the clock stops.
+Without the hold a wire reaches VDD, and at 0.6 mV/ns it moves 200 mV in about
+0.3 us, so the hold must be asserted from the stop onwards.
 
-The hold keeps both wires at 0.34 to 0.37 VDD, under the clock wire's low level
-while it runs at ``fast_hot`` (0.43 VDD, from ``sc_driver_check``). That is the
-place the plan gives the hold, so that the receiver's parked margin only grows
-when the clock stops. Without the hold a wire reaches VDD, and at 0.6 mV/ns it
-moves 200 mV in about 0.3 us, a thousand times sooner than the plan assumed,
-so the hold must be asserted from the stop onwards. At ``slow_cold`` the first
-driver left the clock wire 582 mV under VDD/2, with its low level (0.11 V)
-under the held level. The driver of commit 7ca4bc6 keeps the running clock
-wire's low level at 0.38 VDD or more at every crossing, over the held level.
+The coupling node takes about 16 pA at its parked level, 60 times under the
+plan's 1 nA, and loses 1 mV of its margin in 10 us. Scratch runs of the
+receiver alone at the fast corner and 125 C, with the node held at 0.7 V and
+one switch half taken out at a time, put about 20 and 35 pA into it through
+the PMOS halves of the hold and settle switches and take about 14 and 25 pA
+out through their NMOS halves. Left alone the node settles where these
+balance, at about 1.5 V, which is 440 to 540 mV over the trip point, so an
+idle longer than about 1.6 ms at fast process and 125 C leaves less than
+100 mV of parked margin.
+
+At ``slow_cold`` the first driver left the clock wire 582 mV under VDD/2, with
+its low level (0.11 V) under the held level. The driver of commit 7ca4bc6
+keeps the running clock wire's low level at 0.38 VDD or more at every
+crossing, over the held level.

@@ -181,13 +181,16 @@ Second review
      - Serious
      - In idle, hold each wire at its last level with a weak, switched
        divider of kit resistors. DC check at fast process and 125 C.
-     - ``make crossed``, outside CI, finds the held levels with the driver,
-       pads and receivers leaking (``wire_hold_leakage``, commit 39be28e):
-       0.339 to 0.359 VDD at fast process and 125 C, under the 0.41 VDD
-       bound. The stopped driver leaks 0.9 to 1.2 uA through its up pass
-       switch, a thousand times the plan's figure, and a released wire rises
-       to VDD. The idle bench that would hold the wires through 10 us is not
-       built yet (``idle_wire_hold``).
+     - The ``held_levels`` bench finds the held levels by DC analysis with
+       the driver, pads and receivers leaking, at the fast corner at 125 C,
+       with rows in sign-off (commit 26360a2, extracted driver): 0.352 VDD
+       for the data wire and 0.349 VDD for the clock wire, 186 and 191 mV
+       under the clock wire's running low level. ``make crossed`` runs it at
+       the three fast crossings at 125 C (0.345 to 0.365 VDD, at least
+       127 mV under). The stopped driver leaks 1.0 to 1.3 uA through its up
+       pass switch, a thousand times the plan's figure, and a released wire
+       rises to VDD. The idle bench that would hold the wires through 10 us
+       is not built yet (``idle_wire_hold``).
    * - 4
      - The last user word before idle stays stuck in the receive pipeline,
        which needs up to 13 UI after its last bit is sampled.

@@ -270,3 +270,14 @@ def test_unknown_cell_fails(stand_in_corner):
     text = held.idle_deck(stand_in_corner).replace(" wire_hold\n", " nokit_hold\n", 1)
     with pytest.raises(held.MeasureError):
         held.run(stand_in_corner / "bad", "held", text)
+
+
+def test_bench_stops_when_a_cell_is_missing(stand_in_corner, monkeypatch, capsys):
+    without = re.sub(r"\.subckt rx_clock_receiver .*?\.ends\n", "", STAND_INS, flags=re.S)
+    assert "rx_clock_receiver" not in without
+    (stand_in_corner / "cells.spice").write_text(without)
+    monkeypatch.setenv("SIGNOFF_DIR", str(stand_in_corner))
+    with pytest.raises(SystemExit) as stopped:
+        held.main()
+    assert str(stopped.value.code).startswith("held_levels:")
+    assert "parked_margin_mv" not in capsys.readouterr().out
