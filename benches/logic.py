@@ -28,11 +28,12 @@ GROUPS = [
 CASES = [
     "train_typical", "train_slow", "train_fast",
     "train_fail_dead_lane", "train_fail_closed_eye",
-    "idle_relock", "idle_last_word_before_stop", "idle_last_word_equals_fill",
+    "idle_relock", "idle_last_word_before_stop", "idle_last_word_equals_fill", "idle_last_word_equals_entry_fill",
     "idle_one_edge_dropped", "idle_three_edges_dropped",
     "word_start_positions", "constant_words_reversing_drift", "loop_matches_model",
 ]
-FIRST_WORD_CASES = ["idle_relock", "idle_last_word_equals_fill", "idle_one_edge_dropped", "idle_three_edges_dropped"]
+FIRST_WORD_CASES = ["idle_relock", "idle_last_word_equals_fill", "idle_last_word_equals_entry_fill",
+                    "idle_one_edge_dropped", "idle_three_edges_dropped"]
 
 
 def run_group(build, folder, results, index, cases):

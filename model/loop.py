@@ -12,7 +12,7 @@ INTEGRAL_LIMIT = 1 << 15            # 16-bit signed integral, saturating
 GAIN_LIMIT = 12
 GAIN_P = 4                          # loop_gain_p at reset: 1/16 code a vote
 GAIN_I = 2                          # loop_gain_i at reset
-APPLY_WORDS = 2                     # from the loop's phase to the clocks that sample
+APPLY_WORDS = 5                     # loop phase to the samples it steers, with the capture and vote ahead
 RELOCK_BOOST = 3                    # added to gain_p for the first votes after idle
 RELOCK_VOTES = 64
 
@@ -71,9 +71,10 @@ def bang_bang_vote(data, edge):
 class Loop:
     """Second-order bang-bang loop of a set of lanes, stepped once a word.
 
-    The registers follow the RTL: the vote sets the proportional step and the integral, the
-    next word adds both into the phase step, and the word after adds that to the phase, so
-    a vote reaches the code two words later.
+    The registers follow the RTL, which loads all of them on the same word edge: the vote
+    sets the proportional step and the integral, the next word adds both into the phase
+    step, and the word after adds that to the phase, so a vote reaches the phase two words
+    later.
     """
 
     def __init__(self, lanes, gain_p=GAIN_P, gain_i=GAIN_I, codes=0):

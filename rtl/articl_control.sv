@@ -234,8 +234,9 @@ module articl_control
   } state_t;
 
   state_t                 state;
-  logic [15:0]            timer;
+  logic [16:0]            timer;         // words left less one, negative when done
   logic                   timer_done;
+  logic [16:0]            timer_next;
   logic                   scan_active;
   logic [2:0]             code_index;
   logic [4:0]             scan_code;
@@ -260,7 +261,9 @@ module articl_control
   logic                   training;
   logic                   prbs_hold;     // PRBS7 on the wire outside training
 
-  assign timer_done = (timer == 16'd0);
+  assign timer_done = timer[16];
+
+  articl_add #(.WIDTH(17)) timer_adder (.a(timer), .b('1), .carry_in(1'b0), .sum(timer_next));
   assign scan_code  = 5'd7 + {code_index, 1'b0};
   assign scan_offset = direction ? -{2'b00, magnitude} : {2'b00, magnitude};
 
@@ -302,7 +305,7 @@ module articl_control
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= START;
-      timer          <= 16'(START_WORDS);
+      timer          <= 17'(START_WORDS - 1);
       mark           <= 1'b0;
       take_start     <= 1'b0;
       set_precharge  <= 1'b0;
@@ -344,21 +347,21 @@ module articl_control
       take_start    <= 1'b0;
       set_precharge <= 1'b0;
       clear_request <= 1'b0;
-      if (!timer_done) timer <= timer - 16'd1;
+      if (!timer_done) timer <= timer_next;
 
       case (state)
         // START-UP
         START:
           if (timer_done) begin
             mark  <= 1'b1;
-            timer <= 16'(SYNC_WORDS);
+            timer <= 17'(SYNC_WORDS - 1);
             state <= CLOCK_WAIT;
           end
 
         CLOCK_WAIT:
           if (tx_fresh == 2'd2) begin
             wire_hold <= 1'b0;
-            timer     <= 16'(HOLD_WORDS);
+            timer     <= 17'(HOLD_WORDS - 1);
             state     <= SETTLE;
           end else if (timer_done) begin
             train_fail <= 1'b1;
@@ -369,7 +372,7 @@ module articl_control
           if (timer_done) begin
             rx_settle  <= 1'b0;
             in_service <= '1;
-            timer      <= 16'(LOCK_WORDS);
+            timer      <= 17'(LOCK_WORDS - 1);
             state      <= LOCK;
           end
 
@@ -379,15 +382,15 @@ module articl_control
             in_service   <= locked_mirror;
             tx_mode      <= TX_ALIGN;
             align_enable <= 1'b1;
-            timer        <= 16'(SETTLE_WORDS * 4);
+            timer        <= 17'(SETTLE_WORDS * 4 - 1);
             state        <= ALIGN;
           end
 
         ALIGN: begin
-          if (((~aligned_lanes & in_service) == '0 && timer < 16'(SETTLE_WORDS * 3)) || timer_done) begin
+          if (((~aligned_lanes & in_service) == '0 && timer < 17'(SETTLE_WORDS * 3 - 1)) || timer_done) begin
             in_service <= in_service & aligned_lanes;
             tx_mode    <= TX_RUN;
-            timer      <= 16'(SETTLE_WORDS);
+            timer      <= 17'(SETTLE_WORDS - 1);
             state      <= ALIGN_RUN;
           end
         end
@@ -397,7 +400,7 @@ module articl_control
             in_service   <= in_service & run_lanes;
             align_enable <= 1'b0;
             mark         <= 1'b1;
-            timer        <= 16'(SYNC_WORDS);
+            timer        <= 17'(SYNC_WORDS - 1);
             state        <= SERVICE;
           end
 
@@ -415,12 +418,12 @@ module articl_control
         READY:
           if (idle_request) begin
             rx_hold <= 1'b1;
-            timer   <= 16'(HOLD_WORDS);
+            timer   <= 17'(HOLD_WORDS - 1);
             state   <= IDLE_HOLD;
           end else if (deliver_enable && (prbs_mode_reg || start_pending)) begin
             deliver_enable <= 1'b0;
             deliver_word   <= count_mirror[MARK_BITS-1:0] + MARK_BITS'(64);
-            timer          <= 16'(GAP_WORDS);
+            timer          <= 17'(GAP_WORDS - 1);
             state          <= DELIVER_STOP;
           end else if (!deliver_enable && !prbs_mode_reg && !start_pending) begin
             prbs_hold      <= 1'b0;
@@ -443,13 +446,13 @@ module articl_control
           code_closed <= '0;
           direction <= 1'b0;
           magnitude <= '0;
-          timer     <= 16'(SETTLE_WORDS);
+          timer     <= 17'(SETTLE_WORDS - 1);
           state     <= SCAN_SETTLE;
         end
 
         SCAN_SETTLE:
           if (timer_done) begin
-            timer <= 16'(SETTLE_WORDS * 4);
+            timer <= 17'(SETTLE_WORDS * 4 - 1);
             state <= SCAN_LOCK;
           end
 
@@ -464,13 +467,13 @@ module articl_control
         SCAN_POINT: begin
           scan_apply <= 1'b1;
           mark       <= 1'b1;
-          timer      <= 16'(SYNC_WORDS);
+          timer      <= 17'(SYNC_WORDS - 1);
           state      <= SCAN_MOVE;
         end
 
         SCAN_MOVE:
           if ((lanes_fresh && !mark) || timer_done) begin
-            timer <= 16'(GUARD_WORDS);
+            timer <= 17'(GUARD_WORDS - 1);
             state <= SCAN_GUARD;
           end
 
@@ -479,20 +482,20 @@ module articl_control
             clear_request <= 1'b1;
             clear_lanes   <= in_service;
             mark          <= 1'b1;
-            timer         <= 16'(SYNC_WORDS);
+            timer         <= 17'(SYNC_WORDS - 1);
             state         <= SCAN_CLEAR;
           end
 
         SCAN_CLEAR:
           if ((lanes_cleared && !clear_request && !mark) || timer_done) begin
-            timer <= 16'(DWELL_WORDS);
+            timer <= 17'(DWELL_WORDS - 1);
             state <= SCAN_DWELL;
           end
 
         SCAN_DWELL:
           if (timer_done) begin
             mark  <= 1'b1;
-            timer <= 16'(SYNC_WORDS);
+            timer <= 17'(SYNC_WORDS - 1);
             state <= SCAN_READ;
           end
 
@@ -502,7 +505,7 @@ module articl_control
 
         SCAN_JUDGE: begin
           scan_apply <= 1'b0;
-          timer      <= 16'(RELOCK_WORDS);
+          timer      <= 17'(RELOCK_WORDS - 1);
           for (int i = 0; i < LANES; i++)
             if (magnitude == 4'd0) begin
               open_zero[i]    <= !lane_bad[i];
@@ -561,13 +564,13 @@ module articl_control
             centre_offset[i] <= trained_fail[i] ? 6'd0 : best_centre[i];
           end
           train_fail <= (trained_fail != '0);
-          timer <= 16'(SETTLE_WORDS);
+          timer <= 17'(SETTLE_WORDS - 1);
           state <= FINISH_SETTLE;
         end
 
         FINISH_SETTLE:
           if (timer_done) begin
-            timer <= 16'(LOCK_WORDS);
+            timer <= 17'(LOCK_WORDS - 1);
             state <= FINISH_LOCK;
           end
 
@@ -582,7 +585,7 @@ module articl_control
           if (timer_done) begin
             idle_word <= count_mirror[MARK_BITS-1:0] + MARK_BITS'(64);
             idle_arm  <= 1'b1;
-            timer     <= 16'(GAP_WORDS);
+            timer     <= 17'(GAP_WORDS - 1);
             state     <= IDLE_ARM;
           end
 
@@ -595,7 +598,7 @@ module articl_control
           if ((gap_mirror && tx_fresh != 2'd0 && !mark) || timer_done) begin
             tx_idle   <= 1'b1;
             wire_hold <= 1'b1;
-            timer     <= 16'(HOLD_WORDS);
+            timer     <= 17'(HOLD_WORDS - 1);
             state     <= IDLE_STOP;
           end
 
@@ -610,7 +613,7 @@ module articl_control
           if (!idle_request) begin
             wire_hold <= 1'b0;
             idle_arm  <= 1'b0;
-            timer     <= 16'd2;
+            timer     <= 17'd1;
             state     <= IDLE_RESTART;
           end
 
@@ -619,13 +622,13 @@ module articl_control
             tx_idle     <= 1'b0;
             idle_active <= 1'b0;
             mark        <= 1'b1;
-            timer       <= 16'(GAP_WORDS);
+            timer       <= 17'(GAP_WORDS - 1);
             state       <= IDLE_EXIT;
           end
 
         IDLE_EXIT:
           if ((tx_fresh == 2'd2 && !gap_mirror && !mark) || timer_done) begin
-            timer <= 16'(HOLD_WORDS);
+            timer <= 17'(HOLD_WORDS - 1);
             state <= IDLE_RELEASE;
           end
 
@@ -633,7 +636,7 @@ module articl_control
           if (timer_done) begin
             rx_hold <= 1'b0;
             mark    <= 1'b1;
-            timer   <= 16'(GAP_WORDS);
+            timer   <= 17'(GAP_WORDS - 1);
             state   <= IDLE_REALIGN;
           end
 

@@ -1,7 +1,8 @@
 // Request and acknowledge crossing that carries a control word out and a status word back.
 module articl_exchange #(
   parameter int CONTROL_BITS = 8,
-  parameter int STATUS_BITS  = 8
+  parameter int STATUS_BITS  = 8,
+  parameter int STATUS_DELAY = 1            // far cycles from a control word landing to the status taken
 ) (
   // home side, cfg_clk
   input  logic                    home_clk,
@@ -13,6 +14,7 @@ module articl_exchange #(
   // far side
   input  logic                    far_clk,
   input  logic                    far_rst_n,
+  input  logic                    far_enable,     // the control word lands only while high
   output logic [CONTROL_BITS-1:0] far_control,
   output logic                    far_update,
   input  logic [STATUS_BITS-1:0]  far_status
@@ -53,34 +55,37 @@ module articl_exchange #(
     end
 
   // FAR SIDE
-  logic request_synced;
-  logic request_seen;
-  logic capture_status;
+  logic                  request_synced;
+  logic                  request_seen;
+  logic                  landed;
+  logic [STATUS_DELAY:0] capture;
 
   articl_sync request_sync (
     .clk(far_clk), .rst_n(far_rst_n), .in(request), .out(request_synced)
   );
 
-  // Status is taken one cycle after the control word lands, so it already
-  // reflects that word (a cleared counter reads back as cleared).
+  assign landed = (request_synced != request_seen) && far_enable;
+
+  // Status is taken STATUS_DELAY cycles after the control word lands, once the
+  // logic that reads the word has acted on it (a cleared counter reads back as
+  // cleared).
   always_ff @(posedge far_clk or negedge far_rst_n)
     if (!far_rst_n) begin
-      request_seen   <= 1'b0;
-      far_control    <= '0;
-      far_update     <= 1'b0;
-      capture_status <= 1'b0;
-      status_hold    <= '0;
-      acknowledge    <= 1'b0;
+      request_seen <= 1'b0;
+      far_control  <= '0;
+      far_update   <= 1'b0;
+      capture      <= '0;
+      status_hold  <= '0;
+      acknowledge  <= 1'b0;
     end else begin
-      far_update     <= 1'b0;
-      capture_status <= 1'b0;
-      if (request_synced != request_seen) begin
-        request_seen   <= request_synced;
-        far_control    <= control_hold;
-        far_update     <= 1'b1;
-        capture_status <= 1'b1;
+      far_update <= 1'b0;
+      capture    <= {capture[STATUS_DELAY-1:0], landed};
+      if (landed) begin
+        request_seen <= request_synced;
+        far_control  <= control_hold;
+        far_update   <= 1'b1;
       end
-      if (capture_status) begin
+      if (capture[STATUS_DELAY-1]) begin
         status_hold <= far_status;
         acknowledge <= request_seen;
       end

@@ -115,14 +115,15 @@ module articl_logic #(parameter int LANES = 16) (
   logic        tx_prbs_far;
   logic        tx_idle_arm_far;
   logic [articl_pkg::MARK_BITS-1:0] tx_idle_word_far;
-  logic        word_strobe;
   logic [1:0]  word_select;
   logic        keystream_restart;
   logic        keystream_advance;
   logic [31:0] tx_count;
   logic        tx_gap;
 
-  articl_exchange #(.CONTROL_BITS(4 + articl_pkg::MARK_BITS), .STATUS_BITS(33)) tx_exchange (
+  // The sequence copies its controls on its own word edge and decides a word
+  // later, so the status waits five cycles for the decision.
+  articl_exchange #(.CONTROL_BITS(4 + articl_pkg::MARK_BITS), .STATUS_BITS(33), .STATUS_DELAY(5)) tx_exchange (
     .home_clk     (cfg_clk),
     .home_rst_n   (cfg_reset_n),
     .home_control ({tx_mode, prbs_mode, idle_arm, idle_word}),
@@ -130,6 +131,7 @@ module articl_logic #(parameter int LANES = 16) (
     .home_done    (tx_done),
     .far_clk      (tx_clk),
     .far_rst_n    (tx_reset_n),
+    .far_enable   (1'b1),
     .far_control  ({tx_mode_far, tx_prbs_far, tx_idle_arm_far, tx_idle_word_far}),
     .far_update   (),
     .far_status   ({tx_count, tx_gap})
@@ -142,7 +144,6 @@ module articl_logic #(parameter int LANES = 16) (
     .prbs_mode         (tx_prbs_far),
     .idle_arm          (tx_idle_arm_far),
     .idle_word         (tx_idle_word_far),
-    .word_strobe       (word_strobe),
     .word_ready        (tx_word_ready),
     .select            (word_select),
     .keystream_restart (keystream_restart),
@@ -155,7 +156,6 @@ module articl_logic #(parameter int LANES = 16) (
     articl_tx_lane #(.LANE(i)) lane (
       .clk               (tx_clk),
       .rst_n             (tx_reset_n),
-      .word_strobe       (word_strobe),
       .select            (word_select),
       .keystream_restart (keystream_restart),
       .keystream_advance (keystream_advance),
@@ -169,6 +169,7 @@ module articl_logic #(parameter int LANES = 16) (
   logic [LANES-1:0][7:0]  fifo_word;
   logic                   merge_read;
   logic [LANES-1:0]       merge_service;
+  logic                   merge_update;
 
   for (genvar i = 0; i < LANES; i++) begin : rx_lane
     logic [5:0]  offset_far;
@@ -191,10 +192,13 @@ module articl_logic #(parameter int LANES = 16) (
     logic [3:0]  slips;
     logic        write_enable;
     logic [7:0]  write_word;
+    logic        word_edge;
 
     articl_reset_sync reset (.clk(rx_lane_clk[i]), .rst_n_in(cfg_rst_n), .rst_n(lane_reset_n[i]));
 
-    articl_exchange #(.CONTROL_BITS(26 + 2 * articl_pkg::MARK_BITS), .STATUS_BITS(30)) exchange (
+    // Controls land on the lane's word edge only, so that they are word-rate
+    // registers of the lane, and the status is taken after the next word edge.
+    articl_exchange #(.CONTROL_BITS(26 + 2 * articl_pkg::MARK_BITS), .STATUS_BITS(30), .STATUS_DELAY(3)) exchange (
       .home_clk     (cfg_clk),
       .home_rst_n   (cfg_reset_n),
       .home_control ({lane_offset[i], clear_toggle[i], lane_freeze[i], gain_p, gain_i, edge_offset,
@@ -204,6 +208,7 @@ module articl_logic #(parameter int LANES = 16) (
       .home_done    (lane_done[i]),
       .far_clk      (rx_lane_clk[i]),
       .far_rst_n    (lane_reset_n[i]),
+      .far_enable   (word_edge),
       .far_control  ({offset_far, clear_far, freeze_far, gain_p_far, gain_i_far, edge_offset_far,
                       prbs_far, align_far, idle_arm_far, idle_word_far, deliver_far, deliver_word_far}),
       .far_update   (),
@@ -231,6 +236,7 @@ module articl_logic #(parameter int LANES = 16) (
       .edge_code      (pi_edge_code[6*i +: 6]),
       .write_enable   (write_enable),
       .write_word     (write_word),
+      .word_edge      (word_edge),
       .errors         (errors),
       .cleared        (cleared),
       .locked         (locked),
@@ -243,6 +249,7 @@ module articl_logic #(parameter int LANES = 16) (
     articl_word_fifo fifo (
       .write_clk    (rx_lane_clk[i]),
       .write_rst_n  (lane_reset_n[i]),
+      .write_edge   (word_edge),
       .write_enable (write_enable),
       .write_word   (write_word),
       .read_clk     (rx_lane_clk[0]),
@@ -262,20 +269,22 @@ module articl_logic #(parameter int LANES = 16) (
     .home_done    (merge_done),
     .far_clk      (rx_lane_clk[0]),
     .far_rst_n    (lane_reset_n[0]),
+    .far_enable   (1'b1),
     .far_control  (merge_service),
-    .far_update   (),
+    .far_update   (merge_update),
     .far_status   (1'b0)
   );
 
   articl_word_merge #(.LANES(LANES)) merge (
-    .clk           (rx_lane_clk[0]),
-    .rst_n         (lane_reset_n[0]),
-    .in_service    (merge_service),
-    .empty         (fifo_empty),
-    .fifo_word     (fifo_word),
-    .read_enable   (merge_read),
-    .rx_word       (rx_word),
-    .rx_word_valid (rx_word_valid)
+    .clk            (rx_lane_clk[0]),
+    .rst_n          (lane_reset_n[0]),
+    .in_service     (merge_service),
+    .service_update (merge_update),
+    .empty          (fifo_empty),
+    .fifo_word      (fifo_word),
+    .read_enable    (merge_read),
+    .rx_word        (rx_word),
+    .rx_word_valid  (rx_word_valid)
   );
 
 endmodule

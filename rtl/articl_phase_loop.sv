@@ -1,10 +1,10 @@
-// Bang-bang phase detector, second-order loop and lock detector of one receive lane.
+// Bang-bang phase detector, second-order loop and lock detector of one receive lane, at the word rate.
 module articl_phase_loop (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        word_phase,       // high on the second cycle of each word
-  input  logic [3:0]  data,             // q0..q3, q0 earliest
-  input  logic [3:0]  edges,            // e_k between q_k and q_k+1
+  input  logic        enable,           // word edge, every second lane clock
+  input  logic [8:0]  data,             // d0..d8, d8 opens the next word
+  input  logic [7:0]  edges,            // e_k between d_k and d_k+1
   input  logic        freeze,
   input  logic        relock,           // idle gap entered, boost the next votes
   input  logic [3:0]  gain_p,
@@ -23,86 +23,119 @@ module articl_phase_loop (
   localparam int RELOCK_VOTES  = 64;
 
   // PHASE DETECTOR
-  logic [3:0] data_last;
-  logic [3:0] edges_last;
-  logic [3:0] next_bit;
-  logic [3:0] transition;
-  logic [3:0] early;
-  logic [3:0] late;
-  logic [2:0] early_count;
-  logic [2:0] late_count;
-  logic [2:0] early_half;
-  logic [2:0] late_half;
-  logic [3:0] early_word;
-  logic [3:0] late_word;
+  logic [7:0] transition;
+  logic [7:0] early;
+  logic [7:0] late;
+  logic [3:0] early_count;
+  logic [3:0] late_count;
 
-  assign next_bit   = {data[0], data_last[3:1]};
-  assign transition = data_last ^ next_bit;
-  assign early      = transition & ~(edges_last ^ data_last);
-  assign late       = transition & ~(edges_last ^ next_bit);
+  assign transition = data[7:0] ^ data[8:1];
+  assign early      = transition & ~(edges ^ data[7:0]);
+  assign late       = transition & ~(edges ^ data[8:1]);
 
-  assign early_count = 3'(early[0]) + 3'(early[1]) + 3'(early[2]) + 3'(early[3]);
-  assign late_count  = 3'(late[0]) + 3'(late[1]) + 3'(late[2]) + 3'(late[3]);
+  always_comb begin
+    early_count = '0;
+    late_count  = '0;
+    for (int n = 0; n < 8; n++) begin
+      early_count = early_count + 4'(early[n]);
+      late_count  = late_count + 4'(late[n]);
+    end
+  end
 
-  assign early_word = {1'b0, early_half} + {1'b0, early_count};
-  assign late_word  = {1'b0, late_half} + {1'b0, late_count};
-
-  // VOTE
-  logic vote_up;       // clock early, step the code up
+  // VOTES
+  // The vote is registered twice, once as up and down for the integral and the
+  // lock counters and once as any and sign for the proportional step and the
+  // boost. The two pairs differ as functions, so synthesis cannot merge them
+  // back into one high-fanout pair.
+  logic vote_up;                        // clock early, step the code up
   logic vote_down;
+  logic step_any;
+  logic step_down;                      // meaningful with step_any only
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      data_last  <= '0;
-      edges_last <= '0;
-      early_half <= '0;
-      late_half  <= '0;
-      vote_up    <= 1'b0;
-      vote_down  <= 1'b0;
-    end else begin
-      data_last  <= data;
-      edges_last <= edges;
-      if (!word_phase) begin
-        early_half <= early_count;
-        late_half  <= late_count;
-      end else begin
-        vote_up   <= early_word > late_word;
-        vote_down <= late_word > early_word;
-      end
+      vote_up   <= 1'b0;
+      vote_down <= 1'b0;
+      step_any  <= 1'b0;
+      step_down <= 1'b0;
+    end else if (enable) begin
+      vote_up   <= early_count > late_count;
+      vote_down <= late_count > early_count;
+      step_any  <= early_count != late_count;
+      step_down <= !(early_count > late_count);
     end
 
   // LOOP FILTER
-  // Each adder has a cycle of its own: the vote is filtered on the first cycle
-  // of a word, the step is summed on the second and lands on the next first.
+  // One word a stage: the vote sets the proportional step and the integral,
+  // the next word sums them into the phase step, and the word after adds that
+  // to the phase. The integral forms both of its sums ahead of the vote.
   logic signed [INTEGRAL_BITS-1:0] integral;
-  logic signed [INTEGRAL_BITS:0]   integral_sum;
+  logic signed [INTEGRAL_BITS-1:0] integral_up;
+  logic signed [INTEGRAL_BITS-1:0] integral_down;
+  logic        [INTEGRAL_BITS:0]   sum_up;
+  logic        [INTEGRAL_BITS:0]   sum_down;
   logic        [INTEGRAL_BITS:0]   integral_unit;
   logic signed [PHASE_BITS-1:0]    proportional;
   logic signed [PHASE_BITS-1:0]    phase_step;
   logic        [PHASE_BITS-1:0]    phase;
-  logic        [3:0]               shift_p;
-  logic        [3:0]               shift_i;
+  logic        [4:0]               shift_normal;
   logic        [4:0]               shift_boost;
+  logic        [4:0]               shift;
+  logic        [PHASE_BITS-1:0]    step;
   logic        [6:0]               boost_left;
+  logic        [PHASE_BITS-1:0]    step_sum;
+  logic        [PHASE_BITS-1:0]    phase_sum;
+
+  articl_add #(.WIDTH(INTEGRAL_BITS+1)) up_adder (
+    .a({integral[INTEGRAL_BITS-1], integral}), .b(integral_unit), .carry_in(1'b0), .sum(sum_up)
+  );
+
+  articl_add #(.WIDTH(INTEGRAL_BITS+1)) down_adder (
+    .a({integral[INTEGRAL_BITS-1], integral}), .b(~integral_unit), .carry_in(1'b1), .sum(sum_down)
+  );
+
+  // The integral is added whole, so a small drift is not lost to truncation
+  // and both signs of integral move the phase alike.
+  articl_add #(.WIDTH(PHASE_BITS)) step_adder (
+    .a(proportional), .b({{(PHASE_BITS-INTEGRAL_BITS){integral[INTEGRAL_BITS-1]}}, integral}),
+    .carry_in(1'b0), .sum(step_sum)
+  );
+
+  articl_add #(.WIDTH(PHASE_BITS)) phase_adder (
+    .a(phase), .b(phase_step), .carry_in(1'b0), .sum(phase_sum)
+  );
+
+  assign integral_up   = (sum_up[INTEGRAL_BITS] != sum_up[INTEGRAL_BITS-1])
+                       ? {1'b0, {(INTEGRAL_BITS-1){1'b1}}} : sum_up[INTEGRAL_BITS-1:0];
+  assign integral_down = (sum_down[INTEGRAL_BITS] != sum_down[INTEGRAL_BITS-1])
+                       ? {1'b1, {(INTEGRAL_BITS-1){1'b0}}} : sum_down[INTEGRAL_BITS-1:0];
 
   // After idle the step is larger for the first votes, so the held codes catch up
   // with the idle drift quickly while the locked dither stays set by gain_p.
-  assign shift_boost = {1'b0, gain_p} + ((boost_left != '0) ? 5'(RELOCK_BOOST) : 5'd0);
-  assign shift_p     = (shift_boost > 5'd12) ? 4'd12 : shift_boost[3:0];
-  assign shift_i     = (gain_i > 4'd12) ? 4'd12 : gain_i;
+  assign shift = (boost_left != '0) ? shift_boost : shift_normal;
+  assign step  = PHASE_BITS'(1) << shift;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      integral_unit <= '0;
+      shift_normal  <= '0;
+      shift_boost   <= '0;
+    end else if (enable) begin
+      integral_unit <= (INTEGRAL_BITS+1)'(1) << ((gain_i > 4'd12) ? 4'd12 : gain_i);
+      shift_normal  <= 5'(STEP_SHIFT) + ((gain_p > 4'd12) ? 5'd12 : {1'b0, gain_p});
+      shift_boost   <= 5'(STEP_SHIFT) + ((gain_p > 4'd12 - 4'(RELOCK_BOOST)) ? 5'd12
+                                                                               : {1'b0, gain_p} + 5'(RELOCK_BOOST));
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       boost_left <= '0;
-    else if (relock)
-      boost_left <= 7'(RELOCK_VOTES);
-    else if (!word_phase && (vote_up || vote_down) && boost_left != '0)
-      boost_left <= boost_left - 7'd1;
-
-  // Up and down sums are formed side by side to keep one carry chain per cycle.
-  assign integral_unit = (INTEGRAL_BITS+1)'(1) << shift_i;
-  assign integral_sum  = vote_down ? {integral[INTEGRAL_BITS-1], integral} - integral_unit
-                                   : {integral[INTEGRAL_BITS-1], integral} + integral_unit;
+    else if (enable) begin
+      if (relock)
+        boost_left <= 7'(RELOCK_VOTES);
+      else if (step_any && boost_left != '0)
+        boost_left <= boost_left - 7'd1;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -110,23 +143,14 @@ module articl_phase_loop (
       proportional <= '0;
       phase_step   <= '0;
       phase        <= '0;
-    end else if (!word_phase) begin
-      proportional <= '0;
-      if (vote_up)   proportional <= PHASE_BITS'(1) <<< (shift_p + STEP_SHIFT);
-      if (vote_down) proportional <= -(PHASE_BITS'(1) <<< (shift_p + STEP_SHIFT));
+    end else if (enable) begin
+      proportional <= !step_any ? '0 : step_down ? -step : step;
+      phase_step   <= step_sum;
       if (!freeze) begin
-        phase <= phase + phase_step;
-        if (vote_up || vote_down)
-          if (integral_sum[INTEGRAL_BITS] != integral_sum[INTEGRAL_BITS-1])
-            integral <= integral_sum[INTEGRAL_BITS] ? {1'b1, {(INTEGRAL_BITS-1){1'b0}}}
-                                                     : {1'b0, {(INTEGRAL_BITS-1){1'b1}}};
-          else
-            integral <= integral_sum[INTEGRAL_BITS-1:0];
+        phase <= phase_sum;
+        if (vote_up)   integral <= integral_up;
+        if (vote_down) integral <= integral_down;
       end
-    end else begin
-      // The integral is added whole, so a small drift is not lost to truncation
-      // and both signs of integral move the phase alike.
-      phase_step <= proportional + {{(PHASE_BITS-INTEGRAL_BITS){integral[INTEGRAL_BITS-1]}}, integral};
     end
 
   // CODES
@@ -134,7 +158,7 @@ module articl_phase_loop (
     if (!rst_n) begin
       data_code <= '0;
       edge_code <= 6'd16;
-    end else begin
+    end else if (enable) begin
       data_code <= phase[PHASE_BITS-1 -: 6] + data_offset;
       edge_code <= phase[PHASE_BITS-1 -: 6] + edge_offset;
     end
@@ -156,7 +180,7 @@ module articl_phase_loop (
       up_votes   <= '0;
       down_votes <= '0;
       locked     <= 1'b0;
-    end else if (!word_phase) begin
+    end else if (enable) begin
       window <= window + 5'd1;
       if (window == 5'd31) begin
         up_votes   <= 6'(vote_up);

@@ -1,4 +1,4 @@
-// One receive lane: 4:8 stage, word alignment, descrambler, checker and loop.
+// One receive lane: 4:8 stage at the lane clock around the word-rate lane logic.
 module articl_rx_lane
   import articl_pkg::*;
 #(parameter int LANE = 0) (
@@ -23,8 +23,9 @@ module articl_rx_lane
 
   output logic [5:0]           data_code,
   output logic [5:0]           edge_code,
-  output logic                 write_enable,     // to the word FIFO
+  output logic                 write_enable,     // to the word FIFO, held for the word
   output logic [7:0]           write_word,
+  output logic                 word_edge,        // the next lane clock edge is a word edge
 
   // status to cfg_clk
   output logic [15:0]          errors,
@@ -34,271 +35,67 @@ module articl_rx_lane
   output logic [3:0]           idle_slips
 );
 
-  localparam logic [6:0]  SEED       = prbs_seed(LANE);
-  localparam logic [7:0]  FIRST_WORD = prbs_word(SEED);
-  localparam logic [15:0] SEED_PAIR  = {prbs_word(prbs_advance(SEED)), FIRST_WORD};
-  localparam logic [15:0] RUN_PAIR   = {prbs_word(prbs_advance(prbs_advance(SEED))),
-                                        prbs_word(prbs_advance(SEED))};
-
-  typedef enum logic [2:0] {SEARCH, CONFIRM, ALIGNED, RUN, GAP} state_t;
-
-  // INPUT STAGE
+  // 4:8 STAGE
   logic [3:0]  data_in;
   logic [3:0]  edge_in;
-  logic        cycle_parity;
-  logic [23:0] history;                 // newest bit on top
+  logic [19:0] data_last;               // newest bit on top
+  logic [7:0]  edge_last;
+  logic        word_phase;              // high in the lane cycle that ends on a word edge
+  logic        loop_phase;              // a copy for the loop, to halve the enable's fanout
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      data_in      <= '0;
-      edge_in      <= '0;
-      cycle_parity <= 1'b0;
-      history      <= '0;
+      data_in    <= '0;
+      edge_in    <= '0;
+      data_last  <= '0;
+      edge_last  <= '0;
+      word_phase <= 1'b0;
+      loop_phase <= 1'b0;
     end else begin
-      data_in      <= rx_data;
-      edge_in      <= rx_edge;
-      cycle_parity <= ~cycle_parity;
-      history      <= {data_in, history[23:4]};
+      data_in    <= rx_data;
+      edge_in    <= rx_edge;
+      data_last  <= {data_in, data_last[19:4]};
+      edge_last  <= {edge_in, edge_last[7:4]};
+      word_phase <= ~word_phase;
+      loop_phase <= ~loop_phase;
     end
 
-  // LOOP
-  // The step boost starts when the lane enters the idle gap. Only the zero
-  // fill words pass before the stop, and they carry no votes.
-  logic relock;
-  logic gap;
-  logic gap_last;
+  // WORD LOGIC
+  // Every register below loads only on the word edge, from the 4:8 stage or
+  // from itself, so its paths are two lane cycles long.
+  logic write_held;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) gap_last <= 1'b0;
-    else        gap_last <= gap;
-
-  assign relock = gap && !gap_last;
-
-  articl_phase_loop loop (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .word_phase  (cycle_parity),
-    .data        (data_in),
-    .edges       (edge_in),
-    .freeze      (freeze),
-    .relock      (relock),
-    .gain_p      (gain_p),
-    .gain_i      (gain_i),
-    .edge_offset (edge_offset),
-    .data_offset (data_offset),
-    .data_code   (data_code),
-    .edge_code   (edge_code),
-    .locked      (locked)
+  articl_rx_word #(.LANE(LANE)) word (
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .enable         (word_phase),
+    .loop_enable    (loop_phase),
+    .data_history   ({data_in, data_last}),
+    .edge_history   (edge_last),
+    .freeze         (freeze),
+    .gain_p         (gain_p),
+    .gain_i         (gain_i),
+    .edge_offset    (edge_offset),
+    .data_offset    (data_offset),
+    .prbs_mode      (prbs_mode),
+    .clear_toggle   (clear_toggle),
+    .align_enable   (align_enable),
+    .idle_arm       (idle_arm),
+    .idle_word      (idle_word),
+    .deliver_enable (deliver_enable),
+    .deliver_word   (deliver_word),
+    .data_code      (data_code),
+    .edge_code      (edge_code),
+    .write_enable   (write_held),
+    .write_word     (write_word),
+    .errors         (errors),
+    .cleared        (cleared),
+    .locked         (locked),
+    .word_state     (word_state),
+    .idle_slips     (idle_slips)
   );
 
-  // WORD SEARCH
-  logic [3:0]  align_match;
-  logic [3:0]  pair_match;
-  logic [1:0]  align_offset;
-  logic [1:0]  pair_offset;
-  logic [15:0] fill_pair;               // the two exit fill words, first in the low byte
-  logic        searching;
-
-  // Each match is formed only in the state that reads it, to keep the
-  // simulator from comparing every lane cycle.
-  always_comb begin
-    align_match = '0;
-    pair_match  = '0;
-    if (searching)
-      for (int o = 0; o < 4; o++)
-        align_match[o] = (history[16-o +: 8] == ALIGN_WORD);
-    if (gap)
-      for (int o = 0; o < 4; o++)
-        pair_match[o] = (history[8-o +: 16] == fill_pair);
-  end
-
-  always_comb begin
-    align_offset = '0;
-    pair_offset  = '0;
-    for (int o = 3; o >= 0; o--) begin
-      if (align_match[o]) align_offset = 2'(o);
-      if (pair_match[o])  pair_offset  = 2'(o);
-    end
-  end
-
-  // WORD STATE
-  state_t               state;
-  logic                 word_parity;
-  logic [1:0]           word_offset;
-  logic [7:0]           word_raw;
-  logic                 word_event;
-  logic [1:0]           confirm_count;
-  logic [MARK_BITS-1:0] word_index;
-  logic [15:0]          keystream;      // this word's keystream and the next, first bit in bit 0
-  logic [31:0]          keystream_ahead;
-  logic [7:0]           keystream_word;
-  logic                 writing;
-  logic [MARK_BITS-1:0] fill_position;
-  logic                 fill_word;      // these three follow word_index a cycle late,
-  logic                 fill_last;      // which is still ahead of the next word event
-  logic                 deliver_start;
-
-  assign word_raw       = history[16-word_offset +: 8];
-  assign word_event     = (cycle_parity == word_parity);
-  assign keystream_word = keystream[7:0];
-  assign fill_pair      = keystream;
-  assign searching      = (state == SEARCH);
-  assign gap            = (state == GAP);
-
-  // Two more keystream words by the PRBS7 recurrence, bit n = bit n-7 ^ bit n-6.
-  always_comb begin
-    keystream_ahead[15:0] = keystream;
-    for (int n = 16; n < 32; n++)
-      keystream_ahead[n] = keystream_ahead[n-7] ^ keystream_ahead[n-6];
-  end
-  assign fill_position  = word_index - idle_word;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      fill_word     <= 1'b0;
-      fill_last     <= 1'b0;
-      deliver_start <= 1'b0;
-    end else begin
-      fill_word     <= idle_arm && (fill_position < MARK_BITS'(3));
-      fill_last     <= (fill_position == MARK_BITS'(2));
-      deliver_start <= (word_index == deliver_word);
-    end
-
-  // Checked words go through one register before the counter and the FIFO.
-  logic       check_valid;
-  logic       deliver_valid;
-  logic [7:0] check_plain;
-  logic [7:0] check_raw;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      state           <= SEARCH;
-      word_parity     <= 1'b0;
-      word_offset     <= '0;
-      confirm_count   <= '0;
-      word_index      <= '0;
-      keystream       <= SEED_PAIR;
-      writing         <= 1'b0;
-      idle_slips      <= '0;
-      check_valid     <= 1'b0;
-      deliver_valid   <= 1'b0;
-      check_plain     <= '0;
-      check_raw       <= '0;
-    end else begin
-      check_valid   <= 1'b0;
-      deliver_valid <= 1'b0;
-
-      case (state)
-        SEARCH:
-          if (align_enable && |align_match) begin
-            word_parity   <= cycle_parity;
-            word_offset   <= align_offset;
-            confirm_count <= '0;
-            state         <= CONFIRM;
-          end
-
-        CONFIRM:
-          if (word_event) begin
-            if (word_raw != ALIGN_WORD)
-              state <= SEARCH;
-            else if (confirm_count == 2'd3)
-              state <= ALIGNED;
-            else
-              confirm_count <= confirm_count + 2'd1;
-          end
-
-        // Alignment words until the first keystream word, which is word 0.
-        ALIGNED:
-          if (word_event) begin
-            if (word_raw == FIRST_WORD) begin
-              word_index      <= MARK_BITS'(1);
-              keystream       <= RUN_PAIR;
-              confirm_count   <= '0;
-              state           <= RUN;
-            end else if (word_raw != ALIGN_WORD) begin
-              confirm_count <= confirm_count + 2'd1;
-              if (confirm_count == 2'd3) state <= SEARCH;
-            end
-          end
-
-        RUN:
-          if (word_event) begin
-            word_index      <= word_index + MARK_BITS'(1);
-            keystream       <= keystream_ahead[23:8];
-            check_plain     <= word_raw ^ keystream_word;
-            check_raw       <= word_raw;
-            if (deliver_start) writing <= deliver_enable;
-            if (fill_word) begin
-              if (fill_last) state <= GAP;
-            end else begin
-              check_valid   <= 1'b1;
-              deliver_valid <= deliver_start ? deliver_enable : writing;
-            end
-          end
-
-        // Exit fill words are found by their keystream at any of the eight
-        // word positions. A new position means clock edges were lost or gained.
-        GAP:
-          if (|pair_match) begin
-            if (cycle_parity != word_parity || pair_offset != word_offset)
-              if (idle_slips != 4'hF) idle_slips <= idle_slips + 4'd1;
-            word_parity     <= cycle_parity;
-            word_offset     <= pair_offset;
-            word_index      <= word_index + MARK_BITS'(2);
-            keystream       <= keystream_ahead[31:16];
-            state           <= RUN;
-          end
-
-        default: state <= SEARCH;
-      endcase
-    end
-
-  always_comb
-    case (state)
-      ALIGNED: word_state = LANE_ALIGNED;
-      RUN:     word_state = LANE_RUN;
-      GAP:     word_state = LANE_GAP;
-      default: word_state = LANE_SEARCH;
-    endcase
-
-  // CHECKER
-  // In PRBS mode a word with no transition counts as eight errors, because
-  // PRBS7 never holds a level for eight bits and a stuck lane must not pass.
-  logic [3:0]  word_errors;
-  logic        count_valid;
-  logic [3:0]  count_add;
-  logic [16:0] errors_sum;
-
-  always_comb begin
-    word_errors = '0;
-    for (int n = 0; n < 8; n++)
-      word_errors = word_errors + 4'(check_plain[n]);
-    if (check_raw == 8'h00 || check_raw == 8'hFF)
-      word_errors = 4'd8;
-  end
-
-  assign errors_sum = {1'b0, errors} + {13'd0, count_add};
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      count_valid  <= 1'b0;
-      count_add    <= '0;
-      cleared      <= 1'b0;
-      errors       <= '0;
-      write_enable <= 1'b0;
-      write_word   <= '0;
-    end else begin
-      count_valid  <= check_valid && prbs_mode;
-      count_add    <= word_errors;
-      write_enable <= deliver_valid;
-      if (deliver_valid) write_word <= check_plain;
-
-      if (clear_toggle != cleared) begin
-        cleared <= clear_toggle;
-        errors  <= '0;
-      end else if (count_valid) begin
-        errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
-      end
-    end
+  assign write_enable = write_held;
+  assign word_edge    = word_phase;
 
 endmodule

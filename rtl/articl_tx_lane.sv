@@ -1,10 +1,9 @@
-// One transmit lane: keystream, word select and the 8:4 stage.
+// One transmit lane: word-rate keystream and select, and the 8:4 stage.
 module articl_tx_lane
   import articl_pkg::*;
 #(parameter int LANE = 0) (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       word_strobe,
   input  logic [1:0] select,
   input  logic       keystream_restart,
   input  logic       keystream_advance,
@@ -12,38 +11,30 @@ module articl_tx_lane
   output logic [3:0] bits               // d0 first on the wire
 );
 
-  localparam logic [6:0] SEED = prbs_seed(LANE);
+  // Each lane keeps its own word rhythm, so the enable has no fanout across
+  // the bus. Every rhythm flop leaves reset on the same edge.
+  logic       word_strobe;
+  logic [7:0] sent_word;
 
-  logic [6:0] keystream_state;
-  logic [6:0] base_state;
-  logic [7:0] keystream_word;
-  logic [7:0] next_word;
-  logic [7:0] word;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) word_strobe <= 1'b0;
+    else        word_strobe <= ~word_strobe;
 
-  assign base_state     = keystream_restart ? SEED : keystream_state;
-  assign keystream_word = prbs_word(base_state);
-
-  always_comb
-    case (select)
-      SELECT_ALIGN: next_word = ALIGN_WORD;
-      SELECT_ZERO:  next_word = 8'h00;
-      SELECT_KEY:   next_word = keystream_word;
-      default:      next_word = keystream_word ^ user_word;
-    endcase
+  articl_tx_word #(.LANE(LANE)) word (
+    .clk               (clk),
+    .rst_n             (rst_n),
+    .enable            (word_strobe),
+    .select            (select),
+    .keystream_restart (keystream_restart),
+    .keystream_advance (keystream_advance),
+    .user_word         (user_word),
+    .word              (sent_word)
+  );
 
   // 8:4 STAGE
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      keystream_state <= SEED;
-      word            <= '0;
-      bits            <= '0;
-    end else if (word_strobe) begin
-      word <= next_word;
-      bits <= word[7:4];
-      if (keystream_restart || keystream_advance)
-        keystream_state <= prbs_advance(base_state);
-    end else begin
-      bits <= word[3:0];
-    end
+    if (!rst_n)           bits <= '0;
+    else if (word_strobe) bits <= sent_word[7:4];
+    else                  bits <= sent_word[3:0];
 
 endmodule

@@ -2,7 +2,8 @@
 module articl_word_fifo (
   input  logic       write_clk,
   input  logic       write_rst_n,
-  input  logic       write_enable,
+  input  logic       write_edge,        // word edge of the writing lane
+  input  logic       write_enable,      // held for the word
   input  logic [7:0] write_word,
 
   input  logic       read_clk,
@@ -21,32 +22,38 @@ module articl_word_fifo (
   logic [3:0] write_pointer;
   logic [3:0] write_gray;
   logic [3:0] read_gray_synced;
+  logic [3:0] write_read_gray;          // read pointer as seen on the last word edge
   logic       full;
   logic [3:0] read_pointer;
   logic [3:0] read_gray;
   logic [3:0] write_gray_synced;
 
   // WRITE SIDE
-
-  assign full = (write_gray == {~read_gray_synced[3:2], read_gray_synced[1:0]});
+  // Every write register loads on the word edge only. The read pointer is
+  // copied there too, a word late, which can only make the FIFO look fuller.
+  assign full = (write_gray == {~write_read_gray[3:2], write_read_gray[1:0]});
 
   always_ff @(posedge write_clk or negedge write_rst_n)
     if (!write_rst_n) begin
-      write_pointer <= '0;
-      write_gray    <= '0;
-      memory        <= '0;
-    end else if (write_enable && !full) begin
-      memory[write_pointer[2:0]] <= write_word;
-      write_pointer              <= write_pointer + 4'd1;
-      write_gray                 <= to_gray(write_pointer + 4'd1);
+      write_pointer   <= '0;
+      write_gray      <= '0;
+      write_read_gray <= '0;
+      memory          <= '0;
+    end else if (write_edge) begin
+      write_read_gray <= read_gray_synced;
+      if (write_enable && !full) begin
+        memory[write_pointer[2:0]] <= write_word;
+        write_pointer              <= write_pointer + 4'd1;
+        write_gray                 <= to_gray(write_pointer + 4'd1);
+      end
     end
 
-  articl_sync #(.WIDTH(4)) read_pointer_sync (
+  articl_sync #(.WIDTH(4)) sync_to_write (
     .clk(write_clk), .rst_n(write_rst_n), .in(read_gray), .out(read_gray_synced)
   );
 
   // READ SIDE
-  articl_sync #(.WIDTH(4)) write_pointer_sync (
+  articl_sync #(.WIDTH(4)) sync_to_read (
     .clk(read_clk), .rst_n(read_rst_n), .in(write_gray), .out(write_gray_synced)
   );
 

@@ -57,13 +57,16 @@ def finish(dut, *cases):
 
 
 class Words:
-    """Counting user words that can be switched to a constant."""
+    """Counting user words that can be switched to a constant or to words read from the logic."""
 
     def __init__(self, seed):
         self.counting = harness.counting_words(seed)
         self.constant = None
+        self.follow = None
 
     def __call__(self, index):
+        if self.follow is not None:
+            return self.follow()
         if self.constant is not None:
             return np.full(LANES, self.constant, dtype=np.uint8)
         return self.counting(index)
@@ -169,7 +172,22 @@ async def wait_for(count, limit_us):
     return True
 
 
-async def idle_cycle(bench, drop=0, zero_last=False):
+def keystream_words(dut):
+    """Each TX lane's keystream word for the next word it takes, which the harness reads in
+    the cycle before the take, so a user word equal to it goes out as zeros."""
+    handles = [dut.dut.tx_lane[lane].lane.word.keystream_next for lane in range(LANES)]
+    return lambda: np.array([harness.value_of(handle) for handle in handles], dtype=np.uint8)
+
+
+def trailing_zero_bits(bus):
+    """Shortest run of zeros over the lanes at the end of what the bus has sent."""
+    index = (bus.sent_bits - 1 - np.arange(word.HISTORY_BITS)) % word.HISTORY_BITS
+    recent = bus.history[:, index]
+    ones = recent.any(axis=1)
+    return int(min(np.argmax(row) if found else word.HISTORY_BITS for row, found in zip(recent, ones)))
+
+
+async def idle_cycle(bench, drop=0, zero_last=False, keystream_last=False):
     """One idle of IDLE_US with the clock stopped. Returns the figures of the exit, or None
     when the clock never stopped or never restarted."""
     before = np.array(bench.error_log)
@@ -177,12 +195,18 @@ async def idle_cycle(bench, drop=0, zero_last=False):
 
     if zero_last:
         bench.words.constant = 0
+    if keystream_last:
+        bench.words.follow = keystream_words(bench.dut)
+    switched = len(bench.sent)
     await bench.write(CONTROL, IDLE)
     if not await wait_for(lambda: len(bench.stops), READY_LIMIT_US):
         return None
     stop_ns = bench.stops[-1]
     last_before = len(bench.sent) - 1
     bench.words.constant = None
+    bench.words.follow = None
+    zero_bits = trailing_zero_bits(bench.bus)
+    switched = len(bench.sent) - switched
     if drop:
         bench.bus.drop_edges(drop)
 
@@ -209,6 +233,8 @@ async def idle_cycle(bench, drop=0, zero_last=False):
         "words_compared": int(len(wrong)),
         "last_word_before_stop": bool(delivered_before_stop and bench.word_errors(last_before, first, wrong) == 0),
         "slips": [after_count - before_count for before_count, after_count in zip(slips_before, slips_after)],
+        "switched_words": switched,
+        "zero_bits_before_stop": zero_bits,
     }
 
 
@@ -217,6 +243,7 @@ async def idle(dut):
     relock = Case("idle_relock")
     last_word = Case("idle_last_word_before_stop")
     fill = Case("idle_last_word_equals_fill")
+    entry_fill = Case("idle_last_word_equals_entry_fill")
     drop_one = Case("idle_one_edge_dropped")
     drop_three = Case("idle_three_edges_dropped")
 
@@ -240,6 +267,18 @@ async def idle(dut):
     fill.check("zero user words delivered once each, fill words never", result["bit_errors"] == 0)
     fill.check("first word after idle correct", result["first_word_errors"] == 0)
 
+    # User words equal to each lane's keystream go out as zeros, as the entry fill does, up
+    # to the last one before the stop. The first of them may still be a counting word.
+    result = await idle_cycle(bench, keystream_last=True) or FAILED_EXIT
+    entry_fill.figures.update({key: result.get(key) for key in ("first_word_errors", "bit_errors", "switched_words",
+                                                                "zero_bits_before_stop")})
+    zero_bits = min(word.HISTORY_BITS, 8 * (result.get("switched_words", 1) - 1) + 24)
+    entry_fill.check("the last user words and the entry fill went out as zeros",
+                     result.get("zero_bits_before_stop", 0) >= zero_bits)
+    entry_fill.check("last user word delivered before the clock stopped", result["last_word_before_stop"])
+    entry_fill.check("user words delivered once each, fill words never", result["bit_errors"] == 0)
+    entry_fill.check("first word after idle correct", result["first_word_errors"] == 0)
+
     for case, count in ((drop_one, 1), (drop_three, 3)):
         result = await idle_cycle(bench, drop=count) or FAILED_EXIT
         case.figures.update({key: result[key] for key in ("first_word_errors", "bit_errors")})
@@ -247,7 +286,7 @@ async def idle(dut):
         case.check("first word after idle correct", result["first_word_errors"] == 0)
         case.check("every word correct", result["bit_errors"] == 0)
         case.check("a slip counted on every lane", min(result["slips"]) >= 1)
-    finish(dut, relock, last_word, fill, drop_one, drop_three)
+    finish(dut, relock, last_word, fill, entry_fill, drop_one, drop_three)
 
 
 # LOOP ARITHMETIC
@@ -266,53 +305,65 @@ async def loop_arithmetic(dut):
     gains = await bench.read(harness.LOOP)
     case.figures["gains_at_reset"] = [gains & 0xF, (gains >> 4) & 0xF]
     case.check("gains at reset are the model's", gains & 0xFF == loop.GAIN_P | loop.GAIN_I << 4)
-    rtl = dut.dut.rx_lane[0].lane.loop
+    rtl = dut.dut.rx_lane[0].lane.word.loop
     samples, words = [], []
 
     def watch(data, edge):
         samples.append((data[0].copy(), edge[0].copy()))
-        words.append((harness.value_of(rtl.word_phase), harness.value_of(rtl.vote_up) - harness.value_of(rtl.vote_down),
+        words.append((harness.value_of(rtl.enable), harness.value_of(rtl.vote_up) - harness.value_of(rtl.vote_down),
                       harness.value_of(rtl.phase), signed(harness.value_of(rtl.integral), 16),
-                      signed(harness.value_of(rtl.proportional), 20), harness.value_of(rtl.boost_left)))
+                      signed(harness.value_of(rtl.proportional), 20), signed(harness.value_of(rtl.phase_step), 20),
+                      harness.value_of(rtl.boost_left), harness.value_of(rtl.data_code)))
 
     bench.watch = watch
     await Timer(8, "us")
     bench.watch = None
 
-    # A word ends on the edge after which word_phase reads 0 again.
+    # Every loop register loads on the word edge, after which the enable reads 0.
     ends = [index for index in range(1, len(words)) if words[index][0] == 0]
     votes = np.array([words[index][1] for index in ends])
     phases = np.array([words[index][2] for index in ends])
-    _, vote, phase, integral, proportional, boost_left = words[ends[0]]
+    codes = np.array([words[index][7] for index in ends])
+    _, vote, phase, integral, proportional, phase_step, boost_left, _ = words[ends[0]]
     model = loop.Loop(1, loop.GAIN_P, loop.GAIN_I)
     model.phase[:] = phase
-    model.phase_step[:] = proportional + integral
-    model.proportional[:] = vote << (model.shift_p + loop.STEP_SHIFT)
+    model.phase_step[:] = phase_step
+    model.proportional[:] = proportional
+    model.integral[:] = integral
     model.boost_left[:] = boost_left
-    model.integral[:] = np.clip(integral + (vote << model.shift_i), -loop.INTEGRAL_LIMIT, loop.INTEGRAL_LIMIT - 1)
     mismatches = 0
-    for vote, phase in zip(votes[1:], phases[1:]):
+    for vote, phase in zip(votes[:-1], phases[1:]):
         model.update([vote])
         mismatches += int(model.phase[0] != phase)
     case.figures["loop_words"] = len(votes) - 1
     case.figures["phase_mismatches"] = mismatches
     case.check("phase of the RTL equals the model's, word by word", len(votes) > 400 and mismatches == 0)
+    late_codes = int(np.sum(codes[1:] != (phases[:-1] >> loop.PHASE_FRACTION_BITS)))
+    case.figures["code_mismatches"] = late_codes
+    case.check("the data code follows the phase one word later", late_codes == 0)
 
     # Each vote comes from eight data and eight edge samples taken a fixed number of
     # cycles earlier. Every lag is tried and the best one must agree on every word.
     data = np.concatenate([sample[0] for sample in samples])
     edge = np.concatenate([sample[1] for sample in samples])
-    best = 0
-    for lag in range(1, 6):
+    best, best_lag = 0, 0
+    for lag in range(1, 9):
         agree = 0
         for index, vote in zip(ends[4:], votes[4:]):
             first = 4 * (index + 1 - 2 - lag)
             if first < 0:
                 continue
             agree += int(loop.bang_bang_vote(data[first:first + 9], edge[first:first + 8]) == vote)
-        best = max(best, agree)
+        if agree > best:
+            best, best_lag = agree, lag
     case.figures["vote_agreement"] = best / max(1, len(votes) - 4)
     case.check("every RTL vote equals the model's vote on the same samples", best == len(votes) - 4)
+
+    # From the first sample of a word to the first sample taken with the code that its vote
+    # set: the vote's lag, four word edges to the code and the cycle that reads it.
+    delay_cycles = best_lag + 8 + 1
+    case.figures["loop_delay_words"] = delay_cycles / 2
+    case.check("the model's loop delay is the RTL's", delay_cycles == 2 * (loop.APPLY_WORDS + 2))
     finish(dut, case)
 
 

@@ -142,7 +142,7 @@ def test_more_gain_gives_more_dither():
 
 
 def test_relock_after_idle_on_an_open_eye():
-    result = loop.relock_after_idle(flat_params(), 10, 0.1, seed=4, lanes=2, lock_words=600)
+    result = loop.relock_after_idle(flat_params(), 10, 0.1, seed=4, lanes=2, lock_words=1000)
     assert result["first_word_errors"] == 0
     assert 0 < result["relock_words"] <= 100
 
