@@ -263,6 +263,16 @@ module articl_control
 
   assign timer_done = timer[16];
 
+  // The stop mark is compared a cycle ahead, to keep the subtraction out of the
+  // state decode. The flag only counts from the state's second cycle, after the
+  // mark written on entry has reached it.
+  logic deliver_passed;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) deliver_passed <= 1'b0;
+    else        deliver_passed <= (state == DELIVER_STOP)
+                               && (count_mirror[MARK_BITS-1:0] - deliver_word) < MARK_BITS'(64);
+
   articl_add #(.WIDTH(17)) timer_adder (.a(timer), .b('1), .carry_in(1'b0), .sum(timer_next));
   assign scan_code  = 5'd7 + {code_index, 1'b0};
   assign scan_offset = direction ? -{2'b00, magnitude} : {2'b00, magnitude};
@@ -647,7 +657,7 @@ module articl_control
           end
 
         DELIVER_STOP:
-          if ((count_mirror[MARK_BITS-1:0] - deliver_word) < MARK_BITS'(64) || timer_done) begin
+          if (deliver_passed || timer_done) begin
             prbs_hold <= 1'b1;
             state     <= READY;
           end

@@ -3,6 +3,7 @@ module articl_phase_loop (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,           // word edge, every second lane clock
+  input  logic        sum_enable,       // the same edge for the loop filter sums
   input  logic [8:0]  data,             // d0..d8, d8 opens the next word
   input  logic [7:0]  edges,            // e_k between d_k and d_k+1
   input  logic        freeze,
@@ -143,7 +144,7 @@ module articl_phase_loop (
       proportional <= '0;
       phase_step   <= '0;
       phase        <= '0;
-    end else if (enable) begin
+    end else if (sum_enable) begin
       proportional <= !step_any ? '0 : step_down ? -step : step;
       phase_step   <= step_sum;
       if (!freeze) begin

@@ -40,8 +40,7 @@ module articl_rx_lane
   logic [3:0]  edge_in;
   logic [19:0] data_last;               // newest bit on top
   logic [7:0]  edge_last;
-  logic        word_phase;              // high in the lane cycle that ends on a word edge
-  logic        loop_phase;              // a copy for the loop, to halve the enable's fanout
+  logic [3:0]  word_phase;              // high in the lane cycle that ends on a word edge
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -49,27 +48,28 @@ module articl_rx_lane
       edge_in    <= '0;
       data_last  <= '0;
       edge_last  <= '0;
-      word_phase <= 1'b0;
-      loop_phase <= 1'b0;
+      word_phase <= '0;
     end else begin
       data_in    <= rx_data;
       edge_in    <= rx_edge;
       data_last  <= {data_in, data_last[19:4]};
       edge_last  <= {edge_in, edge_last[7:4]};
       word_phase <= ~word_phase;
-      loop_phase <= ~loop_phase;
     end
 
   // WORD LOGIC
   // Every register below loads only on the word edge, from the 4:8 stage or
-  // from itself, so its paths are two lane cycles long.
+  // from itself, so its paths are two lane cycles long. The word edge comes from
+  // four equal flops (word state, loop, loop sums, FIFO and controls), because
+  // each load adds an enable gate to a single-cycle path.
   logic write_held;
 
   articl_rx_word #(.LANE(LANE)) word (
     .clk            (clk),
     .rst_n          (rst_n),
-    .enable         (word_phase),
-    .loop_enable    (loop_phase),
+    .enable         (word_phase[0]),
+    .loop_enable    (word_phase[1]),
+    .sum_enable     (word_phase[2]),
     .data_history   ({data_in, data_last}),
     .edge_history   (edge_last),
     .freeze         (freeze),
@@ -96,6 +96,6 @@ module articl_rx_lane
   );
 
   assign write_enable = write_held;
-  assign word_edge    = word_phase;
+  assign word_edge    = word_phase[3];
 
 endmodule

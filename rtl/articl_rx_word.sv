@@ -6,6 +6,7 @@ module articl_rx_word
   input  logic                 rst_n,
   input  logic                 enable,           // word edge, every second lane clock
   input  logic                 loop_enable,      // the same edge for the loop
+  input  logic                 sum_enable,       // and for the loop filter sums
   input  logic [23:0]          data_history,     // newest bit on top
   input  logic [7:0]           edge_history,
 
@@ -79,6 +80,7 @@ module articl_rx_word
     .clk         (clk),
     .rst_n       (rst_n),
     .enable      (loop_enable),
+    .sum_enable  (sum_enable),
     .data        (window[20:12]),
     .edges       (edge_window),
     .freeze      (freeze),
