@@ -273,7 +273,7 @@ module articl_control
     else        deliver_passed <= (state == DELIVER_STOP)
                                && (count_mirror[MARK_BITS-1:0] - deliver_word) < MARK_BITS'(64);
 
-  articl_add #(.WIDTH(17)) timer_adder (.a(timer), .b('1), .carry_in(1'b0), .sum(timer_next));
+  assign timer_next = timer - 17'd1;
   assign scan_code  = 5'd7 + {code_index, 1'b0};
   assign scan_offset = direction ? -{2'b00, magnitude} : {2'b00, magnitude};
 

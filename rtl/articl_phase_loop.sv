@@ -84,6 +84,7 @@ module articl_phase_loop (
   logic        [4:0]               shift;
   logic        [PHASE_BITS-1:0]    step;
   logic        [6:0]               boost_left;
+  logic        [6:0]               boost_less;
   logic        [PHASE_BITS-1:0]    step_sum;
   logic        [PHASE_BITS-1:0]    phase_sum;
 
@@ -128,6 +129,10 @@ module articl_phase_loop (
                                                                                : {1'b0, gain_p} + 5'(RELOCK_BOOST));
     end
 
+  // The count goes down through a kept adder, so that synthesis cannot fold
+  // the word edge into its borrow chain, which is a single-cycle path.
+  articl_add #(.WIDTH(7)) boost_adder (.a(boost_left), .b('1), .carry_in(1'b0), .sum(boost_less));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       boost_left <= '0;
@@ -135,7 +140,7 @@ module articl_phase_loop (
       if (relock)
         boost_left <= 7'(RELOCK_VOTES);
       else if (step_any && boost_left != '0)
-        boost_left <= boost_left - 7'd1;
+        boost_left <= boost_less;
     end
 
   always_ff @(posedge clk or negedge rst_n)

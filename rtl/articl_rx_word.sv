@@ -137,6 +137,7 @@ module articl_rx_word
   logic [7:0]           keystream_word;
   logic                 writing;
   logic [MARK_BITS-1:0] fill_position;
+  logic [MARK_BITS-1:0] next_index;     // this word's index plus one, or plus two after the gap
   logic                 fill_word;
   logic                 fill_last;
   logic                 deliver_start;
@@ -154,7 +155,13 @@ module articl_rx_word
       keystream_ahead[n] = keystream_ahead[n-7] ^ keystream_ahead[n-6];
   end
 
-  assign fill_position = word_index - idle_word;
+  articl_add #(.WIDTH(MARK_BITS)) index_adder (
+    .a(word_index), .b(MARK_BITS'(gap ? 2 : 1)), .carry_in(1'b0), .sum(next_index)
+  );
+
+  articl_add #(.WIDTH(MARK_BITS)) fill_adder (
+    .a(word_index), .b(~idle_word), .carry_in(1'b1), .sum(fill_position)
+  );
   assign fill_word     = idle_arm && (fill_position < MARK_BITS'(3));
   assign fill_last     = (fill_position == MARK_BITS'(2));
   assign deliver_start = (word_index == deliver_word);
@@ -211,7 +218,7 @@ module articl_rx_word
           end
 
         RUN: begin
-          word_index  <= word_index + MARK_BITS'(1);
+          word_index  <= next_index;
           keystream   <= keystream_ahead[23:8];
           check_plain <= word_raw ^ keystream_word;
           check_raw   <= word_raw;
@@ -231,7 +238,7 @@ module articl_rx_word
             if (pair_offset != word_offset)
               if (idle_slips != 4'hF) idle_slips <= idle_slips + 4'd1;
             word_offset <= pair_offset;
-            word_index  <= word_index + MARK_BITS'(2);
+            word_index  <= next_index;
             keystream   <= keystream_ahead[31:16];
             state       <= RUN;
           end
@@ -264,9 +271,7 @@ module articl_rx_word
       word_errors = 4'd8;
   end
 
-  articl_add #(.WIDTH(17)) errors_adder (
-    .a({1'b0, errors}), .b({13'd0, count_add}), .carry_in(1'b0), .sum(errors_sum)
-  );
+  assign errors_sum = {1'b0, errors} + {13'd0, count_add};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -48,6 +48,7 @@ module articl_tx_sequence
   logic       fill_last;
   logic [31:0] next_count;
 
+  // A kept adder, so that synthesis cannot fold the word edge into the carry.
   articl_add #(.WIDTH(32)) count_adder (.a(word_count), .b('0), .carry_in(1'b1), .sum(next_count));
 
   assign in_gap     = (state == GAP);

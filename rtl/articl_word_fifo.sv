@@ -2,7 +2,7 @@
 module articl_word_fifo (
   input  logic       write_clk,
   input  logic       write_rst_n,
-  input  logic       write_edge,        // word edge of the writing lane
+  input  logic       write_edge,        // high in the cycle that ends on the writing lane's word edge
   input  logic       write_enable,      // held for the word
   input  logic [7:0] write_word,
 
@@ -31,7 +31,21 @@ module articl_word_fifo (
   // WRITE SIDE
   // Every write register loads on the word edge only. The read pointer is
   // copied there too, a word late, which can only make the FIFO look fuller.
+  // The slot and pointer loads are flops set in the cycle before the word edge,
+  // so that the edge reaches the storage enables through no decode.
+  logic [7:0] slot_load;
+  logic       pointer_load;
+
   assign full = (write_gray == {~write_read_gray[3:2], write_read_gray[1:0]});
+
+  always_ff @(posedge write_clk or negedge write_rst_n)
+    if (!write_rst_n) begin
+      slot_load    <= '0;
+      pointer_load <= 1'b0;
+    end else begin
+      pointer_load <= !write_edge && write_enable && !full;
+      slot_load    <= (!write_edge && write_enable && !full) ? 8'(1) << write_pointer[2:0] : '0;
+    end
 
   always_ff @(posedge write_clk or negedge write_rst_n)
     if (!write_rst_n) begin
@@ -39,13 +53,15 @@ module articl_word_fifo (
       write_gray      <= '0;
       write_read_gray <= '0;
       memory          <= '0;
-    end else if (write_edge) begin
-      write_read_gray <= read_gray_synced;
-      if (write_enable && !full) begin
-        memory[write_pointer[2:0]] <= write_word;
-        write_pointer              <= write_pointer + 4'd1;
-        write_gray                 <= to_gray(write_pointer + 4'd1);
+    end else begin
+      if (write_edge)
+        write_read_gray <= read_gray_synced;
+      if (pointer_load) begin
+        write_pointer <= write_pointer + 4'd1;
+        write_gray    <= to_gray(write_pointer + 4'd1);
       end
+      for (int slot = 0; slot < 8; slot++)
+        if (slot_load[slot]) memory[slot] <= write_word;
     end
 
   articl_sync #(.WIDTH(4)) sync_to_write (
