@@ -15,8 +15,9 @@
 #   rx_lane[i].fifo.memory          word FIFO storage, written on the word edge
 #   tx_lane[i].lane.word.*          keystream and transmitted word
 #   tx_control.word.*               transmit word sequence
-# The FIFO's read side, its synchronisers and the 4:8 and 8:4 stages run at
-# 250 MHz and keep single-cycle paths.
+# The word-edge flops themselves, the FIFO's slot loads (set in the cycle
+# before the word edge), its read side and synchronisers, and the 4:8 and 8:4
+# stages run at 250 MHz and keep single-cycle paths.
 
 set word_patterns {
   rx_lane*.lane.word.*
