@@ -360,10 +360,15 @@ Fourth review
      - Serious
      - Word logic at the 125 MHz word rate, pipelined loop sums, duplicated
        votes and a precomputed restart.
-     - Not built. The loop still runs on the 250 MHz lane clock, and no flow
-       script is committed, so the logic has not been timed again. The slack
-       rows (``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``
-       and ``flow_hold_fast``) wait under ``flow``.
+     - The word logic loads on a word edge every second cycle, and
+       ``flow/word_paths.sdc`` gives its register paths two cycles. Synthesised
+       at 38baca7 with the flow's settings and timed outside CI at
+       ss_100C_1v60 with the 5% derate and the flow's clock uncertainty, after
+       ``repair_design`` and before placement, every register path meets:
+       the lanes by 0.04 to 0.47 ns, the TX domain by 0.66 ns and
+       ``cfg_clk`` by 1.38 ns (57,388 cells, 11,070 flops), where the first
+       RTL missed by 4.8 to 5.4 ns and 3.9 ns and met by 0.28 ns under the
+       same settings. The routed slack rows wait under ``flow``.
    * - 6
      - The lane's neighbours are PWL sources through 200 ohm and 220 fF with
        no pre-charge. They swing about 0.26 V against the victim's 0.39 V,
@@ -384,11 +389,10 @@ Fourth review
        figures from the plan's budgets, none simulated.
      - Moderate
      - Write them from a sign-off ``model`` run with a committed generator.
-     - Not built. The three files are still the placeholders, and no
-       generator is committed. The lane's own training takes the
-       ``model.json`` that the model writes at its corner, so only the logic
-       bench's rows rest on the placeholders. Waits under
-       ``logic_bench_corners``.
+     - ``tb/corner_cases.py`` writes the three files from the ``model``
+       bench's ``model.json`` of the sign-off run at 892b0ab, and the logic
+       bench at 38baca7 trains, idles and relocks on them with no failed
+       case.
    * - 8
      - The model takes the loop's dither as a peak on a 1e-12 bathtub. The
        dither is real hunting (0.062 to 0.070 UI peak over seeds, no growth
