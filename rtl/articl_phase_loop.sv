@@ -129,8 +129,8 @@ module articl_phase_loop (
                                                                                : {1'b0, gain_p} + 5'(RELOCK_BOOST));
     end
 
-  // The count goes down through a kept adder, so that synthesis cannot fold
-  // the word edge into its borrow chain, which is a single-cycle path.
+  // The count goes down through a kept adder. Synthesis would otherwise fold
+  // the word edge, a single-cycle path, into the borrow chain.
   articl_add #(.WIDTH(7)) boost_adder (.a(boost_left), .b('1), .carry_in(1'b0), .sum(boost_less));
 
   always_ff @(posedge clk or negedge rst_n)
