@@ -22,15 +22,14 @@ KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
 # edges reach i and q separately, so a single-phase code passes a shift of either whole, and a
 # mixed code averages the two.
 PI_CODE = 0
-SLICER_OFFSET = 0.03
 
 # SEQUENCE
 # Pulse n of the 1 GHz source rises at FIRST_CLOCK + n UI. The gate holds back pulses
 # STOP_PULSE to RESTART_PULSE - 1, so the idle lasts exactly IDLE_PULSES periods.
 FIRST_CLOCK = lane.FIRST_CLOCK
 SETTLE_OPEN = lane.SETTLE_OPEN
-HOLD_ON = 45e-9
-STOP_PULSE = 145
+HOLD_ON = 70e-9  # the coupling node has settled from the opening of settle
+STOP_PULSE = 170
 IDLE_PULSES = 10_000
 RESTART_PULSE = STOP_PULSE + IDLE_PULSES
 FILL_BEFORE_WORDS = 3
@@ -133,7 +132,7 @@ def control(name, edges, vdd):
 # DECK
 
 SUPPLIES = ("vdd_tx_gate", "vdd_tx_div", "vdd_clk_pre", "vdd_clk_drv", "vdd_pad", "vdd_wire_hold",
-            "vdd_rx_clk", "vdd_rx_div", "vdd_pi", "vdd_load")
+            "vdd_rx_clk", "vdd_rx_div", "vdd_pi")
 
 
 def deck(corner_dir, vdd, times):
@@ -179,17 +178,12 @@ def deck(corner_dir, vdd, times):
         + f"Xpi ii qq iib qqb {lane.code_pins(PI_CODE, 6, 'vdd_pi')} vss dclk dclkb vdd_pi vss phase_interpolator\n"
 
         + "\n* PI LOADS\n"
-        "* The slicers see a fixed 30 mV, because a slicer resolving from zero at every clock\n"
-        "* only slows the solver.\n"
-        "Vref ref 0 {half}\n"
-        f"Vdata data 0 {{half+{SLICER_OFFSET}}}\n"
-        "Xsl_de data ref dclk de deb vdd_load vss slicer\n"
-        "Xsl_do data ref dclkb do dob vdd_load vss slicer\n"
-        "Xdmx_d de do dclk dclkb lane_clk q0 q1 q2 q3 vdd_load vdd_load vss rx_demux\n"
-        "Clane_clk lane_clk vss 20f $ the logic's flops on the lane clock\n"
+        "* 12 fF puts the PI edges within 1 ps of a slicer and the demux on each output, and costs a\n"
+        "* quarter less CPU time (60 ns of this deck at typical).\n"
+        "Cload_clk dclk vss 12f\n"
+        "Cload_clkb dclkb vss 12f\n"
         + lane.TX_START
         + ".ic v(xrdiv.master)=0 v(xrdiv.master_x)={vdd} v(xrdiv.slave)={vdd} v(xrdiv.slave_x)=0\n"
-        ".ic v(xdmx_d.lane_div)=0\n"
     )
 
 
@@ -345,6 +339,9 @@ def figures(time, waves, vdd, times):
     result["exit_duties_pct"] = duties
     result["exit_duty_worst_pct"] = worst_from_half(duties)
 
+    before = exit_duties(time, waves["v(rx_clk)"], level, steady[0], EXIT_DUTY_EDGES, UI)
+    result["duty_before_pct"] = float(np.mean(before))
+
     # PHASE STEP
     rises = {name: measure.crossings(time, waves[f"v({name})"], level, +1) for name in ("dclk", "dclkb")}
     reference = {name: edges[(edges >= steady[0]) & (edges < steady[1])] for name, edges in rises.items()}
@@ -377,9 +374,13 @@ def main():
     print(f"idle_pulses = {found['idle_pulses']}")
     print(f"lost_edges = {found['lost_edges']}")
     print(f"added_edges = {found['added_edges']}")
+    if len(found["parked_margins_mv"]) > 1:
+        for stage, margin in enumerate(found["parked_margins_mv"], start=1):
+            print(f"parked_margin_stage{stage}_mv = {margin:.1f}")
     print(f"parked_margin_mv = {found['parked_margin_mv']:.1f}")
     print("# exit duty cycles " + " ".join(f"{duty:.1f}" for duty in found["exit_duties_pct"]))
     print(f"exit_duty_worst_pct = {found['exit_duty_worst_pct']:.2f}")
+    print(f"duty_before_pct = {found['duty_before_pct']:.2f}")
     print(f"# largest shift on {found['phase_step_edge']} at {found['phase_step_at_ns']:.3f} ns")
     print(f"phase_step_ps = {found['phase_step_ps']:.1f}")
     print(f"cpu_seconds = {child_cpu_seconds():.1f}")

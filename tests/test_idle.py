@@ -218,3 +218,83 @@ def test_worst_from_half_in_both_orders():
     assert idle.worst_from_half([46.0, 53.0]) == 46.0
     with pytest.raises(idle.MeasureError):
         idle.worst_from_half([])
+
+
+# WHOLE MEASUREMENT
+
+def rail(time, rises, falls, ramp=10e-12):
+    """A rail-to-rail signal rising and falling at the given instants, starting low."""
+    corners = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    points_t, points_v, level = [0.0], [0.0], 0
+    for at, new in corners:
+        points_t += [at - ramp / 2, at + ramp / 2]
+        points_v += [VDD * level, VDD * new]
+        level = new
+    points_t.append(time[-1] + 1e-9)
+    points_v.append(VDD * level)
+    return np.interp(time, points_t, points_v)
+
+
+def synthetic_run(shift=20e-12, exit_high=0.48, drop_toggle=None):
+    times = idle.schedule()
+    running = [(0.0, times["stop"] + 30e-9), (times["restart"] - 2e-9, times["end"])]
+    time = np.unique(np.concatenate([np.arange(a, b, 2e-12) for a, b in running]
+                                    + [np.linspace(times["stop"] + 30e-9, times["restart"] - 2e-9, 200)]))
+    passed = [n for n in range(int((times["end"] - idle.FIRST_CLOCK) / UI) + 1)
+              if n < idle.STOP_PULSE or n >= idle.RESTART_PULSE]
+    pulses = np.array([idle.pulse_rise(n) + 0.15e-9 for n in passed])
+    pulses = pulses[pulses < times["end"] - 1e-9]
+
+    toggles = pulses + 1.3e-9
+    if drop_toggle is not None:
+        toggles = np.delete(toggles, drop_toggle)
+    i_wave = rail(time, toggles[0::2], toggles[1::2])
+
+    # receiver output: falls with each pulse, high for half a UI, exit_high in the first cycles after the restart
+    falls = pulses + 0.6e-9
+    highs = np.where(pulses > times["restart"], exit_high, 0.5)
+    highs[np.flatnonzero(pulses > times["restart"])[10:]] = 0.5
+    rises = falls - highs * UI
+    rx = rail(time, rises[1:], falls)
+
+    # PI outputs: rises 3.2 ns after every other pulse, moved by shift after the restart
+    late = np.where(pulses > times["restart"], shift, 0.0)
+    sampling = pulses + 3.2e-9 + late
+    even = np.arange(len(pulses)) % 2 == 0
+    clk = rail(time, sampling[even], sampling[even] + UI)
+    clkb = rail(time, sampling[~even], sampling[~even] + UI)
+
+    waves = {
+        "v(tx_clk)": rail(time, pulses, pulses + UI / 2),
+        "v(ii)": i_wave,
+        "v(rx_clk)": rx,
+        "v(dclk)": clk,
+        "v(dclkb)": clkb,
+        "v(xcrx.bias)": np.full_like(time, 0.70),
+        "v(xcrx.replica)": np.full_like(time, 0.88),
+        "v(clk_rx_pad)": np.full_like(time, 0.8),
+    }
+    return time, waves, times
+
+
+def test_figures_of_a_known_run():
+    time, waves, times = synthetic_run()
+    found = idle.figures(time, waves, VDD, times)
+    assert (found["lost_edges"], found["added_edges"]) == (0, 0)
+    assert found["gate_pulses"] == found["divider_edges"] > 100
+    assert found["parked_margin_mv"] == pytest.approx(180.0, abs=0.01)
+    assert found["exit_duty_worst_pct"] == pytest.approx(48.0, abs=0.2)
+    assert found["duty_before_pct"] == pytest.approx(50.0, abs=0.2)
+    assert found["phase_step_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_figures_count_a_lost_toggle():
+    time, waves, times = synthetic_run(drop_toggle=200)
+    assert idle.figures(time, waves, VDD, times)["lost_edges"] == 1
+
+
+def test_figures_without_a_waveform_fail():
+    time, waves, times = synthetic_run()
+    del waves["v(dclkb)"]
+    with pytest.raises(KeyError):
+        idle.figures(time, waves, VDD, times)
