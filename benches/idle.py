@@ -55,7 +55,7 @@ EXIT_DUTY_EDGES = 8
 # ngspice has one step limit for the whole run, and 20 ps, as in the lane, would cost 500,000
 # steps in the quiet span. The steps are left to the truncation error instead, with trtol at 1.
 # In a 60 ns run of this deck at typical, the PI edges then lay within 0.5 ps of a period
-# apart, against 4 ps with the lane's trtol of 10 and no step limit.
+# apart, against 8 ps with the lane's trtol of 10 and no step limit.
 OPTIONS = "klu minbreak=1e-13 reltol=2e-3 trtol=1 bypass=1"
 MAX_STEP = 20e-9
 
@@ -128,7 +128,6 @@ def control(name, edges, vdd):
             f"X{name}_buf {name}_src vss vss vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2\n")
 
 
-
 # DECK
 
 SUPPLIES = ("vdd_tx_gate", "vdd_tx_div", "vdd_clk_pre", "vdd_clk_drv", "vdd_pad", "vdd_wire_hold",
@@ -136,7 +135,6 @@ SUPPLIES = ("vdd_tx_gate", "vdd_tx_div", "vdd_clk_pre", "vdd_clk_drv", "vdd_pad"
 
 
 def deck(corner_dir, vdd, times):
-    high = lambda name: [(0.0, 1)]  # noqa: E731
     return (
         "* idle of the forwarded clock path\n"
         f".include {env('SIGNOFF_HEADER')}\n"
@@ -157,18 +155,20 @@ def deck(corner_dir, vdd, times):
         + control("idle", [(0.0, 0), (times["idle_on"], 1), (times["idle_off"], 0)], vdd)
 
         + "\n* 1 GHZ SOURCE AND CLOCK GATE\n"
+        "* The source pauses through the quiet span of the idle, so that the solver takes long steps\n"
+        "* there. Every pulse it gives sits on the unbroken 1 GHz grid.\n"
         f"Vclk clk_src 0 {pwl(clock_points(vdd, times))}\n"
-        "Rclk clk_src clk_in 50\n"
+        "Rclk clk_src clk_in 50 $ source impedance\n"
         "Xclkbuf clk_in vss vss vdd_bench vdd_bench clk_1g sky130_fd_sc_hd__clkbuf_4\n"
         "Xgate clk_1g idle tx_clk vdd_tx_gate vss tx_clock_gate\n"
         "Xdiv tx_clk p0 p1 p2 p3 vdd_tx_div vss tx_clock_divider\n"
         + "".join(f"Cp{k} p{k} vss 10f $ est. retimer, serializer and RTL clock pins\n" for k in range(4))
 
         + "\n* CLOCK WIRE\n"
-        "* As in the lane, the clock wire's two neighbours in the channel model are quiet: each near\n"
-        "* end sits at VDD/2 through 200 ohm and 220 fF with 100 kohm beside them, and each far end\n"
-        "* has its pad_esd. In the bus they are data wires, held low in idle, and their crosstalk\n"
-        "* onto the clock at exit is not in this bench.\n"
+        "* As in the lane, the clock wire's two neighbours in the channel model are quiet. Each near\n"
+        "* end sits at VDD/2 through 220 fF and 200 ohm in series, with 100 kohm beside them, and each\n"
+        "* far end has its pad_esd. In the bus they are data wires, held low in idle, and their\n"
+        "* crosstalk onto the clock at exit is not in this bench.\n"
         + lane.clock_wire()
 
         + "\n* RECEIVE CLOCK PATH\n"
@@ -317,9 +317,10 @@ def worst_from_half(values):
 
 # FIGURES
 
-def figures(time, waves, vdd, times):
+def figures(time, waves, vdd, times, result=None):
+    """The bench's figures, filled into result as they are found, so that a failed step leaves the earlier ones."""
     level = vdd / 2
-    result = {}
+    result = {} if result is None else result
 
     # EDGE COUNT
     pulses = measure.crossings(time, waves["v(tx_clk)"], level, +1)
@@ -360,10 +361,14 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     (corner_dir / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
     times = schedule()
+    found = {}
     try:
         time, waves = run(corner_dir / "idle", deck(corner_dir, vdd, times), times["end"])
-        found = figures(time, waves, vdd, times)
+        figures(time, waves, vdd, times, found)
     except MeasureError as error:
+        for name, value in found.items():
+            if isinstance(value, (int, float)):
+                print(f"# {name} {value}")
         print(f"cpu_seconds = {child_cpu_seconds():.1f}")
         sys.exit(f"idle: {error}")
 

@@ -298,3 +298,13 @@ def test_figures_without_a_waveform_fail():
     del waves["v(dclkb)"]
     with pytest.raises(KeyError):
         idle.figures(time, waves, VDD, times)
+
+
+def test_failed_figures_keep_the_earlier_ones():
+    time, waves, times = synthetic_run()
+    waves["v(dclkb)"] = np.zeros_like(time)
+    found = {}
+    with pytest.raises(idle.MeasureError):
+        idle.figures(time, waves, VDD, times, found)
+    assert (found["lost_edges"], found["added_edges"]) == (0, 0)
+    assert found["parked_margin_mv"] == pytest.approx(180.0, abs=0.01)
