@@ -20,7 +20,9 @@ WORD = lane.WORD
 PREAMBLE = lane.PREAMBLE
 PHASES = pulse.PHASES
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+HALF_WORKERS = int(os.environ.get("LANE_HALF_WORKERS", "3"))
 CLOCK_CHUNKS = 1
+HALF_CLOCK_CHUNKS = 2
 PRBS_BLOCKS = [(0, 96)]
 
 
@@ -36,34 +38,34 @@ def launch_patterns(prbs_from, prbs_count):
 LAUNCH_VECTORS = ["v(tx_pad)", "v(rx_pad)", "v(p0)", "v(na_near)", "v(nb_near)"]
 
 
-def launch_deck(corner_dir, bits, neighbours, t0, vdd):
+def launch_deck(corner_dir, bits, neighbours, t0, vdd, ui=UI):
     # The clock predriver stays as the gate's load. The driver copy and clock wire behind it
     # are left out to save run time, as they do not couple to the data wire.
     return (
-        lane.header(corner_dir)
-        + lane.clock_source()
-        + lane.transmitter(bits, t0, vdd, neighbours=neighbours)
+        lane.header(corner_dir, ui)
+        + lane.clock_source(ui)
+        + lane.transmitter(bits, t0, vdd, neighbours=neighbours, ui=ui)
         + "Xpre_clk tx_clk cup cupb cdn cdnb vdd_clk_pre vss tx_predriver\n"
         + lane.data_wire_loads()
     )
 
 
-def run_launch(corner_dir, name, bits, neighbours, t0, vdd):
-    stop = t0 + (len(bits) // WORD + 4) * WORD * UI
-    deck = launch_deck(corner_dir, bits, neighbours, t0, vdd)
+def run_launch(corner_dir, name, bits, neighbours, t0, vdd, ui=UI):
+    stop = t0 + (len(bits) // WORD + 4) * WORD * ui
+    deck = launch_deck(corner_dir, bits, neighbours, t0, vdd, ui)
     time, waves = lane.run_deck(corner_dir / name, "launch", deck, stop, LAUNCH_VECTORS, lane.TX_START)
-    lane.check_launch(time, waves, t0, vdd)
+    lane.check_launch(time, waves, t0, vdd, ui)
     return time, waves
 
 
-def launch_record(time, waves, t0, data, neighbours, first_row):
+def launch_record(time, waves, t0, data, neighbours, first_row, ui=UI):
     """The launch run's waves on the model's fine grid, over the whole UIs after t0."""
-    whole = int((time[-1] - t0) / UI) + 1
-    while t0 + whole * UI > time[-1]:
+    whole = int((time[-1] - t0) / ui) + 1
+    while t0 + whole * ui > time[-1]:
         whole -= 1
-    instants = t0 + (np.arange(whole)[:, None] + np.arange(PHASES)[None, :] / PHASES) * UI
+    instants = t0 + (np.arange(whole)[:, None] + np.arange(PHASES)[None, :] / PHASES) * ui
     samples = {name: measure.sample(time, wave, instants) for name, wave in waves.items() if name != "time"}
-    return pulse.Record(samples, t0, np.asarray(data), neighbours, first_row)
+    return pulse.Record(samples, t0, np.asarray(data), neighbours, first_row, ui)
 
 
 def near_end_delay(records, raws, wave, source):
@@ -77,7 +79,7 @@ def near_end_delay(records, raws, wave, source):
     for record, (time, waves) in zip(records, raws):
         values = waves[wave]
         crossings.append(measure.crossings(time, values, float(np.mean(values))) - record.t0)
-    fraction = measure.phase_of(np.concatenate(crossings), UI)
+    fraction = measure.phase_of(np.concatenate(crossings), records[0].ui)
     guess = lag + phase / PHASES - 0.5
     return guess + measure.wrap(fraction - guess)
 
@@ -93,6 +95,7 @@ SETTLE_WAIT = 96e-9
 SWEEP_START = lane.SETTLE_OPEN + SETTLE_WAIT
 SETTLED_DRIFT_PS = 5.0            # largest phase move over the last 40 ns of the wait
 CODE_PERIODS = 4                  # PI periods a code is held; the last one is read
+HALF_CODE_PERIODS = 3
 PI_PERIOD = 2 * UI
 EDGE_OFFSET = pulse.EDGE_OFFSET
 HALF_TURN = pulse.HALF_TURN
@@ -110,28 +113,36 @@ def sweep_codes(chunks):
     return [codes[start:start + size] for start in range(0, len(codes), size)]
 
 
-def code_sources(codes, prefix, vdd):
+def sweep_timing(ui=UI):
+    """Start of the code sweep, the hold of each code and the PI period."""
+    periods = CODE_PERIODS if ui == UI else HALF_CODE_PERIODS
+    return lane.settle_open(ui) + SETTLE_WAIT, periods * 2 * ui, 2 * ui
+
+
+def code_sources(codes, prefix, vdd, ui=UI):
+    start, hold, _ = sweep_timing(ui)
     sources = ""
     for k in range(6):
         values = [(code >> k) & 1 for code in codes]
-        pwl = lane.bits_to_pwl(values, SWEEP_START, CODE_PERIODS * PI_PERIOD, vdd)
+        pwl = lane.bits_to_pwl(values, start, hold, vdd)
         sources += (f"V{prefix}{k} {prefix}{k}_src 0 {pwl}\n"
                     f"X{prefix}buf{k} {prefix}{k}_src vss vss vdd_bench vdd_bench {prefix}{k} sky130_fd_sc_hd__buf_2\n")
     return " ".join(f"{prefix}{k}" for k in range(6)), sources
 
 
-def clock_path_deck(corner_dir, codes, vdd):
-    data, data_sources = code_sources(codes, "dcode", vdd)
-    edge, edge_sources = code_sources([(code + EDGE_OFFSET) % 64 for code in codes], "ecode", vdd)
+def clock_path_deck(corner_dir, codes, vdd, ui=UI):
+    data, data_sources = code_sources(codes, "dcode", vdd, ui)
+    edge, edge_sources = code_sources([(code + EDGE_OFFSET) % 64 for code in codes], "ecode", vdd, ui)
+    half = lane.half_speed_pin(ui)
     return (
-        lane.header(corner_dir)
-        + lane.clock_source()
+        lane.header(corner_dir, ui)
+        + lane.clock_source(ui)
         + lane.clock_wire()
         + data_sources + edge_sources
         + "Xcrx clk_rx_pad settle vss rx_clk vdd_rx_clk vss rx_clock_receiver\n"
         + "Xrdiv rx_clk ii qq iib qqb vdd_rx_div vss rx_clock_divider\n"
-        + f"Xpi_data ii qq iib qqb {data} vss dclk dclkb vdd_pi vss phase_interpolator\n"
-        + f"Xpi_edge ii qq iib qqb {edge} vss eclk eclkb vdd_pi vss phase_interpolator\n"
+        + f"Xpi_data ii qq iib qqb {data} {half} dclk dclkb vdd_pi vss phase_interpolator\n"
+        + f"Xpi_edge ii qq iib qqb {edge} {half} eclk eclkb vdd_pi vss phase_interpolator\n"
         + "Xref ref vdd_ref vss reference_divider\n"
         + f"Vslicer_in slicer_in 0 {{half+{SLICER_INPUT_OFFSET}}}\n"
         # each PI loaded as in the lane; the kit flops behind the demuxes load neither PI
@@ -144,52 +155,56 @@ def clock_path_deck(corner_dir, codes, vdd):
     )
 
 
-def clock_phases(corner_dir, name, codes, vdd):
-    """Phase in UI (absolute time modulo 1 ns) of the clk and clkb rises at each code, the data PI
+def clock_phases(corner_dir, name, codes, vdd, ui=UI):
+    """Phase in UI (absolute time modulo one UI) of the clk and clkb rises at each code, the data PI
     at the codes given and the edge PI EDGE_OFFSET codes ahead, and the codes whose last held
     period had no rise of one of them."""
-    stop = SWEEP_START + len(codes) * CODE_PERIODS * PI_PERIOD
+    start, hold, _ = sweep_timing(ui)
+    stop = start + len(codes) * hold
     vectors = [vector for pair in PI_OUTPUTS.values() for vector in pair]
-    time, waves = lane.run_deck(corner_dir / name, "clock", clock_path_deck(corner_dir, codes, vdd), stop, vectors)
-    drift = settle_drift_ps(time, waves, vdd)
-    if drift > SETTLED_DRIFT_PS:
+    deck = clock_path_deck(corner_dir, codes, vdd, ui)
+    time, waves = lane.run_deck(corner_dir / name, "clock", deck, stop, vectors)
+    drift = settle_drift_ps(time, waves, vdd, ui)
+    if drift > SETTLED_DRIFT_PS * ui / UI:
         raise pulse.PulseError(f"the PI phase still moved {drift:.1f} ps over the last 40 ns before the sweep "
                                f"in {name}, so the clock path has not settled")
-    rows, late = sweep_phases(time, waves, codes, vdd, PI_OUTPUTS["data"])
+    rows, late = sweep_phases(time, waves, codes, vdd, PI_OUTPUTS["data"], ui)
     edge_rows, edge_late = sweep_phases(time, waves, [(code + EDGE_OFFSET) % 64 for code in codes], vdd,
-                                        PI_OUTPUTS["edge"])
+                                        PI_OUTPUTS["edge"], ui)
     return rows + edge_rows, late + edge_late
 
 
-def settle_drift_ps(time, waves, vdd):
+def settle_drift_ps(time, waves, vdd, ui=UI):
     """Largest move of a PI output's rises from the first to the last 8 ns of the 40 ns before
     the sweep, while both PIs still hold their first code."""
+    start = sweep_timing(ui)[0]
     moves = []
     for vector in (PI_OUTPUTS["data"][0], PI_OUTPUTS["edge"][0]):
-        edges = measure.rising_crossings(time, waves[vector], vdd / 2, SWEEP_START - 40e-9)
-        early = edges[edges < SWEEP_START - 32e-9]
-        recent = edges[(edges >= SWEEP_START - 8e-9) & (edges < SWEEP_START)]
+        edges = measure.rising_crossings(time, waves[vector], vdd / 2, start - 40e-9)
+        early = edges[edges < start - 32e-9]
+        recent = edges[(edges >= start - 8e-9) & (edges < start)]
         if not len(early) or not len(recent):
             raise pulse.PulseError(f"no {vector} rise to check the clock path's settling by")
-        moves.append(abs(measure.wrap(measure.phase_of(recent, UI) - measure.phase_of(early, UI))) * UI * 1e12)
+        moves.append(abs(measure.wrap(measure.phase_of(recent, ui) - measure.phase_of(early, ui))) * ui * 1e12)
     return max(moves)
 
 
-def sweep_phases(time, waves, codes, vdd, vectors=PI_OUTPUTS["data"]):
+def sweep_phases(time, waves, codes, vdd, vectors=PI_OUTPUTS["data"], ui=UI):
     # The last rise of each hold is kept. A PI that loses an edge after a code step can leave
     # the last period empty, and such codes are returned so that the bench reports them.
+    start, hold, period = sweep_timing(ui)
     rows, late = [], []
     for index, code in enumerate(codes):
-        window = SWEEP_START + index * CODE_PERIODS * PI_PERIOD
+        window = start + index * hold
         phases = []
         for vector in vectors:
             edges = measure.rising_crossings(time, waves[vector], vdd / 2, window)
-            edges = edges[edges < window + CODE_PERIODS * PI_PERIOD]
+            edges = edges[edges < window + hold]
             if not len(edges):
                 raise pulse.PulseError(f"no {vector} rise while code {code} is held")
-            if edges[-1] < window + (CODE_PERIODS - 1) * PI_PERIOD and code not in late:
+            if edges[-1] < window + hold - period and code not in late:
                 late.append(code)
-            phases.append(measure.phase_of(edges[-1:], UI))
+            phases.append(measure.phase_of(edges[-1:], ui))
         rows.append((code, *phases))
     return rows, late
 
@@ -200,23 +215,23 @@ DRIVER_HOLD_BITS = 24
 DRIVER_READ_BITS = 8
 
 
-def driver_deck(corner_dir, codes, t0, vdd):
+def driver_deck(corner_dir, codes, t0, vdd, ui=UI):
     bits = [1, 0] * (DRIVER_HOLD_BITS * len(codes) // 2 + 4)
     post = [0] + bits[:-1]
     sources = ""
     for name, pattern in (("main", bits), ("post", post)):
-        sources += (f"V{name} {name}_src 0 {lane.bits_to_pwl(pattern, t0, UI, vdd)}\n"
+        sources += (f"V{name} {name}_src 0 {lane.bits_to_pwl(pattern, t0, ui, vdd)}\n"
                     f"X{name}buf {name}_src vss vss vdd_bench vdd_bench {name}_in sky130_fd_sc_hd__buf_2\n")
     for k in range(5):
         values = [(code >> k) & 1 for code in codes]
-        sources += (f"Vpc{k} pc{k}_src 0 {lane.bits_to_pwl(values, t0, DRIVER_HOLD_BITS * UI, vdd)}\n"
+        sources += (f"Vpc{k} pc{k}_src 0 {lane.bits_to_pwl(values, t0, DRIVER_HOLD_BITS * ui, vdd)}\n"
                     f"Xpcbuf{k} pc{k}_src vss vss vdd_bench vdd_bench pc{k} sky130_fd_sc_hd__buf_2\n")
     quiet = "".join(
         f"R{side} {side}_mid mid 200\nC{side} {side}_mid {side}_near 220f\n"
         f"R{side}b {side}_near mid 100k\nXesd_{side} {side}_far vdd_bench vss pad_esd\n"
         for side in ("na", "nb"))
     return (
-        lane.header(corner_dir)
+        lane.header(corner_dir, ui)
         + sources
         + "Xpre_main main_in up upb dn dnb vdd_tx_pre vss tx_predriver\n"
         + "Xpre_post post_in pup pupb pdn pdnb vdd_tx_pre vss tx_predriver\n"
@@ -230,38 +245,42 @@ def driver_deck(corner_dir, codes, t0, vdd):
     )
 
 
-def driver_swings(corner_dir, name, codes, vdd):
+def driver_swings(corner_dir, name, codes, vdd, ui=UI):
     """Settled swing at the RX pad on 1010 at each pre-charge code, from the last bits of its window."""
     t0 = 1e-9
-    stop = t0 + len(codes) * DRIVER_HOLD_BITS * UI
-    time, waves = lane.run_deck(corner_dir / name, "driver", driver_deck(corner_dir, codes, t0, vdd), stop,
+    stop = t0 + len(codes) * DRIVER_HOLD_BITS * ui
+    time, waves = lane.run_deck(corner_dir / name, "driver", driver_deck(corner_dir, codes, t0, vdd, ui), stop,
                                 ["v(rx_pad)"])
     swings = {}
     for index, code in enumerate(codes):
-        end = t0 + (index + 1) * DRIVER_HOLD_BITS * UI
-        swings[code] = measure.settled_swing(time, waves["v(rx_pad)"], end - DRIVER_READ_BITS * UI, end,
-                                             vdd / 2, 0.1 * UI)
+        end = t0 + (index + 1) * DRIVER_HOLD_BITS * ui
+        swings[code] = measure.settled_swing(time, waves["v(rx_pad)"], end - DRIVER_READ_BITS * ui, end,
+                                             vdd / 2, 0.1 * ui)
     return swings
 
 
 # BLOCK RUNS
 
-def block_runs(corner_dir, vdd):
-    """Launch, clock-path, driver and slicer runs at the corner, side by side, and what the model takes from them."""
+def block_runs(corner_dir, vdd, ui=UI):
+    """Launch, clock-path, driver and slicer runs at the corner, side by side, and what the model takes from them.
+
+    In half-speed mode the clock-path sweep is split over more runs and the slicer gives its
+    offset alone, because its resolve time does not enter the model.
+    """
     t0 = lane.FIRST_CLOCK + lane.P0_DELAY
-    chunks = sweep_codes(CLOCK_CHUNKS)
+    chunks = sweep_codes(CLOCK_CHUNKS if ui == UI else HALF_CLOCK_CHUNKS)
     jobs = {}
     for index, (first, count) in enumerate(PRBS_BLOCKS):
         bits, neighbours = launch_patterns(first, count)
-        jobs[f"launch{index}"] = (run_launch, corner_dir, f"launch{index}", bits, neighbours, t0, vdd)
+        jobs[f"launch{index}"] = (run_launch, corner_dir, f"launch{index}", bits, neighbours, t0, vdd, ui)
     for index, codes in enumerate(chunks):
-        jobs[f"clock{index}"] = (clock_phases, corner_dir, f"clock{index}", codes, vdd)
-    jobs["driver"] = (driver_swings, corner_dir, "driver", model_eye.SCAN_CODES, vdd)
+        jobs[f"clock{index}"] = (clock_phases, corner_dir, f"clock{index}", codes, vdd, ui)
+    jobs["driver"] = (driver_swings, corner_dir, "driver", model_eye.SCAN_CODES, vdd, ui)
     jobs["slicer"] = (slicer.characterise, corner_dir / "slicer", os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], vdd)
+                      os.environ["SIGNOFF_NETLIST"], vdd, ui == UI)
 
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS if ui == UI else HALF_WORKERS) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         for name, future in futures.items():
             results[name] = future.result()
@@ -270,7 +289,7 @@ def block_runs(corner_dir, vdd):
     for index, (first, count) in enumerate(PRBS_BLOCKS):
         bits, neighbours = launch_patterns(first, count)
         time, waves = results[f"launch{index}"]
-        records.append(launch_record(time, waves, t0, bits, neighbours, PREAMBLE + 8))
+        records.append(launch_record(time, waves, t0, bits, neighbours, PREAMBLE + 8, ui))
         raws.append((time, waves))
     pulses = pulse.least_squares(records, "v(rx_pad)", vdd)
     delays = {"data": near_end_delay(records, raws, "v(tx_pad)", "data")}
@@ -315,13 +334,13 @@ def lane_pattern():
     return lane.lane_pattern(), PREAMBLE, lane.CHECKED
 
 
-def build(corner_dir, vdd, corner):
+def build(corner_dir, vdd, corner, ui=UI):
     """The model at a corner, with model.json and bathtub.csv written into the run folder."""
     corner_dir = pathlib.Path(corner_dir).resolve()
     corner_dir.mkdir(parents=True, exist_ok=True)
     (corner_dir / "kit_cells.spice").write_text(
         kit.kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
-    blocks, records, raws = block_runs(corner_dir, vdd)
+    blocks, records, raws = block_runs(corner_dir, vdd, ui)
     model = model_eye.characterise(blocks, lane_pattern(), corner, vdd)
     model.update({"corner_dir": corner_dir, "records": records, "raws": raws})
     (corner_dir / "model.json").write_text(json.dumps(model_eye.model_file(model), indent=2) + "\n")

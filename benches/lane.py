@@ -19,6 +19,7 @@ from model import pulse  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 UI = 1e-9
+HALF_UI = 2 * UI      # half-speed mode, forwarded clock at 500 MHz
 WORD = 4
 PREAMBLE = 48
 CHECKED = 127
@@ -32,6 +33,7 @@ SETTLE_OPEN = 40e-9   # the clock wire's mean has reached its level by 34 ns at 
 NEIGHBOUR_START_UI = WORD + 0.3 - 8   # neighbour bit n + 4 starts 0.3 UI into data bit n, from t0
 HISTORY = 8
 LANE_RUNS = 2
+HALF_LANE_RUNS = 3
 NEAR_END_TARGET = 0.40
 EYE_PHASES = 100
 
@@ -82,7 +84,7 @@ def code_bits(code, width):
 
 # DECK PIECES
 
-def header(corner_dir):
+def header(corner_dir, ui=UI):
     lines = [
         "* articl lane",
         f".include {env('SIGNOFF_HEADER')}",
@@ -95,23 +97,29 @@ def header(corner_dir):
         "Vmid mid 0 {half}",
     ]
     lines += [f"V{net} {net} 0 {{vdd}}" for _, net in SUPPLIES]
-    return "\n".join(lines) + "\n" + start_controls()
+    return "\n".join(lines) + "\n" + start_controls(ui)
 
 
-def start_controls():
+def settle_open(ui=UI):
+    # The clock wire's mean settles by charge sharing at each edge, so it takes a number of
+    # clock periods rather than a time.
+    return SETTLE_OPEN * ui / UI
+
+
+def start_controls(ui=UI):
     # The lane starts settled. wire_hold holds both wires at their low level from reset, so the
     # operating point leaves them there, and lets go as the clock starts. settle stays closed
     # until the clock wire has reached its level. The holds sit at the RX end, where the
     # receiver's coupling node parks against the pad and the same sequencer drives settle and hold.
-    return released_control("wire_hold", FIRST_CLOCK) + released_control("settle", SETTLE_OPEN)
+    return released_control("wire_hold", FIRST_CLOCK) + released_control("settle", settle_open(ui))
 
 
 def tie(bit, rail):
     return rail if bit else "vss"
 
 
-def clock_source():
-    period = UI
+def clock_source(ui=UI):
+    period = ui
     return (
         f"Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_CLOCK} 40p 40p {period / 2 - 40e-12:.4e} {period})\n"
         "Xclkbuf clk_src vss vss vdd_bench vdd_bench clk_1g sky130_fd_sc_hd__clkbuf_4\n"
@@ -145,12 +153,17 @@ def code_pins(code, width, rail):
     return " ".join(tie(b, rail) for b in code_bits(code, width))
 
 
-def receiver_clocks(data_code, edge_code):
+def half_speed_pin(ui):
+    return tie(ui > UI, "vdd_pi")
+
+
+def receiver_clocks(data_code, edge_code, ui=UI):
+    half = half_speed_pin(ui)
     return (
         "Xcrx clk_rx_pad settle vss rx_clk vdd_rx_clk vss rx_clock_receiver\n"
         "Xrdiv rx_clk ii qq iib qqb vdd_rx_div vss rx_clock_divider\n"
-        f"Xpi_data ii qq iib qqb {code_pins(data_code, 6, 'vdd_pi')} vss dclk dclkb vdd_pi vss phase_interpolator\n"
-        f"Xpi_edge ii qq iib qqb {code_pins(edge_code, 6, 'vdd_pi')} vss eclk eclkb vdd_pi vss phase_interpolator\n"
+        f"Xpi_data ii qq iib qqb {code_pins(data_code, 6, 'vdd_pi')} {half} dclk dclkb vdd_pi vss phase_interpolator\n"
+        f"Xpi_edge ii qq iib qqb {code_pins(edge_code, 6, 'vdd_pi')} {half} eclk eclkb vdd_pi vss phase_interpolator\n"
         "Xref ref vdd_ref vss reference_divider\n"
     )
 
@@ -171,14 +184,14 @@ def receiver_data(pad):
     )
 
 
-def neighbour(side, bits, start, vdd):
+def neighbour(side, bits, start, vdd, ui=UI):
     """A neighbour of the data wire as a bus lane drives it: main and post streams from kit buffers,
     each through its own predriver, into its own driver at code 11, with pads at both ends and
     its own hold. Everything sits on vdd_bench, out of the slice energy."""
     post = [0] + list(bits[:-1])
     text = ""
     for stream, pattern in (("main", bits), ("post", post)):
-        text += (f"V{side}_{stream} {side}_{stream}_src 0 {bits_to_pwl(list(pattern), start, UI, vdd)}\n"
+        text += (f"V{side}_{stream} {side}_{stream}_src 0 {bits_to_pwl(list(pattern), start, ui, vdd)}\n"
                  f"X{side}_{stream}_buf {side}_{stream}_src vss vss vdd_bench vdd_bench {side}_{stream} "
                  "sky130_fd_sc_hd__buf_2\n"
                  f"X{side}_pre_{stream} {side}_{stream} {side}_{stream}_up {side}_{stream}_upb "
@@ -198,13 +211,13 @@ def neighbour_bits(bits):
     return pulse.neighbour_patterns(len(bits) + 16)
 
 
-def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT, neighbours=None):
+def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT, neighbours=None, ui=UI):
     words = len(bits) // WORD
     rtl = ""
     for k in range(WORD):
         values = [bits[WORD * n + k] for n in range(words)]
         # Each word is launched on p0's rise; D moves half a p0 period ahead of it.
-        pwl = bits_to_pwl(values, t0 - 2 * UI, WORD * UI, vdd)
+        pwl = bits_to_pwl(values, t0 - 2 * ui, WORD * ui, vdd)
         rtl += (
             f"Vd{k} d{k}_src 0 {pwl}\n"
             f"Xdbuf{k} d{k}_src vss vss vdd_bench vdd_bench d{k}_in sky130_fd_sc_hd__buf_2\n"
@@ -226,7 +239,7 @@ def transmitter(bits, t0, vdd, post_static=False, precharge=CODE_DEFAULT, neighb
         + kit.driver_wire_loads("Xdrv", "tx_pad")
         + "Xesd_tx tx_pad vdd_pad vss pad_esd\n"
         "Xch na_near tx_pad nb_near na_far rx_pad nb_far vss channel_ladder\n"
-        + "".join(neighbour(side, neighbours[side], t0 + NEIGHBOUR_START_UI * UI, vdd) for side in ("na", "nb"))
+        + "".join(neighbour(side, neighbours[side], t0 + NEIGHBOUR_START_UI * ui, vdd, ui) for side in ("na", "nb"))
         + "Xesd_rx rx_pad vdd_pad vss pad_esd\n"
         "Xhold_data rx_pad wire_hold vdd_wire_hold vss wire_hold\n"
     )
@@ -278,13 +291,15 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
 
 # TRAINING
 
-def train_logic(corner_dir, model_file):
+def train_logic(corner_dir, model_file, ui=UI):
     """Codes that the logic finds for every lane when trained on the model of this corner."""
     out = corner_dir / "codes.json"
     out.unlink(missing_ok=True)
+    command = [sys.executable, str(ROOT / "tb/train.py"), "--params", str(model_file), "--out", str(out)]
+    if ui > UI:
+        command.append("--half-speed")
     with open(corner_dir / "train.log", "w") as log:
-        result = subprocess.run([sys.executable, str(ROOT / "tb/train.py"), "--params", str(model_file), "--out", str(out)],
-                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not out.is_file():
         sys.exit(f"lane: the training run failed, see {corner_dir / 'train.log'}")
     codes = json.loads(out.read_text())
@@ -332,14 +347,14 @@ LANE_VECTORS = (
 LAUNCH_VECTORS = ["v(tx_pad)", "v(rx_pad)", "v(p0)"]
 
 
-def lane_deck(corner_dir, bits, codes, t0, vdd):
+def lane_deck(corner_dir, bits, codes, t0, vdd, ui=UI):
     data_code, edge_code, precharge = codes
     return (
-        header(corner_dir)
-        + clock_source()
-        + transmitter(bits, t0, vdd, precharge=precharge)
+        header(corner_dir, ui)
+        + clock_source(ui)
+        + transmitter(bits, t0, vdd, precharge=precharge, ui=ui)
         + clock_wire()
-        + receiver_clocks(data_code, edge_code)
+        + receiver_clocks(data_code, edge_code, ui)
         + receiver_data("rx_pad")
     )
 
@@ -359,31 +374,32 @@ def launch_deck(corner_dir, bits, t0, vdd):
 TX_START = ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
 
 
-def run_lane(corner_dir, name, bits, codes, t0, vdd):
-    """A transistor run of bits; codes is (data PI, edge PI, pre-charge), or None for the launch run."""
-    stop = t0 + (len(bits) // WORD + 4) * WORD * UI
+def run_lane(corner_dir, name, bits, codes, t0, vdd, ui=UI):
+    """A transistor run of bits; codes is (data PI, edge PI, pre-charge), or None for the launch run,
+    which runs at full speed only."""
+    stop = t0 + (len(bits) // WORD + 4) * WORD * ui
     if codes is None:
         deck, vectors = launch_deck(corner_dir, bits, t0, vdd), LAUNCH_VECTORS
     else:
-        deck, vectors = lane_deck(corner_dir, bits, codes, t0, vdd), LANE_VECTORS
+        deck, vectors = lane_deck(corner_dir, bits, codes, t0, vdd, ui), LANE_VECTORS
     return run_deck(corner_dir / name, "lane", deck, stop, vectors, TX_START)
 
 
-def check_launch(time, waves, t0, vdd):
+def check_launch(time, waves, t0, vdd, ui=UI):
     edges = measure.rising_crossings(time, waves["v(p0)"], vdd / 2)
     if len(edges) < 4:
         sys.exit("lane: p0 does not toggle")
-    miss = measure.wrap((edges[1] - t0) / (WORD * UI)) * WORD * UI
+    miss = measure.wrap((edges[1] - t0) / (WORD * ui)) * WORD * ui
     if abs(miss) > 0.8e-9:
         sys.exit(f"lane: p0 rises {miss * 1e12:.0f} ps away from the data launch plan")
 
 
-def pad_eye(time, pad, bits, first, count, t0, vdd):
+def pad_eye(time, pad, bits, first, count, t0, vdd, ui=UI):
     # bit n of the pattern leaves the serializer one p0 period after its word is launched
     best = None
     for latency in range(WORD, 3 * WORD):
-        start = t0 + (latency + first) * UI
-        height, phase = measure.inner_eye(time, pad, start, UI, bits[first:first + count], vdd / 2)[:2]
+        start = t0 + (latency + first) * ui
+        height, phase = measure.inner_eye(time, pad, start, ui, bits[first:first + count], vdd / 2)[:2]
         if best is None or height > best[1]:
             best = (start, height, phase)
 
@@ -392,7 +408,7 @@ def pad_eye(time, pad, bits, first, count, t0, vdd):
     # and its best point can sit near one end, where a fold around it would cut the run.
     labels = np.asarray(bits[first:first + count])
     offsets = best[2] + np.arange(-EYE_PHASES, EYE_PHASES + 1) / EYE_PHASES
-    folded = measure.sample(time, pad, best[0] + (np.arange(count)[:, None] + offsets[None, :]) * UI)
+    folded = measure.sample(time, pad, best[0] + (np.arange(count)[:, None] + offsets[None, :]) * ui)
     opened = (folded[labels == 1].min(axis=0) > vdd / 2) & (folded[labels == 0].max(axis=0) < vdd / 2)
     middle = best[2]
     if opened[EYE_PHASES]:
@@ -400,16 +416,16 @@ def pad_eye(time, pad, bits, first, count, t0, vdd):
         low = closed[closed < EYE_PHASES].max(initial=-1) + 1
         high = closed[closed > EYE_PHASES].min(initial=len(opened)) - 1
         middle = (offsets[low] + offsets[high]) / 2
-    start = best[0] + (middle - 0.5) * UI
-    height, phase, width, centre = measure.inner_eye(time, pad, start, UI, bits[first:first + count], vdd / 2)
+    start = best[0] + (middle - 0.5) * ui
+    height, phase, width, centre = measure.inner_eye(time, pad, start, ui, bits[first:first + count], vdd / 2)
     if width == 0:
         centre = phase
     return start, {"height": height, "width": width, "centre": centre}
 
 
-def received_bits(time, waves, vdd):
+def received_bits(time, waves, vdd, ui=UI):
     edges = measure.rising_crossings(time, waves["v(lane_clk)"], vdd / 2)
-    instants = edges[:-1] + 0.5 * WORD * UI
+    instants = edges[:-1] + 0.5 * WORD * ui
     samples = [measure.sample(time, waves[f"v(r{k})"], instants) > vdd / 2 for k in range(4)]
     return [int(samples[k][n]) for n in range(len(instants)) for k in range(4)]
 
@@ -449,7 +465,7 @@ def lane_pattern():
     return lane_runs(1)[0][0]
 
 
-def splice(pieces):
+def splice(pieces, ui=UI):
     """One waveform from the checked spans of several runs, laid end to end.
 
     pieces holds (time, value, start, count): the span of count UI from start is kept, with
@@ -459,28 +475,28 @@ def splice(pieces):
     times, values = [], []
     at = pieces[0][2]
     for index, (time, value, start, count) in enumerate(pieces):
-        begin = start - UI if index == 0 else start
-        stop = start + count * UI + (UI if index == len(pieces) - 1 else 0)
+        begin = start - ui if index == 0 else start
+        stop = start + count * ui + (ui if index == len(pieces) - 1 else 0)
         keep = (time >= begin) & (time < stop)
         if not keep.any():
             raise ValueError(f"piece {index} holds no samples from {begin:.4g} to {stop:.4g} s")
         times.append(time[keep] - start + at)
         values.append(value[keep])
-        at += count * UI
+        at += count * ui
     return np.concatenate(times), np.concatenate(values)
 
 
 # FIGURES
 
-def lane_figures(runs, results, code, t0, vdd):
+def lane_figures(runs, results, code, t0, vdd, ui=UI):
     """Figures of the transistor lane from the waveforms of its runs."""
     figures = {"bit_errors": 0, "bits_checked": 0}
     pieces, checked_bits, clock_edges = [], [], [[], []]
     joules, energy_bits = {}, 0
     start = None
     for (bits, first, count), (time, waves) in zip(runs, results):
-        check_launch(time, waves, t0, vdd)
-        received = received_bits(time, waves, vdd)
+        check_launch(time, waves, t0, vdd, ui)
+        received = received_bits(time, waves, vdd, ui)
         sent = bits[first:first + count]
         _, errors, compared = measure.align(sent, received, len(received))
         figures["bit_errors"] += errors
@@ -488,40 +504,40 @@ def lane_figures(runs, results, code, t0, vdd):
 
         # every run has the first run's timing, shifted by its own history bits
         if start is None:
-            start, _ = pad_eye(time, waves["v(rx_pad)"], bits, first, count, t0, vdd)
+            start, _ = pad_eye(time, waves["v(rx_pad)"], bits, first, count, t0, vdd, ui)
             run_start = start
         else:
-            run_start = start + (first - runs[0][1]) * UI
+            run_start = start + (first - runs[0][1]) * ui
         pieces.append((time, waves["v(rx_pad)"], run_start, count))
         checked_bits += sent
         for k, name in enumerate(("v(dclk)", "v(dclkb)")):
             edges = measure.rising_crossings(time, waves[name], vdd / 2, run_start)
-            clock_edges[k] += list(edges[edges < run_start + count * UI])
+            clock_edges[k] += list(edges[edges < run_start + count * ui])
 
         # energy over the whole words of the checked share, at the TX launch
-        energy_from = t0 + (first // WORD + 1) * WORD * UI
+        energy_from = t0 + (first // WORD + 1) * WORD * ui
         words = count // WORD - 1
-        energy_to = energy_from + words * WORD * UI
+        energy_to = energy_from + words * WORD * ui
         for block, net in SUPPLIES:
             used = measure.energy(time, np.full_like(time, vdd), waves[f"i(v{net})"], energy_from, energy_to)
             joules[block] = joules.get(block, 0.0) + used
         energy_bits += words * WORD
 
-    time, pad = splice(pieces)
+    time, pad = splice(pieces, ui)
     eye_start = pieces[0][2]
-    height, _, width, centre = measure.inner_eye(time, pad, eye_start, UI, checked_bits, vdd / 2)
-    first_eye, last_eye = measure.eye_drift(time, pad, eye_start, UI, checked_bits, vdd / 2)
-    eye_centre = (eye_start / UI + (centre if width else 0.5)) % 1.0
-    sampled = [measure.wrap(measure.phase_of(edges, UI) - eye_centre) for edges in clock_edges]
-    mean_prbs = measure.mean_offset(time, pad, eye_start, eye_start + len(checked_bits) * UI, vdd / 2)
+    height, _, width, centre = measure.inner_eye(time, pad, eye_start, ui, checked_bits, vdd / 2)
+    first_eye, last_eye = measure.eye_drift(time, pad, eye_start, ui, checked_bits, vdd / 2)
+    eye_centre = (eye_start / ui + (centre if width else 0.5)) % 1.0
+    sampled = [measure.wrap(measure.phase_of(edges, ui) - eye_centre) for edges in clock_edges]
+    mean_prbs = measure.mean_offset(time, pad, eye_start, eye_start + len(checked_bits) * ui, vdd / 2)
 
     # preamble and closing 1010 of the first run, which carries the tail
     bits, first, count = runs[0]
     time, waves = results[0]
     pad = waves["v(rx_pad)"]
-    tail_from = start + (count + FILL + 8) * UI
-    tail_to = start + (count + FILL + TAIL) * UI
-    mean_preamble = measure.mean_offset(time, pad, start - 16 * UI, start, vdd / 2)
+    tail_from = start + (count + FILL + 8) * ui
+    tail_to = start + (count + FILL + TAIL) * ui
+    mean_preamble = measure.mean_offset(time, pad, start - 16 * ui, start, vdd / 2)
     mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
 
     figures.update({
@@ -543,17 +559,87 @@ def lane_figures(runs, results, code, t0, vdd):
     return figures, per_block
 
 
+def trained_lane(corner_dir, model_file, codes, runs, t0, vdd, ui=UI, workers=None):
+    """The transistor runs at the codes trained on the model, and their figures and energies by block."""
+    # The trained codes carry the model's skew and drift of this lane, which the transistor lane lacks.
+    shift = codes["model_shift_ui"][LANE_UNDER_TEST]
+    trained = (codes["pi_code"][LANE_UNDER_TEST], codes["edge_code"][LANE_UNDER_TEST])
+    data_code, edge_code = (drift_free_code(model_file["pi_phase_ui"], code, shift) for code in trained)
+    precharge = codes["precharge_code"][LANE_UNDER_TEST]
+    predicted = predicted_offset(model_file, data_code, precharge)
+
+    with concurrent.futures.ThreadPoolExecutor(workers or len(runs)) as pool:
+        jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, (data_code, edge_code, precharge), t0, vdd, ui)
+                for index, (bits, _, _) in enumerate(runs)]
+        results = [job.result() for job in jobs]
+    figures, per_block = lane_figures(runs, results, data_code, t0, vdd, ui)
+    figures.update({"precharge_code": precharge, "trained_pi_code": trained[0], "trained_edge_code": trained[1],
+                    "model_shift_ui": shift, "edge_code": edge_code, "sampling_offset_predicted_ui": predicted,
+                    "sampling_offset_error_ui": figures["sampling_offset_ui"] - predicted})
+    return figures, per_block
+
+
+# PRINTING
+
+def print_runs():
+    for name, cpu, wall, stop in RUN_COSTS:
+        print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns")
+
+
+def print_codes(codes, figures):
+    print(f"train_fail = {codes['train_fail']}")
+    print(f"lane_width_codes = {codes['lane_width'][LANE_UNDER_TEST]}")
+    print(f"precharge_code = {figures['precharge_code']}")
+    print(f"trained_pi_code = {figures['trained_pi_code']}")
+    print(f"trained_edge_code = {figures['trained_edge_code']}")
+    print(f"model_shift_ui = {figures['model_shift_ui']:.4f}")
+    print(f"edge_code = {figures['edge_code']}")
+    for name in ("bit_errors", "bits_checked", "pi_code"):
+        print(f"{name} = {figures[name]}")
+
+
+def print_eye(figures):
+    for name in ("mean_offset_prbs_mv", "mean_offset_1010_mv", "mean_offset_preamble_mv", "preamble_settled_mv",
+                 "eye_first_mv", "eye_last_mv", "eye_drift_mv"):
+        print(f"{name} = {figures[name]:.2f}")
+    print(f"pad_eye_height_mv = {figures['pad_eye_height_mv']:.1f}")
+    print(f"pad_eye_width_ui = {figures['pad_eye_width_ui']:.3f}")
+
+
+def print_sampling(figures):
+    for name in ("sampling_offset_ui", "sampling_offset_clk_ui", "sampling_offset_clkb_ui",
+                 "sampling_offset_predicted_ui", "sampling_offset_error_ui"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+def print_energy(per_block):
+    for block, joules in per_block.items():
+        print(f"energy_{block}_pj = {joules * 1e12:.3f}")
+    print(f"energy_pj_per_bit = {sum(per_block.values()) * 1e12:.3f}")
+
+
+def print_cpu(runs):
+    lane_cpu = sum(cpu for name, cpu, _, _ in RUN_COSTS if name.startswith("prbs"))
+    lane_bits = sum(len(bits) for bits, _, _ in runs)
+    print(f"cpu_seconds = {child_cpu_seconds():.0f}")
+    print(f"cpu_seconds_per_bit = {lane_cpu / lane_bits:.2f}")
+
+
+def corner_setup():
+    """Corner name, run folder with the kit cells written into it, and supply."""
+    corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
+    (corner_dir / "kit_cells.spice").write_text(
+        kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
+    return env("SIGNOFF_CORNER"), corner_dir, float(env("SIGNOFF_VDD"))
+
+
 def main():
     import characterise
     import energy_blocks
     from model import characterise as model_eye
     from model import energy
 
-    corner = env("SIGNOFF_CORNER")
-    corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
-    vdd = float(env("SIGNOFF_VDD"))
-    (corner_dir / "kit_cells.spice").write_text(
-        kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]))
+    corner, corner_dir, vdd = corner_setup()
     t0 = FIRST_CLOCK + P0_DELAY
     runs = lane_runs(LANE_RUNS)
 
@@ -579,66 +665,57 @@ def main():
     preamble_end = start - 2 * UI
     near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 0.1 * UI)
 
-    # The trained codes carry the model's skew and drift of this lane, which the transistor lane lacks.
-    shift = codes["model_shift_ui"][LANE_UNDER_TEST]
-    trained = (codes["pi_code"][LANE_UNDER_TEST], codes["edge_code"][LANE_UNDER_TEST])
-    data_code, edge_code = (drift_free_code(model_file["pi_phase_ui"], code, shift) for code in trained)
-    precharge = codes["precharge_code"][LANE_UNDER_TEST]
-    predicted = predicted_offset(model_file, data_code, precharge)
-
     # WHOLE LANE AT THE TRAINED CODES
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, (data_code, edge_code, precharge), t0, vdd)
-                for index, (bits, _, _) in enumerate(runs)]
-        results = [job.result() for job in jobs]
-    figures, per_block = lane_figures(runs, results, data_code, t0, vdd)
+    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd)
     figures["near_end_swing_mv"] = near_swing * 1e3
-    figures["sampling_offset_predicted_ui"] = predicted
-    figures["sampling_offset_error_ui"] = figures["sampling_offset_ui"] - predicted
 
     # MODEL AGAINST THE TRANSISTORS
     pattern = lane_pattern()
+    precharge = figures["precharge_code"]
     model_height = model_eye.lane_eye_height_mv(model, pattern, PREAMBLE, CHECKED, code=precharge)
     checked = pattern[PREAMBLE:PREAMBLE + CHECKED]
     lane_energy = sum(per_block.values()) * 1e12
     model_energy = energy.slice_energy_pj_per_bit(blocks, checked)
 
-    # CPU
-    lane_cpu = sum(cpu for name, cpu, _, _ in RUN_COSTS if name.startswith("prbs"))
-    lane_bits = sum(len(bits) for bits, _, _ in runs)
-    for name, cpu, wall, stop in RUN_COSTS:
-        print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns")
-
+    print_runs()
     print(f"corner {corner}, lane {LANE_UNDER_TEST} of the trained bus, lane runs {len(runs)}")
-    print(f"train_fail = {codes['train_fail']}")
-    print(f"lane_width_codes = {codes['lane_width'][LANE_UNDER_TEST]}")
-    print(f"precharge_code = {precharge}")
-    print(f"trained_pi_code = {trained[0]}")
-    print(f"trained_edge_code = {trained[1]}")
-    print(f"model_shift_ui = {shift:.4f}")
-    print(f"edge_code = {edge_code}")
-    for name in ("bit_errors", "bits_checked", "pi_code"):
-        print(f"{name} = {figures[name]}")
-    for name in ("mean_offset_prbs_mv", "mean_offset_1010_mv", "mean_offset_preamble_mv", "preamble_settled_mv",
-                 "eye_first_mv", "eye_last_mv", "eye_drift_mv"):
-        print(f"{name} = {figures[name]:.2f}")
-    print(f"pad_eye_height_mv = {figures['pad_eye_height_mv']:.1f}")
-    print(f"pad_eye_width_ui = {figures['pad_eye_width_ui']:.3f}")
+    print_codes(codes, figures)
+    print_eye(figures)
     print(f"model_eye_height_mv = {model_height:.1f}")
     print(f"model_error_pct = {100 * (model_height - figures['pad_eye_height_mv']) / figures['pad_eye_height_mv']:.2f}")
     print(f"near_end_swing_mv = {figures['near_end_swing_mv']:.1f}")
     print(f"near_end_swing_target_mv = {NEAR_END_TARGET * 1e3:.0f}")
-    for name in ("sampling_offset_ui", "sampling_offset_clk_ui", "sampling_offset_clkb_ui",
-                 "sampling_offset_predicted_ui", "sampling_offset_error_ui"):
-        print(f"{name} = {figures[name]:.4f}")
-    for block, joules in per_block.items():
-        print(f"energy_{block}_pj = {joules * 1e12:.3f}")
-    print(f"energy_pj_per_bit = {lane_energy:.3f}")
+    print_sampling(figures)
+    print_energy(per_block)
     print(f"energy_model_pj_per_bit = {model_energy:.3f}")
     print(f"energy_model_error_pct = {100 * (model_energy - lane_energy) / lane_energy:.2f}")
     print(f"energy_bus_model_pj_per_bit = {energy.bus_energy_pj_per_bit(blocks, checked):.3f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.0f}")
-    print(f"cpu_seconds_per_bit = {lane_cpu / lane_bits:.2f}")
+    print_cpu(runs)
+
+
+def main_half():
+    import characterise
+
+    corner, corner_dir, vdd = corner_setup()
+    t0 = FIRST_CLOCK + P0_DELAY
+    runs = lane_runs(HALF_LANE_RUNS)
+
+    # MODEL IN HALF-SPEED MODE
+    characterise.build(corner_dir / "model", vdd, corner, HALF_UI)
+    model_file = json.loads((corner_dir / "model" / "model.json").read_text())
+
+    # TRAINING AND THE WHOLE LANE AT THE CODES FOUND
+    codes = train_logic(corner_dir, corner_dir / "model" / "model.json", HALF_UI)
+    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd, HALF_UI, characterise.HALF_WORKERS)
+
+    print_runs()
+    print(f"corner {corner}, half speed at {1e-9 / HALF_UI:g} Gb/s, lane {LANE_UNDER_TEST} of the trained bus, "
+          f"lane runs {len(runs)}")
+    print_codes(codes, figures)
+    print_eye(figures)
+    print_sampling(figures)
+    print_energy(per_block)
+    print_cpu(runs)
 
 
 def run_model():
@@ -660,5 +737,7 @@ if __name__ == "__main__":
         run_model()
     elif stage == "lane":
         main()
+    elif stage == "half":
+        main_half()
     else:
-        sys.exit(f"lane: unknown stage {stage!r}, expected model or lane")
+        sys.exit(f"lane: unknown stage {stage!r}, expected model, lane or half")

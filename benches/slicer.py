@@ -182,15 +182,18 @@ def input_offset(folder, header, netlist):
     return offset_from_log(run_ngspice(pathlib.Path(folder), "offset", offset_deck(header, netlist)))
 
 
-def characterise(folder, header, netlist, vdd):
-    """Resolve time for a 20 mV input and systematic offset of the slicer at one corner.
-    The runs go in a slicer folder under folder, apart from the caller's own files."""
+def characterise(folder, header, netlist, vdd, resolve_time=True):
+    """Resolve time for a 20 mV input and systematic offset of the slicer at one corner, or the
+    offset alone. The runs go in a slicer folder under folder, apart from the caller's own files."""
     folder = pathlib.Path(folder) / "slicer"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-    delays, _ = resolve(folder, header, netlist, vdd)
-    return {"resolve_ps": float(worst(delays) * 1e12),
-            "offset_mv": input_offset(folder, header, netlist)}
+    figures = {}
+    if resolve_time:
+        delays, _ = resolve(folder, header, netlist, vdd)
+        figures["resolve_ps"] = float(worst(delays) * 1e12)
+    figures["offset_mv"] = input_offset(folder, header, netlist)
+    return figures
 
 
 def main(arguments):

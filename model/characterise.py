@@ -110,7 +110,7 @@ def characterise(blocks, pattern, corner, vdd):
     # The sampling reference is the middle of the open pad eye over the lane's own bits and
     # neighbours, by the lane's own rule, rather than the statistical eye's centre, whose
     # aggressors launch with the victim as in the bus and not 0.3 UI later as in the lane.
-    statistical = ((pulses.t0 / UI) + eyes[DEFAULT_CODE]["nominal"]["centre"] / STEPS) % 1.0
+    statistical = ((pulses.t0 / pulses.ui) + eyes[DEFAULT_CODE]["nominal"]["centre"] / STEPS) % 1.0
     centres = lane_centres(pulses, swings, data_cursor, notes, statistical, pattern)
     centre_phase = centres[DEFAULT_CODE]
     pi_phase = pi_phases(table, centre_phase)
@@ -170,7 +170,7 @@ def lane_centres(pulses, swings, data_cursor, notes, fallback, pattern):
                          f"so {standing} stands for it")
             centres[code] = fallback if code == DEFAULT_CODE else centres[DEFAULT_CODE]
         else:
-            centres[code] = (pulses.t0 / UI + middle) % 1.0
+            centres[code] = (pulses.t0 / pulses.ui + middle) % 1.0
     return centres
 
 
@@ -185,7 +185,7 @@ def model_file(model):
     eyes = model["eyes"]
     centres = model["centres"]
     return {
-        "corner": model["corner"], "ui_ps": round(UI * 1e12, 3), "vdd": model["vdd"],
+        "corner": model["corner"], "ui_ps": round(model["pulses"].ui * 1e12, 3), "vdd": model["vdd"],
         "pi_phase_ui": model["pi_phase"],
         "edge_offset": EDGE_OFFSET,
         "eye": {str(code): {"centre_ui": float(loop.wrap_ui(centres[code] - centres[DEFAULT_CODE])),

@@ -58,6 +58,7 @@ class Record:
     data: np.ndarray
     neighbours: dict
     first_row: int
+    ui: float = UI
 
     @property
     def length(self):
@@ -137,6 +138,7 @@ class Pulses:
     residual_mv: float
     t0: float
     extras: dict = field(default_factory=dict)
+    ui: float = UI
 
     def window(self, source):
         return np.arange(len(self.responses[source])) / PHASES + self.first[source]
@@ -187,7 +189,8 @@ def least_squares(records, wave, vdd, neighbours=("na", "nb")):
         responses[source] = solution[column:column + len(source_lags)].reshape(-1)
         first[source] = source_lags[0]
         column += len(source_lags)
-    pulses = Pulses(responses, first, solution[0], float(np.sqrt(np.mean(misfit ** 2)) * 1e3), records[0].t0)
+    pulses = Pulses(responses, first, solution[0], float(np.sqrt(np.mean(misfit ** 2)) * 1e3), records[0].t0,
+                    ui=records[0].ui)
     pulses.extras["data_cursor"] = data_cursor
     return pulses
 

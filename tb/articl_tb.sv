@@ -31,14 +31,20 @@ module articl_tb;
   logic                 half_speed;
 
   // CLOCKS
-  // bench_clk paces the model. The gated TX clock rises 1 ns after it, and the lane
-  // clocks are delayed copies in four phases, so every lane clock edge lands 1.2 to
-  // 2.4 ns after the model has written its samples.
+  // bench_clk paces the model. The gated TX clock rises a quarter period after it, and
+  // the lane clocks are delayed copies in four phases, so every lane clock edge lands
+  // 1.2 to 2.4 ns after the model has written its samples. +half_speed halves every
+  // clock but cfg_clk, as a TX fed 500 MHz does.
   logic bench_clk = 1'b0;
   logic cfg_clk   = 1'b0;
   logic clock_run = 1'b1;
+  int   bench_half = 2000;  // ps
 
-  always #2000 bench_clk = ~bench_clk;
+  initial begin
+    if ($test$plusargs("half_speed")) bench_half = 4000;
+    forever #(bench_half) bench_clk = ~bench_clk;
+  end
+
   always #4000 cfg_clk = ~cfg_clk;
 
   // The gate changes only while tx_clk is low, so it never cuts a pulse.
@@ -46,8 +52,8 @@ module articl_tb;
 
   always @(posedge bench_clk)
     if (clock_run) begin
-      #1000 tx_clk = 1'b1;
-      #2000 tx_clk = 1'b0;
+      #(bench_half / 2) tx_clk = 1'b1;
+      #(bench_half) tx_clk = 1'b0;
     end
 
   for (genvar i = 0; i < LANES; i++) begin : lane_clock

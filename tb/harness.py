@@ -20,6 +20,7 @@ LANE = 0x10
 
 TRAIN_START = 1 << 0
 IDLE = 1 << 1
+HALF_SPEED = 1 << 2
 PRBS_MODE = 1 << 4
 
 TRAIN_DONE = 1 << 0
@@ -172,10 +173,11 @@ class Bench:
             await Timer(100, "ns")
         return True
 
-    async def train(self, limit_us):
-        """Reset, lock, alignment and the margin scan, as the sequencer runs them."""
+    async def train(self, limit_us, mode=0):
+        """Reset, lock, alignment and the margin scan, as the sequencer runs them. mode adds
+        control bits (HALF_SPEED) to the start."""
         await self.reset()
-        await self.write(CONTROL, TRAIN_START | PRBS_MODE)
+        await self.write(CONTROL, TRAIN_START | PRBS_MODE | mode)
         status, waited = await self.wait_status(TRAIN_DONE, TRAIN_DONE, limit_us)
         fields = await self.lanes()
         edge = word.unpack_fields(value_of(self.dut.pi_edge_code), LANES, 6)

@@ -26,7 +26,7 @@ def build(folder, always=True):
     return runner
 
 
-def run(runner, folder, module, cases=None, env=None, test_folder=None):
+def run(runner, folder, module, cases=None, env=None, test_folder=None, plusargs=()):
     """Runs cocotb test cases of module on the build in folder. Returns the results file."""
     folder = pathlib.Path(folder).resolve()
     test_folder = pathlib.Path(test_folder or folder).resolve()
@@ -35,5 +35,6 @@ def run(runner, folder, module, cases=None, env=None, test_folder=None):
         if path not in sys.path:
             sys.path.insert(0, path)
     return runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder, test_dir=test_folder,
-                       testcase=cases, extra_env=env or {}, seed=1, results_xml=str(test_folder / f"{module}.xml"),
+                       testcase=cases, extra_env=env or {}, seed=1, plusargs=list(plusargs),
+                       results_xml=str(test_folder / f"{module}.xml"),
                        log_file=test_folder / f"{module}.log")

@@ -16,6 +16,8 @@ def main():
     parser.add_argument("--out", required=True, help="codes.json to write")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--trace", help="CSV to write with every lane's data PI code and the sequencer state a word")
+    parser.add_argument("--half-speed", action="store_true",
+                        help="train in half-speed mode, the TX and lane clocks at half rate and half_speed set")
     arguments = parser.parse_args()
 
     params = pathlib.Path(arguments.params).resolve()
@@ -37,8 +39,12 @@ def main():
         trace.unlink(missing_ok=True)
         settings["ARTICL_TRACE"] = str(trace)
 
+    plusargs = []
+    if arguments.half_speed:
+        settings["ARTICL_HALF_SPEED"] = "1"
+        plusargs.append("+half_speed")
     runner = simulate.build(folder)
-    simulate.run(runner, folder, "training", ["train"], settings)
+    simulate.run(runner, folder, "training", ["train"], settings, plusargs=plusargs)
     if not out.is_file():
         sys.exit(f"train: no codes written, see {folder / 'training.log'}")
     if trace and not trace.is_file():

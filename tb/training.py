@@ -6,7 +6,7 @@ import re
 
 import cocotb
 
-from harness import Bench, value_of
+from harness import CONTROL, HALF_SPEED, Bench, value_of
 from model import word
 
 TRAIN_LIMIT_US = 400.0
@@ -52,16 +52,24 @@ async def train(dut):
     if os.environ.get("ARTICL_TRACE"):
         trace = Trace(dut, os.environ["ARTICL_TRACE"])
         bench.watch = trace
+    # Words take twice as long in half-speed mode, so the training may too.
+    half_speed = os.environ.get("ARTICL_HALF_SPEED") == "1"
+    limit_us = TRAIN_LIMIT_US * (2 if half_speed else 1)
     cocotb.start_soon(bench.link())
     try:
-        result = await bench.train(TRAIN_LIMIT_US)
+        result = await bench.train(limit_us, HALF_SPEED if half_speed else 0)
+        control = await bench.read(CONTROL)
     finally:
         if trace:
             trace.close()
-    assert result["finished"], f"training did not finish within {TRAIN_LIMIT_US} us"
+    assert result["finished"], f"training did not finish within {limit_us:g} us"
+    assert bool(control & HALF_SPEED) == half_speed, f"half_speed reads {int(bool(control & HALF_SPEED))}"
+    assert bool(value_of(dut.half_speed)) == half_speed, "the half_speed output does not follow its register"
 
     codes = {key: result[key] for key in ("pi_code", "edge_code", "precharge_code", "lane_width", "train_fail")}
-    codes["words"] = int(round(result["train_us"] * 1e3 / word.loop.WORD_NS))
+    word_ns = word.loop.WORD_NS * (2 if half_speed else 1)
+    codes["words"] = int(round(result["train_us"] * 1e3 / word_ns))
+    codes["half_speed"] = int(half_speed)
     # The model had moved each lane's sampling instant by its skew less the drift, and a
     # drift-free lane must move its codes by the same phase to sample where the model did.
     codes["model_shift_ui"] = [float(shift) for shift in bench.bus.shift_ui]

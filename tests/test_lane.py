@@ -253,3 +253,64 @@ def test_every_driver_in_every_deck_gets_its_wire_loads(tmp_path, monkeypatch):
             assert f"* loads of {instance}" in deck.splitlines()
     drivers = sc_driver_pads(writers[0]())
     assert ("Xna_drv", "na_near") in drivers and ("Xnb_drv", "nb_near") in drivers
+
+
+# HALF SPEED
+
+def test_half_speed_deck_switches_the_load_and_halves_the_clock(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    bits = lane.lane_runs(lane.HALF_LANE_RUNS)[0][0]
+    for ui, pin, period in ((lane.UI, "vss", 1e-9), (lane.HALF_UI, "vdd_pi", 2e-9)):
+        deck = lane.lane_deck(tmp_path, bits, (5, 21, 13), 1.4e-9, 1.8, ui).splitlines()
+        for name in ("Xpi_data", "Xpi_edge"):
+            # half_speed follows the six code pins
+            assert [line for line in deck if line.startswith(name)][0].split()[11] == pin
+        clock = [line for line in deck if line.startswith("Vclk ")][0]
+        assert float(clock.rstrip(")").split()[-1]) == pytest.approx(period)
+
+
+def test_half_speed_data_and_controls_follow_the_bit_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    bits = [0] * 8 + [1] * 4 + [0] * 4
+    text = lane.transmitter(bits, 1.4e-9, 1.8, ui=lane.HALF_UI).splitlines()
+    # word 2 (bits 8 to 11) is launched two p0 periods after t0, less half a p0 period
+    points = pwl_points([line for line in text if line.startswith("Vd0 ")][0].split(maxsplit=3)[3])
+    rise = points[np.argmax(points[:, 1] > 0.9), 0]
+    assert rise == pytest.approx(1.4e-9 + (2 * 4 - 2) * 2e-9, abs=50e-12)
+    assert lane.settle_open(lane.HALF_UI) == pytest.approx(2 * lane.settle_open())
+    header = lane.header(tmp_path, lane.HALF_UI)
+    settle = [line for line in header.splitlines() if line.startswith("Vsettle ")][0]
+    assert "8.0000e-08" in settle
+
+
+def test_half_speed_pad_eye_reads_in_its_own_bit_time():
+    bits = list(lane.measure.prbs7(100))
+    time, pad = sloped_eye(bits, 1.4e-9, 0.05, 0.75, 0.1)
+    slow = time * 2
+    start, eye = lane.pad_eye(slow, pad, bits, 10, 80, 2.8e-9, 1.8, lane.HALF_UI)
+    assert eye["width"] == pytest.approx(0.70, abs=0.015)
+    assert (start / lane.HALF_UI + eye["centre"]) % 1.0 == pytest.approx((1.4 + 0.40) % 1.0, abs=0.01)
+    # read at the full-speed bit time the same wave has no open eye of that width
+    _, wrong = lane.pad_eye(slow, pad, bits, 10, 40, 2.8e-9, 1.8)
+    assert wrong["width"] < 0.35
+
+
+def test_half_speed_runs_split_the_block_three_ways():
+    runs = lane.lane_runs(lane.HALF_LANE_RUNS)
+    assert sum(count for _, _, count in runs) == lane.CHECKED
+    lengths = [len(bits) for bits, _, _ in runs]
+    assert max(lengths) - min(lengths) <= lane.WORD
+
+
+def test_half_speed_clock_sweep_holds_codes_in_its_own_periods(tmp_path, monkeypatch):
+    import characterise
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    start, hold, period = characterise.sweep_timing(lane.HALF_UI)
+    assert period == pytest.approx(4e-9)
+    assert hold == pytest.approx(characterise.HALF_CODE_PERIODS * 4e-9)
+    assert start == pytest.approx(80e-9 + characterise.SETTLE_WAIT)
+    assert characterise.sweep_timing() == pytest.approx((characterise.SWEEP_START, 8e-9, 2e-9))
+    deck = characterise.clock_path_deck(tmp_path, [0, 1], 1.8, lane.HALF_UI).splitlines()
+    for name in ("Xpi_data", "Xpi_edge"):
+        assert [line for line in deck if line.startswith(name)][0].split()[11] == "vdd_pi"
