@@ -432,21 +432,21 @@ def received_bits(time, waves, vdd, ui=UI):
 
 # SPLIT PRBS7 BLOCK
 
-def lane_runs(parts):
+def lane_runs(parts, tail=TAIL):
     """Patterns of the transistor runs that share the checked PRBS7 block.
 
     Each run opens with its own 1010 preamble. A later run first repeats the HISTORY bits
     before its share, unchecked, so every checked bit sees its true history. Each share is
-    followed by FILL more bits of the sequence, and the first run closes with the 1010 tail.
-    Returns a list of (bits, first checked index, checked count).
+    followed by FILL more bits of the sequence, and the first run closes with a 1010 tail of
+    tail bits. Returns a list of (bits, first checked index, checked count).
     """
     # equal run lengths: the first share is shorter by the tail and longer by the history
-    first_share = (CHECKED - (parts - 1) * (TAIL - HISTORY)) // parts if parts > 0 else 0
+    first_share = (CHECKED - (parts - 1) * (tail - HISTORY)) // parts if parts > 0 else 0
     if first_share <= HISTORY:
         raise ValueError(f"cannot split {CHECKED} bits into {parts} runs")
     prbs = list(measure.prbs7(CHECKED + FILL))
     preamble = [1, 0] * (PREAMBLE // 2)
-    later = first_share + TAIL - HISTORY
+    later = first_share + tail - HISTORY
     bounds = [0] + [first_share + later * k for k in range(parts - 1)] + [CHECKED]
     runs = []
     for index in range(parts):
@@ -454,7 +454,7 @@ def lane_runs(parts):
         lead = HISTORY if index else 0
         bits = preamble + prbs[first - lead:last] + prbs[last:last + FILL]
         if index == 0:
-            bits += [1, 0] * (TAIL // 2)
+            bits += [1, 0] * (tail // 2)
         bits += [0] * (-len(bits) % WORD)
         runs.append((bits, PREAMBLE + lead, last - first))
     return runs
@@ -531,20 +531,21 @@ def lane_figures(runs, results, code, t0, vdd, ui=UI):
     sampled = [measure.wrap(measure.phase_of(edges, ui) - eye_centre) for edges in clock_edges]
     mean_prbs = measure.mean_offset(time, pad, eye_start, eye_start + len(checked_bits) * ui, vdd / 2)
 
-    # preamble and closing 1010 of the first run, which carries the tail
+    # preamble and closing 1010 of the first run, where it carries a tail
     bits, first, count = runs[0]
     time, waves = results[0]
     pad = waves["v(rx_pad)"]
-    tail_from = start + (count + FILL + 8) * ui
-    tail_to = start + (count + FILL + TAIL) * ui
     mean_preamble = measure.mean_offset(time, pad, start - 16 * ui, start, vdd / 2)
-    mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
+    if len(bits) >= first + count + FILL + TAIL:
+        tail_from = start + (count + FILL + 8) * ui
+        tail_to = start + (count + FILL + TAIL) * ui
+        mean_tail = measure.mean_offset(time, pad, tail_from, tail_to, vdd / 2)
+        figures["mean_offset_1010_mv"] = mean_tail * 1e3
+        figures["preamble_settled_mv"] = (mean_preamble - mean_tail) * 1e3
 
     figures.update({
         "mean_offset_prbs_mv": mean_prbs * 1e3,
-        "mean_offset_1010_mv": mean_tail * 1e3,
         "mean_offset_preamble_mv": mean_preamble * 1e3,
-        "preamble_settled_mv": (mean_preamble - mean_tail) * 1e3,
         "pad_eye_height_mv": height * 1e3,
         "pad_eye_width_ui": width,
         "eye_first_mv": first_eye * 1e3,
@@ -601,7 +602,8 @@ def print_codes(codes, figures):
 def print_eye(figures):
     for name in ("mean_offset_prbs_mv", "mean_offset_1010_mv", "mean_offset_preamble_mv", "preamble_settled_mv",
                  "eye_first_mv", "eye_last_mv", "eye_drift_mv"):
-        print(f"{name} = {figures[name]:.2f}")
+        if name in figures:
+            print(f"{name} = {figures[name]:.2f}")
     print(f"pad_eye_height_mv = {figures['pad_eye_height_mv']:.1f}")
     print(f"pad_eye_width_ui = {figures['pad_eye_width_ui']:.3f}")
 
@@ -698,7 +700,9 @@ def main_half():
 
     corner, corner_dir, vdd = corner_setup()
     t0 = FIRST_CLOCK + P0_DELAY
-    runs = lane_runs(HALF_LANE_RUNS)
+    # The 1010 tail is left out, because the mean rows are met at full speed and it would
+    # lengthen every run by a tenth once the split evens them out.
+    runs = lane_runs(HALF_LANE_RUNS, tail=0)
 
     # MODEL IN HALF-SPEED MODE
     characterise.build(corner_dir / "model", vdd, corner, HALF_UI)

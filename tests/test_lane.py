@@ -295,11 +295,19 @@ def test_half_speed_pad_eye_reads_in_its_own_bit_time():
     assert wrong["width"] < 0.35
 
 
-def test_half_speed_runs_split_the_block_three_ways():
-    runs = lane.lane_runs(lane.HALF_LANE_RUNS)
-    assert sum(count for _, _, count in runs) == lane.CHECKED
+def test_half_speed_runs_split_the_block_three_ways_without_a_tail():
+    prbs = list(lane.measure.prbs7(lane.CHECKED + lane.FILL))
+    runs = lane.lane_runs(lane.HALF_LANE_RUNS, tail=0)
+    checked = []
+    for bits, first, count in runs:
+        assert bits[:lane.PREAMBLE] == [1, 0] * (lane.PREAMBLE // 2)
+        checked += bits[first:first + count]
+    assert checked == prbs[:lane.CHECKED]
+    bits, first, count = runs[0]
+    assert bits[first + count:] == prbs[count:count + lane.FILL] + [0] * (-len(bits[:first + count + lane.FILL]) % lane.WORD)
     lengths = [len(bits) for bits, _, _ in runs]
     assert max(lengths) - min(lengths) <= lane.WORD
+    assert max(lengths) < max(len(bits) for bits, _, _ in lane.lane_runs(lane.HALF_LANE_RUNS))
 
 
 def test_half_speed_clock_sweep_holds_codes_in_its_own_periods(tmp_path, monkeypatch):
