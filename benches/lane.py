@@ -700,8 +700,8 @@ def main_half():
 
     corner, corner_dir, vdd = corner_setup()
     t0 = FIRST_CLOCK + P0_DELAY
-    # The 1010 tail is left out, because the mean rows are met at full speed and it would
-    # lengthen every run by a tenth once the split evens them out.
+    # The 1010 tail is left out, because it would lengthen every run by a tenth once the split
+    # evens them out, and its mean figures are those of the full-speed lane's rows.
     runs = lane_runs(HALF_LANE_RUNS, tail=0)
 
     # MODEL IN HALF-SPEED MODE
