@@ -253,150 +253,55 @@ AC-coupled clock receiver
   duty cycle at the sign-off corners as well as the design does. The runs
   are in the crossed-corners note.
 - **Driver leakage holds idle wires (observation).** At fast process and
-  125 C the stopped ``sc_driver`` leaks 0.9 to 1.2 uA through its up pass
-  switch, against the 1 nA that the plan assumed. ``wire_hold`` keeps the
-  wires at 0.339 to 0.359 VDD against it, and a released wire rises towards
-  VDD at about 0.6 mV/ns.
+  125 C the stopped ``sc_driver`` leaks about 1.2 uA through its up pass
+  switch, whose line is pre-charged to VDD, against the 1 nA that the plan
+  assumed. In a DC run with that one switch taken out the leakage fell to
+  8 nA. With ``wire_hold`` at 0.30 VDD the wires sat at 0.345 to 0.365 VDD,
+  and with the divider at 0.40 VDD (below) they sit at 0.436 to 0.438 VDD
+  at fast and 125 C, 23 to 27 mV under the clock wire's running low level
+  (``held_levels``, extracted driver). A released wire rises towards VDD at
+  about 0.6 mV/ns.
 
-Phase interpolator
-------------------
+Idle
+----
 
-The PI was redesigned for the corner limits and the code-step disturbance.
-Five binary groups of 16 equal units switch between two shared phase
-drivers and mix through res_high_po resistors onto two RC poles, and two
-self-biased comparators turn the difference of the true and complement
-filter nodes into all four output edges.
-
-- **Poly capacitance of the unit resistors.** 112 kohm units (0.69 x 236 um)
-  put about 8 fF each on the mix node, which then swung only 0.39 to 0.67 V,
-  and the clock stopped. The units are 80 kohm of 0.35 x 80 um now.
-- **Latch write against the keeper.** A long-channel keeper against a
-  minimum pass gate in series with the XOR left the storage node at 0.7 to
-  0.9 V. The keeper is switched off while the pass gate is open.
-- **First strobe too narrow.** It peaked at 0.56 V and wrote no latch.
-- **Phase drivers too weak.** A 2.5 um pull-up sagged to 1.42 V. The drivers
-  are 10.5/4.2 um.
-- **No clock at slow with single-ended detectors.** The mix common mode fell
-  to 0.66 V with a 0.44 V swing, under the detector's threshold, with inputs
-  from a kit clkbuf_1 whose edges were far slower than the divider's. The
-  bench drives the PI from clkbuf_2 now, and the detectors became the
-  differential comparators, which also removed falling-edge steps of 8 to
-  59 ps.
-- **Code captured half changed (open).** When the code pins move at the end
-  of the update strobe, a half-changed code is latched for one period (29 to
-  30 passed through 31 at typical). Attempts on ``step_disturbance_ps``:
-  single-ended detectors 72.5 ps at typical, differential comparators
-  53.8 ps, code flops clocked from ``clkb`` (reverted, because at half speed
-  and slow an XOR glitch was still captured and a clock edge was lost). The
-  design now gives 46.4 ps at typical, 326 ps at slow and 334 ps at fast. The
-  next step is to sample the code on an edge of the PI's own clock,
-  pre-decoded, and hold it while the strobe is open.
-- **Half speed at slow.** With both poles doubled for 250 MHz, the filter
-  node swung only 0.65 to 1.01 V and the comparator fired about 540 ps after
-  the mix crossing, about half a period late. An edge moved by a code caught
-  half changed was still 73 ps off two periods later, in the period that the
-  bench reads as settled, so the steps were -22.6 and 138.5 ps at slow. Only
-  the first pole takes the half-speed load now, which gives 29.2 to 97.4 ps
-  at slow, 48.5 to 76.8 ps at typical and 40.2 to 93.1 ps at fast (``pi``
-  bench, schematic). The slow figures are still set by reads after codes
-  caught half changed, and without those the steps are 49 to 68 ps.
-- **Disturbance at typical on a knife edge.** With the first-pole change the
-  code step 57 to 58 at typical moves an edge by 69.8 ps, where it was
-  46.4 ps. The latch output of the lowest group now flips 2 ps after the
-  strobe closes, where it flipped 1 ps before it. Every other step lands
-  within 2 ps of before, so this is the open fault of the code captured half
-  changed, which the met figure at typical only escaped by a picosecond.
-- **Cost.** The new PI has 216 transistors and 12 resistors and costs 0.65
-  CPU s a simulated ns alone at typical against 0.43 for the old one, and
-  its power rose from 0.93 to 1.85 pJ a PI cycle at typical.
-- **Simulation cost is set by transistor count.** In 100 ns scratch decks
-  the time points are set by the 30 ps maximum step and the sources'
-  breakpoints, with or without the PI, and nothing rings. The PI adds about
-  1200 equations and raises the iterations from 3.5 to 4.2 a point. Taking out
-  the comparators or the latches left the iterations nearly unchanged. The
-  code latches, decode and strobe are over half of its transistors. A
-  latch with a hold gate from its own output saved 14 transistors with edges
-  unchanged within 1 ps, but at slow it left the heaviest latch 100 ps of
-  margin to the strobe's close instead of 200 ps, so it was not kept.
-- **PI at slow process and -40 C (open).** At ss, 1.71 V and -40 C the PI
-  outputs stay low (``pi`` bench at ``slow_cold``, run on the committed
-  netlist on 2026-12-20). The mix nodes sit at 0.72 V there, and the
-  self-biased output comparators, four devices high, lose their gain: the
-  true one reaches 0.95 V at most and ``clkb`` never rises. Low-threshold
-  input NMOS and PMOS sides twice as wide were run on the first 12 ns and
-  neither kept both outputs running; the crossed-corners note has the runs.
-
-Model
------
-
-- **Neighbour cursors in the pulse fit.** The neighbours' cursors were first
-  found by correlating with the raw pad wave, which the data dominates. They
-  are found on the residue of the data-only fit now, and a synthetic test
-  recovers every source exactly. The lane's neighbours are PRBS7 at other
-  seeds, shifted copies of the data sequence, so the model's launch runs use
-  PRBS9 and PRBS11 on the neighbours.
-- **PI table from a disturbed sweep.** One or two held periods a code gave a
-  table spoilt by the code-step disturbance. Codes are held four periods and
-  the last rise is read, and a code with no rise in its last period is
-  printed.
-- **PI table read while the clock receiver settled.** The receiver leaves
-  settle with its coupling node 20 to 24 mV over the trip point, and the
-  duty cycle of ``rx_clk`` starts at 34 % at slow and 41 % at typical and
-  reaches 49.5 % with time constants of about 54 and 30 ns. The divider's
-  i-to-q spacing moved from 676 to 514 ps at slow, so the first codes of the
-  sweep were read up to 82 ps off, and the table's INL of 0.217 UI at slow
-  and 0.112 UI at typical came from that. The sweep then waited 200 ns after
-  settle opens and fails if a PI phase still moves by over 5 ps in the last
-  40 ns of the wait. The INL is 0.043 UI at slow and 0.010 UI at typical.
-  Since the receiver's settle path changed (clock receiver notes) the wait
-  is 56 ns, with the same check.
-- **Half the codes measured.** ``code5`` swaps both PI inputs for their
-  complements, which the divider delivers one UI later, so codes 32 to 63
-  repeat codes 0 to 31 a UI later. A sweep of both halves agreed within
-  2.6 ps at typical and 0.0 ps at slow, so the data PI sweeps codes 0 to 15
-  and the edge PI codes 16 to 31 in one run, each loaded as in the lane, and
-  the other half is taken a UI later. Holding a code three periods instead
-  of four moved the reading by up to 72.5 ps at slow, so four are kept.
-- **Eye width at slow (open).** The eye before INL and dither is 0.33 UI at
-  slow, as the plan's budget has it, but the PI table's INL takes 0.14 to
-  0.22 UI and the loop's dither 0.14 UI peak to peak, against 0.06 UI each.
-  Attempts: as built with loop gains 6/2, -0.073 UI; the same runs with
-  gains 4/2, +0.019 UI; codes held six periods, +0.047 UI; the table read
-  after the receiver has settled (INL 0.043 UI), 0.1497 UI, the best, with
-  the loop's dither still at about twice its budget. After the receiver's
-  settle path changed, the sign-off run of 2026-12-20 at ef42fbb gave
-  0.1471 UI with the same INL; that change was not made for this row and is
-  not counted as an attempt. A scan of the loop model alone (nothing built
-  from it) shows the trade that is left: a proportional gain of 3 in place
-  of 4 brings the dither peak at slow to 0.053 to 0.061 UI over three seeds,
-  which would leave 0.163 UI or more, but relock after idle at slow then
-  takes 512 words, and 113 to 163 words with a relock boost of 4 or 5 or
-  128 boosted votes, against 100.
-- **Neighbours under-driven.** Each neighbour of the data wire was a PWL
-  source through 200 ohm and 220 fF with no pre-charge and no pad at its near
-  end, and swung 266 to 294 mV against the victim's 390 mV, while the launch
-  run loaded the receive pads with ideal 20 fF and 15 fF. Each neighbour is
-  now its own pair of ``tx_predriver`` and an ``sc_driver`` with pads at both
-  ends, fed with PRBS9 and PRBS11 through kit buffers, in the lane and in the
-  launch run alike, and the launch run loads the wires with the four slicers,
-  the reference divider and the clock receiver. The neighbours now swing 410
-  to 460 mV. The crosstalk at the victim's sampling phase went from 31.1 to
-  33.5 mV at typical, 58.1 to 48.4 mV at slow and 25.5 to 28.7 mV at fast
-  (``model``, model bench at 86436e7 before and f1809f9 after, schematic
-  driver). Averaged over one UI about the victim's peak it hardly moved, so
-  the coupled charge was about right and the pulses are now shaped and timed
-  as a real driver makes them. The after figures include the new driver, and
-  no run separates the two.
-- **Clock path settles more slowly with the new driver.** At slow the model's
-  clock-path run stopped on its own check, the PI phase still moving 8.7 ps
-  over the 40 ns before the sweep (56 to 96 ns) against the 5 ps bound, where
-  the old driver gave 2.7 ps. The phase decays with about 25 ns. The sweep
-  now reads the codes 96 ns after ``settle`` opens, and the 5 ps check is
-  unchanged. The lane samples from about 50 ns on, so its sampling phase at
-  slow can still drift by a few ps over its checked bits.
-- **Passivity enforcement.** scikit-rf's passivity enforcement spoilt the
-  in-band fit of the channel, so the fit is left without it. It is passive
-  in band, and its pulse is within 0.04% of the ladder's.
+- **First clock edges lost after idle.** ``wire_hold`` first held the wires
+  at 0.30 VDD, about 210 mV under the clock wire's running low level, on the
+  rule that a lower held level could only grow the receiver's parked margin.
+  The coupling node then parked about 300 mV under its trip point, and the
+  first pulses after the restart did not lift it over. The ``idle`` bench
+  lost the first two divider edges at typical and four at slow. The losses
+  were even, so the divider came back in phase and the phase step of the
+  first word read only 4.6 ps, and only the edge count showed them. The
+  divider now holds 0.40 VDD with the same 70 kohm seen from the wire, and
+  no edge is lost at any corner. Held levels of 0.30, 0.40, 0.41 and
+  0.42 VDD were run.
+- **Duty cycle after idle (open).** ``hold`` keeps the coupling node's charge
+  through the idle, so for about 10 ns after the restart the receiver sees
+  any difference between the clock wire's mean then and before the stop. At
+  slow the near end restarts from the held level instead of its running low
+  level, and the far-end mean runs a few mV high. At fast the held level is
+  0.022 VDD under the running low level, and the mean starts 45 to 50 mV low.
+  The single-stage receiver turns each millivolt into about 0.8 points of
+  duty cycle at slow, so slow wants the held level at or under 0.40 VDD and
+  fast at or over 0.41 VDD, and no one level meets both. The worst of the
+  first eight cycles read 43.7 % at slow and 57.3 % at fast (``idle`` at
+  commit ad4d7d5). The second receiver stage of the plan, biased from the
+  first one's mean, is the fix.
+- **Held level against the crossings.** With the divider at 0.40 VDD and the
+  driver's leakage, the wires at ff, 1.89 V, 125 C with resistors and
+  capacitors high sit 27 to 31 mV over the clock wire's running low level
+  there (0.432 VDD), and both held-level rows miss at that crossing.
+- **Parked node over a long idle (observation).** At fast process and 125 C
+  the coupling node takes about 16 pA, mostly through the junctions of the
+  PMOS halves of the hold and settle switches. It keeps its margin through
+  10 us easily, and left alone it would settle 440 to 540 mV over its trip
+  point after a few milliseconds. The requirements set no longest idle.
+- **Long steps through the idle.** ngspice has one step limit for a whole
+  run, and 20 ps would take 500,000 steps through 10 us. The idle deck pauses
+  its 1 GHz source through the idle and runs with a 20 ns limit and
+  ``trtol=1``. In 60 ns runs at typical the PI edges lay within 0.5 ps of
+  their places with the lane's 20 ps limit.
 
 Logic and loop
 --------------
@@ -429,7 +334,7 @@ Logic and loop
   - gains 3/1 with a boost of 4: 0.047 to 0.054 UI, 80 to 512 words
   - a vote dead zone at gains 6 and 5: no better
 
-  The logic bench, at the test parameters, relocks in 17 words. The next
+  The logic bench relocks in 19 words on the characterised corners. The next
   step is a relock boost tied to the phase error rather than a fixed count
   of votes.
 - **Relock definition.** "Within 1.5 codes" never held, because the locked
@@ -440,7 +345,54 @@ Logic and loop
 - **Bench time.** Icarus runs the 16-lane logic at about 1.3 CPU s a
   simulated us. The fill-pair keystream is now a register advanced only with
   the keystream, and the bench runs its cases on three workers, which
-  brought it from 1588 to 898 CPU s.
+  brought it from 1588 to 898 CPU s. The word-rate logic simulates about a
+  fifth slower, and the characterised corners lengthen training.
+- **Logic missed timing at 250 MHz.** The first logic worked a word every
+  two clock cycles, but its paths were one-cycle paths at 250 MHz, and
+  before placement at ss_100C_1v60 with the 5% derate the lanes missed by
+  4.8 to 5.4 ns and ``tx_clk`` by 3.9 ns. The word logic now loads on a word
+  enable with true two-cycle paths, constrained by a multicycle of 2 on the
+  6,329 word-rate flops in ``flow/word_paths.sdc``. We chose an enable over a
+  divided word clock so that each 250 MHz domain keeps one clock tree and the
+  flow sees no generated clocks. Before placement every register path then
+  meets (lanes +0.04 to +0.47 ns, ``tx_clk`` +0.66 ns, ``cfg_clk``
+  +1.38 ns), at 57,388 cells and 11,070 flops against 43,737 and 9,820.
+- **Adders rippled by the flow's adder map.** The platform's default adder
+  map extracts full and half adders after the fast adder mapping and chains
+  them into ``fa_1`` and ``ha_1`` cells, so a 20-bit sum took 9.5 ns at
+  ss_100C_1v60 and even the word-rate loop missed by 5.6 ns. The flow clears
+  ``ADDER_MAP_FILE``.
+- **Word enable folded into carry chains.** ABC merged the word enable into
+  the next-state logic of counters (relock boost, TX word count, RX word
+  index), so a one-cycle path from the enable flop ran through the borrow
+  chain and missed by 0.9 to 1.2 ns. These sums go through
+  ``articl_add``, a Kogge-Stone adder kept as its own hierarchy.
+- **Enable fanout.** One word-enable flop a lane fed about 350 enables, and
+  the FIFO's write decode sat behind it (-1.6 ns). Four equal enable flops
+  now share the load, and the slot and pointer loads are flops set a cycle
+  ahead.
+- **Duplicated votes merged.** Yosys merged equal vote flops despite
+  ``keep``, so the copies now register different functions of the vote.
+- **16-way merge decision.** The all-filled test of the word FIFOs fed 260
+  flops in one 4 ns cycle (-1.5 ns). The decision is registered, and reads
+  are taken at most every second cycle.
+- **Bit-level adder in simulation.** A Kogge-Stone adder written with a
+  generate loop of per-bit assigns ran Icarus ten to twenty times slower.
+  The prefix levels are whole-vector operations now.
+- **Loop latency.** The word-rate pipeline brings a word's first sample to
+  the code that it steers in 7 words instead of 4, and the loop model's
+  latency follows. At slow the model's relock moved from 30 to 33 words and
+  its eye width from 0.205 to 0.209 UI (``model``, slow, at commit
+  17248dd).
+- **Placeholder corners.** The logic bench first trained on three model
+  files typed in from the plan's budgets. ``tb/corner_cases.py`` now writes
+  them from the ``model`` bench of a sign-off run, and training on them takes
+  longer (216 us of simulated time for the failing case against 185 us).
+- **Timers count configuration cycles (open).** The sequencer's waits count
+  ``cfg_clk`` cycles, which are words only at full speed, so in half-speed
+  mode a scan point checks 256 bits instead of 512. Training still passes at
+  half speed. ``half_speed`` is also taken at any write, not only in idle,
+  and nothing clears ``train_done`` after a change of mode.
 
 Lane training
 -------------
@@ -465,6 +417,25 @@ Lane training
   statistical eye at 1e-12 differed from the pad eye on the lane's bits by up
   to 0.023 UI, partly because its aggressors launch with the victim. The
   model now takes the pad eye of its own waveform over the lane's bits.
+
+Half speed
+----------
+
+- **Half-speed PI table read a period late.** The first half-speed sweep
+  held each code for two PI periods (8 ns) and read the last rise. At code 1
+  the data PI then read 0.996 UI, the phase of code 0, against 0.019 UI when
+  held for three periods. At 250 MHz with the load switched in, a new code
+  reaches the output edges about one PI period late. The half-speed sweep
+  holds three periods, and no code comes out late. The latency is half a
+  word at 0.5 Gb/s, inside the loop's own latency.
+- **Run time.** With the 1010 tail of the first run the three half-speed
+  lane runs added up to about 22 minutes on three cores. The tail only gives
+  the 1010 mean, which the full-speed lane covers, so the half-speed runs
+  leave it out and take about 19 minutes.
+- **Static power doubles a bit.** At 0.5 Gb/s the switched energy a bit stays
+  about the same, because every clock halves with the bit rate, but the PIs'
+  self-biased comparators, the clock receiver's self-biased stage and the
+  reference divider cost twice as much a bit.
 
 Energy model
 ------------
