@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 BENCH ?= lane
 
-.PHONY: setup lane bench test signoff plots crossed layout
+.PHONY: setup lane bench test signoff plots crossed layout flow
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -22,6 +22,10 @@ test:
 # build/layout/sc_driver.gds and doc/sc_driver_layout.png
 layout:
 	$(PYTHON) layout/sc_driver.py
+
+# the logic through the stock OpenROAD flow, routed and timed, into build/flow
+flow:
+	$(PYTHON) flow/bench.py build/flow
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)

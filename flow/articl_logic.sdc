@@ -1,0 +1,105 @@
+# CLOCKS
+set tx_period   4.0
+set lane_period 4.0
+set cfg_period  8.0
+set word_period [expr {2 * $tx_period}]
+set lanes       16
+
+create_clock -name tx_clk  -period $tx_period  [get_ports tx_clk]
+create_clock -name cfg_clk -period $cfg_period [get_ports cfg_clk]
+set lane_clocks {}
+for {set i 0} {$i < $lanes} {incr i} {
+  create_clock -name "rx_lane_clk\[$i\]" -period $lane_period [get_ports "rx_lane_clk\[$i\]"]
+  lappend lane_clocks [get_clocks "rx_lane_clk\[$i\]"]
+}
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+set_clock_uncertainty -setup 0.10 [all_clocks]
+set_clock_uncertainty -hold  0.05 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# DOMAIN CROSSINGS
+# The configuration, transmit and receive domains meet only through synchronisers and the
+# request and acknowledge exchange, whose data is held until the far side has taken it.
+set_clock_groups -asynchronous -name domains \
+  -group [get_clocks cfg_clk] \
+  -group [get_clocks tx_clk] \
+  -group $lane_clocks
+
+# Every lane clock comes from its own demux and is unrelated to the others, and lanes meet only
+# in the word FIFOs read on lane 0. A FIFO slot is read two lane-0 cycles after its Gray pointer
+# is synchronised, so the slot and the pointer paths are held to one lane period instead of
+# being cut.
+set lane0 [get_clocks "rx_lane_clk\[0\]"]
+for {set i 1} {$i < $lanes} {incr i} {
+  set lane [get_clocks "rx_lane_clk\[$i\]"]
+  set_max_delay $lane_period -ignore_clock_latency -from $lane -to $lane0
+  set_max_delay $lane_period -ignore_clock_latency -from $lane0 -to $lane
+  set_false_path -hold -from $lane -to $lane0
+  set_false_path -hold -from $lane0 -to $lane
+}
+
+# Only the reset synchronisers see the asynchronous reset input.
+set_false_path -from [get_ports cfg_rst_n]
+
+# PORTS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 \
+  [get_ports {reg_addr* reg_wdata* reg_write reg_read tx_word[*] rx_data* rx_edge* cfg_rst_n}]
+set_load 0.010 [all_outputs]
+
+# Register port and analog controls, from and to cfg_clk logic of the user and the slice.
+set_input_delay  -max [expr {0.4 * $cfg_period}] -clock cfg_clk [get_ports {reg_addr* reg_wdata* reg_write reg_read}]
+set_input_delay  -min 0.1                         -clock cfg_clk [get_ports {reg_addr* reg_wdata* reg_write reg_read}]
+set_output_delay -max [expr {0.4 * $cfg_period}] -clock cfg_clk [get_ports {reg_rdata* precharge_code* tx_idle rx_settle rx_hold wire_hold half_speed}]
+set_output_delay -min 0.0                         -clock cfg_clk [get_ports {reg_rdata* precharge_code* tx_idle rx_settle rx_hold wire_hold half_speed}]
+
+# User words on tx_clk.
+set_input_delay  -max [expr {0.4 * $tx_period}] -clock tx_clk [get_ports {tx_word[*]}]
+set_input_delay  -min 0.1                        -clock tx_clk [get_ports {tx_word[*]}]
+set_output_delay -max [expr {0.4 * $tx_period}] -clock tx_clk [get_ports tx_word_ready]
+set_output_delay -min 0.0                        -clock tx_clk [get_ports tx_word_ready]
+
+# The retimer takes d0 and d2 on p2, two UI after tx_clk (its p0) at the divider, and d1 and
+# d3 on p3, so every bit must settle within 2 ns less the retimer's setup. Hold is checked
+# against p0 itself, one UI earlier than the retimer needs.
+set_output_delay -max [expr {$tx_period - 2.0 + 0.1}] -clock tx_clk [get_ports tx_bits*]
+set_output_delay -min 0.0                              -clock tx_clk [get_ports tx_bits*]
+
+# Each lane's demux launches its bits on the lane clock that it hands over beside them, so
+# the delay is the demux flop's clock to output, and the logic's own clock tree counts against
+# hold. The PI code pins are captured by the PI's flop bank on its own clkb at any phase, so
+# they are held to settle within 2 ns, the span that the interpolator bench sweeps.
+for {set i 0} {$i < $lanes} {incr i} {
+  set clock [get_clocks "rx_lane_clk\[$i\]"]
+  set inputs {}
+  set codes {}
+  for {set bit [expr {4 * $i}]} {$bit < 4 * $i + 4} {incr bit} {
+    lappend inputs [get_ports "rx_data\[$bit\]"] [get_ports "rx_edge\[$bit\]"]
+  }
+  for {set bit [expr {6 * $i}]} {$bit < 6 * $i + 6} {incr bit} {
+    lappend codes [get_ports "pi_data_code\[$bit\]"] [get_ports "pi_edge_code\[$bit\]"]
+  }
+  set_input_delay  -max 1.0 -clock $clock $inputs
+  set_input_delay  -min 0.1 -clock $clock $inputs
+  set_output_delay -max [expr {$lane_period - 2.0}] -clock $clock $codes
+  set_output_delay -min 0.0                         -clock $clock $codes
+}
+
+# Received words and their valid flag, on lane 0's clock.
+set_output_delay -max [expr {0.4 * $lane_period}] -clock $lane0 [get_ports {rx_word* rx_word_valid}]
+set_output_delay -min 0.0                          -clock $lane0 [get_ports {rx_word* rx_word_valid}]
+
+# WORD-RATE PATHS
+# The word logic's own exceptions live beside this file; it can use the clocks and periods above.
+if {[info exists ::env(ARTICL_SDC)]} {
+  set word_paths [file join [file dirname $::env(ARTICL_SDC)] word_paths.sdc]
+} else {
+  set word_paths [file join [file dirname [file normalize [info script]]] word_paths.sdc]
+}
+if {[file exists $word_paths]} {
+  source $word_paths
+}

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import reports  # noqa: E402
+
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+STEPS = "sky130hd/articl_logic/base"
+
+
+def read(path):
+    try:
+        return pathlib.Path(path).read_text()
+    except OSError as error:
+        raise reports.ReportError(f"cannot read {path}: {error.strerror}") from None
+
+
+def time_corner(run, corner, physical):
+    """One openroad session on the routed design with this corner's Liberty alone; returns its log."""
+    folder = run / "measure"
+    folder.mkdir(exist_ok=True)
+    for old in folder.glob(f"{corner}*"):
+        old.unlink()
+    if physical:
+        (folder / "drc.rpt").unlink(missing_ok=True)
+    environment = {
+        **os.environ,
+        "ARTICL_LIBERTY": str(pathlib.Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY / CORNERS[corner]),
+        "ARTICL_RESULTS": str(run / "results" / STEPS),
+        "ARTICL_SDC": str(ROOT / "flow" / "articl_logic.sdc"),
+        "ARTICL_PATHS": str(folder / corner),
+    }
+    if physical:
+        environment["ARTICL_DRC"] = str(folder / "drc.rpt")
+    log = folder / f"{corner}.log"
+    with open(log, "w") as output:
+        completed = subprocess.run(["openroad", "-exit", "-no_init", "-threads", os.environ.get("NUM_CORES", "4"),
+                                    str(ROOT / "flow" / "measure.tcl")],
+                                   stdout=output, stderr=subprocess.STDOUT, env=environment, cwd=folder)
+    if completed.returncode != 0:
+        raise reports.ReportError(f"the {corner} timing session failed, see {log}")
+    return read(log)
+
+
+def step_seconds(run):
+    logs = sorted((run / "logs" / STEPS).glob("*.log"))
+    if not logs:
+        raise reports.ReportError("the flow left no step logs")
+    return {log.stem: reports.elapsed_seconds(read(log)) for log in logs}
+
+
+def main(argv):
+    measure_only = "--measure-only" in argv
+    folders = [arg for arg in argv if not arg.startswith("--")]
+    run = pathlib.Path(folders[0] if folders else os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+
+    if not measure_only:
+        run.mkdir(parents=True, exist_ok=True)
+        with open(run / "flow.log", "w") as output:
+            completed = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(run)],
+                                       stdout=output, stderr=subprocess.STDOUT)
+        if completed.returncode != 0:
+            print(f"flow: the OpenROAD flow failed, see {run / 'flow.log'}", file=sys.stderr)
+            return 1
+
+    figures = {}
+    failures = []
+
+    def take(names, reader):
+        try:
+            values = reader()
+        except reports.ReportError as error:
+            failures.append(str(error))
+            return
+        for name, value in zip(names, values if isinstance(values, tuple) else (values,)):
+            figures[name] = value
+
+    logs = {}
+    for corner in CORNERS:
+        take([f"log_{corner}"], lambda corner=corner: time_corner(run, corner, corner == "slow"))
+        logs[corner] = figures.pop(f"log_{corner}", None)
+
+    take(["route_drc_violations"], lambda: reports.drc_violations(read(run / "measure" / "drc.rpt")))
+    if logs["slow"] is not None:
+        take(["antenna_violations"], lambda: reports.antenna_violations(logs["slow"]))
+    for corner, log in logs.items():
+        if log is not None:
+            take([f"setup_slack_{corner}_ns"], lambda: reports.worst_slack(log, "max"))
+            take([f"hold_slack_{corner}_ns"], lambda: reports.worst_slack(log, "min"))
+    if logs["slow"] is not None:
+        take(["cells"], lambda: reports.cell_count(logs["slow"]))
+        take(["area_um2", "utilisation_pct"], lambda: reports.design_area(logs["slow"]))
+    take(["wall_seconds"], lambda: sum(step_seconds(run).values()))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+    for failure in failures:
+        print(f"flow: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

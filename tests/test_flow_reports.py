@@ -1,0 +1,146 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "flow"))
+import bench  # noqa: E402
+import reports  # noqa: E402
+from reports import ReportError  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# SLACK
+
+def test_slack_known_answers():
+    slow = case("flow_corner_slow.log")
+    assert reports.worst_slack(slow, "max") == pytest.approx(-0.2310, abs=1e-6)
+    assert reports.worst_slack(slow, "min") == pytest.approx(0.0415, abs=1e-6)
+
+
+def test_slack_lines_in_either_order():
+    fast = case("flow_corner_fast.log")          # hold line first
+    assert reports.worst_slack(fast, "max") == pytest.approx(1.7045, abs=1e-6)
+    assert reports.worst_slack(fast, "min") == pytest.approx(0.1862, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "worst slack min 0.04\n",
+    "worst slack max abc\n",
+    "worst slack max INF\n",
+    "worst slack max 1e+30\n",
+    "worst slack max 0.1\nworst slack max -0.3\n",
+])
+def test_slack_missing_or_garbled_fails(text):
+    with pytest.raises(ReportError):
+        reports.worst_slack(text, "max")
+
+
+# DRC AND ANTENNA
+
+def test_drc_counts():
+    assert reports.drc_violations(case("flow_drc_two.rpt")) == 2
+    assert reports.drc_violations(case("flow_drc_clean.rpt")) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "violation type: Short\n\tsrcs: net:a net:b\nDRC report truncated here\n",
+    "\tsrcs: net:a net:b\n",
+])
+def test_drc_garbled_fails(text):
+    with pytest.raises(ReportError):
+        reports.drc_violations(text)
+
+
+def test_drc_missing_report_fails(tmp_path):
+    with pytest.raises(ReportError):
+        bench.read(tmp_path / "drc.rpt")
+
+
+def test_antenna_counts():
+    assert reports.antenna_violations(case("flow_corner_slow.log")) == 0
+    text = "[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 5 pin violations.\n"
+    assert reports.antenna_violations(text) == 3
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[INFO ANT-0002] Found 3 net violations.\n",
+    "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 2 pin violations.\n",
+])
+def test_antenna_missing_or_inconsistent_fails(text):
+    with pytest.raises(ReportError):
+        reports.antenna_violations(text)
+
+
+# AREA AND CELLS
+
+def test_area_and_cells_known_answers():
+    slow = case("flow_corner_slow.log")
+    assert reports.design_area(slow) == (512345.0, 42.0)
+    assert reports.cell_count(slow) == 86083 - 30120 - 8400
+
+
+@pytest.mark.parametrize("text", [
+    "Design area 512345 um^2 utilization.\n",
+    "Design area 512345 um^2 142% utilization.\n",
+])
+def test_area_garbled_fails(text):
+    with pytest.raises(ReportError):
+        reports.design_area(text)
+
+
+def test_cells_rows_must_add_up():
+    slow = case("flow_corner_slow.log")
+    with pytest.raises(ReportError):
+        reports.cell_count(slow.replace("Total                                 86083",
+                                        "Total                                 86084"))
+    with pytest.raises(ReportError):
+        reports.cell_count(slow.replace("  Total ", "  Sum "))
+    with pytest.raises(ReportError):
+        reports.cell_count("")
+
+
+# RUN TIME
+
+def test_elapsed_known_answers():
+    assert reports.elapsed_seconds(case("flow_step_synth.log")) == pytest.approx(93.48)
+    assert reports.elapsed_seconds(case("flow_step_route.log")) == pytest.approx(3723.5)
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: 93.48[h:]min:sec.\n", "Elapsed time: 1:x3.48[h:]min:sec.\n"])
+def test_elapsed_garbled_fails(text):
+    with pytest.raises(ReportError):
+        reports.elapsed_seconds(text)
+
+
+def test_step_logs_add_up(tmp_path):
+    steps = tmp_path / "logs" / bench.STEPS
+    steps.mkdir(parents=True)
+    shutil.copy(CASES / "flow_step_synth.log", steps / "1_2_yosys.log")
+    shutil.copy(CASES / "flow_step_route.log", steps / "5_2_route.log")
+    assert sum(bench.step_seconds(tmp_path).values()) == pytest.approx(93.48 + 3723.5)
+    (steps / "3_3_place_gp.tmp.log").write_text("global_place -density 0.55\n")
+    with pytest.raises(ReportError):
+        bench.step_seconds(tmp_path)
+
+
+# THE BENCH WITHOUT A ROUTED DESIGN
+
+def test_bench_fails_without_a_routed_design(tmp_path):
+    if shutil.which("openroad") is None or "PDK_ROOT" not in os.environ:
+        pytest.fail("openroad on PATH and PDK_ROOT are needed")
+    completed = subprocess.run([sys.executable, str(ROOT / "flow" / "bench.py"), "--measure-only", str(tmp_path)],
+                               capture_output=True, text=True, timeout=300)
+    assert completed.returncode != 0
+    assert "slack" not in completed.stdout
+    assert "route_drc_violations" not in completed.stdout
