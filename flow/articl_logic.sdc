@@ -51,28 +51,61 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 \
   [get_ports {reg_addr* reg_wdata* reg_write reg_read tx_word[*] rx_data* rx_edge* cfg_rst_n}]
 set_load 0.010 [all_outputs]
 
-# Register port and analog controls, from and to cfg_clk logic of the user and the slice.
-set_input_delay  -max [expr {0.4 * $cfg_period}] -clock cfg_clk [get_ports {reg_addr* reg_wdata* reg_write reg_read}]
-set_input_delay  -min 0.1                         -clock cfg_clk [get_ports {reg_addr* reg_wdata* reg_write reg_read}]
-set_output_delay -max [expr {0.4 * $cfg_period}] -clock cfg_clk [get_ports {reg_rdata* precharge_code* tx_idle rx_settle rx_hold wire_hold half_speed}]
-set_output_delay -min 0.0                         -clock cfg_clk [get_ports {reg_rdata* precharge_code* tx_idle rx_settle rx_hold wire_hold half_speed}]
+# The user's logic sits on a clock tree balanced with ours, so once the tree is built the budgets
+# of the register port and the word ports count from the clock's arrival at one of our own
+# registers. Ports of the analog blocks count from the clock at the port, because those blocks
+# are clocked without our tree.
+proc user_reference {clock} {
+  if {!([info exists ::clock_tree_built] && $::clock_tree_built)} {
+    return {}
+  }
+  set names {}
+  foreach pin [all_registers -clock [get_clocks $clock] -clock_pins] {
+    lappend names [get_full_name $pin]
+  }
+  return [list -reference_pin [get_pins [lindex [lsort $names] 0]]]
+}
+
+# Register port, from and to the user's cfg_clk logic.
+set reference [user_reference cfg_clk]
+set_input_delay  -max [expr {0.4 * $cfg_period}] -clock cfg_clk {*}$reference [get_ports {reg_addr* reg_wdata* reg_write reg_read}]
+set_input_delay  -min 0.1                         -clock cfg_clk {*}$reference [get_ports {reg_addr* reg_wdata* reg_write reg_read}]
+set_output_delay -max [expr {0.4 * $cfg_period}] -clock cfg_clk {*}$reference [get_ports reg_rdata*]
+set_output_delay -min 0.0                         -clock cfg_clk {*}$reference [get_ports reg_rdata*]
+
+# Analog controls, quasi-static and taken up by the blocks on their own clocks.
+set_output_delay -max [expr {0.4 * $cfg_period}] -clock cfg_clk [get_ports {precharge_code* tx_idle rx_settle rx_hold wire_hold half_speed}]
+set_output_delay -min 0.0                         -clock cfg_clk [get_ports {precharge_code* tx_idle rx_settle rx_hold wire_hold half_speed}]
 
 # User words on tx_clk.
-set_input_delay  -max [expr {0.4 * $tx_period}] -clock tx_clk [get_ports {tx_word[*]}]
-set_input_delay  -min 0.1                        -clock tx_clk [get_ports {tx_word[*]}]
-set_output_delay -max [expr {0.4 * $tx_period}] -clock tx_clk [get_ports tx_word_ready]
-set_output_delay -min 0.0                        -clock tx_clk [get_ports tx_word_ready]
+set reference [user_reference tx_clk]
+set_input_delay  -max [expr {0.4 * $tx_period}] -clock tx_clk {*}$reference [get_ports {tx_word[*]}]
+set_input_delay  -min 0.1                        -clock tx_clk {*}$reference [get_ports {tx_word[*]}]
+set_output_delay -max [expr {0.4 * $tx_period}] -clock tx_clk {*}$reference [get_ports tx_word_ready]
+set_output_delay -min 0.0                        -clock tx_clk {*}$reference [get_ports tx_word_ready]
 
-# The retimer takes d0 and d2 on p2, two UI after tx_clk (its p0) at the divider, and d1 and
-# d3 on p3, so every bit must settle within 2 ns less the retimer's setup. Hold is checked
-# against p0 itself, one UI earlier than the retimer needs.
-set_output_delay -max [expr {$tx_period - 2.0 + 0.1}] -clock tx_clk [get_ports tx_bits*]
+# The retimer takes d0 and d2 on p2 and d1 and d3 on p3, two and three UI after tx_clk (its p0)
+# at the divider, and the four bits of a launch must land on the same p2 and p3 edges, so each
+# bit must settle before its own edge less the retimer's setup. Hold is checked against p0
+# itself, one UI earlier than the retimer needs.
+set early_bits {}
+set late_bits {}
+for {set bit 0} {$bit < 4 * $lanes} {incr bit} {
+  if {$bit % 2 == 0} {
+    lappend early_bits [get_ports "tx_bits\[$bit\]"]
+  } else {
+    lappend late_bits [get_ports "tx_bits\[$bit\]"]
+  }
+}
+set_output_delay -max [expr {$tx_period - 2.0 + 0.1}] -clock tx_clk $early_bits
+set_output_delay -max [expr {$tx_period - 3.0 + 0.1}] -clock tx_clk $late_bits
 set_output_delay -min 0.0                              -clock tx_clk [get_ports tx_bits*]
 
 # Each lane's demux launches its bits on the lane clock that it hands over beside them, so
 # the delay is the demux flop's clock to output, and the logic's own clock tree counts against
-# hold. The PI code pins are captured by the PI's flop bank on its own clkb at any phase, so
-# they are held to settle within 2 ns, the span that the interpolator bench sweeps.
+# hold. The PI code pins move once a word, one pin at a time, and the PI's flop bank takes them
+# on its own clkb at any phase, so they are held to settle within the first lane period of the
+# word.
 for {set i 0} {$i < $lanes} {incr i} {
   set clock [get_clocks "rx_lane_clk\[$i\]"]
   set inputs {}
@@ -85,13 +118,14 @@ for {set i 0} {$i < $lanes} {incr i} {
   }
   set_input_delay  -max 1.0 -clock $clock $inputs
   set_input_delay  -min 0.1 -clock $clock $inputs
-  set_output_delay -max [expr {$lane_period - 2.0}] -clock $clock $codes
-  set_output_delay -min 0.0                         -clock $clock $codes
+  set_output_delay -max 0.0 -clock $clock $codes
+  set_output_delay -min 0.0 -clock $clock $codes
 }
 
-# Received words and their valid flag, on lane 0's clock.
-set_output_delay -max [expr {0.4 * $lane_period}] -clock $lane0 [get_ports {rx_word* rx_word_valid}]
-set_output_delay -min 0.0                          -clock $lane0 [get_ports {rx_word* rx_word_valid}]
+# Received words and their valid flag, to the user's logic on lane 0's clock.
+set reference [user_reference $lane0]
+set_output_delay -max [expr {0.4 * $lane_period}] -clock $lane0 {*}$reference [get_ports {rx_word* rx_word_valid}]
+set_output_delay -min 0.0                          -clock $lane0 {*}$reference [get_ports {rx_word* rx_word_valid}]
 
 # WORD-RATE PATHS
 # The word logic's own exceptions live beside this file; it can use the clocks and periods above.

@@ -8,6 +8,10 @@ export SDC_FILE           = $(ARTICL_ROOT)/flow/articl_logic.sdc
 export ARTICL_SDC         = $(SDC_FILE)
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
+# The platform's adder map extracts full adders after the Kogge-Stone mapping and chains them
+# into fa_1 cells, which made a 20-bit word sum ripple for 9.5 ns at ss_100C_1v60.
+export ADDER_MAP_FILE =
+
 # CORNERS
 # The flow repairs both corners, so the slow setup and fast hold paths are each seen.
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
