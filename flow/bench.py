@@ -51,7 +51,13 @@ def step_seconds(run):
     logs = sorted((run / "logs" / STEPS).glob("*.log"))
     if not logs:
         raise reports.ReportError("the flow left no step logs")
-    return {log.stem: reports.elapsed_seconds(read(log)) for log in logs}
+    seconds = {}
+    for log in logs:
+        try:
+            seconds[log.stem] = reports.elapsed_seconds(read(log))
+        except reports.ReportError as error:
+            raise reports.ReportError(f"{log.name}: {error}") from None
+    return seconds
 
 
 def main(argv):
