@@ -3,6 +3,7 @@ module articl_phase_loop (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,           // word edge, every second lane clock
+  input  logic        sum_enable,       // the same edge for the loop filter sums
   input  logic [8:0]  data,             // d0..d8, d8 opens the next word
   input  logic [7:0]  edges,            // e_k between d_k and d_k+1
   input  logic        freeze,
@@ -83,6 +84,7 @@ module articl_phase_loop (
   logic        [4:0]               shift;
   logic        [PHASE_BITS-1:0]    step;
   logic        [6:0]               boost_left;
+  logic        [6:0]               boost_less;
   logic        [PHASE_BITS-1:0]    step_sum;
   logic        [PHASE_BITS-1:0]    phase_sum;
 
@@ -127,6 +129,10 @@ module articl_phase_loop (
                                                                                : {1'b0, gain_p} + 5'(RELOCK_BOOST));
     end
 
+  // The count goes down through a kept adder. Synthesis would otherwise fold
+  // the word edge, a single-cycle path, into the borrow chain.
+  articl_add #(.WIDTH(7)) boost_adder (.a(boost_left), .b('1), .carry_in(1'b0), .sum(boost_less));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       boost_left <= '0;
@@ -134,7 +140,7 @@ module articl_phase_loop (
       if (relock)
         boost_left <= 7'(RELOCK_VOTES);
       else if (step_any && boost_left != '0)
-        boost_left <= boost_left - 7'd1;
+        boost_left <= boost_less;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -143,7 +149,7 @@ module articl_phase_loop (
       proportional <= '0;
       phase_step   <= '0;
       phase        <= '0;
-    end else if (enable) begin
+    end else if (sum_enable) begin
       proportional <= !step_any ? '0 : step_down ? -step : step;
       phase_step   <= step_sum;
       if (!freeze) begin
