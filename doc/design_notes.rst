@@ -394,6 +394,75 @@ Logic and loop
   half speed. ``half_speed`` is also taken at any write, not only in idle,
   and nothing clears ``train_done`` after a change of mode.
 
+Flow
+----
+
+``flow/run.sh`` runs the stock OpenROAD flow on ``articl_logic`` with both
+Liberty corners, and ``flow/bench.py`` times the routed design one corner at
+a time. No run has finished detailed routing yet. Runs on 3 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Logic
+     - Cells after synthesis
+     - Reached
+     - Worst setup at ss_100C_1v60
+   * - first
+     - one-cycle word paths
+     - 43,591
+     - clock tree, then stopped for the new logic
+     - -7.85 ns after the tree
+   * - second
+     - word rate, first SDC
+     - 56,864
+     - clock tree, then stopped for the SDC fixes below
+     - not kept
+   * - third
+     - word rate
+     - 56,864
+     - detailed route stopped after three iterations (30,471, 12,790 and
+       11,343 violations, mostly met1 shorts)
+     - -1.25 ns after global routing, 1,838 end points; hold met
+   * - fourth
+     - word rate with the enable and FIFO fixes
+     - 57,388
+     - clock tree
+     - -0.98 ns, 82 end points; hold met
+
+- **Run time.** The steps before detailed routing took 38 minutes on
+  3 cores in the third run, 19 of them in global routing, whose pin access
+  alone took 10 minutes and runs again in detailed routing. The aim of about
+  30 minutes on 4 cores is not met.
+- **Port budgets counted from the port.** Inputs counted from the clock at the
+  port got hold-fix delay cells of up to 1.9 ns, because our own tree (1.7 to
+  1.9 ns at slow) counted against their 0.1 ns minimum delay, and those cells
+  then broke setup (-0.85 ns). User-port budgets now count from our tree
+  once it is built.
+- **PI code budget.** The PI code pins were first held to settle 2 ns after
+  the lane clock, a misreading of the PI bench's sweep, and every lane
+  missed by 0.8 to 1.4 ns. A Gray code moved once a word only needs the pins
+  settled within the first lane period of the word, which is now the budget.
+- **Paths still missed (open).** After global routing in the third run, at
+  slow: the register read from ``reg_addr`` through two levels of mux4 to
+  ``reg_rdata`` (-1.25 ns against the 3.2 ns input budget), the word-enable
+  flops into next-state logic in one 4 ns cycle (-0.30 to -0.45 ns), word
+  paths a little over their 8 ns (``window`` to ``step_any``, the integral's
+  low to high bits, ``fill_pair`` to ``idle_slips``, -0.30 to -0.33 ns), and
+  a lane's reset release into every flop of the lane in one cycle (recovery
+  -0.52 ns). Registering the read address, taking the enable only at the
+  last gate of each next-state cone, and releasing the reset per word block
+  are the next steps.
+- **Retimer capture of the TX bits (open).** ``tx_retimer`` takes d0 and d2
+  on p2, 2 ns after p0, while the logic launches all four bits on p0 through
+  its own clock tree. At slow the tree, the launching flop and the port
+  buffer put the bits 2.5 ns after p0 after the tree, and 0.34 ns late after
+  global routing, while at fast the same bits land about 1 ns after p0, so
+  no later window in the logic fits every corner. Capturing d0 and d2 on p3
+  and d1 and d3 on the next p0, one UI later, would leave about 0.4 ns of
+  setup at slow and 0.9 ns of hold at fast.
+
 Lane training
 -------------
 

@@ -79,11 +79,11 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 
 `rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
-`rx_clock_receiver` is AC coupled: a MIM capacitor couples the pad into an inverter biased at its trip point from a replica, so the clock wire's mean drops out. `settle` shorts the feedback resistor with 23 kohm from reset, and `hold` opens the feedback in idle. Its output is inverted. `wire_hold` holds a wire at 0.30 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle. Both holds sit at the RX end.
+`rx_clock_receiver` is AC coupled: a MIM capacitor couples the pad into an inverter biased at its trip point from a replica, so the clock wire's mean drops out. `settle` shorts the feedback resistor with 23 kohm from reset, and `hold` opens the feedback in idle. Its output is inverted. `wire_hold` holds a wire at 0.40 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle, just under the clock wire's running low level, so that the receiver's coupling node parks close enough to its trip point for the first pulse after idle to lift it over. Both holds sit at the RX end.
 
 ## Logic
 
-`rtl/articl_logic.sv` is one synthesisable top for all 16 wires, with a `tx_clk` domain (250 MHz, stops in idle), one `rx_lane_clk` domain a lane and a `cfg_clk` domain (125 MHz) for the registers and the training sequencer. It contains the PRBS7 generators and checkers, the additive PRBS7 scrambler of user words, the 8:4 and 4:8 stages, word alignment with a FIFO a lane, the bang-bang phase detector and second-order loop, the margin scan over the pre-charge codes 7, 9, 11, 13 and 15, and the idle protocol with fill words marked by word count.
+`rtl/articl_logic.sv` is one synthesisable top for all 16 wires, with a `tx_clk` domain (250 MHz, stops in idle), one `rx_lane_clk` domain a lane and a `cfg_clk` domain (125 MHz) for the registers and the training sequencer. It contains the PRBS7 generators and checkers, the additive PRBS7 scrambler of user words, the 8:4 and 4:8 stages, word alignment with a FIFO a lane, the bang-bang phase detector and second-order loop, the margin scan over the pre-charge codes 7, 9, 11, 13 and 15, and the idle protocol with fill words marked by word count. Only the 8:4 and 4:8 stages work every 250 MHz cycle. The word logic loads on a word enable every second cycle, and all its paths are two-cycle paths, which `flow/word_paths.sdc` names. The loop is pipelined one stage a word, so a word's first sample reaches the code that it steers 7 words later.
 
 | Address | Register | Bits |
 |---|---|---|
@@ -94,18 +94,20 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 | 0x10 + i | lane i | 4:0 precharge_code (reset 11), 13:8 pi_code, 21:16 lane_width, 27:24 idle_slips |
 | 0x20 + i | errors i | 15:0 checker errors, cleared by a write |
 
-The cocotb bench in `tb/` closes the loops around the word-accurate view of the model (`model/word.py`, `model/loop.py`) in Icarus, and `tb/train.py` trains the 16 lanes on a corner's `model.json`.
+The cocotb bench in `tb/` closes the loops around the word-accurate view of the model (`model/word.py`, `model/loop.py`) in Icarus, on the three corner files in `tests/cases/model_*.json`, which `tb/corner_cases.py` writes from the `model` bench of a sign-off run. `tb/train.py` trains the 16 lanes on a corner's `model.json`, and with `--half-speed` at 0.5 Gb/s.
+
+`flow/run.sh` runs the stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform sky130hd) on `articl_logic` with `flow/config.mk` and `flow/articl_logic.sdc`, and `flow/bench.py` (`make flow`) reads its routed design's DRC, antenna and slack figures at the slow and fast Liberty corners.
 
 ## Use
 
-The project needs ngspice, Icarus Verilog, Yosys, Magic and Netgen, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, scikit-rf, cocotb, pytest, Matplotlib, KLayout's Python module), the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Yosys, Magic and Netgen, OpenROAD-flow-scripts with OpenROAD for `make flow`, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, scikit-rf, cocotb, pytest, Matplotlib, KLayout's Python module), the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 ```
 make setup lane     # install the Python packages, then run the transistor lane at typical
 make test           # unit tests of the measurement code and the benches
 ```
 
-`make signoff` runs every check of the slice at every corner, and CI also runs `signoff run signoff/sc_driver.toml` for the drawn driver's DRC, LVS, row and layout fault. The lane, bench and sign-off targets draw the driver first (`make layout`). `make bench BENCH=model CORNER=slow` runs one bench at one corner. `make crossed` runs the shorter block benches outside CI at four crossings of process, supply, temperature and passives (`benches/crossed/crossed.toml`), and `doc/crossed_corners.rst` records what they gave.
+`make signoff` runs every check of the slice at every corner, and CI also runs `signoff run signoff/sc_driver.toml` for the drawn driver's DRC, LVS, row and layout fault. The lane, bench and sign-off targets draw the driver first (`make layout`). `make bench BENCH=model CORNER=slow` runs one bench at one corner. `make crossed` runs the shorter block benches outside CI at four crossings of process, supply, temperature and passives (`benches/crossed/crossed.toml`), and the held-levels bench at the three fast crossings at 125 C, and `doc/crossed_corners.rst` records what they gave. `make flow` runs the logic through the OpenROAD flow into `build/flow`.
 
 Four planted faults check that sign-off catches a slip. Each is a patch in `tests/faults/` that the run applies to a copy.
 
@@ -126,6 +128,7 @@ Four planted faults check that sign-off catches a slip. Each is a patch in `test
 | `model/` | the NumPy model: channel fit, pulse responses, statistical eye, loop, word-accurate lane, energy |
 | `rtl/` | the SystemVerilog logic |
 | `tb/` | the cocotb bench around the model, the training run and the Icarus reset test |
+| `flow/` | the OpenROAD flow script, its configuration, SDC and report readers |
 | `signoff/` | the sign-off configurations (`articl.toml` for the slice, `sc_driver.toml` for the drawn driver), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, plots made by `doc/plots.py` |
 | `tests/` | unit tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
