@@ -593,7 +593,10 @@ Simulation
   30-minute time-out at typical and fast. The lane at fast took 77 minutes.
   The time-outs are 110 minutes for the lane, 75 for ``pi`` and 60 for
   ``model`` and ``logic`` now, and the run's length stands in the pending
-  list as ``cpu_budget``.
+  list as ``cpu_budget``. The first whole run with ``idle`` and
+  ``lane_half`` ran at a load of 15 to 18, and ``idle`` at typical and fast
+  hit its 10-minute time-out 10.2 us into its 10.3 us run, where it takes
+  about 5 minutes alone. ``idle`` has 30 minutes and ``lane_half`` 90 now.
 - **A planted fault read as a failed run.** With the replica PMOS of the
   clock receiver at the NMOS width, the ``clock_receiver`` bench stopped on
   its start-up case, which never settled, and at slow on a duty case whose
