@@ -686,8 +686,38 @@ bench integrates over 10 us of idle.
      - 0.999 / 0.999
 
 These figures are from ``signoff sim`` with the extracted ``sc_driver`` and the
-schematics of the other blocks. The fast_hot_high crossing is the fast corner
-at 125 C, so its column is also the sign-off figure.
+schematics of the other blocks, with ``wire_hold``'s divider at 0.30 VDD. The
+fast_hot_high crossing is the fast corner at 125 C.
+
+The ``idle`` bench then showed that a held level that far under the running
+low level loses the first clock edges after idle (design notes, Idle), and
+the divider now holds 0.40 VDD. With it the held levels sit just under the
+running low level at two crossings and over it at the third, where both
+held-level rows miss (``crossed_held_level`` in ``signoff/pending``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``held_levels``, divider at 0.40 VDD, commit 37991e5
+     - fast_hot
+     - fast_hot_high
+     - fast_hot_rc_high
+   * - Data / clock wire held (VDD)
+     - 0.435 / 0.433
+     - 0.438 / 0.436
+     - 0.448 / 0.446
+   * - Held minus the clock's running low level, data / clock (mV)
+     - -23.7 / -26.8
+     - -23.5 / -27.2
+     - +31.3 / +26.7
+   * - Parked margin after 10 us (mV)
+     - 124.1
+     - 136.3
+     - 113.3
+
+The fast_hot_high column is from a run of the fast corner, which the bench
+takes to 125 C. The other two are from ``signoff sim
+benches/crossed/crossed.toml held_levels`` on 2026-12-21.
 
 The leakage comes from the driver. With the driver's pad pin moved off the
 wire the data wire sat 0.1 mV from the divider's level, and with both pads'
@@ -696,9 +726,9 @@ stopped driver leaves the up pass switch off with its line pre-charged to VDD,
 against a smaller line pre-charge switch to ground on the down side, and at
 fast process and 125 C the difference is about 1 uA, a thousand times the
 figure that the hold divider was sized for. It lifts the held levels from the
-divider's 0.30 VDD to 0.345 to 0.365 VDD. The hold still keeps both wires 127 to
-191 mV under the clock wire's running low level, which is the place the plan
-gives it, so the receiver's parked margin only grows when the clock stops.
+divider's 0.30 VDD to 0.345 to 0.365 VDD. With the divider at 0.30 VDD the hold kept both wires 127 to 191 mV under the
+clock wire's running low level. With it at 0.40 VDD the same leakage lifts the
+wires by 0.035 to 0.048 VDD, over the running low level at fast_hot_rc_high.
 Without the hold a wire reaches VDD, and at 0.6 mV/ns it moves 200 mV in about
 0.3 us, so the hold must be asserted from the stop onwards.
 

@@ -408,18 +408,66 @@ new driver and neighbours, and no run separates the two changes.
 Logic
 -----
 
+Only the 8:4 and 4:8 stages of ``articl_logic`` work every 250 MHz cycle.
+The word logic (PRBS7, scrambler, phase detector, loop, checker, word
+alignment) loads on a word enable every second cycle, so every path between
+its flops has two cycles. The loop is pipelined one stage a word, and a
+word's first sample reaches the PI code that it steers 7 words later.
+
 The cocotb bench closes the logic's loops around the word-accurate model in
-Icarus (``logic``, 14 cases with fixed seeds, 528 CPU s). Every case passes:
-training at the three corners' test parameters, a dead lane and a closed eye
-that end in ``train_fail`` with code 11 kept, 10 us of idle with 0.1 UI of
-drift (first word correct, relock in 17 words), constant user words for
-200 us under drift that reverses (25,000 words, no error), all eight word
-start positions, the last user word delivered before the clock stops, a last
-user word equal to the fill word, one and three forwarded-clock edges dropped
-in idle (a correct first word and one slip counted a lane), the loop's
-arithmetic against the model word by word, and the Icarus reset test (no
-unknown output bit). Yosys maps the logic to 39,718 kit cells, 9,610 of them
-flops, before any flow.
+Icarus (``logic``, @LOGIC_CASES@ cases with fixed seeds, @LOGIC_CPU@ CPU s), on the
+three corner files that ``tb/corner_cases.py`` wrote from the ``model``
+bench of the sign-off run at 892b0ab. Every case passes: training at the
+three corners, a dead lane and a closed eye that end in ``train_fail`` with
+code 11 kept, 10 us of idle with 0.1 UI of drift (first word correct,
+relock in @LOGIC_RELOCK@ words), constant user words for 200 us under drift that
+reverses, all eight word start positions, the last user word delivered
+before the clock stops, a last user word equal to the exit fill word and one
+equal to the lane's keystream word on entry, one and three forwarded-clock
+edges dropped in idle (a correct first word and one slip counted a lane),
+the loop's arithmetic and latency against the model word by word, and the
+Icarus reset test (no unknown output bit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic through the OpenROAD flow (``flow/run.sh``, 3 cores)
+     - Figure
+     - Limit
+   * - Cells / flops after synthesis (sky130hd), logic at af76862
+     - 57,388 / 11,070
+     -
+   * - Core area at 40% utilisation, design area after global routing,
+       third run (logic at 17248dd, 56,864 cells after synthesis)
+     - 1,453,881 um2 (die 1,215 um square), 688,458 um2 (47%)
+     -
+   * - Wall time up to the end of global routing
+     - 38 minutes
+     - about 30 minutes on 4 cores
+   * - Worst setup slack at ss_100C_1v60 with the 5% derate
+     - -1.25 ns after global routing (1,838 end points), -0.98 ns after the
+       clock tree of the latest logic (82 end points)
+     - 0 after routing
+   * - Hold slack at both corners
+     - met after repair (global routing)
+     - 0 after routing
+   * - Detailed-route violations
+     - not finished (11,343 after three iterations)
+     - 0
+   * - Antenna violations
+     - 0 on the globally routed design
+     - 0
+
+No run of the flow has finished its detailed route, so the routed rows are
+open (``signoff/pending``), and the flow bench is not in the sign-off
+configuration. The slack figures above are from runs of the flow on
+2026-12-21, the first of the logic at commit 17248dd and the second at
+af76862, with parasitics estimated from the global route. The paths that
+still miss are listed in the design notes (Flow). Before placement, at
+ss_100C_1v60 with the 5% derate and ideal clocks, every register path of the
+word-rate logic meets (lanes +0.04 to +0.47 ns, ``tx_clk`` +0.66 ns,
+``cfg_clk`` +1.38 ns), where the first logic, with one-cycle word paths,
+missed by up to 5.4 ns.
 
 Driver layout
 -------------
