@@ -327,6 +327,98 @@ Blocks
      - 688 / 601 ps
      - 200 ps
 
+Idle
+----
+
+In idle the logic asserts ``hold`` while the clock runs, sends three zero
+fill words, stops the clock low at the gate and enables ``wire_hold``. On exit
+the clock restarts, two keystream fill words go out before data, and
+``hold`` is released 100 ns after the restart. The ``idle`` bench runs this
+sequence on the forwarded-clock path alone: the kit clock buffer, the clock
+gate and TX divider, the clock predriver and driver copy, pads, the channel,
+the clock receiver, the RX divider and one PI at code 0. Each PI output is
+loaded with 12 fF, which put its edges within 1 ps of the real slicers and
+demultiplexer in a 60 ns run at typical, and each divider phase with 10 fF
+for the second PI. The quiet span is 10 us, and the 1 GHz source pauses
+through it so that the solver can take long steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``idle``, extracted driver)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Shift of the PI edges over the first data word against an unbroken clock
+     - -1.4 ps
+     - -5.5 ps
+     - -4.6 ps
+     - within 50 ps
+   * - Divider edges lost / added against the 192 gate pulses
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - Receiver's parked margin under its trip point at the end of idle
+     - 167.3 mV
+     - 144.0 mV
+     - 198.5 mV
+     - at least 100 mV
+   * - Receiver duty cycle, worst of the first eight cycles after exit
+     - 52.23%
+     - 43.67%
+     - 57.26%
+     - 45 to 55%
+   * - Receiver duty cycle before the stop
+     - 49.84%
+     - 47.22%
+     - 51.38%
+     -
+   * - CPU seconds
+     - 305
+     - 250
+     - 465
+     -
+
+The exit duty cycle misses at slow and fast. ``hold`` keeps the coupling
+node's charge through the idle, and for about 10 ns after the restart the
+clock wire's mean differs from its mean before the stop, which the
+single-stage receiver turns into duty cycle. The phase of the first data word
+is not disturbed, because the wire has settled by then.
+
+The held levels come from a DC analysis (``held_levels``) at fast process
+with the bench's own 125 C, the corner where leakage into the held wires is
+largest. The clock wire's running low level comes from a 40 ns transient of
+the clock's predriver, driver copy and wire at the same corner and
+temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``held_levels``, fast process, 125 C, extracted driver)
+     - Fast
+     - Limit
+   * - Clock wire's running low level
+     - @HELD_LOW@
+     -
+   * - Data / clock wire held by ``wire_hold``
+     - @HELD_LEVELS@
+     -
+   * - Held level minus the running low level, data / clock
+     - @HELD_MINUS@
+     - at most 0 mV
+   * - Current into each hold, data / clock
+     - @HELD_SINK@
+     -
+   * - Parked margin of the coupling node after 10 us on the held wire
+     - @HELD_MARGIN@
+     - at least 100 mV
+
+The stopped driver leaks about 1.2 uA into each wire through its up pass
+switch, which lifts the held level by about 0.035 VDD over the divider's
+0.40 VDD.
+
 Model
 -----
 

@@ -501,6 +501,12 @@ Half speed
   lane runs added up to about 22 minutes on three cores. The tail only gives
   the 1010 mean, which the full-speed lane covers, so the half-speed runs
   leave it out and take about 19 minutes.
+- **Out of memory in sign-off.** Every lane run holds about 2.3 GB. In the
+  first sign-off runs with the half-speed lane, its three runs went side by
+  side with the six runs of the lane at three corners and the other benches,
+  and the kernel stopped half-speed runs for lack of memory, twice in each
+  run. The half-speed runs now go two at a time, which lengthens the bench
+  by one run.
 - **Static power doubles a bit.** At 0.5 Gb/s the switched energy a bit stays
   about the same, because every clock halves with the bit rate, but the PIs'
   self-biased comparators, the clock receiver's self-biased stage and the

@@ -87,9 +87,11 @@ First review
      - Revised by the third review: three zero fill words before the stop and
        two keystream fill words after the restart, marked by word count. The
        logic bench's idle case (10 us, 0.1 UI of drift) gives a correct first
-       word and relocks in 17 words, and ``model`` gives no error in the first
-       word at any corner (row ``model_first_word``). The transistor idle
-       bench is not built yet (``idle_bench``, row ``idle_clock_phase``).
+       word and relocks in 19 words, and ``model`` gives no error in the first
+       word at any corner (row ``model_first_word``). The transistor ``idle``
+       bench moves the PI edges of the first data word by -1.4, -5.5 and
+       -4.6 ps (typical, slow, fast) against an unbroken clock (row
+       ``idle_clock_phase``, sign-off run at 37991e5).
    * - 6
      - A dead lane trains as the widest, because PRBS7 maps all zeros to all
        zeros.
@@ -105,7 +107,9 @@ First review
      - Serious
      - The idle bench holds only the clock path and lets the solver take long
        steps through the quiet span.
-     - The idle bench is not built yet (``idle_bench``). Every bench that
+     - The ``idle`` bench runs only the clock path through 10 us of idle,
+       with the source paused so that the solver takes long steps, in 250 to
+       465 CPU s a corner (sign-off run at 37991e5). Every bench that
        sign-off runs prints its CPU seconds, and the sign-off run took 44
        minutes on 8 cores, with 13,400 CPU s of simulation in its rows
        (``cpu_budget``).
@@ -189,8 +193,12 @@ Second review
        the three fast crossings at 125 C (0.345 to 0.365 VDD, at least
        127 mV under). The stopped driver leaks 1.0 to 1.3 uA through its up
        pass switch, a thousand times the plan's figure, and a released wire
-       rises to VDD. The idle bench that would hold the wires through 10 us
-       is not built yet (``idle_wire_hold``).
+       rises to VDD. The ``idle`` bench then lost the first clock edges after
+       idle with the wires held that far under the running low level, so the
+       divider now holds 0.40 VDD: at fast and 125 C the wires sit 23 to
+       27 mV under the running low level, and at ff, 1.89 V, 125 C with
+       resistors and capacitors high 27 to 31 mV over it
+       (``crossed_held_level``).
    * - 4
      - The last user word before idle stays stuck in the receive pipeline,
        which needs up to 13 UI after its last bit is sampled.
@@ -235,9 +243,10 @@ Third review
        ``clock_receiver_hold``). It also prints the shift of the first edge
        after the rest, which no row judges. The logic bench drops one and
        three forwarded-clock edges in idle, and every lane gives a correct
-       first word and counts a slip. The transistor idle bench, which would
-       count the divider's edges against an unbroken clock, is not built yet
-       (``idle_bench``).
+       first word and counts a slip. The transistor ``idle`` bench counts the
+       divider's edges against the gate's pulses through 10 us of idle and
+       loses or adds none at any corner (rows ``idle_lost_edges`` and
+       ``idle_added_edges``, sign-off run at 37991e5).
    * - 2
      - ``hold`` asserted after the stop loses the parked offset, and the first
        edges after exit have a duty cycle of 64 to 72%.
@@ -246,8 +255,10 @@ Third review
        parked margin over 10 us at slow.
      - ``clock_receiver`` prints the parked margin, 133.7 to 135.8 mV over
        the corners, with a drift of 0.19 mV/us at slow, so about 2 mV over
-       10 us. The idle bench with the duty cycle of the first eight edges is
-       not built yet (``idle_bench``).
+       10 us. The ``idle`` bench reads 167, 144 and 199 mV of parked margin
+       at the end of a 10 us idle (typical, slow, fast), but the worst of the
+       first eight duty cycles after exit is 52.2, 43.7 and 57.3 %
+       (``idle_exit_duty``, sign-off run at 37991e5).
    * - 3
      - The AC-coupled receiver takes over 100 ns to recover from start-up, as
        the clock wire falls from VDD and drives the coupling node near ground.
@@ -464,9 +475,9 @@ Fifth review
        covers both coupling nodes.
      - Not built. The receiver has one AC-coupled stage, and the second
        comes with the fix of the fourth review's finding 3
-       (``crossed_receiver``). The idle bench that would print both parked
-       margins and the duty cycle of the first eight edges is not built
-       (``idle_bench``, row ``idle_clock_phase``).
+       (``crossed_receiver``). The ``idle`` bench prints the one stage's
+       parked margin and the duty cycle of the first eight edges, which
+       misses at slow and fast (``idle_exit_duty``).
    * - 2
      - A flop bank behind a binary decoder still captures wrong codes. A 15
        to 16 step changes five pins and passes through code 0 or 31, and the
