@@ -20,8 +20,6 @@ WORD = lane.WORD
 PREAMBLE = lane.PREAMBLE
 PHASES = pulse.PHASES
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
-# Every lane run holds about 2.3 GB, and three half-speed runs beside the rest of a sign-off
-# run ran the machine out of memory, so the half-speed runs go two at a time.
 HALF_WORKERS = int(os.environ.get("LANE_HALF_WORKERS", "2"))
 CLOCK_CHUNKS = 1
 HALF_CLOCK_CHUNKS = 2

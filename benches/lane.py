@@ -34,6 +34,10 @@ NEIGHBOUR_START_UI = WORD + 0.3 - 8   # neighbour bit n + 4 starts 0.3 UI into d
 HISTORY = 8
 LANE_RUNS = 2
 HALF_LANE_RUNS = 3
+# Every lane run holds about 2.3 GB. Beside the six runs of the full-speed lane in a sign-off
+# run, three half-speed runs at once, and then two, ran the machine out of memory, so the
+# half-speed lane runs go one at a time.
+HALF_LANE_WORKERS = 1
 NEAR_END_TARGET = 0.40
 EYE_PHASES = 100
 
@@ -710,7 +714,7 @@ def main_half():
 
     # TRAINING AND THE WHOLE LANE AT THE CODES FOUND
     codes = train_logic(corner_dir, corner_dir / "model" / "model.json", HALF_UI)
-    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd, HALF_UI, characterise.HALF_WORKERS)
+    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd, HALF_UI, HALF_LANE_WORKERS)
 
     print_runs()
     print(f"corner {corner}, half speed at {1e-9 / HALF_UI:g} Gb/s, lane {LANE_UNDER_TEST} of the trained bus, "

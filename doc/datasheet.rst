@@ -16,9 +16,12 @@ continuous models, junction areas and estimated wire loads, the driver's
 taken from ``circuits/sc_driver_wires.spice``. Figures marked model come
 from the NumPy model, whose blocks are characterised by short runs of the
 same netlists at the same corner. Unless a row says otherwise, every figure
-is from the sign-off run of CI on a clean clone on 2026-12-20 at commit
-892b0ab (``signoff run signoff/articl.toml`` and
-``signoff run signoff/sc_driver.toml``).
+is from the sign-off run of CI on a clean clone on 2026-12-21 at commit
+37991e5 (``signoff run signoff/articl.toml``, started 03:33 UTC). In that run
+the half-speed lane's ngspice runs were stopped by the kernel for lack of
+memory, so its figures come from a run of that bench alone (section Half-speed
+lane). The driver's own configuration figures are from the sign-off run at
+892b0ab, whose driver equals this one.
 
 Operating conditions
 --------------------
@@ -74,24 +77,24 @@ reached its level.
      - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - 49, 2, 11
-     - 61, 13, 13
-     - 61, 13, 7
+     - 47, 63, 7
+     - 60, 12, 13
+     - 58, 10, 7
      -
    * - Model's skew less drift of lane 7 at the end of training
-     - -1.430 UI
-     - -1.092 UI
-     - -1.507 UI
+     - -1.363 UI
+     - -1.036 UI
+     - -1.399 UI
      -
    * - Codes in the lane: data PI, edge PI
-     - 4, 21
-     - 26, 43
+     - 5, 20
+     - 27, 43
      - 13, 29
      -
    * - Far-end mean minus VDD/2, PRBS7 / 1010
-     - +18.2 / +11.4 mV
+     - +18.0 / +11.3 mV
      - +14.0 / +9.7 mV
-     - +29.0 / +24.3 mV
+     - +28.9 / +24.3 mV
      - within 40 mV
    * - Last 16 preamble bits minus the closing 1010
      - -2.3 mV
@@ -99,14 +102,14 @@ reached its level.
      - -1.8 mV
      - within 10 mV
    * - Inner eye at the RX pad, height and width at VDD/2
-     - 284.7 mV, 0.90 UI
-     - 273.8 mV, 0.80 UI
-     - 277.4 mV, 0.90 UI
+     - 285.0 mV, 0.90 UI
+     - 273.4 mV, 0.80 UI
+     - 277.5 mV, 0.90 UI
      - 200 mV, 0.55 UI at slow
    * - Inner eye of the first / last 64 checked bits
-     - 288.6 / 293.9 mV
-     - 295.9 / 280.7 mV
-     - 285.5 / 283.4 mV
+     - 289.0 / 294.0 mV
+     - 296.1 / 280.2 mV
+     - 285.8 / 283.4 mV
      - within 5 mV
    * - Near-end swing of the main tap, post tap static
      - 431 mV
@@ -114,26 +117,28 @@ reached its level.
      - 417 mV
      - 400 mV target
    * - Sampling offset from the pad-eye centre, lane / model
-     - +0.033 / +0.005 UI
-     - -0.031 / -0.044 UI
+     - +0.062 / +0.035 UI
+     - +0.006 / -0.005 UI
      - +0.035 / +0.009 UI
      - within 0.05 UI of each other
    * - Model eye height on the same bits, against the lane
-     - 279 mV, -2.0%
-     - 274 mV, +0.1%
+     - 281 mV, -1.3%
+     - 274 mV, +0.2%
      - 279 mV, +0.6%
      - within 20%
    * - CPU seconds of the lane bench / a simulated bit, PRBS runs
-     - 2438 / 3.98
-     - 2359 / 3.94
-     - 3095 / 4.89
+     - 2917 / 5.13
+     - 2747 / 4.90
+     - 3608 / 6.23
      -
 
 The table below sets the same lane on the schematic driver, with its
 estimated wire loads, beside the extracted driver. The schematic figures are
 from ``signoff sim signoff/articl.toml lane --schematic`` at the three
 corners on 2026-12-20 at commit 9bb0169, whose benches and circuits equal
-those of 892b0ab. The first driver's figures, with the neighbours driven as
+those of 892b0ab. The extracted figures beside them are from the
+sign-off run at 892b0ab, which held the wires at 0.30 VDD until the clock
+started. The first driver's figures, with the neighbours driven as
 PWL sources, are those of the sign-off run at ef42fbb.
 
 .. list-table::
@@ -196,6 +201,59 @@ it takes both trained codes less that shift, looked up in the PI table of
 the corner. The pad eye is folded on the middle of its open region, and the
 model takes its reference centre the same way from its own waveform over the
 lane's bits.
+
+Half-speed lane
+---------------
+
+In half-speed mode the TX is fed 500 MHz, the forwarded clock runs at
+500 MHz, both PIs switch in their ``half_speed`` load, and the word clocks
+run at 62.5 MHz. The ``lane_half`` bench characterises the model in that mode
+(the launch run and pre-charge sweep at a 2 ns UI, the PI table at 250 MHz
+behind the real clock wire, receiver and divider), trains the logic on it
+with ``half_speed`` set, and runs the transistor lane at typical with the
+codes found. Its 127 checked bits are split over three runs, each opening
+with 48 bits of 1010, which go one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``lane_half``, typical, extracted driver)
+     - 0.5 Gb/s
+     - Limit
+   * - PRBS7 bit errors
+     - @H_ERR@
+     - 0
+   * - Codes from training: data PI, edge PI, pre-charge
+     - @H_CODES@
+     -
+   * - Codes in the lane: data PI, edge PI
+     - @H_LANE@
+     -
+   * - Inner eye at the RX pad, height and width at VDD/2
+     - @H_EYE@
+     -
+   * - Far-end mean minus VDD/2, PRBS7
+     - @H_MEAN@
+     - within 40 mV
+   * - Sampling offset from the pad-eye centre, lane / model
+     - @H_OFFSET@
+     -
+   * - Slice energy
+     - @H_ENERGY@
+     -
+   * - CPU seconds / a simulated bit
+     - @H_CPU@
+     -
+
+These figures are from ``signoff sim signoff/articl.toml lane_half --corner
+typical`` at commit 274a322, run alone on 2026-12-21 beside the faults of
+the sign-off run, because the sign-off run at 37991e5 ran its three lane
+runs side by side and the kernel stopped two of them for lack of memory. The
+half-speed characterisation leaves out the slicer's resolve time, the near-end
+swing run and the energy model. In training, the specified drift of 0.01 UI
+a microsecond acts on the 2 ns UI, twice the physical drift, and the 0.015 UI
+of random jitter stays a fraction of the 2 ns UI, so both err on the safe
+side. The mode is changed only in idle, and no run changes it through idle.
 
 Energy by block
 ---------------
@@ -400,19 +458,19 @@ temperature.
      - Fast
      - Limit
    * - Clock wire's running low level
-     - @HELD_LOW@
+     - 0.450 VDD (851 mV)
      -
    * - Data / clock wire held by ``wire_hold``
-     - @HELD_LEVELS@
+     - 0.438 / 0.436 VDD
      -
    * - Held level minus the running low level, data / clock
-     - @HELD_MINUS@
+     - -23.5 / -27.2 mV
      - at most 0 mV
    * - Current into each hold, data / clock
-     - @HELD_SINK@
+     - 956 / 905 nA
      -
    * - Parked margin of the coupling node after 10 us on the held wire
-     - @HELD_MARGIN@
+     - 136.3 mV
      - at least 100 mV
 
 The stopped driver leaks about 1.2 uA into each wire through its up pass
@@ -451,9 +509,9 @@ typical) is not in it.
      - 447 / 423 mV
      -
    * - Crosstalk at the victim's sampling phase, both neighbours
-     - 35.8 mV
+     - 35.6 mV
      - 51.1 mV
-     - 28.5 mV
+     - 28.4 mV
      -
    * - Bathtub width at 1e-12, before INL and dither
      - 0.586 UI
@@ -461,14 +519,14 @@ typical) is not in it.
      - 0.641 UI
      -
    * - PI table INL loss / loop dither peak
-     - 0.013 / 0.048 UI
-     - 0.066 / 0.064 UI
+     - 0.012 / 0.045 UI
+     - 0.062 / 0.062 UI
      - 0.012 / 0.044 UI
      -
    * - Eye width, estimate at 1e-12
-     - 0.478 UI
-     - 0.205 UI
-     - 0.541 UI
+     - 0.483 UI
+     - 0.213 UI
+     - 0.540 UI
      - 0.15 UI at slow
    * - Eye height on the lane's pattern
      - 279 mV
@@ -476,9 +534,9 @@ typical) is not in it.
      - 275 mV
      -
    * - Relock after 10 us of idle with 0.1 UI of drift
-     - 66 words
-     - 30 words
-     - 11 words
+     - 65 words
+     - 25 words
+     - 14 words
      - 100 words
    * - Bit errors in the first word after idle
      - 0
@@ -486,10 +544,15 @@ typical) is not in it.
      - 0
      - 0
    * - CPU seconds of the model bench
-     - 737
-     - 714
-     - 872
+     - 911
+     - 839
+     - 1135
      -
+
+The loop model follows the word-rate logic, whose loop takes 7 words from a
+word's first sample to the code that it steers, against 4 before. With it the
+relock figures moved from 66, 30 and 11 words (sign-off run at 892b0ab) to
+65, 25 and 14, and the eye width at slow from 0.205 to 0.213 UI.
 
 The first driver with PWL neighbours gave eye widths of 0.430, 0.147 and
 0.517 UI and crosstalk of 31.1, 58.1 and 25.5 mV (sign-off run at ef42fbb,
@@ -507,12 +570,12 @@ its flops has two cycles. The loop is pipelined one stage a word, and a
 word's first sample reaches the PI code that it steers 7 words later.
 
 The cocotb bench closes the logic's loops around the word-accurate model in
-Icarus (``logic``, @LOGIC_CASES@ cases with fixed seeds, @LOGIC_CPU@ CPU s), on the
+Icarus (``logic``, 15 cases with fixed seeds, 846 CPU s), on the
 three corner files that ``tb/corner_cases.py`` wrote from the ``model``
 bench of the sign-off run at 892b0ab. Every case passes: training at the
 three corners, a dead lane and a closed eye that end in ``train_fail`` with
 code 11 kept, 10 us of idle with 0.1 UI of drift (first word correct,
-relock in @LOGIC_RELOCK@ words), constant user words for 200 us under drift that
+relock in 19 words), constant user words for 200 us under drift that
 reverses, all eight word start positions, the last user word delivered
 before the clock stops, a last user word equal to the exit fill word and one
 equal to the lane's keystream word on entry, one and three forwarded-clock
@@ -624,6 +687,54 @@ middle wire, with the neighbours terminated as in the lane, the loss at
 vector fit with 10 poles, the 46.9 ps delay taken out and a matched T line
 behind each transfer term, gives a pulse within 0.04% of the ladder's peak,
 and the ladder's pulse is within 0.24% of an FFT of its S21.
+
+Bits simulated
+--------------
+
+Every transistor run that carries data, at each corner that runs it. A run
+this short proves no low error rate, and ngspice's devices add no noise in a
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and run
+     - Corners
+     - Bits simulated a run
+     - Bits checked
+   * - ``lane``, PRBS runs ``prbs0`` and ``prbs1``
+     - typical, slow, fast
+     - 144 and 148 (48 of 1010 each, 8 repeated)
+     - 127 together
+   * - ``lane``, launch run with the post tap static
+     - typical, slow, fast
+     - 112 (48 of 1010, then PRBS7)
+     - none (near-end swing)
+   * - ``lane`` and ``model``, launch run for the pulse fit
+     - typical, slow, fast
+     - 144 (48 of 1010, 96 of PRBS7)
+     - none (model fit and pad eye)
+   * - ``lane`` and ``model``, pre-charge code sweep
+     - typical, slow, fast
+     - 128 of 1010, 24 at each scanned code
+     - none
+   * - ``lane``, energy block runs of the TX
+     - typical, slow, fast
+     - 60 (patterns 10, 1100, 11110000)
+     - none
+   * - ``lane_half``, PRBS runs at 0.5 Gb/s
+     - typical
+     - 104, 104 and 108 (48 of 1010 each, 8 repeated in the later two)
+     - 127 together
+   * - ``lane_half``, launch run and pre-charge sweep at 0.5 Gb/s
+     - typical
+     - 144 and 128
+     - none
+
+The ``lane`` bench runs its model's characterisation itself, so its launch
+and sweep runs repeat those of the ``model`` bench at the same corner. The
+``idle``, ``pi``, ``clock_receiver`` and ``held_levels`` benches carry no
+data wire.
 
 Plots
 -----

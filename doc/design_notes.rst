@@ -504,9 +504,10 @@ Half speed
 - **Out of memory in sign-off.** Every lane run holds about 2.3 GB. In the
   first sign-off runs with the half-speed lane, its three runs went side by
   side with the six runs of the lane at three corners and the other benches,
-  and the kernel stopped half-speed runs for lack of memory, twice in each
-  run. The half-speed runs now go two at a time, which lengthens the bench
-  by one run.
+  and the kernel stopped two of the three half-speed runs for lack of
+  memory, the second after only two were left. The half-speed lane runs now
+  go one at a time, and the model's half-speed characterisation keeps two
+  runs side by side, as it ends before the full-speed lane's runs start.
 - **Static power doubles a bit.** At 0.5 Gb/s the switched energy a bit stays
   about the same, because every clock halves with the bit rate, but the PIs'
   self-biased comparators, the clock receiver's self-biased stage and the
@@ -602,7 +603,7 @@ Simulation
   list as ``cpu_budget``. The first whole run with ``idle`` and
   ``lane_half`` ran at a load of 15 to 18, and ``idle`` at typical and fast
   hit its 10-minute time-out 10.2 us into its 10.3 us run, where it takes
-  about 5 minutes alone. ``idle`` has 30 minutes and ``lane_half`` 90 now.
+  about 5 minutes alone. ``idle`` has 30 minutes and ``lane_half`` 110 now.
 - **A planted fault read as a failed run.** With the replica PMOS of the
   clock receiver at the NMOS width, the ``clock_receiver`` bench stopped on
   its start-up case, which never settled, and at slow on a duty case whose

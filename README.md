@@ -16,33 +16,35 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at commit 892b0ab (`signoff run signoff/articl.toml` and `signoff run signoff/sc_driver.toml`, started 22:51 UTC). The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. Schematic-driver figures come from `signoff sim signoff/articl.toml lane --schematic` at the three corners at commit 9bb0169, whose benches and circuits equal those of 892b0ab, with the driver's estimated wire loads. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at commit 37991e5 (`signoff run signoff/articl.toml`, started 03:33 UTC), except where a row names another run. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate. In that run the kernel stopped the half-speed lane's ngspice runs for lack of memory, and its row figures come from `signoff sim signoff/articl.toml lane_half --corner typical` at commit 274a322. The half-speed lane runs now go one at a time.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane at the trained codes (`lane`), extracted driver | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge | 49, 11 | 61, 13 | 61, 7 | |
-| Data PI code in the lane, less the model's skew and drift | 4 | 26 | 13 | |
-| Far-end mean minus VDD/2, PRBS7 / 1010, extracted driver | +18.2 / +11.4 mV | +14.0 / +9.7 mV | +29.0 / +24.3 mV | ±40 mV |
-| Far-end mean minus VDD/2, PRBS7 / 1010, schematic driver | +16.5 / +10.2 mV | +11.3 / +6.7 mV | +26.8 / +22.7 mV | ±40 mV |
+| Codes found by the logic on the model: data PI, pre-charge | 47, 7 | 60, 13 | 58, 7 | |
+| Data PI code in the lane, less the model's skew and drift | 5 | 27 | 13 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.0 / +11.3 mV | +14.0 / +9.7 mV | +28.9 / +24.3 mV | ±40 mV |
 | Last 16 preamble bits minus the closing 1010 | -2.3 mV | -3.5 mV | -1.8 mV | ±10 mV |
-| Inner eye at the RX pad, PRBS7, extracted driver | 284.7 mV, 0.90 UI | 273.8 mV, 0.80 UI | 277.4 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
-| Inner eye at the RX pad, PRBS7, schematic driver | 286.5 mV, 0.90 UI | 286.0 mV, 0.83 UI | 279.5 mV, 0.92 UI | |
-| Inner eye, first minus last 64 checked bits, extracted driver | -5.3 mV | +15.3 mV | +2.1 mV | ±5 mV |
-| Near-end swing, main tap with the post tap static, extracted / schematic driver | 431 / 445 mV | 478 / 496 mV | 417 / 416 mV | 400 mV target |
-| Sampling offset from the pad-eye centre, lane / model | +0.033 / +0.005 UI | -0.031 / -0.044 UI | +0.035 / +0.009 UI | within 0.05 UI of each other |
-| Model eye height against the lane, same bits | -2.0% | +0.1% | +0.6% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model, extracted driver | 11.29 / 11.28 pJ/b | 10.57 / 10.55 pJ/b | 11.99 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
-| Energy, whole slice at 1 Gb/s, lane, schematic driver | 10.45 pJ/b | 9.87 pJ/b | 11.05 pJ/b | |
+| Inner eye at the RX pad, PRBS7 | 285.0 mV, 0.90 UI | 273.4 mV, 0.80 UI | 277.5 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
+| Inner eye, first minus last 64 checked bits | -5.0 mV | +15.8 mV | +2.4 mV | ±5 mV |
+| Near-end swing, main tap with the post tap static | 431 mV | 478 mV | 417 mV | 400 mV target |
+| Sampling offset from the pad-eye centre, lane / model | +0.062 / +0.035 UI | +0.006 / -0.005 UI | +0.035 / +0.009 UI | within 0.05 UI of each other |
+| Model eye height against the lane, same bits | -1.3% | +0.2% | +0.6% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model | 11.29 / 11.28 pJ/b | 10.57 / 10.56 pJ/b | 11.99 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
 | Energy a wire, 16 wires sharing one clock path, energy model | 5.08 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
+| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | @HALF_ROW@ | | | 0 at typical |
+| Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -1.4 ps, 0 | -5.5 ps, 0 | -4.6 ps, 0 | ±50 ps, 0 |
+| Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 167 mV / 52.2% | 144 mV / 43.7% | 199 mV / 57.3% | 100 mV / 45 to 55% |
+| Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
 | Forwarded clock wire's far-end mean, driver alone (`clock`, `signoff/sc_driver.toml`), extracted | +13.6 mV | +7.0 mV | +35.5 mV | ±40 mV |
 | Driver DRC errors / LVS (`signoff/sc_driver.toml`) | 0 / match | | | 0 / match |
-| Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.8 mV | 51.1 mV | 28.5 mV | |
-| Model eye width, estimate at 1e-12 (`model`) | 0.478 UI | 0.205 UI | 0.541 UI | 0.15 UI at slow |
-| Model PI INL and loop dither, peak | 0.013 / 0.048 UI | 0.066 / 0.064 UI | 0.012 / 0.044 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift | 66 words | 30 words | 11 words | 100 words |
+| Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.6 mV | 51.1 mV | 28.4 mV | |
+| Model eye width, estimate at 1e-12 (`model`) | 0.483 UI | 0.213 UI | 0.540 UI | 0.15 UI at slow |
+| Model PI INL and loop dither, peak | 0.012 / 0.045 UI | 0.062 / 0.062 UI | 0.012 / 0.044 UI | |
+| Model relock after 10 us of idle, 0.1 UI of drift | 65 words | 25 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
-| Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 14, 17 words, 0 errors | | | 0, 100 words, 0 |
+| Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 15, 19 words, 0 errors | | | 0, 100 words, 0 |
+| Logic through the OpenROAD flow: worst setup slack at ss_100C_1v60, 5% derate, after global routing | -1.25 ns | | | 0 after routing |
 | PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
 | PI smallest / largest step, 250 MHz | 48.5 / 76.8 ps | 29.2 / 97.4 ps | 40.2 / 93.1 ps | above 0, at most 125 ps |
 | PI edge displacement after a one-code step | 69.8 ps | 317.5 ps | 333.6 ps | 62.5 ps |
@@ -52,7 +54,15 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-20 at c
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
 | Channel loss at 500 MHz / vector-fit pulse error (`channel`) | 3.18 dB / 0.04% | | | 2.7 to 3.3 dB / 5% |
 
-The lane carries PRBS7 error-free at every corner on the extracted driver, with the codes that the logic found on the model of the same corner, and both pad-eye rows are met at slow on the extracted driver with real neighbours. Each line of the driver now pre-charges through its own half's idle phase, so the forwarded clock wire stays within 40 mV of VDD/2 at the three corners and at the four crossings (`doc/crossed_corners.rst`), where the first driver left it 582 mV low at ss, 1.71 V and -40 C. The drawn driver costs 12 mV of pad eye at slow and 0.7 to 0.9 pJ/b of slice energy against its schematic, and leaves the clock wire's mean at fast 4.5 mV inside its limit. Each neighbour of the data wire is now its own predriver and driver with pads at both ends, in the lane and in the model's characterisation, and the model's eye width at slow is 0.205 UI against the specification's 0.15 UI. The open rows are listed with their reasons in `signoff/pending`: the PI's code-step disturbance, the eye drift of the first against the last 64 bits at typical and slow, the crossed-corner failures of the clock receiver and PI at slow process and -40 C, and every part not built yet (the OpenROAD flow, the half-speed and idle benches, the code-stepping lane run). The stretch energy of 8 pJ/b is missed by 3.3 pJ/b, as the clock copy takes 5.9 pJ/b and the PIs 1.9. The whole CI run took 48 minutes on 8 cores (36 for the slice's rows, 11 for its three faults, under a minute for the driver's configuration), against the plan's 30 minutes and the 100-minute bound. The datasheet in `doc/datasheet.rst` gives the energy of each block, the driver's layout and every corner's figures.
+The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 5.5 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on model corners written from a sign-off run.
+
+The open items are listed with their reasons in `signoff/pending`:
+- The routed flow of the logic: no detailed route has finished, and the paths that still miss setup at slow are named in the design notes (Flow). The flow bench stays out of the sign-off configuration until a route finishes clean.
+- The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
+- The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
+- The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
+
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and the RTL fixes and closing runs for the flow. The whole CI run at 37991e5 took @CI_MIN@ minutes on 8 cores. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated and the driver's layout.
 
 ## Blocks
 
