@@ -134,7 +134,7 @@ Four planted faults check that sign-off catches a slip. Each is a patch in `test
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the driver's estimated wire loads |
 | `layout/` | the klayout.db script that draws `sc_driver` |
-| `benches/` | ngspice testbenches, the channel ladder and the lane script (`lane` and `model` stages) |
+| `benches/` | ngspice testbenches, the channel ladder and the lane script (`lane`, `model` and `half` stages), the idle and held-level benches |
 | `model/` | the NumPy model: channel fit, pulse responses, statistical eye, loop, word-accurate lane, energy |
 | `rtl/` | the SystemVerilog logic |
 | `tb/` | the cocotb bench around the model, the training run and the Icarus reset test |
