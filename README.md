@@ -62,7 +62,7 @@ The open items are listed with their reasons in `signoff/pending`:
 - The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and the RTL fixes and closing runs for the flow. The whole CI run at 37991e5 took @CI_MIN@ minutes on 8 cores. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and the RTL fixes and closing runs for the flow. The whole CI run at 37991e5 took 70 minutes on 8 cores and ended SIGNOFF FAIL, because the kernel stopped two of the half-speed lane runs for lack of memory; every other failing row was on the pending list, and the driver's configuration passed. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated and the driver's layout.
 
 ## Blocks
 
