@@ -20,8 +20,8 @@ is from the sign-off run of CI on a clean clone on 2026-12-21 at commit
 37991e5 (``signoff run signoff/articl.toml``, started 03:33 UTC). In that run
 the half-speed lane's ngspice runs were stopped by the kernel for lack of
 memory, so its figures come from a run of that bench alone (section Half-speed
-lane). The driver's own configuration figures are from the sign-off run at
-892b0ab, whose driver equals this one.
+lane). The same CI run passed ``signoff run signoff/sc_driver.toml``, whose
+figures in the section Driver layout it repeats.
 
 Operating conditions
 --------------------
@@ -740,7 +740,7 @@ Plots
 -----
 
 Every plot but the layout is made by ``doc/plots.py`` from the folders of
-the sign-off run at 892b0ab. The layout is rendered by
+the sign-off run at 37991e5. The layout is rendered by
 ``layout/sc_driver.py``.
 
 .. image:: channel_loss.png
