@@ -665,7 +665,7 @@ fingers of at most 5 um, as in the schematic.
      - 0.419 VDD
      - 0.430 VDD
      - 0.424 VDD
-     - over 0.30 VDD
+     - over the held level (``held_levels``)
 
 The same bench on the schematic with its estimated loads gives +0.0, -9.5
 and +21.2 mV, so the drawn wiring lifts the clock wire's mean by 14 to
