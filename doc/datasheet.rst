@@ -221,28 +221,28 @@ with 48 bits of 1010, which go one at a time.
      - 0.5 Gb/s
      - Limit
    * - PRBS7 bit errors
-     - @H_ERR@
+     - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - @H_CODES@
+     - 8, 23, 11
      -
    * - Codes in the lane: data PI, edge PI
-     - @H_LANE@
+     - 21, 36
      -
    * - Inner eye at the RX pad, height and width at VDD/2
-     - @H_EYE@
+     - 282.1 mV, 0.95 UI
      -
    * - Far-end mean minus VDD/2, PRBS7
-     - @H_MEAN@
+     - +22.9 mV
      - within 40 mV
    * - Sampling offset from the pad-eye centre, lane / model
-     - @H_OFFSET@
+     - +0.022 / +0.012 UI
      -
    * - Slice energy
-     - @H_ENERGY@
+     - 12.01 pJ/b
      -
    * - CPU seconds / a simulated bit
-     - @H_CPU@
+     - 3817 / 7.97 (three runs of 837 to 841 CPU s)
      -
 
 These figures are from ``signoff sim signoff/articl.toml lane_half --corner
@@ -270,50 +270,65 @@ runs at the corner and the pattern's activity, never from the lane.
    * - Block (pJ/b, extracted driver)
      - Typical
      - Slow
+     - Typical, 0.5 Gb/s
      - Plan at typical
    * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2
      - 0.126 + 0.187 + 0.097 + 0.098 = 0.51
      - 0.116 + 0.173 + 0.090 + 0.093 = 0.47
+     - 0.126 + 0.187 + 0.097 + 0.097 = 0.51
      - 0.5
    * - ``tx_predriver`` (main, post) and ``sc_driver``
-     - 0.591 + 1.347 = 1.94
+     - 0.591 + 1.348 = 1.94
      - 0.553 + 1.331 = 1.88
+     - 0.586 + 1.350 = 1.94
      - 1.5
    * - Forwarded clock: ``tx_predriver`` and ``sc_driver`` copy
      - 1.305 + 4.572 = 5.88
-     - 1.207 + 4.257 = 5.46
+     - 1.207 + 4.258 = 5.47
+     - 1.307 + 4.760 = 6.07
      - 3.9
    * - ``rx_clock_receiver`` and ``rx_clock_divider``
      - 0.158 + 0.444 = 0.60
      - 0.148 + 0.414 = 0.56
+     - 0.221 + 0.444 = 0.67
      - 0.7
    * - ``phase_interpolator`` x2
      - 1.88
      - 1.74
+     - 2.32
      - 1.0
    * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
      - 0.274 + 0.018 + 0.188 = 0.48
      - 0.262 + 0.014 + 0.172 = 0.45
+     - 0.282 + 0.037 + 0.192 = 0.51
      - 0.5
    * - ``pad_esd`` x4, ``wire_hold`` x2
+     - 0.00
      - 0.00
      - 0.00
      -
    * - Slice, lane
      - 11.29
      - 10.57
+     - 12.01
      - 8.1
    * - Slice, energy model
      - 11.28 (-0.1%)
-     - 10.55 (-0.2%)
+     - 10.56 (-0.1%)
+     -
      -
    * - Bus of 16 wires sharing one clock path, energy model, a wire
      - 5.08
      - 4.79
+     -
      - about 4
 
 The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
-missed by 3.29 pJ/b. The first driver gave 9.22 pJ/b at typical in the
+missed by 3.29 pJ/b. At 0.5 Gb/s the slice takes 12.01 pJ/b (``lane_half``,
+typical, run of that bench alone at 274a322). The switched energy a bit stays
+about the same, because every clock halves with the bit rate, while the PIs'
+self-biased comparators, the clock receiver and the reference divider cost
+twice as much a bit. The first driver gave 9.22 pJ/b at typical in the
 sign-off run at ef42fbb. Its line pre-charge timing and wider switches add
 about 1.2 pJ/b on the schematic (10.45 pJ/b, run above), most of it in the
 clock copy, which switches every nanosecond, and the drawn wiring adds

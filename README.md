@@ -32,7 +32,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at c
 | Model eye height against the lane, same bits | -1.3% | +0.2% | +0.6% | ±20% |
 | Energy, whole slice at 1 Gb/s, lane / energy model | 11.29 / 11.28 pJ/b | 10.57 / 10.56 pJ/b | 11.99 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
 | Energy a wire, 16 wires sharing one clock path, energy model | 5.08 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
-| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | @HALF_ROW@ | | | 0 at typical |
+| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 282.1 mV and 0.95 UI, 12.01 pJ/b | | | 0 at typical |
 | Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -1.4 ps, 0 | -5.5 ps, 0 | -4.6 ps, 0 | ±50 ps, 0 |
 | Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 167 mV / 52.2% | 144 mV / 43.7% | 199 mV / 57.3% | 100 mV / 45 to 55% |
 | Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
