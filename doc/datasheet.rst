@@ -234,7 +234,7 @@ with 48 bits of 1010, which go one at a time.
      -
    * - Far-end mean minus VDD/2, PRBS7
      - +22.9 mV
-     - within 40 mV
+     -
    * - Sampling offset from the pad-eye centre, lane / model
      - +0.022 / +0.012 UI
      -
