@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import child_cpu_seconds, kit_cells, signoff_env  # noqa: E402
 
 PERIOD = 1e-9
 EDGE = 250e-12
@@ -55,10 +55,7 @@ class MeasureError(Exception):
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"clock_receiver: {name} is not set")
-    return value
+    return signoff_env(name, "clock_receiver")
 
 
 # STIMULUS

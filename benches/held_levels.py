@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import child_cpu_seconds, kit_cells, signoff_env  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
@@ -44,10 +44,7 @@ class MeasureError(Exception):
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"held_levels: {name} is not set")
-    return value
+    return signoff_env(name, "held_levels")
 
 
 # DECKS

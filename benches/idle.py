@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import lane  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import child_cpu_seconds, kit_cells, signoff_env  # noqa: E402
 
 UI = 1e-9
 PI_PERIOD = 2 * UI
@@ -65,10 +65,7 @@ class MeasureError(Exception):
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"idle: {name} is not set")
-    return value
+    return signoff_env(name, "idle")
 
 
 def pulse_rise(n):

@@ -2,6 +2,7 @@ import os
 import pathlib
 import re
 import resource
+import sys
 
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -24,6 +25,14 @@ def released_control(name, release):
         f"V{name} {name}_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)\n"
         f"X{name}_buf {name}_src vss vss vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2\n"
     )
+
+
+def signoff_env(name, bench):
+    """A variable that signoff sets for a bench run; the bench stops without it."""
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{bench}: {name} is not set")
+    return value
 
 
 def child_cpu_seconds():

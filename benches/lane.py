@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells, released_control  # noqa: E402
+from kit import child_cpu_seconds, kit_cells, released_control, signoff_env  # noqa: E402
 from model import pulse  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -65,10 +65,7 @@ SUPPLIES = [
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"lane: {name} is not set")
-    return value
+    return signoff_env(name, "lane")
 
 
 def bits_to_pwl(bits, start, step, high, edge=40e-12):
