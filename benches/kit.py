@@ -1,8 +1,12 @@
+import fcntl
 import os
 import pathlib
 import re
 import resource
+import subprocess
 import sys
+import tempfile
+import time
 
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -39,6 +43,72 @@ def child_cpu_seconds():
     """CPU seconds used so far by finished child processes, ngspice runs among them."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# MEMORY
+# A transistor lane run holds about 2.3 GB, nearly all of it the kit's device models, which ngspice
+# copies for every device instance. Benches that run side by side in a sign-off run ran the machine
+# out of memory, so a large run starts only once enough memory is free, and while memory is short
+# the next one waits until this one has loaded.
+
+LANE_RUN_BYTES = 2_500_000_000
+MEMORY_LOCK = pathlib.Path(tempfile.gettempdir()) / "articl-ngspice-memory.lock"
+MEMORY_POLL = 2.0      # seconds between reads of /proc
+LOADED_POLLS = 5       # reads in a row with under 2 % growth count as loaded
+SHORT_FACTOR = 4       # memory is short under this many runs' worth free
+
+
+def meminfo_bytes(text, field):
+    """One field of /proc/meminfo text, in bytes."""
+    found = re.search(rf"^{field}:\s+(\d+) kB$", text, re.M)
+    if not found:
+        raise ValueError(f"no {field} in meminfo")
+    return int(found.group(1)) * 1024
+
+
+def resident_bytes(status_text):
+    """Resident memory from /proc/PID/status text in bytes, 0 for a process that has exited."""
+    if re.search(r"^State:\s+[ZX]", status_text, re.M):
+        return 0
+    found = re.search(r"^VmRSS:\s+(\d+) kB$", status_text, re.M)
+    if not found:
+        raise ValueError("no VmRSS in process status")
+    return int(found.group(1)) * 1024
+
+
+def process_resident(pid):
+    try:
+        return resident_bytes(pathlib.Path(f"/proc/{pid}/status").read_text())
+    except FileNotFoundError:
+        return 0
+
+
+def start_large_run(command, need=LANE_RUN_BYTES, **options):
+    """Popen of a run that needs `need` bytes, started once that much memory is free.
+
+    The child is not reaped here, so the caller can still take its own CPU time with os.wait4.
+    """
+    meminfo = pathlib.Path("/proc/meminfo")
+    if meminfo_bytes(meminfo.read_text(), "MemTotal") < need:
+        raise RuntimeError(f"this machine has less than the {need / 1e9:.1f} GB that one run needs")
+    with open(MEMORY_LOCK, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        free = meminfo_bytes(meminfo.read_text(), "MemAvailable")
+        while free < need:
+            time.sleep(MEMORY_POLL)
+            free = meminfo_bytes(meminfo.read_text(), "MemAvailable")
+        process = subprocess.Popen(command, **options)
+        if free >= SHORT_FACTOR * need:
+            return process
+
+        # hold the lock until the run has loaded, so the next one sees its memory taken
+        last, steady = process_resident(process.pid), 0
+        while steady < LOADED_POLLS and last > 0:
+            time.sleep(MEMORY_POLL)
+            now = process_resident(process.pid)
+            steady = steady + 1 if now < 1.02 * last else 0
+            last = now
+    return process
 
 
 # DRIVER WIRE LOADS

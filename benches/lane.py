@@ -33,11 +33,7 @@ SETTLE_OPEN = 40e-9   # the clock wire's mean has reached its level by 34 ns at 
 NEIGHBOUR_START_UI = WORD + 0.3 - 8   # neighbour bit n + 4 starts 0.3 UI into data bit n, from t0
 HISTORY = 8
 LANE_RUNS = 2
-HALF_LANE_RUNS = 3
-# Every lane run holds about 2.3 GB. Beside the six runs of the full-speed lane in a sign-off
-# run, three half-speed runs at once, and then two, ran the machine out of memory, so the
-# half-speed lane runs go one at a time.
-HALF_LANE_WORKERS = 1
+HALF_LANE_RUNS = 2
 NEAR_END_TARGET = 0.40
 EYE_PHASES = 100
 
@@ -280,7 +276,7 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
     (folder / f"{name}.sp").write_text(deck)
     started = monotonic()
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = kit.start_large_run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         # wait4 gives this run's own CPU time, which the profile below needs
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -561,7 +557,7 @@ def lane_figures(runs, results, code, t0, vdd, ui=UI):
     return figures, per_block
 
 
-def trained_lane(corner_dir, model_file, codes, runs, t0, vdd, ui=UI, workers=None):
+def trained_lane(corner_dir, model_file, codes, runs, t0, vdd, ui=UI):
     """The transistor runs at the codes trained on the model, and their figures and energies by block."""
     # The trained codes carry the model's skew and drift of this lane, which the transistor lane lacks.
     shift = codes["model_shift_ui"][LANE_UNDER_TEST]
@@ -570,7 +566,7 @@ def trained_lane(corner_dir, model_file, codes, runs, t0, vdd, ui=UI, workers=No
     precharge = codes["precharge_code"][LANE_UNDER_TEST]
     predicted = predicted_offset(model_file, data_code, precharge)
 
-    with concurrent.futures.ThreadPoolExecutor(workers or len(runs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         jobs = [pool.submit(run_lane, corner_dir, f"prbs{index}", bits, (data_code, edge_code, precharge), t0, vdd, ui)
                 for index, (bits, _, _) in enumerate(runs)]
         results = [job.result() for job in jobs]
@@ -711,7 +707,7 @@ def main_half():
 
     # TRAINING AND THE WHOLE LANE AT THE CODES FOUND
     codes = train_logic(corner_dir, corner_dir / "model" / "model.json", HALF_UI)
-    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd, HALF_UI, HALF_LANE_WORKERS)
+    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd, HALF_UI)
 
     print_runs()
     print(f"corner {corner}, half speed at {1e-9 / HALF_UI:g} Gb/s, lane {LANE_UNDER_TEST} of the trained bus, "

@@ -505,9 +505,20 @@ Half speed
   first sign-off runs with the half-speed lane, its three runs went side by
   side with the six runs of the lane at three corners and the other benches,
   and the kernel stopped two of the three half-speed runs for lack of
-  memory, the second after only two were left. The half-speed lane runs now
-  go one at a time, and the model's half-speed characterisation keeps two
-  runs side by side, as it ends before the full-speed lane's runs start.
+  memory, the second after only two were left. The half-speed lane runs then
+  went one at a time, and in the landing run at 896530a that tail made the
+  half-speed lane the longest bench, with CI at 94 minutes of its 100.
+- **Where a lane run's memory goes.** A 20 ps transient of the lane deck
+  (2,274 transistors) peaks at 2.29 GB, the same as the full run, and
+  without KLU too, so the memory is not the stored waveforms. The kit's
+  continuous models sit inside each device's subcircuit with parameters
+  that depend on the instance, so ngspice copies every bin's model card for
+  every transistor, about 1 MB each. Fix: every run of ``lane.run_deck``
+  (lane, half-speed lane and model characterisation) starts through a
+  machine-wide memory gate in ``benches/kit.py``. It waits until 2.5 GB is
+  free, and while less than four runs' worth is free it holds the next start
+  until this run has loaded. The half-speed block is split over two runs
+  that go side by side again.
 - **Static power doubles a bit.** At 0.5 Gb/s the switched energy a bit stays
   about the same, because every clock halves with the bit rate, but the PIs'
   self-biased comparators, the clock receiver's self-biased stage and the

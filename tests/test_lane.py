@@ -1,3 +1,4 @@
+import os
 import pathlib
 import sys
 
@@ -5,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import kit  # noqa: E402
 import lane  # noqa: E402
 
 
@@ -295,9 +297,10 @@ def test_half_speed_pad_eye_reads_in_its_own_bit_time():
     assert wrong["width"] < 0.35
 
 
-def test_half_speed_runs_split_the_block_three_ways_without_a_tail():
+def test_half_speed_runs_split_the_block_two_ways_without_a_tail():
     prbs = list(lane.measure.prbs7(lane.CHECKED + lane.FILL))
     runs = lane.lane_runs(lane.HALF_LANE_RUNS, tail=0)
+    assert len(runs) == 2
     checked = []
     for bits, first, count in runs:
         assert bits[:lane.PREAMBLE] == [1, 0] * (lane.PREAMBLE // 2)
@@ -322,3 +325,38 @@ def test_half_speed_clock_sweep_holds_codes_in_its_own_periods(tmp_path, monkeyp
     deck = characterise.clock_path_deck(tmp_path, [0, 1], 1.8, lane.HALF_UI).splitlines()
     for name in ("Xpi_data", "Xpi_edge"):
         assert [line for line in deck if line.startswith(name)][0].split()[11] == "vdd_pi"
+
+
+# MEMORY GATE
+
+MEMINFO = "MemTotal:       24000000 kB\nMemFree:         1000000 kB\nMemAvailable:    3000000 kB\n"
+
+
+def test_meminfo_fields_read_in_bytes():
+    assert kit.meminfo_bytes(MEMINFO, "MemAvailable") == 3000000 * 1024
+    assert kit.meminfo_bytes(MEMINFO, "MemTotal") == 24000000 * 1024
+    with pytest.raises(ValueError):
+        kit.meminfo_bytes(MEMINFO, "SwapFree")
+    with pytest.raises(ValueError):
+        kit.meminfo_bytes("MemAvailable:    3.0 GB\n", "MemAvailable")
+
+
+def test_resident_memory_of_a_running_and_an_exited_process():
+    running = "Name:\tngspice\nState:\tR (running)\nVmRSS:\t  2300000 kB\n"
+    assert kit.resident_bytes(running) == 2300000 * 1024
+    assert kit.resident_bytes("Name:\tngspice\nState:\tZ (zombie)\n") == 0
+    with pytest.raises(ValueError):
+        kit.resident_bytes("Name:\tngspice\nState:\tS (sleeping)\nVmRSS:\tmany\n")
+    assert kit.process_resident(os.getpid()) > 0
+
+
+def test_large_run_starts_and_is_left_for_its_caller_to_reap(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "MEMORY_LOCK", tmp_path / "lock")
+    monkeypatch.setattr(kit, "MEMORY_POLL", 0.01)
+    # a need so large that memory counts as short, so the gate waits for the run to load
+    total = kit.meminfo_bytes(pathlib.Path("/proc/meminfo").read_text(), "MemAvailable")
+    process = kit.start_large_run(["sh", "-c", "exit 3"], need=total // kit.SHORT_FACTOR + 1)
+    _, status, _ = os.wait4(process.pid, 0)
+    assert os.waitstatus_to_exitcode(status) == 3
+    with pytest.raises(RuntimeError):
+        kit.start_large_run(["true"], need=1 << 60)
