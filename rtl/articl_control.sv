@@ -64,7 +64,7 @@ module articl_control
   localparam int GAP_WORDS    = 256;
   localparam int GUARD_WORDS  = 16;
   localparam int RELOCK_WORDS = 32;
-  localparam int HOLD_WORDS   = 16;     // 128 ns of cfg_clk, above the 100 ns margin
+  localparam int HOLD_WORDS   = 16;     // at least 128 ns, above the 100 ns margin
 
   // STATUS MIRRORS
   logic [LANES-1:0][15:0] error_mirror;
@@ -153,12 +153,14 @@ module articl_control
   logic [LANES-1:0][4:0]  trained_code;
   logic                   clear_request;
   logic [LANES-1:0]       clear_lanes;
+  logic                   speed_change;  // half_speed changed on the last edge
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start_pending <= 1'b0;
       idle_request  <= 1'b0;
       half_speed    <= 1'b0;
+      speed_change  <= 1'b0;
       freeze_reg    <= 1'b0;
       prbs_mode_reg <= 1'b1;
       gain_p        <= 4'd4;
@@ -168,6 +170,7 @@ module articl_control
       clear_toggle  <= '0;
       error_mirror  <= '0;
     end else begin
+      speed_change <= 1'b0;
       if (take_start) start_pending <= 1'b0;
       if (set_precharge) precharge_reg <= trained_code;
 
@@ -187,10 +190,18 @@ module articl_control
         casez (reg_addr)
           8'h00: begin
             if (reg_wdata[0]) start_pending <= 1'b1;
-            idle_request <= reg_wdata[1];
-            half_speed   <= reg_wdata[2];
+            idle_request  <= reg_wdata[1];
             freeze_reg    <= reg_wdata[3];
             prbs_mode_reg <= reg_wdata[4];
+
+            // The speed changes only while the clocks are stopped in idle, and the
+            // codes trained at the other speed are no longer valid, so the margin
+            // scan runs again after the exit.
+            if (idle_active && reg_wdata[2] != half_speed) begin
+              half_speed    <= reg_wdata[2];
+              speed_change  <= 1'b1;
+              start_pending <= 1'b1;
+            end
           end
           8'h02: begin
             gain_p      <= reg_wdata[3:0];
@@ -206,21 +217,37 @@ module articl_control
         endcase
     end
 
+  // READ
+  // The address is registered before the read mux, because the mux behind the
+  // port's input delay does not fit in a cycle. Read data follows two cycles
+  // after reg_read.
+  logic       read_pending;
+  logic [7:0] read_address;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      read_pending <= 1'b0;
+      read_address <= '0;
+    end else begin
+      read_pending <= reg_read;
+      if (reg_read) read_address <= reg_addr;
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       reg_rdata <= '0;
-    else if (reg_read)
-      casez (reg_addr)
+    else if (read_pending)
+      casez (read_address)
         8'h00: reg_rdata <= {27'd0, prbs_mode_reg, freeze_reg, half_speed, idle_request, start_pending};
         8'h01: reg_rdata <= {25'd0, wire_hold, rx_hold, rx_settle, &locked_mirror,
                              idle_active, train_fail, train_done};
         8'h02: reg_rdata <= {18'd0, edge_offset, gain_i, gain_p};
         8'h03: reg_rdata <= count_mirror;
-        8'h1?: reg_rdata <= (reg_addr[3:0] < LANES)
-                            ? {4'd0, slips_mirror[reg_addr[3:0]], 2'd0, width_reg[reg_addr[3:0]],
-                               2'd0, code_mirror[reg_addr[3:0]], 3'd0, precharge_reg[reg_addr[3:0]]}
+        8'h1?: reg_rdata <= (read_address[3:0] < LANES)
+                            ? {4'd0, slips_mirror[read_address[3:0]], 2'd0, width_reg[read_address[3:0]],
+                               2'd0, code_mirror[read_address[3:0]], 3'd0, precharge_reg[read_address[3:0]]}
                             : 32'd0;
-        8'h2?: reg_rdata <= (reg_addr[3:0] < LANES) ? {16'd0, error_mirror[reg_addr[3:0]]} : 32'd0;
+        8'h2?: reg_rdata <= (read_address[3:0] < LANES) ? {16'd0, error_mirror[read_address[3:0]]} : 32'd0;
         default: reg_rdata <= '0;
       endcase
 
@@ -236,6 +263,7 @@ module articl_control
   state_t                 state;
   logic [16:0]            timer;         // words left less one, negative when done
   logic                   timer_done;
+  logic                   word_tick;     // the cycle ends a word
   logic [16:0]            timer_next;
   logic                   scan_active;
   logic [2:0]             code_index;
@@ -263,6 +291,11 @@ module articl_control
 
   assign timer_done = timer[16];
 
+  // A word takes two cycles in half-speed mode, so the timers count every second cycle.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) word_tick <= 1'b1;
+    else        word_tick <= !half_speed || !word_tick;
+
   // The stop mark is compared a cycle ahead, to keep the subtraction out of the
   // state decode. The flag only counts from the state's second cycle, after the
   // mark written on entry has reached it.
@@ -273,7 +306,10 @@ module articl_control
     else        deliver_passed <= (state == DELIVER_STOP)
                                && (count_mirror[MARK_BITS-1:0] - deliver_word) < MARK_BITS'(64);
 
-  assign timer_next = timer - 17'd1;
+  // The count goes down through a kept adder, so that the word tick only steers
+  // the timer's load and is not folded into its borrow chain.
+  articl_add #(.WIDTH(17)) timer_adder (.a(timer), .b('1), .carry_in(1'b0), .sum(timer_next));
+
   assign scan_code  = 5'd7 + {code_index, 1'b0};
   assign scan_offset = direction ? -{2'b00, magnitude} : {2'b00, magnitude};
 
@@ -357,7 +393,8 @@ module articl_control
       take_start    <= 1'b0;
       set_precharge <= 1'b0;
       clear_request <= 1'b0;
-      if (!timer_done) timer <= timer_next;
+      if (!timer_done && word_tick) timer <= timer_next;
+      if (speed_change) train_done <= 1'b0;
 
       case (state)
         // START-UP

@@ -8,7 +8,7 @@ module articl_logic #(parameter int LANES = 16) (
   input  logic [31:0]          reg_wdata,
   input  logic                 reg_write,
   input  logic                 reg_read,
-  output logic [31:0]          reg_rdata,       // valid the cycle after reg_read
+  output logic [31:0]          reg_rdata,       // valid two cycles after reg_read
 
   // TRANSMIT
   input  logic                 tx_clk,          // 250 MHz, stops in idle

@@ -23,6 +23,14 @@ module articl_phase_loop (
   localparam int RELOCK_BOOST  = 3;
   localparam int RELOCK_VOTES  = 64;
 
+  // RESET
+  // Released on a word edge, as in the rest of the word logic.
+  logic release_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      release_n <= 1'b0;
+    else if (enable) release_n <= 1'b1;
+
   // PHASE DETECTOR
   logic [7:0] transition;
   logic [7:0] early;
@@ -53,18 +61,19 @@ module articl_phase_loop (
   logic step_any;
   logic step_down;                      // meaningful with step_any only
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      vote_up   <= 1'b0;
-      vote_down <= 1'b0;
-      step_any  <= 1'b0;
-      step_down <= 1'b0;
-    end else if (enable) begin
-      vote_up   <= early_count > late_count;
-      vote_down <= late_count > early_count;
-      step_any  <= early_count != late_count;
-      step_down <= !(early_count > late_count);
-    end
+  logic [3:0] votes_d;
+
+  articl_load #(.WIDTH(4)) votes_load (
+    .load (enable),
+    .next ({early_count > late_count, late_count > early_count, early_count != late_count,
+            !(early_count > late_count)}),
+    .held ({vote_up, vote_down, step_any, step_down}),
+    .d    (votes_d)
+  );
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) {vote_up, vote_down, step_any, step_down} <= '0;
+    else            {vote_up, vote_down, step_any, step_down} <= votes_d;
 
   // LOOP FILTER
   // One word a stage: the vote sets the proportional step and the integral,
@@ -117,8 +126,8 @@ module articl_phase_loop (
   assign shift = (boost_left != '0) ? shift_boost : shift_normal;
   assign step  = PHASE_BITS'(1) << shift;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       integral_unit <= '0;
       shift_normal  <= '0;
       shift_boost   <= '0;
@@ -133,40 +142,69 @@ module articl_phase_loop (
   // the word edge, a single-cycle path, into the borrow chain.
   articl_add #(.WIDTH(7)) boost_adder (.a(boost_left), .b('1), .carry_in(1'b0), .sum(boost_less));
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      boost_left <= '0;
-    else if (enable) begin
-      if (relock)
-        boost_left <= 7'(RELOCK_VOTES);
-      else if (step_any && boost_left != '0)
-        boost_left <= boost_less;
-    end
+  logic [6:0] boost_next;
+  logic [6:0] boost_d;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_comb
+    if (relock)
+      boost_next = 7'(RELOCK_VOTES);
+    else if (step_any && boost_left != '0)
+      boost_next = boost_less;
+    else
+      boost_next = boost_left;
+
+  articl_load #(.WIDTH(7)) boost_load (.load(enable), .next(boost_next), .held(boost_left), .d(boost_d));
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) boost_left <= '0;
+    else            boost_left <= boost_d;
+
+  logic signed [INTEGRAL_BITS-1:0] integral_next;
+  logic signed [PHASE_BITS-1:0]    proportional_next;
+  logic        [PHASE_BITS-1:0]    phase_next;
+  logic [INTEGRAL_BITS+3*PHASE_BITS-1:0] sums_d;
+
+  always_comb begin
+    proportional_next = !step_any ? '0 : step_down ? -step : step;
+    phase_next        = freeze ? phase : phase_sum;
+    integral_next     = integral;
+    if (!freeze && vote_up)   integral_next = integral_up;
+    if (!freeze && vote_down) integral_next = integral_down;
+  end
+
+  articl_load #(.WIDTH(INTEGRAL_BITS + 3 * PHASE_BITS)) sums_load (
+    .load (sum_enable),
+    .next ({integral_next, proportional_next, step_sum, phase_next}),
+    .held ({integral, proportional, phase_step, phase}),
+    .d    (sums_d)
+  );
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       integral     <= '0;
       proportional <= '0;
       phase_step   <= '0;
       phase        <= '0;
-    end else if (sum_enable) begin
-      proportional <= !step_any ? '0 : step_down ? -step : step;
-      phase_step   <= step_sum;
-      if (!freeze) begin
-        phase <= phase_sum;
-        if (vote_up)   integral <= integral_up;
-        if (vote_down) integral <= integral_down;
-      end
+    end else begin
+      {integral, proportional, phase_step, phase} <= sums_d;
     end
 
   // CODES
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  logic [11:0] codes_d;
+
+  articl_load #(.WIDTH(12)) codes_load (
+    .load (enable),
+    .next ({phase[PHASE_BITS-1 -: 6] + data_offset, phase[PHASE_BITS-1 -: 6] + edge_offset}),
+    .held ({data_code, edge_code}),
+    .d    (codes_d)
+  );
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       data_code <= '0;
       edge_code <= 6'd16;
-    end else if (enable) begin
-      data_code <= phase[PHASE_BITS-1 -: 6] + data_offset;
-      edge_code <= phase[PHASE_BITS-1 -: 6] + edge_offset;
+    end else begin
+      {data_code, edge_code} <= codes_d;
     end
 
   // LOCK DETECTOR
@@ -180,23 +218,39 @@ module articl_phase_loop (
 
   assign all_votes = {1'b0, up_votes} + {1'b0, down_votes};
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  logic [5:0]  up_next;
+  logic [5:0]  down_next;
+  logic        locked_next;
+  logic [17:0] lock_d;
+
+  always_comb begin
+    locked_next = locked;
+    if (window == 5'd31) begin
+      up_next   = 6'(vote_up);
+      down_next = 6'(vote_down);
+      if (all_votes >= 7'd8)
+        locked_next = (up_votes >= 6'd2) && (down_votes >= 6'd2);
+    end else begin
+      up_next   = up_votes + 6'(vote_up);
+      down_next = down_votes + 6'(vote_down);
+    end
+  end
+
+  articl_load #(.WIDTH(18)) lock_load (
+    .load (enable),
+    .next ({window + 5'd1, up_next, down_next, locked_next}),
+    .held ({window, up_votes, down_votes, locked}),
+    .d    (lock_d)
+  );
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       window     <= '0;
       up_votes   <= '0;
       down_votes <= '0;
       locked     <= 1'b0;
-    end else if (enable) begin
-      window <= window + 5'd1;
-      if (window == 5'd31) begin
-        up_votes   <= 6'(vote_up);
-        down_votes <= 6'(vote_down);
-        if (all_votes >= 7'd8)
-          locked <= (up_votes >= 6'd2) && (down_votes >= 6'd2);
-      end else begin
-        up_votes   <= up_votes + 6'(vote_up);
-        down_votes <= down_votes + 6'(vote_down);
-      end
+    end else begin
+      {window, up_votes, down_votes, locked} <= lock_d;
     end
 
 endmodule

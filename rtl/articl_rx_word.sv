@@ -43,7 +43,22 @@ module articl_rx_word
   localparam logic [15:0] RUN_PAIR   = {prbs_word(prbs_advance(prbs_advance(SEED))),
                                         prbs_word(prbs_advance(SEED))};
 
-  typedef enum logic [2:0] {SEARCH, CONFIRM, ALIGNED, RUN, GAP} state_t;
+  // WORD STATES
+  localparam logic [2:0] SEARCH  = 3'd0;
+  localparam logic [2:0] CONFIRM = 3'd1;
+  localparam logic [2:0] ALIGNED = 3'd2;
+  localparam logic [2:0] RUN     = 3'd3;
+  localparam logic [2:0] GAP     = 3'd4;
+
+  // RESET
+  // The word registers leave reset on a word edge, so that the release is a
+  // two-cycle path like every other path into them, and no register can load
+  // in the cycle between.
+  logic release_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      release_n <= 1'b0;
+    else if (enable) release_n <= 1'b1;
 
   // CAPTURE
   // The 4:8 stage is copied on the word edge. The controls land on the word
@@ -52,8 +67,8 @@ module articl_rx_word
   logic [23:0] window;                  // newest bit on top
   logic [7:0]  edge_window;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       window      <= '0;
       edge_window <= '0;
     end else if (enable) begin
@@ -68,8 +83,8 @@ module articl_rx_word
   logic gap;
   logic gap_last;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)      gap_last <= 1'b0;
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n)  gap_last <= 1'b0;
     else if (enable) gap_last <= gap;
 
   assign relock = gap && !gap_last;
@@ -99,19 +114,30 @@ module articl_rx_word
   // every bit position of a word.
   logic [7:0]  align_match;
   logic [7:0]  pair_match;
+  logic [7:0]  align_here;              // the alignment word at each offset, while aligning
+  logic [7:0]  first_here;              // and the first keystream word
   logic [2:0]  align_offset;
   logic [2:0]  pair_offset;
   logic [15:0] fill_pair;               // the two exit fill words, first in the low byte
+  logic [15:0] pair_key;                // copy of the keystream for the pair search, seed removed
   logic        searching;
+  logic        aligning;
 
   // Each match is formed only in the state that reads it, to keep the
   // simulator from comparing every word.
   always_comb begin
     align_match = '0;
     pair_match  = '0;
+    align_here  = '0;
+    first_here  = '0;
     if (searching)
       for (int o = 0; o < 8; o++)
         align_match[o] = (window[16-o +: 8] == ALIGN_WORD);
+    if (aligning)
+      for (int o = 0; o < 8; o++) begin
+        align_here[o] = (window[16-o +: 8] == ALIGN_WORD);
+        first_here[o] = (window[16-o +: 8] == FIRST_WORD);
+      end
     if (gap)
       for (int o = 0; o < 8; o++)
         pair_match[o] = (window[8-o +: 16] == fill_pair);
@@ -127,25 +153,36 @@ module articl_rx_word
   end
 
   // WORD STATE
-  state_t               state;
+  logic [2:0]           state;
   logic [2:0]           word_offset;
   logic [7:0]           word_raw;
+  logic                 raw_align;      // word_raw is the alignment word
+  logic                 raw_first;      // or the first keystream word
   logic [1:0]           confirm_count;
   logic [MARK_BITS-1:0] word_index;
   logic [15:0]          keystream;      // this word's keystream and the next, first bit in bit 0
   logic [31:0]          keystream_ahead;
   logic [7:0]           keystream_word;
   logic                 writing;
-  logic [MARK_BITS-1:0] fill_position;
   logic [MARK_BITS-1:0] next_index;     // this word's index plus one, or plus two after the gap
   logic                 fill_word;
   logic                 fill_last;
   logic                 deliver_start;
 
   assign word_raw       = window[16-word_offset +: 8];
+
+  // The compares are made at every offset and the offset picks one bit, which is
+  // shallower than picking the word first.
+  assign raw_align = align_here[word_offset];
+  assign raw_first = first_here[word_offset];
   assign keystream_word = keystream[7:0];
-  assign fill_pair      = keystream;
+  // The pair search has its own copy of the keystream, so that the eight
+  // compares do not wait behind the keystream's other loads. The copy is held
+  // with the seed pair added, so that synthesis cannot merge it back into the
+  // keystream and it resets to zero, which a faster flop than a set flop holds.
+  assign fill_pair      = pair_key ^ SEED_PAIR;
   assign searching      = (state == SEARCH);
+  assign aligning       = (state == CONFIRM) || (state == ALIGNED);
   assign gap            = (state == GAP);
 
   // Two more keystream words by the PRBS7 recurrence, bit n = bit n-7 ^ bit n-6.
@@ -155,15 +192,38 @@ module articl_rx_word
       keystream_ahead[n] = keystream_ahead[n-7] ^ keystream_ahead[n-6];
   end
 
-  articl_add #(.WIDTH(MARK_BITS)) index_adder (
-    .a(word_index), .b(MARK_BITS'(gap ? 2 : 1)), .carry_in(1'b0), .sum(next_index)
+  // Both sums are formed from the index alone and the state picks one, so the
+  // state decode does not enter the carry chain.
+  logic [MARK_BITS-1:0] index_plus_one;
+  logic [MARK_BITS-1:0] index_plus_two;
+
+  assign index_plus_one = word_index + MARK_BITS'(1);
+  assign index_plus_two = word_index + MARK_BITS'(2);
+  assign next_index     = gap ? index_plus_two : index_plus_one;
+
+  // FILL MARKS
+  // The entry fill words are the three from idle_word on. Their indices are
+  // taken a word after the mark lands, together with the arm, so that the state
+  // decode compares the index with no subtraction. The mark is set 64 words
+  // ahead, so the word of delay costs nothing.
+  logic                          fill_armed;
+  logic [2:0][MARK_BITS-1:0]     fill_marks;
+  logic [3*MARK_BITS:0]          marks_d;
+
+  articl_load #(.WIDTH(3 * MARK_BITS + 1)) marks_load (
+    .load (enable),
+    .next ({idle_arm, idle_word + MARK_BITS'(2), idle_word + MARK_BITS'(1), idle_word}),
+    .held ({fill_armed, fill_marks}),
+    .d    (marks_d)
   );
 
-  articl_add #(.WIDTH(MARK_BITS)) fill_adder (
-    .a(word_index), .b(~idle_word), .carry_in(1'b1), .sum(fill_position)
-  );
-  assign fill_word     = idle_arm && (fill_position < MARK_BITS'(3));
-  assign fill_last     = (fill_position == MARK_BITS'(2));
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) {fill_armed, fill_marks} <= '0;
+    else            {fill_armed, fill_marks} <= marks_d;
+
+  assign fill_word     = fill_armed && (word_index == fill_marks[0] || word_index == fill_marks[1]
+                                        || word_index == fill_marks[2]);
+  assign fill_last     = (word_index == fill_marks[2]);
   assign deliver_start = (word_index == deliver_word);
 
   // Checked words go through one register before the counter and the FIFO.
@@ -171,89 +231,142 @@ module articl_rx_word
   logic       deliver_valid;
   logic [7:0] check_plain;
   logic [7:0] check_raw;
+  logic       slipped;                  // the last exit found a new word position
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  logic [15:0]          keystream_run;  // after a word, and after the two exit fill words
+  logic [15:0]          keystream_exit;
+
+  assign keystream_run  = keystream_ahead[23:8];
+  assign keystream_exit = keystream_ahead[31:16];
+
+  logic [2:0]           state_next;
+  logic [2:0]           word_offset_next;
+  logic [1:0]           confirm_count_next;
+  logic [MARK_BITS-1:0] word_index_next;
+  logic [15:0]          keystream_next;
+  logic                 writing_next;
+  logic [3:0]           idle_slips_next;
+  logic                 slipped_next;
+  logic                 check_valid_next;
+  logic                 deliver_valid_next;
+  logic [7:0]           check_plain_next;
+  logic [7:0]           check_raw_next;
+
+  always_comb begin
+    state_next         = state;
+    word_offset_next   = word_offset;
+    confirm_count_next = confirm_count;
+    word_index_next    = word_index;
+    keystream_next     = keystream;
+    writing_next       = writing;
+    idle_slips_next    = (slipped && idle_slips != 4'hF) ? idle_slips + 4'd1 : idle_slips;
+    slipped_next       = 1'b0;
+    check_valid_next   = 1'b0;
+    deliver_valid_next = 1'b0;
+    check_plain_next   = check_plain;
+    check_raw_next     = check_raw;
+
+    case (state)
+      SEARCH:
+        if (align_enable && |align_match) begin
+          word_offset_next   = align_offset;
+          confirm_count_next = '0;
+          state_next         = CONFIRM;
+        end
+
+      CONFIRM:
+        if (!raw_align)
+          state_next = SEARCH;
+        else if (confirm_count == 2'd3)
+          state_next = ALIGNED;
+        else
+          confirm_count_next = confirm_count + 2'd1;
+
+      // Alignment words until the first keystream word, which is word 0.
+      ALIGNED:
+        if (raw_first) begin
+          word_index_next    = MARK_BITS'(1);
+          keystream_next     = RUN_PAIR;
+          confirm_count_next = '0;
+          state_next         = RUN;
+        end else if (!raw_align) begin
+          confirm_count_next = confirm_count + 2'd1;
+          if (confirm_count == 2'd3) state_next = SEARCH;
+        end
+
+      RUN: begin
+        word_index_next  = next_index;
+        keystream_next   = keystream_run;
+        check_plain_next = word_raw ^ keystream_word;
+        check_raw_next   = word_raw;
+        if (deliver_start) writing_next = deliver_enable;
+        if (fill_word) begin
+          if (fill_last) state_next = GAP;
+        end else begin
+          check_valid_next   = 1'b1;
+          deliver_valid_next = deliver_start ? deliver_enable : writing;
+        end
+      end
+
+      // Exit fill words are found by their keystream at any of the eight
+      // word positions. A new position means clock edges were lost or gained.
+      GAP:
+        if (|pair_match) begin
+          slipped_next     = pair_offset != word_offset;
+          word_offset_next = pair_offset;
+          word_index_next  = next_index;
+          keystream_next   = keystream_exit;
+          state_next       = RUN;
+        end
+
+      default: state_next = SEARCH;
+    endcase
+  end
+
+  // The state goes out to the exchange as a register, because the exchange
+  // takes it in a single cycle.
+  logic [1:0] word_state_next;
+
+  always_comb
+    case (state_next)
+      ALIGNED: word_state_next = LANE_ALIGNED;
+      RUN:     word_state_next = LANE_RUN;
+      GAP:     word_state_next = LANE_GAP;
+      default: word_state_next = LANE_SEARCH;
+    endcase
+
+  localparam int TRACK_BITS = 3 + 2 + 3 + 2 + MARK_BITS + 16 + 16 + 1 + 4 + 1 + 1 + 1 + 8 + 8;
+  logic [TRACK_BITS-1:0] track_d;
+
+  articl_load #(.WIDTH(TRACK_BITS)) track_load (
+    .load (enable),
+    .next ({state_next, word_state_next, word_offset_next, confirm_count_next, word_index_next, keystream_next, keystream_next ^ SEED_PAIR, writing_next,
+            idle_slips_next, slipped_next, check_valid_next, deliver_valid_next, check_plain_next, check_raw_next}),
+    .held ({state, word_state, word_offset, confirm_count, word_index, keystream, pair_key, writing,
+            idle_slips, slipped, check_valid, deliver_valid, check_plain, check_raw}),
+    .d    (track_d)
+  );
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       state         <= SEARCH;
+      word_state    <= LANE_SEARCH;
       word_offset   <= '0;
       confirm_count <= '0;
       word_index    <= '0;
       keystream     <= SEED_PAIR;
+      pair_key      <= '0;
       writing       <= 1'b0;
       idle_slips    <= '0;
+      slipped       <= 1'b0;
       check_valid   <= 1'b0;
       deliver_valid <= 1'b0;
       check_plain   <= '0;
       check_raw     <= '0;
-    end else if (enable) begin
-      check_valid   <= 1'b0;
-      deliver_valid <= 1'b0;
-
-      case (state)
-        SEARCH:
-          if (align_enable && |align_match) begin
-            word_offset   <= align_offset;
-            confirm_count <= '0;
-            state         <= CONFIRM;
-          end
-
-        CONFIRM:
-          if (word_raw != ALIGN_WORD)
-            state <= SEARCH;
-          else if (confirm_count == 2'd3)
-            state <= ALIGNED;
-          else
-            confirm_count <= confirm_count + 2'd1;
-
-        // Alignment words until the first keystream word, which is word 0.
-        ALIGNED:
-          if (word_raw == FIRST_WORD) begin
-            word_index    <= MARK_BITS'(1);
-            keystream     <= RUN_PAIR;
-            confirm_count <= '0;
-            state         <= RUN;
-          end else if (word_raw != ALIGN_WORD) begin
-            confirm_count <= confirm_count + 2'd1;
-            if (confirm_count == 2'd3) state <= SEARCH;
-          end
-
-        RUN: begin
-          word_index  <= next_index;
-          keystream   <= keystream_ahead[23:8];
-          check_plain <= word_raw ^ keystream_word;
-          check_raw   <= word_raw;
-          if (deliver_start) writing <= deliver_enable;
-          if (fill_word) begin
-            if (fill_last) state <= GAP;
-          end else begin
-            check_valid   <= 1'b1;
-            deliver_valid <= deliver_start ? deliver_enable : writing;
-          end
-        end
-
-        // Exit fill words are found by their keystream at any of the eight
-        // word positions. A new position means clock edges were lost or gained.
-        GAP:
-          if (|pair_match) begin
-            if (pair_offset != word_offset)
-              if (idle_slips != 4'hF) idle_slips <= idle_slips + 4'd1;
-            word_offset <= pair_offset;
-            word_index  <= next_index;
-            keystream   <= keystream_ahead[31:16];
-            state       <= RUN;
-          end
-
-        default: state <= SEARCH;
-      endcase
+    end else begin
+      {state, word_state, word_offset, confirm_count, word_index, keystream, pair_key, writing,
+       idle_slips, slipped, check_valid, deliver_valid, check_plain, check_raw} <= track_d;
     end
-
-  always_comb
-    case (state)
-      ALIGNED: word_state = LANE_ALIGNED;
-      RUN:     word_state = LANE_RUN;
-      GAP:     word_state = LANE_GAP;
-      default: word_state = LANE_SEARCH;
-    endcase
 
   // CHECKER
   // In PRBS mode a word with no transition counts as eight errors, because
@@ -271,28 +384,52 @@ module articl_rx_word
       word_errors = 4'd8;
   end
 
-  assign errors_sum = {1'b0, errors} + {13'd0, count_add};
+  logic [15:0] errors_added;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  assign errors_sum   = {1'b0, errors} + {13'd0, count_add};
+  assign errors_added = errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+
+  logic        count_valid_next;
+  logic [3:0]  count_add_next;
+  logic        cleared_next;
+  logic [15:0] errors_next;
+  logic        write_enable_next;
+  logic [7:0]  write_word_next;
+
+  always_comb begin
+    count_valid_next  = check_valid && prbs_mode;
+    count_add_next    = word_errors;
+    write_enable_next = deliver_valid;
+    write_word_next   = deliver_valid ? check_plain : write_word;
+    cleared_next      = cleared;
+    errors_next       = errors;
+    if (clear_toggle != cleared) begin
+      cleared_next = clear_toggle;
+      errors_next  = '0;
+    end else if (count_valid) begin
+      errors_next = errors_added;
+    end
+  end
+
+  logic [30:0] count_d;
+
+  articl_load #(.WIDTH(31)) count_load (
+    .load (enable),
+    .next ({count_valid_next, count_add_next, cleared_next, errors_next, write_enable_next, write_word_next}),
+    .held ({count_valid, count_add, cleared, errors, write_enable, write_word}),
+    .d    (count_d)
+  );
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       count_valid  <= 1'b0;
       count_add    <= '0;
       cleared      <= 1'b0;
       errors       <= '0;
       write_enable <= 1'b0;
       write_word   <= '0;
-    end else if (enable) begin
-      count_valid  <= check_valid && prbs_mode;
-      count_add    <= word_errors;
-      write_enable <= deliver_valid;
-      if (deliver_valid) write_word <= check_plain;
-
-      if (clear_toggle != cleared) begin
-        cleared <= clear_toggle;
-        errors  <= '0;
-      end else if (count_valid) begin
-        errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
-      end
+    end else begin
+      {count_valid, count_add, cleared, errors, write_enable, write_word} <= count_d;
     end
 
 endmodule

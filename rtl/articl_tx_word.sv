@@ -16,6 +16,15 @@ module articl_tx_word
   localparam logic [7:0] FIRST_WORD     = prbs_word(SEED);
   localparam logic [7:0] SECOND_WORD    = prbs_word(prbs_advance(SEED));
 
+  // RESET
+  // The word registers leave reset on a word edge, so that the release is a
+  // two-cycle path like every other path into them.
+  logic release_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      release_n <= 1'b0;
+    else if (enable) release_n <= 1'b1;
+
   // KEYSTREAM
   // The register holds the keystream word of the next advance. A restart
   // takes the lane's first two words as constants, so it only steers muxes.
@@ -35,8 +44,8 @@ module articl_tx_word
 
   // The state after a word is its last seven bits, so the following word comes
   // from the held word alone.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
       keystream_next <= FIRST_WORD;
       word           <= '0;
     end else if (enable) begin

@@ -25,6 +25,7 @@ PRBS_MODE = 1 << 4
 
 TRAIN_DONE = 1 << 0
 TRAIN_FAIL = 1 << 1
+IDLE_ACTIVE = 1 << 2
 
 UNKNOWN = str.maketrans("xXzZuUwW-", "000000000")
 
@@ -127,12 +128,14 @@ class Bench:
         dut.reg_write.value = 0
 
     async def read(self, address):
+        """Reads a register. The data comes two cfg_clk edges after reg_read is taken."""
         dut = self.dut
         await FallingEdge(dut.cfg_clk)
         dut.reg_addr.value = address
         dut.reg_read.value = 1
         await FallingEdge(dut.cfg_clk)
         dut.reg_read.value = 0
+        await FallingEdge(dut.cfg_clk)
         return value_of(dut.reg_rdata)
 
     async def reset(self):
@@ -177,8 +180,19 @@ class Bench:
         """Reset, lock, alignment and the margin scan, as the sequencer runs them. mode adds
         control bits (HALF_SPEED) to the start."""
         await self.reset()
-        await self.write(CONTROL, TRAIN_START | PRBS_MODE | mode)
-        status, waited = await self.wait_status(TRAIN_DONE, TRAIN_DONE, limit_us)
+        status = 0
+        if mode & HALF_SPEED:
+            # The logic takes a new speed only in idle, and a change starts the margin scan
+            # after the exit, so the start-up runs at the bench's clocks and half speed is set
+            # in a first idle.
+            await self.write(CONTROL, IDLE | PRBS_MODE)
+            status, _ = await self.wait_status(IDLE_ACTIVE, IDLE_ACTIVE, limit_us)
+            await self.write(CONTROL, IDLE | PRBS_MODE | mode)
+        if status is not None:
+            await self.write(CONTROL, TRAIN_START | PRBS_MODE | mode)
+            status, waited = await self.wait_status(TRAIN_DONE, TRAIN_DONE, limit_us)
+        else:
+            waited = limit_us
         fields = await self.lanes()
         edge = word.unpack_fields(value_of(self.dut.pi_edge_code), LANES, 6)
         return {

@@ -2,9 +2,12 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+from cocotb_tools.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -98,3 +101,49 @@ def test_reset_fails_on_rtl_that_does_not_compile(tmp_path):
     code, unknowns = reset_unknowns(tmp_path / "work", rtl)
     assert code != 0
     assert unknowns is None
+
+
+# SEQUENCER
+
+def run_sequencer_cases(tmp_path, rtl=RTL, cases=None):
+    need("iverilog")
+    runner = get_runner("icarus")
+    runner.build(sources=sources(rtl), hdl_toplevel="articl_control", build_dir=tmp_path,
+                 build_args=["-g2012"], timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
+    for path in (str(ROOT / "tb"), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    results = tmp_path / "sequencer.xml"
+    # The runner exits when a case fails, and the results file still holds every case.
+    try:
+        runner.test(test_module="sequencer", hdl_toplevel="articl_control", build_dir=tmp_path,
+                    test_dir=tmp_path, testcase=cases, seed=1, results_xml=str(results),
+                    log_file=tmp_path / "sequencer.log")
+    except SystemExit:
+        pass
+    return get_results(results)
+
+
+def test_sequencer_half_speed_cases(tmp_path):
+    tests, failed = run_sequencer_cases(tmp_path)
+    assert tests == 3
+    assert failed == 0, (tmp_path / "sequencer.log").read_text()[-4000:]
+
+
+# Each planted change undoes one rule, and the case written for that rule must fail on it.
+PLANTS = {
+    "half_speed_outside_idle_ignored": ("if (idle_active && reg_wdata[2] != half_speed) begin",
+                                        "if (reg_wdata[2] != half_speed) begin"),
+    "speed_change_through_idle_clears_train_done": ("if (speed_change) train_done <= 1'b0;", ""),
+    "dwell_counts_words_in_half_speed": ("if (!timer_done && word_tick) timer <= timer_next;",
+                                         "if (!timer_done) timer <= timer_next;"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PLANTS))
+def test_sequencer_case_fails_on_its_planted_change(tmp_path, case):
+    old, new = PLANTS[case]
+    rtl = planted_copy(tmp_path, "articl_control.sv", old, new)
+    tests, failed = run_sequencer_cases(tmp_path / "work", rtl, [case])
+    assert tests == 1
+    assert failed == 1

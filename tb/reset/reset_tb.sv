@@ -84,6 +84,7 @@ module reset_tb;
       reg_read = 1'b1;
       @(negedge cfg_clk);
       reg_read = 1'b0;
+      @(negedge cfg_clk);
       if ($isunknown(reg_rdata)) after_reset++;
     end
     repeat (100) @(posedge cfg_clk);
