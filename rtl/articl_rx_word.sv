@@ -170,20 +170,21 @@ module articl_rx_word
   logic                 deliver_start;
 
   assign word_raw       = window[16-word_offset +: 8];
+  assign keystream_word = keystream[7:0];
+  assign searching      = (state == SEARCH);
+  assign aligning       = (state == CONFIRM) || (state == ALIGNED);
+  assign gap            = (state == GAP);
 
   // The compares are made at every offset and the offset picks one bit, which is
   // shallower than picking the word first.
   assign raw_align = align_here[word_offset];
   assign raw_first = first_here[word_offset];
-  assign keystream_word = keystream[7:0];
+
   // The pair search has its own copy of the keystream, so that the eight
-  // compares do not wait behind the keystream's other loads. The copy is held
-  // with the seed pair added, so that synthesis cannot merge it back into the
-  // keystream and it resets to zero, which a faster flop than a set flop holds.
-  assign fill_pair      = pair_key ^ SEED_PAIR;
-  assign searching      = (state == SEARCH);
-  assign aligning       = (state == CONFIRM) || (state == ALIGNED);
-  assign gap            = (state == GAP);
+  // compares do not wait behind the keystream's other loads. The copy holds the
+  // seed pair added, so that synthesis cannot merge it back into the keystream,
+  // and it resets to zero on a plain reset flop, which is faster than a set flop.
+  assign fill_pair = pair_key ^ SEED_PAIR;
 
   // Two more keystream words by the PRBS7 recurrence, bit n = bit n-7 ^ bit n-6.
   always_comb begin
@@ -309,7 +310,8 @@ module articl_rx_word
       end
 
       // Exit fill words are found by their keystream at any of the eight
-      // word positions. A new position means clock edges were lost or gained.
+      // word positions. A new position means clock edges were lost or gained,
+      // and it is counted a word later, to keep the count out of this decode.
       GAP:
         if (|pair_match) begin
           slipped_next     = pair_offset != word_offset;
