@@ -1,5 +1,5 @@
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness import CONTROL, HALF_SPEED, IDLE, IDLE_ACTIVE, PRBS_MODE, STATUS, TRAIN_DONE, TRAIN_START, value_of
 from training import sequencer_states
@@ -77,6 +77,14 @@ async def wait_status(dut, mask, expected):
     raise AssertionError(f"status & {mask:#x} never read {expected:#x}")
 
 
+async def clock(dut):
+    while True:
+        dut.clk.value = 0
+        await Timer(4, "ns")
+        dut.clk.value = 1
+        await Timer(4, "ns")
+
+
 async def start(dut):
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
@@ -90,14 +98,6 @@ async def start(dut):
     for _ in range(4):
         await FallingEdge(dut.clk)
     dut.rst_n.value = 1
-
-
-async def clock(dut):
-    while True:
-        dut.clk.value = 0
-        await cocotb.triggers.Timer(4, "ns")
-        dut.clk.value = 1
-        await cocotb.triggers.Timer(4, "ns")
 
 
 async def dwell_lengths(dut, visits):
