@@ -388,11 +388,43 @@ Logic and loop
   files typed in from the plan's budgets. ``tb/corner_cases.py`` now writes
   them from the ``model`` bench of a sign-off run, and training on them takes
   longer (216 us of simulated time for the failing case against 185 us).
-- **Timers count configuration cycles (open).** The sequencer's waits count
-  ``cfg_clk`` cycles, which are words only at full speed, so in half-speed
-  mode a scan point checks 256 bits instead of 512. Training still passes at
-  half speed. ``half_speed`` is also taken at any write, not only in idle,
-  and nothing clears ``train_done`` after a change of mode.
+- **Timers counted configuration cycles.** The sequencer's waits counted
+  ``cfg_clk`` cycles, which are words only at full speed, so at half speed a
+  scan point checked 256 bits instead of 512, and ``half_speed`` was taken at
+  any write. The timers now count on a word tick, which is high every second
+  cycle at half speed, and the mode is taken only in idle. A change clears
+  ``train_done``, and training starts again after the exit. Three cocotb
+  cases in ``tb/sequencer.py`` check these rules, and each fails on a planted
+  copy of the RTL that undoes its rule.
+- **Register read behind the port budget.** The read mux of two mux4 levels
+  sat behind the 3.2 ns input budget of ``reg_addr`` (-1.10 ns before
+  placement at ss_100C_1v60). The address is registered, and ``reg_rdata``
+  comes a cycle later.
+- **Word edge spread through next-state logic.** Yosys pulls a register's hold
+  conditions into its flop enable, and with no enable flop with reset in
+  sky130hd that enable became a mux that ABC merged into the cone, so the word
+  edge reached data inputs through several gates in one 4 ns cycle. Each word
+  register now loads through a mux kept as its own hierarchy
+  (``articl_load``), and the word edge drives only its select.
+- **Slower state machine once the edge was out.** ABC then mapped the receive
+  word state machine with slow ``or4`` and ``or3b`` cells (-1.18 ns before
+  placement). The slip count moved a word later, the alignment compares are
+  made at all eight offsets, the fill words are marked from registered marks
+  instead of a subtraction, and the word state reaches the exchange as a
+  register.
+- **Identical release flops merged.** The sixteen FIFO read-side release flops
+  and the merge's were one flop to Yosys, which merged them into one driving
+  516 reset pins. They sit in a kept module (``articl_release``). The lane's
+  word blocks leave reset from their own flops on a word edge, so a lane's
+  reset flop drives 147 pins instead of 459.
+- **FIFO slots without reset became enable flops.** Yosys mapped them to
+  ``edfxtp``, which ``flow/word_paths.sdc`` does not select, and the SDC
+  stopped synthesis. The slots load through kept muxes into plain flops.
+
+Before placement at ss_100C_1v60 with the 5% derate, ideal clocks and
+``repair_design`` on the logic at bf3e22c, every register group meets with at
+least +0.36 ns (``cfg_clk`` +0.78 ns, ``tx_clk`` +0.66 ns). Synthesis gives
+60,563 cells and 11,979 flops, against 57,388 and 11,070 before.
 
 Flow
 ----

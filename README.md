@@ -93,7 +93,7 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 
 ## Logic
 
-`rtl/articl_logic.sv` is one synthesisable top for all 16 wires, with a `tx_clk` domain (250 MHz, stops in idle), one `rx_lane_clk` domain a lane and a `cfg_clk` domain (125 MHz) for the registers and the training sequencer. It contains the PRBS7 generators and checkers, the additive PRBS7 scrambler of user words, the 8:4 and 4:8 stages, word alignment with a FIFO a lane, the bang-bang phase detector and second-order loop, the margin scan over the pre-charge codes 7, 9, 11, 13 and 15, and the idle protocol with fill words marked by word count. Only the 8:4 and 4:8 stages work every 250 MHz cycle. The word logic loads on a word enable every second cycle, and all its paths are two-cycle paths, which `flow/word_paths.sdc` names. The loop is pipelined one stage a word, so a word's first sample reaches the code that it steers 7 words later.
+`rtl/articl_logic.sv` is one synthesisable top for all 16 wires, with a `tx_clk` domain (250 MHz, stops in idle), one `rx_lane_clk` domain a lane and a `cfg_clk` domain (125 MHz) for the registers and the training sequencer. It contains the PRBS7 generators and checkers, the additive PRBS7 scrambler of user words, the 8:4 and 4:8 stages, word alignment with a FIFO a lane, the bang-bang phase detector and second-order loop, the margin scan over the pre-charge codes 7, 9, 11, 13 and 15, and the idle protocol with fill words marked by word count. Only the 8:4 and 4:8 stages work every 250 MHz cycle. The word logic loads on a word enable every second cycle, and all its paths are two-cycle paths, which `flow/word_paths.sdc` names. The loop is pipelined one stage a word, so a word's first sample reaches the code that it steers 7 words later. The sequencer's waits count words in both modes, and `half_speed` is taken only while `idle_active` reads 1. A change clears `train_done`, and training starts again after the exit from idle. A register read takes `reg_addr` on the `cfg_clk` edge that samples `reg_read`, and `reg_rdata` is valid after the second edge from that one.
 
 | Address | Register | Bits |
 |---|---|---|
