@@ -1,9 +1,10 @@
 // Word-rate part of one receive lane: alignment, descrambler, checker and loop.
 module articl_rx_word
   import articl_pkg::*;
-#(parameter int LANE = 0) (
+(
   input  logic                 clk,
   input  logic                 rst_n,
+  input  logic [6:0]           seed,             // lane's PRBS seed, tied at the top
   input  logic                 enable,           // word edge, every second lane clock
   input  logic                 loop_enable,      // the same edge for the loop
   input  logic                 sum_enable,       // and for the loop filter sums
@@ -37,11 +38,11 @@ module articl_rx_word
   output logic [3:0]           idle_slips
 );
 
-  localparam logic [6:0]  SEED       = prbs_seed(LANE);
-  localparam logic [7:0]  FIRST_WORD = prbs_word(SEED);
-  localparam logic [15:0] SEED_PAIR  = {prbs_word(prbs_advance(SEED)), FIRST_WORD};
-  localparam logic [15:0] RUN_PAIR   = {prbs_word(prbs_advance(prbs_advance(SEED))),
-                                        prbs_word(prbs_advance(SEED))};
+  logic [7:0]  first_word;
+  logic [15:0] run_pair;
+
+  assign first_word = prbs_word(seed);
+  assign run_pair   = {prbs_word(prbs_advance(prbs_advance(seed))), prbs_word(prbs_advance(seed))};
 
   // WORD STATES
   localparam logic [2:0] SEARCH  = 3'd0;
@@ -119,7 +120,7 @@ module articl_rx_word
   logic [2:0]  align_offset;
   logic [2:0]  pair_offset;
   logic [15:0] fill_pair;               // the two exit fill words, first in the low byte
-  logic [15:0] pair_key;                // copy of the keystream for the pair search, seed removed
+  logic [15:0] pair_key;                // inverted copy of the keystream for the pair search
   logic        searching;
   logic        aligning;
 
@@ -136,7 +137,7 @@ module articl_rx_word
     if (aligning)
       for (int o = 0; o < 8; o++) begin
         align_here[o] = (window[16-o +: 8] == ALIGN_WORD);
-        first_here[o] = (window[16-o +: 8] == FIRST_WORD);
+        first_here[o] = (window[16-o +: 8] == first_word);
       end
     if (gap)
       for (int o = 0; o < 8; o++)
@@ -181,10 +182,9 @@ module articl_rx_word
   assign raw_first = first_here[word_offset];
 
   // The pair search has its own copy of the keystream, so that the eight
-  // compares do not wait behind the keystream's other loads. The copy holds the
-  // seed pair added, so that synthesis cannot merge it back into the keystream,
-  // and it resets to zero on a plain reset flop, which is faster than a set flop.
-  assign fill_pair = pair_key ^ SEED_PAIR;
+  // compares do not wait behind the keystream's other loads. The copy is held
+  // inverted, so that synthesis cannot merge it back into the keystream.
+  assign fill_pair = ~pair_key;
 
   // Two more keystream words by the PRBS7 recurrence, bit n = bit n-7 ^ bit n-6.
   always_comb begin
@@ -287,7 +287,7 @@ module articl_rx_word
       ALIGNED:
         if (raw_first) begin
           word_index_next    = MARK_BITS'(1);
-          keystream_next     = RUN_PAIR;
+          keystream_next     = run_pair;
           confirm_count_next = '0;
           state_next         = RUN;
         end else if (!raw_align) begin
@@ -342,7 +342,7 @@ module articl_rx_word
 
   articl_load #(.WIDTH(TRACK_BITS)) track_load (
     .load (enable),
-    .next ({state_next, word_state_next, word_offset_next, confirm_count_next, word_index_next, keystream_next, keystream_next ^ SEED_PAIR, writing_next,
+    .next ({state_next, word_state_next, word_offset_next, confirm_count_next, word_index_next, keystream_next, ~keystream_next, writing_next,
             idle_slips_next, slipped_next, check_valid_next, deliver_valid_next, check_plain_next, check_raw_next}),
     .held ({state, word_state, word_offset, confirm_count, word_index, keystream, pair_key, writing,
             idle_slips, slipped, check_valid, deliver_valid, check_plain, check_raw}),
@@ -356,7 +356,7 @@ module articl_rx_word
       word_offset   <= '0;
       confirm_count <= '0;
       word_index    <= '0;
-      keystream     <= SEED_PAIR;
+      keystream     <= '0;             // read only after run_pair loads, and a port can't be a reset value
       pair_key      <= '0;
       writing       <= 1'b0;
       idle_slips    <= '0;
