@@ -491,9 +491,19 @@ a time. No run has finished detailed routing yet. Runs on 3 cores:
   its own clock tree. At slow the tree, the launching flop and the port
   buffer put the bits 2.5 ns after p0 after the tree, and 0.34 ns late after
   global routing, while at fast the same bits land about 1 ns after p0, so
-  no later window in the logic fits every corner. Capturing d0 and d2 on p3
-  and d1 and d3 on the next p0, one UI later, would leave about 0.4 ns of
-  setup at slow and 0.9 ns of hold at fast.
+  no later window in the logic fits every corner. We tried giving the logic
+  p3 as ``tx_clk``, one UI before p0, so that d0 and d2 get three UI to p2
+  and d1 and d3 four UI to p3 (``signoff sim`` runs of the lane and the
+  model at the three corners on 2026-12-21, benches of 896530a with the
+  launch moved, not committed). The lane stayed error-free, but the four kit
+  flop clock pins then loaded p3, which widened the spread of the
+  serializer's bit boundaries from 43 to 52 ps at typical. The model's pulse
+  fit has no term for that, and its eye width at fast fell from 0.540 to
+  0.249 UI and its relock at slow grew from 25 to 82 words. The first word
+  also needed a preset inside the kit flop, because p3 starts high. That
+  change is not taken. A buffer from the launch phase, or an equal load on
+  the other three phases, comes first, and then the lane and model at every
+  corner again.
 
 Lane training
 -------------
