@@ -172,6 +172,8 @@ module articl_logic #(parameter int LANES = 16) (
   logic                   merge_update;
 
   for (genvar i = 0; i < LANES; i++) begin : rx_lane
+    localparam logic [6:0] SEED = articl_pkg::prbs_seed(i);
+
     logic [5:0]  offset_far;
     logic        clear_far;
     logic        freeze_far;
@@ -215,9 +217,10 @@ module articl_logic #(parameter int LANES = 16) (
       .far_status   ({errors, cleared, data_code, locked, word_state, slips})
     );
 
-    articl_rx_lane #(.LANE(i)) lane (
+    articl_rx_lane lane (
       .clk            (rx_lane_clk[i]),
       .rst_n          (lane_reset_n[i]),
+      .seed           (SEED),
       .rx_data        (rx_data[4*i +: 4]),
       .rx_edge        (rx_edge[4*i +: 4]),
       .freeze         (freeze_far),

@@ -1,9 +1,10 @@
 // One receive lane: 4:8 stage at the lane clock around the word-rate lane logic.
 module articl_rx_lane
   import articl_pkg::*;
-#(parameter int LANE = 0) (
+(
   input  logic                 clk,
   input  logic                 rst_n,
+  input  logic [6:0]           seed,             // lane's PRBS seed, tied at the top
   input  logic [3:0]           rx_data,
   input  logic [3:0]           rx_edge,
 
@@ -64,9 +65,10 @@ module articl_rx_lane
   // each load adds an enable gate to a single-cycle path.
   logic write_held;
 
-  articl_rx_word #(.LANE(LANE)) word (
+  articl_rx_word word (
     .clk            (clk),
     .rst_n          (rst_n),
+    .seed           (seed),
     .enable         (word_phase[0]),
     .loop_enable    (word_phase[1]),
     .sum_enable     (word_phase[2]),

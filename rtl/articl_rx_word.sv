@@ -1,9 +1,10 @@
 // Word-rate part of one receive lane: alignment, descrambler, checker and loop.
 module articl_rx_word
   import articl_pkg::*;
-#(parameter int LANE = 0) (
+(
   input  logic                 clk,
   input  logic                 rst_n,
+  input  logic [6:0]           seed,             // lane's PRBS seed, tied at the top
   input  logic                 enable,           // word edge, every second lane clock
   input  logic                 loop_enable,      // the same edge for the loop
   input  logic                 sum_enable,       // and for the loop filter sums
@@ -37,11 +38,11 @@ module articl_rx_word
   output logic [3:0]           idle_slips
 );
 
-  localparam logic [6:0]  SEED       = prbs_seed(LANE);
-  localparam logic [7:0]  FIRST_WORD = prbs_word(SEED);
-  localparam logic [15:0] SEED_PAIR  = {prbs_word(prbs_advance(SEED)), FIRST_WORD};
-  localparam logic [15:0] RUN_PAIR   = {prbs_word(prbs_advance(prbs_advance(SEED))),
-                                        prbs_word(prbs_advance(SEED))};
+  logic [7:0]  first_word;
+  logic [15:0] run_pair;
+
+  assign first_word = prbs_word(seed);
+  assign run_pair   = {prbs_word(prbs_advance(prbs_advance(seed))), prbs_word(prbs_advance(seed))};
 
   typedef enum logic [2:0] {SEARCH, CONFIRM, ALIGNED, RUN, GAP} state_t;
 
@@ -178,7 +179,7 @@ module articl_rx_word
       word_offset   <= '0;
       confirm_count <= '0;
       word_index    <= '0;
-      keystream     <= SEED_PAIR;
+      keystream     <= '0;             // read only after run_pair loads, and a port can't be a reset value
       writing       <= 1'b0;
       idle_slips    <= '0;
       check_valid   <= 1'b0;
@@ -207,9 +208,9 @@ module articl_rx_word
 
         // Alignment words until the first keystream word, which is word 0.
         ALIGNED:
-          if (word_raw == FIRST_WORD) begin
+          if (word_raw == first_word) begin
             word_index    <= MARK_BITS'(1);
-            keystream     <= RUN_PAIR;
+            keystream     <= run_pair;
             confirm_count <= '0;
             state         <= RUN;
           end else if (word_raw != ALIGN_WORD) begin
