@@ -1,5 +1,6 @@
-export DESIGN_NAME = articl_logic
-export PLATFORM    = sky130hd
+export DESIGN_NAME     = articl_logic
+export DESIGN_NICKNAME = articl_logic
+export PLATFORM        = sky130hd
 
 # SOURCES
 export SYNTH_HDL_FRONTEND = slang
@@ -7,6 +8,10 @@ export VERILOG_FILES      = $(sort $(wildcard $(ARTICL_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(ARTICL_ROOT)/flow/articl_logic.sdc
 export ARTICL_SDC         = $(SDC_FILE)
 export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# HARDENED LANE
+# One articl_rx_lane is placed and routed from flow/articl_rx_lane/config.mk and placed 16 times.
+export BLOCKS = articl_rx_lane
 
 # The platform's adder map extracts full adders after the Kogge-Stone mapping and chains them
 # into fa_1 cells, which made a 20-bit word sum ripple for 9.5 ns at ss_100C_1v60.
@@ -16,14 +21,17 @@ export ADDER_MAP_FILE =
 # The flow repairs both corners, so the slow setup and fast hold paths are each seen.
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION ?= 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 4
-export PLACE_DENSITY    ?= 0.55
+# The lanes sit on a 4 by 4 grid, and the shared logic, exchanges and FIFOs fill the channels.
+TOP_SIZE ?= 1420
+export DIE_AREA            = 0 0 $(TOP_SIZE) $(TOP_SIZE)
+export CORE_AREA           = 5 5 $(shell expr $(TOP_SIZE) - 5) $(shell expr $(TOP_SIZE) - 5)
+export PLACE_DENSITY      ?= 0.45
+export MACRO_PLACEMENT_TCL = $(ARTICL_ROOT)/flow/place_lanes.tcl
+export MACRO_PLACE_HALO    = 4 4
 
 # TIMING REPAIR
 # Repair after the tree runs from POST_CTS_TCL, with the SDC read again once the tree exists.
@@ -33,4 +41,4 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(ARTICL_ROOT)/flow/post_cts.tcl
 
 # ROUTING
-export SKIP_REPORT_METRICS ?= 0
+export SKIP_REPORT_METRICS ?= 1

@@ -1,6 +1,9 @@
-# ONE CORNER OF THE ROUTED LOGIC
-# Only this corner's Liberty is loaded, so no clock latency from another corner leaks in.
-read_liberty $::env(ARTICL_LIBERTY)
+# ONE CORNER OF A ROUTED DESIGN
+# Only this corner's Liberty is loaded, so no clock latency from another corner leaks in. The
+# top's list carries the lane's abstract view beside the cells.
+foreach liberty $::env(ARTICL_LIBERTY) {
+  read_liberty $liberty
+}
 read_db $::env(ARTICL_RESULTS)/6_final.odb
 set ::clock_tree_built 1
 read_sdc $::env(ARTICL_SDC)

@@ -112,3 +112,25 @@ def elapsed_seconds(text):
     for part in parts:
         seconds = 60 * seconds + _number(part, "elapsed time")
     return seconds
+
+
+# WHOLE LOGIC
+
+def whole_logic(top, lane, lanes):
+    """Figures of the whole logic from the top's and one hardened lane's: the worst slack of the
+    two, violations and cells with every placed copy of the lane counted, wall times added."""
+    needed = ("route_drc_violations", "antenna_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
+              "setup_slack_fast_ns", "hold_slack_fast_ns", "cells", "wall_seconds")
+    for name, part in (("top", top), ("lane", lane)):
+        missing = [figure for figure in needed if figure not in part]
+        if missing:
+            raise ReportError(f"{name}: no {', '.join(missing)}")
+    if lanes < 1:
+        raise ReportError(f"{lanes} lanes")
+    whole = {}
+    for name in ("route_drc_violations", "antenna_violations", "cells"):
+        whole[name] = top[name] + lanes * lane[name]
+    for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
+        whole[name] = min(top[name], lane[name])
+    whole["wall_seconds"] = top["wall_seconds"] + lane["wall_seconds"]
+    return whole

@@ -28,5 +28,33 @@ export NUM_CORES=${NUM_CORES:-4}
 # Every run starts from the RTL, because the flow's own dependencies miss an edited SDC.
 cd "$run"
 rm -rf logs objects reports results
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
-  FLOW_VARIANT=base "$target"
+flow() {
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
+    FLOW_VARIANT=base "$@"
+}
+
+# HARDENED LANE
+# OpenROAD's abstract has no antenna values, so every input pin gets a small gate area in the
+# copy that the top reads, and the top repairs the nets into the lanes.
+flow build_macros
+lef=$run/results/sky130hd/articl_logic_articl_rx_lane/base/articl_rx_lane.lef
+[ -f "$lef" ] || { echo "flow: the lane flow wrote no abstract" >&2; exit 1; }
+cp "$lef" "${lef%.lef}.abstract.lef"
+python3 "$root/flow/lef_antenna.py" "${lef%.lef}.abstract.lef" "$lef"
+
+# The lane's Liberty views are written again one corner a session (see flow/lane_models.tcl),
+# over the stock step's slow and fast views and beside the typical one that synthesis reads.
+liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95 typ:tt_025C_1v80; do
+  ARTICL_LIBERTY=$liberty/sky130_fd_sc_hd__${corner#*:}.lib \
+  ARTICL_RESULTS=$(dirname "$lef") \
+  ARTICL_RC=$FLOW_HOME/platforms/sky130hd/setRC.tcl \
+  ARTICL_LIBRARY=articl_rx_lane_${corner%%:*} \
+  ARTICL_MODEL=$(dirname "$lef")/articl_rx_lane_${corner%%:*}.lib \
+    openroad -exit -no_init -threads 1 "$root/flow/lane_models.tcl" \
+    > "$(dirname "$lef")/lane_model_${corner%%:*}.log" 2>&1 \
+    || { echo "flow: the lane's ${corner%%:*} model failed" >&2; exit 1; }
+done
+
+# TOP
+flow "$target"

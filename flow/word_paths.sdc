@@ -20,12 +20,18 @@
 # stages run at 250 MHz and keep single-cycle paths.
 
 set word_patterns {
-  rx_lane*.lane.word.*
   rx_lane*.exchange.far_control*
   rx_lane*.fifo.write_*
   rx_lane*.fifo.memory*
   tx_lane*.lane.word.*
   tx_control.word.*
+}
+
+# A hardened lane carries its word logic's own multicycles inside, and here its pins stand for
+# the word registers behind them: the controls as ends and the FIFO write as starts.
+set lanes [get_cells -quiet -filter "ref_name == articl_rx_lane" rx_lane*.lane]
+if {[llength $lanes] == 0} {
+  lappend word_patterns rx_lane*.lane.word.*
 }
 
 set word_registers {}
@@ -39,3 +45,20 @@ foreach pattern $word_patterns {
 
 set_multicycle_path -setup 2 -from $word_registers -to $word_registers
 set_multicycle_path -hold 1 -from $word_registers -to $word_registers
+
+if {[llength $lanes] > 0} {
+  set lane_controls {}
+  set lane_writes {}
+  foreach lane $lanes {
+    set name [get_full_name $lane]
+    foreach pattern {freeze gain_p* gain_i* edge_offset* data_offset* prbs_mode clear_toggle
+                     align_enable idle_arm idle_word* deliver_enable deliver_word*} {
+      lappend lane_controls {*}[get_pins "$name/$pattern"]
+    }
+    lappend lane_writes {*}[get_pins "$name/write_word*"] {*}[get_pins "$name/write_enable"]
+  }
+  set_multicycle_path -setup 2 -from $word_registers -to $lane_controls
+  set_multicycle_path -hold 1 -from $word_registers -to $lane_controls
+  set_multicycle_path -setup 2 -through $lane_writes -to $word_registers
+  set_multicycle_path -hold 1 -through $lane_writes -to $word_registers
+}

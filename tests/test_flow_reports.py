@@ -124,14 +124,69 @@ def test_elapsed_garbled_fails(text):
 
 
 def test_step_logs_add_up(tmp_path):
-    steps = tmp_path / "logs" / bench.STEPS
+    name = bench.DESIGNS["top"]["steps"]
+    steps = tmp_path / "logs" / name
     steps.mkdir(parents=True)
     shutil.copy(CASES / "flow_step_synth.log", steps / "1_2_yosys.log")
     shutil.copy(CASES / "flow_step_route.log", steps / "5_2_route.log")
-    assert sum(bench.step_seconds(tmp_path).values()) == pytest.approx(93.48 + 3723.5)
+    assert sum(bench.step_seconds(tmp_path, name).values()) == pytest.approx(93.48 + 3723.5)
     (steps / "3_3_place_gp.tmp.log").write_text("global_place -density 0.55\n")
     with pytest.raises(ReportError):
-        bench.step_seconds(tmp_path)
+        bench.step_seconds(tmp_path, name)
+
+
+def test_lane_step_logs_are_their_own(tmp_path):
+    with pytest.raises(ReportError):
+        bench.step_seconds(tmp_path, bench.DESIGNS["lane"]["steps"])
+
+
+# WHOLE LOGIC
+
+def design(drc=0, antenna=0, setup_slow=0.5, hold_slow=0.2, setup_fast=1.5, hold_fast=0.1, cells=1000,
+           wall=600.0):
+    return {"route_drc_violations": drc, "antenna_violations": antenna, "setup_slack_slow_ns": setup_slow,
+            "hold_slack_slow_ns": hold_slow, "setup_slack_fast_ns": setup_fast, "hold_slack_fast_ns": hold_fast,
+            "cells": cells, "wall_seconds": wall}
+
+
+def test_whole_logic_known_answer():
+    top = design(drc=3, antenna=1, setup_slow=-0.4, hold_slow=0.3, setup_fast=0.9, hold_fast=0.02,
+                 cells=20000, wall=900.0)
+    lane = design(drc=2, antenna=0, setup_slow=0.1, hold_slow=0.05, setup_fast=1.2, hold_fast=0.08,
+                  cells=2500, wall=300.0)
+    whole = reports.whole_logic(top, lane, 16)
+    assert whole == {"route_drc_violations": 3 + 16 * 2, "antenna_violations": 1, "cells": 20000 + 16 * 2500,
+                     "setup_slack_slow_ns": -0.4, "hold_slack_slow_ns": 0.05, "setup_slack_fast_ns": 0.9,
+                     "hold_slack_fast_ns": 0.02, "wall_seconds": 1200.0}
+
+
+@pytest.mark.parametrize("name", ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
+                                  "hold_slack_fast_ns"])
+def test_whole_logic_worst_slack_in_either_order(name):
+    low, high = design(), design()
+    low[name], high[name] = -0.25, 0.75
+    assert reports.whole_logic(low, high, 16)[name] == -0.25
+    assert reports.whole_logic(high, low, 16)[name] == -0.25
+
+
+def test_whole_logic_counts_every_lane_copy():
+    assert reports.whole_logic(design(antenna=0), design(antenna=1), 16)["antenna_violations"] == 16
+    assert reports.whole_logic(design(antenna=1), design(antenna=0), 16)["antenna_violations"] == 1
+
+
+@pytest.mark.parametrize("side", ["top", "lane"])
+@pytest.mark.parametrize("name", ["route_drc_violations", "antenna_violations", "hold_slack_fast_ns", "cells",
+                                  "wall_seconds"])
+def test_whole_logic_missing_figure_fails(side, name):
+    top, lane = design(), design()
+    del (top if side == "top" else lane)[name]
+    with pytest.raises(ReportError):
+        reports.whole_logic(top, lane, 16)
+
+
+def test_whole_logic_without_lanes_fails():
+    with pytest.raises(ReportError):
+        reports.whole_logic(design(), design(), 0)
 
 
 # THE BENCH WITHOUT A ROUTED DESIGN
