@@ -25,11 +25,15 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADDITIONA
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 
 # FLOORPLAN AND PLACEMENT
-# The lanes sit on a 4 by 4 grid, and the shared logic, exchanges and FIFOs fill the channels.
-TOP_SIZE ?= 1420
-export DIE_AREA            = 0 0 $(TOP_SIZE) $(TOP_SIZE)
-export CORE_AREA           = 5 5 $(shell expr $(TOP_SIZE) - 5) $(shell expr $(TOP_SIZE) - 5)
+# The lanes sit in two rows along the bottom and top edges with their pins facing the shared
+# logic, exchanges and FIFOs between the rows. The top's ports go on the left and right edges,
+# because a port above a lane row has no way in.
+TOP_WIDTH  ?= 1990
+TOP_HEIGHT ?= 1120
+export DIE_AREA            = 0 0 $(TOP_WIDTH) $(TOP_HEIGHT)
+export CORE_AREA           = 5 5 $(shell expr $(TOP_WIDTH) - 5) $(shell expr $(TOP_HEIGHT) - 5)
 export PLACE_DENSITY      ?= 0.45
+export PLACE_PINS_ARGS     = -exclude top:* -exclude bottom:*
 export MACRO_PLACEMENT_TCL = $(ARTICL_ROOT)/flow/place_lanes.tcl
 export MACRO_PLACE_HALO    = 4 4
 

@@ -1,9 +1,10 @@
-# LANE GRID
-# Lane i goes to column i mod 4 and row i / 4, with equal channels around every lane, on the
-# placement grid so that the rows meet the lane's own.
+# LANE ROWS
+# Lanes 0 to 7 sit along the bottom edge of the core and lanes 8 to 15 along the top edge,
+# mirrored so that every lane's pins face the shared logic between the rows. The lanes are
+# spread evenly along each row on the placement grid, and the gaps between them carry the
+# few wires that cross a row.
 set block [ord::get_db_block]
-set columns 4
-set rows 4
+set columns 8
 
 set lanes {}
 foreach inst [$block getInsts] {
@@ -14,31 +15,34 @@ foreach inst [$block getInsts] {
     lappend lanes [list $index $inst]
   }
 }
-if {[llength $lanes] != $columns * $rows} {
-  error "place_lanes.tcl: found [llength $lanes] lanes, expected [expr {$columns * $rows}]"
+if {[llength $lanes] != 2 * $columns} {
+  error "place_lanes.tcl: found [llength $lanes] lanes, expected [expr {2 * $columns}]"
 }
 
 set core [$block getCoreArea]
 set master [[lindex $lanes 0 1] getMaster]
 set width [$master getWidth]
 set height [$master getHeight]
-set site_width [expr {round(0.46 * [$block getDbUnitsPerMicron])}]
-set row_height [expr {round(2.72 * [$block getDbUnitsPerMicron])}]
-set x_gap [expr {([$core dx] - $columns * $width) / ($columns + 1)}]
-set y_gap [expr {([$core dy] - $rows * $height) / ($rows + 1)}]
-if {$x_gap < 0 || $y_gap < 0} {
-  error "place_lanes.tcl: the core is too small for the lane grid"
+set micron [$block getDbUnitsPerMicron]
+set site_width [expr {round(0.46 * $micron)}]
+set row_height [expr {round(2.72 * $micron)}]
+set gap [expr {([$core dx] - $columns * $width) / ($columns + 1)}]
+if {$gap < 0 || [$core dy] < 2 * $height} {
+  error "place_lanes.tcl: the core is too small for two rows of lanes"
 }
 
 foreach lane [lsort -integer -index 0 $lanes] {
   lassign $lane index inst
-  set x [expr {[$core xMin] + $x_gap + ($index % $columns) * ($width + $x_gap)}]
-  set y [expr {[$core yMin] + $y_gap + ($index / $columns) * ($height + $y_gap)}]
+  set x [expr {[$core xMin] + $gap + ($index % $columns) * ($width + $gap)}]
   set x [expr {[$core xMin] + ($x - [$core xMin]) / $site_width * $site_width}]
-  set y [expr {[$core yMin] + ($y - [$core yMin]) / $row_height * $row_height}]
-  $inst setOrient R0
+  if {$index < $columns} {
+    set y [$core yMin]
+    $inst setOrient R0
+  } else {
+    set y [expr {[$core yMin] + ([$core dy] - $height) / $row_height * $row_height}]
+    $inst setOrient MX
+  }
   $inst setLocation $x $y
   $inst setPlacementStatus FIRM
-  set micron [$block getDbUnitsPerMicron]
-  puts "place_lanes.tcl: [$inst getName] at [expr {double($x) / $micron}] [expr {double($y) / $micron}]"
+  puts "place_lanes.tcl: [$inst getName] [$inst getOrient] at [expr {double($x) / $micron}] [expr {double($y) / $micron}]"
 }

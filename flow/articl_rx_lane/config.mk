@@ -17,13 +17,16 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-# The lane keeps met5 free for the top's grid and routing.
+# The lane keeps met5 free for the top's grid.
 export CORE_UTILIZATION   = $(LANE_UTILIZATION)
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = $(LANE_DENSITY)
 export MAX_ROUTING_LAYER  = met4
 export PDN_TCL            = $(ARTICL_ROOT)/flow/articl_rx_lane/pdn.tcl
+
+# Every pin goes on the top edge, which faces the top's shared logic in both lane rows.
+export PLACE_PINS_ARGS    = -exclude left:* -exclude right:* -exclude bottom:*
 LANE_UTILIZATION ?= 40
 LANE_DENSITY     ?= 0.55
 
