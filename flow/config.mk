@@ -26,14 +26,18 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONA
 
 # FLOORPLAN AND PLACEMENT
 # The lanes sit in two rows along the bottom and top edges with their pins facing the shared
-# logic, exchanges and FIFOs between the rows. The top's ports go on the left and right edges,
-# because a port above a lane row has no way in.
+# logic, exchanges and FIFOs between the rows. The top's ports go on the left and right edges
+# between the rows, because a port beside or above a lane row has no way in.
 TOP_WIDTH  ?= 1990
 TOP_HEIGHT ?= 1120
+LANE_ROW   ?= 260
 export DIE_AREA            = 0 0 $(TOP_WIDTH) $(TOP_HEIGHT)
 export CORE_AREA           = 5 5 $(shell expr $(TOP_WIDTH) - 5) $(shell expr $(TOP_HEIGHT) - 5)
 export PLACE_DENSITY      ?= 0.45
-export PLACE_PINS_ARGS     = -exclude top:* -exclude bottom:*
+export PLACE_PINS_ARGS     = -exclude top:* -exclude bottom:* \
+  -exclude left:0-$(LANE_ROW) -exclude right:0-$(LANE_ROW) \
+  -exclude left:$(shell expr $(TOP_HEIGHT) - $(LANE_ROW))-$(TOP_HEIGHT) \
+  -exclude right:$(shell expr $(TOP_HEIGHT) - $(LANE_ROW))-$(TOP_HEIGHT)
 export MACRO_PLACEMENT_TCL = $(ARTICL_ROOT)/flow/place_lanes.tcl
 export MACRO_PLACE_HALO    = 4 4
 
