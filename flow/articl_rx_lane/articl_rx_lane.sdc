@@ -43,7 +43,6 @@ set codes    [get_ports {data_code* edge_code*}]
 set demux    [get_ports {rx_data* rx_edge*}]
 
 # Controls and reset from the exchange and the synchroniser, status to the exchange and the FIFO.
-# The data code goes to the exchange as well as to its PI, so it meets both budgets.
 set_input_delay  -max [expr {0.4 * $lane_period}] -clock rx_lane_clk {*}$reference [concat $controls [get_ports rst_n]]
 set_input_delay  -min 0.0                          -clock rx_lane_clk {*}$reference [concat $controls [get_ports rst_n]]
 set_output_delay -max [expr {0.4 * $lane_period}] -clock rx_lane_clk {*}$reference $status
@@ -55,6 +54,8 @@ set_input_delay  -max 1.3 -clock rx_lane_clk $demux
 set_input_delay  -min 0.0 -clock rx_lane_clk $demux
 set_output_delay -max 0.5 -clock rx_lane_clk $codes
 set_output_delay -min 0.0 -clock rx_lane_clk $codes
+
+# The data code goes to the exchange as well as to its PI, so it meets both budgets.
 set_output_delay -max [expr {0.4 * $lane_period}] -clock rx_lane_clk {*}$reference -add_delay [get_ports data_code*]
 set_output_delay -min 0.0                          -clock rx_lane_clk {*}$reference -add_delay [get_ports data_code*]
 
