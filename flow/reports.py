@@ -75,11 +75,13 @@ def design_area(text):
     return area, utilisation
 
 
-PHYSICAL_ONLY = ("Fill cell", "Tap cell", "Endcap cell")
+# Hardened lanes are counted from their own design, so the top leaves its macros out.
+NOT_COUNTED = ("Fill cell", "Tap cell", "Endcap cell", "Macro")
 
 
 def cell_count(text):
-    """Cells that carry logic, from report_cell_usage: the total less fill, tap and endcap cells."""
+    """Standard cells that carry logic, from report_cell_usage: the total less fill, tap and
+    endcap cells and macros."""
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines) if line.startswith("Cell type report:")]
     if len(starts) != 1:
@@ -97,7 +99,7 @@ def cell_count(text):
     parts = sum(value for name, value in counts.items() if name != "Total")
     if parts != counts["Total"]:
         raise ReportError(f"cell usage: rows add to {parts}, Total says {counts['Total']}")
-    return counts["Total"] - sum(counts.get(name, 0) for name in PHYSICAL_ONLY)
+    return counts["Total"] - sum(counts.get(name, 0) for name in NOT_COUNTED)
 
 
 # RUN TIME

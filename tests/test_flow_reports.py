@@ -99,6 +99,17 @@ def test_area_garbled_fails(text):
         reports.design_area(text)
 
 
+def test_cells_leave_the_lane_macros_out():
+    text = ("Cell type report:                       Count       Area\n"
+            "  Macro                                    16  878943.75\n"
+            "  Fill cell                            133031  952729.99\n"
+            "  Tap cell                              16731   20933.83\n"
+            "  Sequential cell                        6286  157808.85\n"
+            "  Multi-Input combinational cell        13384  100412.55\n"
+            "  Total                                169448 2110833.47\n")
+    assert reports.cell_count(text) == 6286 + 13384
+
+
 def test_cells_rows_must_add_up():
     slow = case("flow_corner_slow.log")
     with pytest.raises(ReportError):
