@@ -29,8 +29,8 @@ set word_patterns {
 
 # A hardened lane carries its word logic's own multicycles inside, and here its pins stand for
 # the word registers behind them: the controls as ends and the FIFO write as starts.
-set lanes [get_cells -quiet -filter "ref_name == articl_rx_lane" rx_lane*.lane]
-if {[llength $lanes] == 0} {
+set hardened_lanes [get_cells -quiet -filter "ref_name == articl_rx_lane" rx_lane*.lane]
+if {[llength $hardened_lanes] == 0} {
   lappend word_patterns rx_lane*.lane.word.*
 }
 
@@ -46,10 +46,10 @@ foreach pattern $word_patterns {
 set_multicycle_path -setup 2 -from $word_registers -to $word_registers
 set_multicycle_path -hold 1 -from $word_registers -to $word_registers
 
-if {[llength $lanes] > 0} {
+if {[llength $hardened_lanes] > 0} {
   set lane_controls {}
   set lane_writes {}
-  foreach lane $lanes {
+  foreach lane $hardened_lanes {
     set name [get_full_name $lane]
     foreach pattern {freeze gain_p* gain_i* edge_offset* data_offset* prbs_mode clear_toggle
                      align_enable idle_arm idle_word* deliver_enable deliver_word*} {
