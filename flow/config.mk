@@ -1,5 +1,6 @@
-export DESIGN_NAME = articl_logic
-export PLATFORM    = sky130hd
+export DESIGN_NAME     = articl_logic
+export DESIGN_NICKNAME = articl_logic
+export PLATFORM        = sky130hd
 
 # SOURCES
 export SYNTH_HDL_FRONTEND = slang
@@ -7,6 +8,10 @@ export VERILOG_FILES      = $(sort $(wildcard $(ARTICL_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(ARTICL_ROOT)/flow/articl_logic.sdc
 export ARTICL_SDC         = $(SDC_FILE)
 export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# HARDENED LANE
+# One articl_rx_lane is placed and routed from flow/articl_rx_lane/config.mk and placed 16 times.
+export BLOCKS = articl_rx_lane
 
 # The platform's adder map extracts full adders after the Kogge-Stone mapping and chains them
 # into fa_1 cells, which made a 20-bit word sum ripple for 9.5 ns at ss_100C_1v60.
@@ -16,14 +21,25 @@ export ADDER_MAP_FILE =
 # The flow repairs both corners, so the slow setup and fast hold paths are each seen.
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION ?= 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 4
-export PLACE_DENSITY    ?= 0.55
+# The lanes sit in two rows along the bottom and top edges with their pins facing the shared
+# logic, exchanges and FIFOs between the rows. The top's ports go on the left and right edges
+# between the rows, because a port beside or above a lane row has no way in.
+TOP_WIDTH  ?= 1990
+TOP_HEIGHT ?= 1120
+LANE_ROW   ?= 260
+export DIE_AREA            = 0 0 $(TOP_WIDTH) $(TOP_HEIGHT)
+export CORE_AREA           = 5 5 $(shell expr $(TOP_WIDTH) - 5) $(shell expr $(TOP_HEIGHT) - 5)
+export PLACE_DENSITY      ?= 0.45
+export PLACE_PINS_ARGS     = -exclude top:* -exclude bottom:* \
+  -exclude left:0-$(LANE_ROW) -exclude right:0-$(LANE_ROW) \
+  -exclude left:$(shell expr $(TOP_HEIGHT) - $(LANE_ROW))-$(TOP_HEIGHT) \
+  -exclude right:$(shell expr $(TOP_HEIGHT) - $(LANE_ROW))-$(TOP_HEIGHT)
+export MACRO_PLACEMENT_TCL = $(ARTICL_ROOT)/flow/place_lanes.tcl
+export MACRO_PLACE_HALO    = 4 4
 
 # TIMING REPAIR
 # Repair after the tree runs from POST_CTS_TCL, with the SDC read again once the tree exists.
@@ -33,4 +49,4 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(ARTICL_ROOT)/flow/post_cts.tcl
 
 # ROUTING
-export SKIP_REPORT_METRICS ?= 0
+export SKIP_REPORT_METRICS ?= 1

@@ -75,11 +75,13 @@ def design_area(text):
     return area, utilisation
 
 
-PHYSICAL_ONLY = ("Fill cell", "Tap cell", "Endcap cell")
+# Hardened lanes are counted from their own design, so the top leaves its macros out.
+NOT_COUNTED = ("Fill cell", "Tap cell", "Endcap cell", "Macro")
 
 
 def cell_count(text):
-    """Cells that carry logic, from report_cell_usage: the total less fill, tap and endcap cells."""
+    """Standard cells that carry logic, from report_cell_usage: the total less fill, tap and
+    endcap cells and macros."""
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines) if line.startswith("Cell type report:")]
     if len(starts) != 1:
@@ -97,7 +99,7 @@ def cell_count(text):
     parts = sum(value for name, value in counts.items() if name != "Total")
     if parts != counts["Total"]:
         raise ReportError(f"cell usage: rows add to {parts}, Total says {counts['Total']}")
-    return counts["Total"] - sum(counts.get(name, 0) for name in PHYSICAL_ONLY)
+    return counts["Total"] - sum(counts.get(name, 0) for name in NOT_COUNTED)
 
 
 # RUN TIME
@@ -112,3 +114,25 @@ def elapsed_seconds(text):
     for part in parts:
         seconds = 60 * seconds + _number(part, "elapsed time")
     return seconds
+
+
+# WHOLE LOGIC
+
+def whole_logic(top, lane, lanes):
+    """Figures of the whole logic from the top's and one hardened lane's: the worst slack of the
+    two, violations and cells with every placed copy of the lane counted, wall times added."""
+    needed = ("route_drc_violations", "antenna_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
+              "setup_slack_fast_ns", "hold_slack_fast_ns", "cells", "wall_seconds")
+    for name, part in (("top", top), ("lane", lane)):
+        missing = [figure for figure in needed if figure not in part]
+        if missing:
+            raise ReportError(f"{name}: no {', '.join(missing)}")
+    if lanes < 1:
+        raise ReportError(f"{lanes} lanes")
+    whole = {}
+    for name in ("route_drc_violations", "antenna_violations", "cells"):
+        whole[name] = top[name] + lanes * lane[name]
+    for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
+        whole[name] = min(top[name], lane[name])
+    whole["wall_seconds"] = top["wall_seconds"] + lane["wall_seconds"]
+    return whole
