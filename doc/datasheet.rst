@@ -598,46 +598,62 @@ edges dropped in idle (a correct first word and one slip counted a lane),
 the loop's arithmetic and latency against the model word by word, and the
 Icarus reset test (no unknown output bit).
 
+The flow hardens ``articl_rx_lane`` once and places it 16 times in two rows
+of eight, facing the shared logic (registers, sequencer, transmit lanes,
+exchanges, FIFOs and merge) between them. The top is timed with the lane's
+own slow and fast Liberty views, and the lane's register paths in its own
+routed design, so each slack below is the worse of the two.
+
 .. list-table::
    :header-rows: 1
 
-   * - Logic through the OpenROAD flow (``flow/run.sh``, 3 cores)
+   * - Logic through the OpenROAD flow (``flow/run.sh``, 4 cores)
      - Figure
      - Limit
-   * - Cells / flops after synthesis (sky130hd), logic at af76862
-     - 57,388 / 11,070
+   * - Cells after synthesis, whole logic at f4263a8 (flat count, sky130hd)
+     - 60,563 cells, 11,979 flops
      -
-   * - Core area at 40% utilisation, design area after global routing,
-       third run (logic at 17248dd, 56,864 cells after synthesis)
-     - 1,453,881 um2 (die 1,215 um square), 688,458 um2 (47%)
+   * - Routed cells, top + 16 lanes (hierarchical run at 9810f42)
+     - 65,238 (top 24,870, lane 2,523)
      -
-   * - Wall time up to the end of global routing
-     - 38 minutes
-     - about 30 minutes on 4 cores
-   * - Worst setup slack at ss_100C_1v60 with the 5% derate
-     - -1.25 ns after global routing (1,838 end points), -0.98 ns after the
-       clock tree of the latest logic (82 end points)
-     - 0 after routing
-   * - Hold slack at both corners
-     - met after repair (global routing)
-     - 0 after routing
-   * - Detailed-route violations
-     - not finished (11,343 after three iterations)
+   * - Top die and utilisation, lane area and utilisation
+     - 1990 x 1120 um, 1,208,850 um2 at 55%; lane 24,938 um2 at 47%
+     -
+   * - Wall time of the flow's steps (lane 3:38, top 48:23)
+     - 52 minutes
+     - about 30 minutes
+   * - Detailed-route violations, top + lanes
+     - 0
      - 0
    * - Antenna violations
-     - 0 on the globally routed design
+     - 1 (``tx_lane[6].lane.bits[0]``)
+     - 0
+   * - Setup slack at ss_100C_1v60 with the 5% derate (top / lane)
+     - -1.79 ns (-1.79 / +0.25)
+     - 0
+   * - Hold slack at ss_100C_1v60 (top / lane)
+     - -0.37 ns (+0.16 / -0.37)
+     - 0
+   * - Setup slack at ff_n40C_1v95 (top / lane)
+     - +0.56 ns (+0.56 / +1.66)
+     - 0
+   * - Hold slack at ff_n40C_1v95 (top / lane)
+     - -0.09 ns (+0.06 / -0.09)
      - 0
 
-No run of the flow has finished its detailed route, so the routed rows are
-open (``signoff/pending``), and the flow bench is not in the sign-off
-configuration. The slack figures above are from runs of the flow on
-2026-12-21, the first of the logic at commit 17248dd and the second at
-af76862, with parasitics estimated from the global route. The paths that
-still miss are listed in the design notes (Flow). Before placement, at
-ss_100C_1v60 with the 5% derate and ideal clocks, every register path of the
-word-rate logic meets (lanes +0.04 to +0.47 ns, ``tx_clk`` +0.66 ns,
-``cfg_clk`` +1.38 ns), where the first logic, with one-cycle word paths,
-missed by up to 5.4 ns.
+The routed figures come from ``flow/bench.py`` on the hierarchical run of
+2026-12-21 (flow at 9810f42, logic at aa248cd, extracted parasitics, one
+Liberty corner a session). That logic is older than the timing fixes of
+f4263a8 (registered read address, word-edge load muxes, word blocks released
+on a word edge), which clear every register group by at least +0.36 ns
+before placement at ss_100C_1v60 but have not been through the flow. The
+setup misses are the register read (-1.79 ns, fixed in f4263a8), the
+``tx_bits`` outputs against the retimer's p2 edge (-1.32 ns) and the lanes'
+demux inputs and PI code outputs wired about 1 mm to ports on the side
+edges (up to -0.60 ns). The hold misses are the lane's reset removal
+against a 0 ns budget at its own pins. The flow takes longer than the
+plan's 30 minutes, so it is not in the sign-off run, and its six rows are
+open (``signoff/pending``).
 
 Driver layout
 -------------

@@ -431,7 +431,8 @@ Flow
 
 ``flow/run.sh`` runs the stock OpenROAD flow on ``articl_logic`` with both
 Liberty corners, and ``flow/bench.py`` times the routed design one corner at
-a time. No run has finished detailed routing yet. Runs on 3 cores:
+a time. The first four runs, on 3 cores, took the logic flat, and none of
+them finished detailed routing:
 
 .. list-table::
    :header-rows: 1
@@ -463,10 +464,74 @@ a time. No run has finished detailed routing yet. Runs on 3 cores:
      - clock tree
      - -0.98 ns, 82 end points; hold met
 
-- **Run time.** The steps before detailed routing took 38 minutes on
-  3 cores in the third run, 19 of them in global routing, whose pin access
-  alone took 10 minutes and runs again in detailed routing. The aim of about
-  30 minutes on 4 cores is not met.
+The flat runs spent their time in pin access and in detailed routing of
+about 63,000 cells, so the receive lane, repeated 16 times, is now hardened
+once with ORFS's ``BLOCKS`` rule and placed 16 times. Runs on 4 cores, logic
+at aa248cd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Floorplan
+     - Reached
+     - Worst setup at ss_100C_1v60
+   * - first hierarchical
+     - 4 x 4 grid, die 1260 um square
+     - global routing, stopped with overflow over the lanes
+     - -1.32 ns after the tree
+   * - second
+     - 4 x 4 grid, die 1420 um square
+     - global routing, stopped with about 2,400 gcells overflowing
+     - -1.40 ns after the tree
+   * - third
+     - two rows of eight facing the shared logic, ports on the side edges
+     - global routing, stopped with 92 gcells overflowing beside the corner
+       lanes
+     - -1.94 ns after the tree
+   * - fourth
+     - as the third, no ports beside the lane rows
+     - routed, 0 violations, 1 antenna net, 52 minutes of steps
+     - -1.79 ns routed, hold -0.37 ns (lane)
+
+- **Lane's fast view carried slow delays.** ORFS writes a block's Liberty
+  views in one session with every corner loaded, and the lane's fast view
+  gave ``clk`` to ``edge_code[0]`` 1.96 ns, the slow figure, against 0.71 ns
+  with only ff_n40C_1v95 loaded. ``flow/lane_models.tcl`` writes each view
+  in a session of its own corner, with its own library name.
+- **No typical view for synthesis.** With ``CORNERS`` set, the stock abstract
+  writes only the corners' views, while the ``BLOCKS`` rule hands Yosys the
+  typical one. ``flow/lane_models.tcl`` writes that view too.
+- **Grid of lanes would not route.** The lane's abstract blocks met1 to met4
+  over the whole lane, so every net across a 4 x 4 grid went through 62 to
+  95 um channels. The lanes now sit in two rows along the bottom and top
+  edges, with every pin on the edge that faces the shared logic.
+- **Ports beside the corner lanes.** The IO placer put ports beside the
+  corner lanes, where only an 11 um gap leads out. No port is placed beside
+  the lane rows.
+- **Antenna repair rounds (open).** With ``ANTENNAGATEAREA 0.06`` on the lane
+  inputs, 161 nets broke the antenna rule after the first clean detailed
+  route, and five rounds of diode insertion and routing took about
+  25 minutes and left one net (``tx_lane[6].lane.bits[0]``). Diodes placed
+  beside each lane input before global routing should remove the rounds.
+- **Lane boundary wiring (open).** The top's ports sit on the side edges, up
+  to 1 mm from the middle lanes, and the lane's own 0 ns minimum on the
+  demux inputs put a hold delay cell behind each of those pins, so
+  ``rx_edge[45]`` into lane 11 missed by 0.60 ns and ``pi_data_code[18]`` by
+  0.41 ns at slow. Each lane's ports must sit at its own outer edge, and the
+  lane's demux minimum must be the top's 0.1 ns at the port.
+- **Lane reset removal (open).** In the lane's own design ``rst_n`` reaches
+  every flop through one buffer, and against the 0 ns minimum from the
+  lane's first register the removal misses by 0.37 ns at slow and 0.09 ns at
+  fast. The top, which sees the real path from the lane's reset
+  synchroniser, meets hold (+0.16 and +0.06 ns).
+
+- **Run time (open).** The flat steps before detailed routing took
+  38 minutes on 3 cores in the third run, 19 of them in global routing,
+  whose pin access alone took 10 minutes and runs again in detailed routing.
+  The hierarchical run takes 52 minutes on 4 cores (lane 4, top 48, of which
+  detailed routing 35, with the antenna rounds 25 of those). The aim of about
+  30 minutes is not met, so the flow stays out of the sign-off run.
 - **Port budgets counted from the port.** Inputs counted from the clock at the
   port got hold-fix delay cells of up to 1.9 ns, because our own tree (1.7 to
   1.9 ns at slow) counted against their 0.1 ns minimum delay, and those cells
@@ -476,16 +541,15 @@ a time. No run has finished detailed routing yet. Runs on 3 cores:
   the lane clock, a misreading of the PI bench's sweep, and every lane
   missed by 0.8 to 1.4 ns. A Gray code moved once a word only needs the pins
   settled within the first lane period of the word, which is now the budget.
-- **Paths still missed (open).** After global routing in the third run, at
-  slow: the register read from ``reg_addr`` through two levels of mux4 to
-  ``reg_rdata`` (-1.25 ns against the 3.2 ns input budget), the word-enable
-  flops into next-state logic in one 4 ns cycle (-0.30 to -0.45 ns), word
-  paths a little over their 8 ns (``window`` to ``step_any``, the integral's
-  low to high bits, ``fill_pair`` to ``idle_slips``, -0.30 to -0.33 ns), and
-  a lane's reset release into every flop of the lane in one cycle (recovery
-  -0.52 ns). Registering the read address, taking the enable only at the
-  last gate of each next-state cone, and releasing the reset per word block
-  are the next steps.
+- **Paths missed in the flat runs.** After global routing in the third run,
+  at slow: the register read from ``reg_addr`` through two levels of mux4 to
+  ``reg_rdata`` (-1.25 ns), the word-enable flops into next-state logic in
+  one 4 ns cycle (-0.30 to -0.45 ns), word paths a little over their 8 ns
+  (-0.30 to -0.33 ns), and a lane's reset release into every flop of the
+  lane in one cycle (recovery -0.52 ns). The logic at f4263a8 fixes each of
+  them (section Logic and loop), and inside the hardened lane the word paths
+  and rhythm flops met (+0.25 ns at slow) already on the older logic. The
+  fixed logic has not yet been through the flow.
 - **Retimer capture of the TX bits (open).** ``tx_retimer`` takes d0 and d2
   on p2, 2 ns after p0, while the logic launches all four bits on p0 through
   its own clock tree. At slow the tree, the launching flop and the port

@@ -44,7 +44,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at c
 | Model relock after 10 us of idle, 0.1 UI of drift | 65 words | 25 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
 | Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 15, 19 words, 0 errors | | | 0, 100 words, 0 |
-| Logic through the OpenROAD flow: worst setup slack at ss_100C_1v60, 5% derate, after global routing | -1.25 ns | | | 0 after routing |
+| Logic through the OpenROAD flow, routed (hierarchical run at 9810f42): worst setup slack at ss_100C_1v60 with 5% derate / at ff_n40C_1v95, route violations | -1.79 / +0.56 ns, 0 | | | 0 / 0, 0 |
 | PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
 | PI smallest / largest step, 250 MHz | 48.5 / 76.8 ps | 29.2 / 97.4 ps | 40.2 / 93.1 ps | above 0, at most 125 ps |
 | PI edge displacement after a one-code step | 69.8 ps | 317.5 ps | 333.6 ps | 62.5 ps |
@@ -57,7 +57,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at c
 The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 5.5 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on model corners written from a sign-off run.
 
 The open items are listed with their reasons in `signoff/pending`:
-- The routed flow of the logic: no detailed route has finished, and the paths that still miss setup at slow are named in the design notes (Flow). The flow bench stays out of the sign-off configuration until a route finishes clean.
+- The routed flow of the logic. The hierarchical flow routes clean, with one antenna net left, but it misses setup at slow by 1.79 ns on logic older than the timing fixes, and hold by 0.37 ns on the lane's reset removal. It takes 52 minutes on 4 cores against the plan's 30, so it stays out of the sign-off run.
 - The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
 - The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
@@ -106,7 +106,7 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 
 The cocotb bench in `tb/` closes the loops around the word-accurate view of the model (`model/word.py`, `model/loop.py`) in Icarus, on the three corner files in `tests/cases/model_*.json`, which `tb/corner_cases.py` writes from the `model` bench of a sign-off run. `tb/train.py` trains the 16 lanes on a corner's `model.json`, and with `--half-speed` at 0.5 Gb/s.
 
-`flow/run.sh` runs the stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform sky130hd) on `articl_logic` with `flow/config.mk` and `flow/articl_logic.sdc`, and `flow/bench.py` (`make flow`) reads its routed design's DRC, antenna and slack figures at the slow and fast Liberty corners.
+`flow/run.sh` runs the stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform sky130hd) on `articl_logic` with `flow/config.mk` and `flow/articl_logic.sdc`. It hardens `articl_rx_lane` once with its own configuration and SDC in `flow/articl_rx_lane/`, places it 16 times in two rows facing the shared logic, and routes the top. `flow/bench.py` (`make flow`) reads the DRC, antenna and slack figures of the routed top and lane at the slow and fast Liberty corners, each figure the worse of the two.
 
 ## Use
 
