@@ -40,6 +40,26 @@ def value_of(handle):
         return int(bits.translate(UNKNOWN), 2)
 
 
+async def register_write(dut, clock, address, data):
+    await FallingEdge(clock)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+    dut.reg_write.value = 1
+    await FallingEdge(clock)
+    dut.reg_write.value = 0
+
+
+async def register_read(dut, clock, address):
+    """Reads a register. The data comes two clock edges after reg_read is taken."""
+    await FallingEdge(clock)
+    dut.reg_addr.value = address
+    dut.reg_read.value = 1
+    await FallingEdge(clock)
+    dut.reg_read.value = 0
+    await FallingEdge(clock)
+    return value_of(dut.reg_rdata)
+
+
 def word_bytes(value):
     return np.frombuffer(int(value).to_bytes(LANES, "little"), dtype=np.uint8).copy()
 
@@ -119,24 +139,10 @@ class Bench:
     # REGISTER PORT
 
     async def write(self, address, data):
-        dut = self.dut
-        await FallingEdge(dut.cfg_clk)
-        dut.reg_addr.value = address
-        dut.reg_wdata.value = data
-        dut.reg_write.value = 1
-        await FallingEdge(dut.cfg_clk)
-        dut.reg_write.value = 0
+        await register_write(self.dut, self.dut.cfg_clk, address, data)
 
     async def read(self, address):
-        """Reads a register. The data comes two cfg_clk edges after reg_read is taken."""
-        dut = self.dut
-        await FallingEdge(dut.cfg_clk)
-        dut.reg_addr.value = address
-        dut.reg_read.value = 1
-        await FallingEdge(dut.cfg_clk)
-        dut.reg_read.value = 0
-        await FallingEdge(dut.cfg_clk)
-        return value_of(dut.reg_rdata)
+        return await register_read(self.dut, self.dut.cfg_clk, address)
 
     async def reset(self):
         dut = self.dut

@@ -1,7 +1,8 @@
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import CONTROL, HALF_SPEED, IDLE, IDLE_ACTIVE, PRBS_MODE, STATUS, TRAIN_DONE, TRAIN_START, value_of
+from harness import (CONTROL, HALF_SPEED, IDLE, IDLE_ACTIVE, PRBS_MODE, STATUS, TRAIN_DONE, TRAIN_START, register_read,
+                     register_write, value_of)
 from training import sequencer_states
 
 LANES = 16
@@ -51,22 +52,11 @@ class Lanes:
 
 
 async def write(dut, address, data):
-    await FallingEdge(dut.clk)
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = data
-    dut.reg_write.value = 1
-    await FallingEdge(dut.clk)
-    dut.reg_write.value = 0
+    await register_write(dut, dut.clk, address, data)
 
 
 async def read(dut, address):
-    await FallingEdge(dut.clk)
-    dut.reg_addr.value = address
-    dut.reg_read.value = 1
-    await FallingEdge(dut.clk)
-    dut.reg_read.value = 0
-    await FallingEdge(dut.clk)
-    return value_of(dut.reg_rdata)
+    return await register_read(dut, dut.clk, address)
 
 
 async def wait_status(dut, mask, expected):
