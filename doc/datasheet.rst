@@ -17,11 +17,9 @@ taken from ``circuits/sc_driver_wires.spice``. Figures marked model come
 from the NumPy model, whose blocks are characterised by short runs of the
 same netlists at the same corner. Unless a row says otherwise, every figure
 is from the sign-off run of CI on a clean clone on 2026-12-21 at commit
-37991e5 (``signoff run signoff/articl.toml``, started 03:33 UTC). In that run
-the half-speed lane's ngspice runs were stopped by the kernel for lack of
-memory, so its figures come from a run of that bench alone (section Half-speed
-lane). The same CI run passed ``signoff run signoff/sc_driver.toml``, whose
-figures in the section Driver layout it repeats.
+c4386ad (``signoff run signoff/articl.toml``, started 09:17 UTC). The same CI
+run passed ``signoff run signoff/sc_driver.toml``, whose figures in the
+section Driver layout it repeats.
 
 Operating conditions
 --------------------
@@ -77,39 +75,39 @@ reached its level.
      - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - 47, 63, 7
+     - 45, 62, 11
      - 60, 12, 13
-     - 58, 10, 7
+     - 58, 11, 9
      -
    * - Model's skew less drift of lane 7 at the end of training
-     - -1.363 UI
-     - -1.036 UI
-     - -1.399 UI
+     - -1.352 UI
+     - -1.040 UI
+     - -1.425 UI
      -
    * - Codes in the lane: data PI, edge PI
-     - 5, 20
+     - 3, 20
      - 27, 43
-     - 13, 29
+     - 12, 29
      -
    * - Far-end mean minus VDD/2, PRBS7 / 1010
-     - +18.0 / +11.3 mV
+     - +18.1 / +11.2 mV
      - +14.0 / +9.7 mV
-     - +28.9 / +24.3 mV
+     - +29.0 / +24.4 mV
      - within 40 mV
    * - Last 16 preamble bits minus the closing 1010
-     - -2.3 mV
+     - -2.5 mV
      - -3.5 mV
-     - -1.8 mV
+     - -2.1 mV
      - within 10 mV
    * - Inner eye at the RX pad, height and width at VDD/2
-     - 285.0 mV, 0.90 UI
+     - 284.6 mV, 0.90 UI
      - 273.4 mV, 0.80 UI
-     - 277.5 mV, 0.90 UI
+     - 277.9 mV, 0.90 UI
      - 200 mV, 0.55 UI at slow
    * - Inner eye of the first / last 64 checked bits
-     - 289.0 / 294.0 mV
+     - 288.9 / 294.0 mV
      - 296.1 / 280.2 mV
-     - 285.8 / 283.4 mV
+     - 285.6 / 283.7 mV
      - within 5 mV
    * - Near-end swing of the main tap, post tap static
      - 431 mV
@@ -117,19 +115,19 @@ reached its level.
      - 417 mV
      - 400 mV target
    * - Sampling offset from the pad-eye centre, lane / model
-     - +0.062 / +0.035 UI
+     - +0.006 / -0.021 UI
      - +0.006 / -0.005 UI
-     - +0.035 / +0.009 UI
+     - +0.004 / -0.023 UI
      - within 0.05 UI of each other
    * - Model eye height on the same bits, against the lane
-     - 281 mV, -1.3%
+     - 279 mV, -1.9%
      - 274 mV, +0.2%
-     - 279 mV, +0.6%
+     - 275 mV, -1.1%
      - within 20%
    * - CPU seconds of the lane bench / a simulated bit, PRBS runs
-     - 2917 / 5.13
-     - 2747 / 4.90
-     - 3608 / 6.23
+     - 2337 / 3.84
+     - 2201 / 3.56
+     - 2977 / 4.91
      -
 
 The table below sets the same lane on the schematic driver, with its
@@ -211,8 +209,8 @@ run at 62.5 MHz. The ``lane_half`` bench characterises the model in that mode
 (the launch run and pre-charge sweep at a 2 ns UI, the PI table at 250 MHz
 behind the real clock wire, receiver and divider), trains the logic on it
 with ``half_speed`` set, and runs the transistor lane at typical with the
-codes found. Its 127 checked bits are split over three runs, each opening
-with 48 bits of 1010, which go one at a time.
+codes found. Its 127 checked bits are split over two runs side by side,
+each opening with 48 bits of 1010.
 
 .. list-table::
    :header-rows: 1
@@ -224,31 +222,30 @@ with 48 bits of 1010, which go one at a time.
      - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - 8, 23, 11
+     - 52, 5, 11
      -
    * - Codes in the lane: data PI, edge PI
-     - 21, 36
+     - 20, 37
      -
    * - Inner eye at the RX pad, height and width at VDD/2
-     - 282.1 mV, 0.95 UI
+     - 280.1 mV, 0.95 UI
      -
    * - Far-end mean minus VDD/2, PRBS7
-     - +22.9 mV
+     - +25.2 mV
      -
    * - Sampling offset from the pad-eye centre, lane / model
-     - +0.022 / +0.012 UI
+     - -0.010 / -0.025 UI
      -
    * - Slice energy
-     - 12.01 pJ/b
+     - 12.07 pJ/b
      -
    * - CPU seconds / a simulated bit
-     - 3817 / 7.97 (three runs of 837 to 841 CPU s)
+     - 2766 / 6.04 (two runs of 754 and 769 CPU s)
      -
 
-These figures are from ``signoff sim signoff/articl.toml lane_half --corner
-typical`` at commit 274a322, run alone on 2026-12-21 beside the faults of
-the sign-off run, because the sign-off run at 37991e5 ran its three lane
-runs side by side and the kernel stopped two of them for lack of memory. The
+These figures are from the sign-off run at c4386ad. The logic now enters
+idle to set ``half_speed`` before it trains, so its codes differ from those
+of earlier runs. The
 half-speed characterisation leaves out the slicer's resolve time, the near-end
 swing run and the energy model. In training, the specified drift of 0.01 UI
 a microsecond acts on the 2 ns UI, twice the physical drift, and the 0.015 UI
@@ -275,16 +272,16 @@ runs at the corner and the pattern's activity, never from the lane.
    * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2
      - 0.126 + 0.187 + 0.097 + 0.098 = 0.51
      - 0.116 + 0.173 + 0.090 + 0.093 = 0.47
-     - 0.126 + 0.187 + 0.097 + 0.097 = 0.51
+     - 0.126 + 0.187 + 0.096 + 0.101 = 0.51
      - 0.5
    * - ``tx_predriver`` (main, post) and ``sc_driver``
-     - 0.591 + 1.348 = 1.94
+     - 0.591 + 1.347 = 1.94
      - 0.553 + 1.331 = 1.88
-     - 0.586 + 1.350 = 1.94
+     - 0.611 + 1.398 = 2.01
      - 1.5
    * - Forwarded clock: ``tx_predriver`` and ``sc_driver`` copy
      - 1.305 + 4.572 = 5.88
-     - 1.207 + 4.258 = 5.47
+     - 1.207 + 4.258 = 5.46
      - 1.307 + 4.760 = 6.07
      - 3.9
    * - ``rx_clock_receiver`` and ``rx_clock_divider``
@@ -293,14 +290,14 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.221 + 0.444 = 0.67
      - 0.7
    * - ``phase_interpolator`` x2
-     - 1.88
+     - 1.87
      - 1.74
      - 2.32
      - 1.0
    * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
      - 0.274 + 0.018 + 0.188 = 0.48
      - 0.262 + 0.014 + 0.172 = 0.45
-     - 0.282 + 0.037 + 0.192 = 0.51
+     - 0.275 + 0.037 + 0.187 = 0.50
      - 0.5
    * - ``pad_esd`` x4, ``wire_hold`` x2
      - 0.00
@@ -308,12 +305,12 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.00
      -
    * - Slice, lane
-     - 11.29
+     - 11.28
      - 10.57
-     - 12.01
+     - 12.07
      - 8.1
    * - Slice, energy model
-     - 11.28 (-0.1%)
+     - 11.28 (-0.0%)
      - 10.56 (-0.1%)
      -
      -
@@ -324,8 +321,8 @@ runs at the corner and the pattern's activity, never from the lane.
      - about 4
 
 The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
-missed by 3.29 pJ/b. At 0.5 Gb/s the slice takes 12.01 pJ/b (``lane_half``,
-typical, run of that bench alone at 274a322). The switched energy a bit stays
+missed by 3.28 pJ/b. At 0.5 Gb/s the slice takes 12.07 pJ/b (``lane_half``,
+typical). The switched energy a bit stays
 about the same, because every clock halves with the bit rate, while the PIs'
 self-biased comparators, the clock receiver and the reference divider cost
 twice as much a bit. The first driver gave 9.22 pJ/b at typical in the
@@ -585,18 +582,22 @@ its flops has two cycles. The loop is pipelined one stage a word, and a
 word's first sample reaches the PI code that it steers 7 words later.
 
 The cocotb bench closes the logic's loops around the word-accurate model in
-Icarus (``logic``, 15 cases with fixed seeds, 846 CPU s), on the
+Icarus (``logic``, 15 cases with fixed seeds, 683 CPU s), on the
 three corner files that ``tb/corner_cases.py`` wrote from the ``model``
 bench of the sign-off run at 892b0ab. Every case passes: training at the
 three corners, a dead lane and a closed eye that end in ``train_fail`` with
 code 11 kept, 10 us of idle with 0.1 UI of drift (first word correct,
-relock in 19 words), constant user words for 200 us under drift that
+relock in 20 words), constant user words for 200 us under drift that
 reverses, all eight word start positions, the last user word delivered
 before the clock stops, a last user word equal to the exit fill word and one
 equal to the lane's keystream word on entry, one and three forwarded-clock
 edges dropped in idle (a correct first word and one slip counted a lane),
 the loop's arithmetic and latency against the model word by word, and the
-Icarus reset test (no unknown output bit).
+Icarus reset test (no unknown output bit). Three more cocotb cases on the
+sequencer alone check that ``half_speed`` is taken only in idle, that a
+change clears ``train_done``, and that a scan point dwells for 64 words at
+either speed. A register read returns ``reg_rdata`` two ``cfg_clk`` edges
+after the edge that samples ``reg_read``.
 
 The flow hardens ``articl_rx_lane`` once and places it 16 times in two rows
 of eight, facing the shared logic (registers, sequencer, transmit lanes,
@@ -755,7 +756,7 @@ transient.
      - none
    * - ``lane_half``, PRBS runs at 0.5 Gb/s
      - typical
-     - 104, 104 and 108 (48 of 1010 each, 8 repeated in the later two)
+     - 124 and 128 (48 of 1010 each, 8 repeated in the later one)
      - 127 together
    * - ``lane_half``, launch run and pre-charge sweep at 0.5 Gb/s
      - typical

@@ -16,23 +16,23 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at commit 37991e5 (`signoff run signoff/articl.toml`, started 03:33 UTC), except where a row names another run. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate. In that run the kernel stopped the half-speed lane's ngspice runs for lack of memory, and its row figures come from `signoff sim signoff/articl.toml lane_half --corner typical` at commit 274a322. The half-speed lane runs now go one at a time.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at commit c4386ad (`signoff run signoff/articl.toml`, started 09:17 UTC), except where a row names another run. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane at the trained codes (`lane`), extracted driver | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge | 47, 7 | 60, 13 | 58, 7 | |
-| Data PI code in the lane, less the model's skew and drift | 5 | 27 | 13 | |
-| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.0 / +11.3 mV | +14.0 / +9.7 mV | +28.9 / +24.3 mV | ±40 mV |
-| Last 16 preamble bits minus the closing 1010 | -2.3 mV | -3.5 mV | -1.8 mV | ±10 mV |
-| Inner eye at the RX pad, PRBS7 | 285.0 mV, 0.90 UI | 273.4 mV, 0.80 UI | 277.5 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
-| Inner eye, first minus last 64 checked bits | -5.0 mV | +15.8 mV | +2.4 mV | ±5 mV |
+| Codes found by the logic on the model: data PI, pre-charge | 45, 11 | 60, 13 | 58, 9 | |
+| Data PI code in the lane, less the model's skew and drift | 3 | 27 | 12 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.1 / +11.2 mV | +14.0 / +9.7 mV | +29.0 / +24.4 mV | ±40 mV |
+| Last 16 preamble bits minus the closing 1010 | -2.5 mV | -3.5 mV | -2.1 mV | ±10 mV |
+| Inner eye at the RX pad, PRBS7 | 284.6 mV, 0.90 UI | 273.4 mV, 0.80 UI | 277.9 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
+| Inner eye, first minus last 64 checked bits | -5.1 mV | +15.8 mV | +1.9 mV | ±5 mV |
 | Near-end swing, main tap with the post tap static | 431 mV | 478 mV | 417 mV | 400 mV target |
-| Sampling offset from the pad-eye centre, lane / model | +0.062 / +0.035 UI | +0.006 / -0.005 UI | +0.035 / +0.009 UI | within 0.05 UI of each other |
-| Model eye height against the lane, same bits | -1.3% | +0.2% | +0.6% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model | 11.29 / 11.28 pJ/b | 10.57 / 10.56 pJ/b | 11.99 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Sampling offset from the pad-eye centre, lane / model | +0.006 / -0.021 UI | +0.006 / -0.005 UI | +0.004 / -0.023 UI | within 0.05 UI of each other |
+| Model eye height against the lane, same bits | -1.9% | +0.2% | -1.1% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model | 11.28 / 11.28 pJ/b | 10.57 / 10.56 pJ/b | 12.00 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
 | Energy a wire, 16 wires sharing one clock path, energy model | 5.08 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
-| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 282.1 mV and 0.95 UI, 12.01 pJ/b | | | 0 at typical |
+| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 280.1 mV and 0.95 UI, 12.07 pJ/b | | | 0 at typical |
 | Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -1.4 ps, 0 | -5.5 ps, 0 | -4.6 ps, 0 | ±50 ps, 0 |
 | Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 167 mV / 52.2% | 144 mV / 43.7% | 199 mV / 57.3% | 100 mV / 45 to 55% |
 | Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
@@ -43,7 +43,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at c
 | Model PI INL and loop dither, peak | 0.012 / 0.045 UI | 0.062 / 0.062 UI | 0.012 / 0.044 UI | |
 | Model relock after 10 us of idle, 0.1 UI of drift | 65 words | 25 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
-| Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 15, 19 words, 0 errors | | | 0, 100 words, 0 |
+| Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 15, 20 words, 0 errors | | | 0, 100 words, 0 |
 | Logic through the OpenROAD flow, routed (hierarchical run at 9810f42): worst setup slack at ss_100C_1v60 with 5% derate / at ff_n40C_1v95, route violations | -1.79 / +0.56 ns, 0 | | | 0 / 0, 0 |
 | PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
 | PI smallest / largest step, 250 MHz | 48.5 / 76.8 ps | 29.2 / 97.4 ps | 40.2 / 93.1 ps | above 0, at most 125 ps |
@@ -62,7 +62,7 @@ The open items are listed with their reasons in `signoff/pending`:
 - The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and the RTL fixes and closing runs for the flow. The whole CI run at 37991e5 took 70 minutes on 8 cores and ended SIGNOFF FAIL, because the kernel stopped two of the half-speed lane runs for lack of memory; every other failing row was on the pending list, and the driver's configuration passed. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a run on the fixed logic, diodes at the lane inputs before routing, and each lane's ports at its own edge. The whole CI run at c4386ad took 53 minutes on 8 cores and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
