@@ -521,12 +521,14 @@ Fifth review
      - Moderate
      - The plan states that the 30-minute aim is not met by this design,
        keeps 100 minutes as the bound and allows the fast lane three runs.
-     - The sign-off run at 37991e5, with ``lane_half`` and ``idle`` but
-       without the flow, took 51 minutes for its rows on 8 cores, and every
-       bench prints its CPU seconds. In it the kernel stopped two of the
-       three half-speed lane runs for lack of memory (about 2.3 GB a lane
-       run), so those runs now go one at a time. The lane still takes two
-       PRBS runs at every corner. Waits under ``cpu_budget``.
+     - The sign-off run at c4386ad, with ``lane_half`` and ``idle`` but
+       without the flow, took 40 minutes for its rows and 53 minutes in all
+       on 8 cores, and every bench prints its CPU seconds. Every lane run
+       (about 2.3 GB) starts through a memory gate, so the half-speed
+       lane's two runs go side by side without running the machine out of
+       memory. The lane still takes two PRBS runs at every corner. The
+       hierarchical flow takes 52 minutes on 4 cores by itself and is not
+       in the run. Waits under ``cpu_budget``.
    * - 6
      - A dither histogram hides its tail. N words read zero below 1/N, and a
        two-code excursion once in 10^6 words moves each 1e-12 edge by about
