@@ -614,47 +614,45 @@ routed design, so each slack below is the worse of the two.
    * - Cells after synthesis, whole logic at f4263a8 (flat count, sky130hd)
      - 60,563 cells, 11,979 flops
      -
-   * - Routed cells, top + 16 lanes (hierarchical run at 9810f42)
-     - 65,238 (top 24,870, lane 2,523)
+   * - Routed cells, top + 16 lanes (hierarchical run, logic at 707fbd0)
+     - 72,017 (top 26,209, lane 2,863)
      -
    * - Top die and utilisation, lane area and utilisation
-     - 1990 x 1120 um, 1,208,850 um2 at 55%; lane 24,938 um2 at 47%
+     - 2200 x 1120 um, 1,412,930 um2 at 58%; lane 30,018 um2 at 47%
      -
-   * - Wall time of the flow's steps (lane 3:38, top 48:23)
-     - 52 minutes
+   * - Wall time of the flow's steps (lane 4:00, top 52:00)
+     - 56 minutes
      - about 30 minutes
    * - Detailed-route violations, top + lanes
      - 0
      - 0
    * - Antenna violations
-     - 1 (``tx_lane[6].lane.bits[0]``)
+     - 1
      - 0
    * - Setup slack at ss_100C_1v60 with the 5% derate (top / lane)
-     - -1.79 ns (-1.79 / +0.25)
+     - -1.36 ns (-1.36 / +0.28)
      - 0
    * - Hold slack at ss_100C_1v60 (top / lane)
-     - -0.37 ns (+0.16 / -0.37)
+     - -0.36 ns (+0.18 / -0.36)
      - 0
    * - Setup slack at ff_n40C_1v95 (top / lane)
-     - +0.56 ns (+0.56 / +1.66)
+     - +0.57 ns (+0.57 / +1.68)
      - 0
    * - Hold slack at ff_n40C_1v95 (top / lane)
-     - -0.09 ns (+0.06 / -0.09)
+     - -0.11 ns (+0.07 / -0.11)
      - 0
 
-The routed figures come from ``flow/bench.py`` on the hierarchical run of
-2026-12-21 (flow at 9810f42, logic at aa248cd, extracted parasitics, one
-Liberty corner a session). That logic is older than the timing fixes of
-f4263a8 (registered read address, word-edge load muxes, word blocks released
-on a word edge), which clear every register group by at least +0.36 ns
-before placement at ss_100C_1v60 but have not been through the flow. The
-setup misses are the register read (-1.79 ns, fixed in f4263a8), the
-``tx_bits`` outputs against the retimer's p2 edge (-1.32 ns) and the lanes'
-demux inputs and PI code outputs wired about 1 mm to ports on the side
-edges (up to -0.60 ns). The hold misses are the lane's reset removal
-against a 0 ns budget at its own pins. The flow takes longer than the
-plan's 30 minutes, so it is not in the sign-off run, and its six rows are
-open (``signoff/pending``).
+The routed figures come from ``flow/bench.py`` run on 2026-12-21 at commit
+707fbd0 with the die widened to 2200 um (extracted parasitics, one Liberty
+corner a session), outside the sign-off run. The setup misses at slow are
+the ``tx_bits`` outputs against the retimer's p2 edge (-1.36 ns), a
+register write from ``reg_addr`` to a far flop (-0.51 ns) and the lanes'
+demux inputs and PI code outputs wired to ports on the side edges (up to
+-0.50 ns). The hold misses are the lane's reset removal against a 0 ns
+budget at its own pins. The run before the timing fixes (logic at aa248cd)
+gave -1.79 ns at slow, its worst path the register read. The flow takes
+longer than the plan's 30 minutes, so it is not in the sign-off run, and
+its six rows are open (``signoff/pending``).
 
 Driver layout
 -------------

@@ -493,7 +493,22 @@ at aa248cd:
      - as the third, no ports beside the lane rows
      - routed, 0 violations, 1 antenna net, 52 minutes of steps
      - -1.79 ns routed, hold -0.37 ns (lane)
+   * - fifth, logic at 707fbd0
+     - as the fourth, die 2200 um wide for the larger lane
+     - routed, 0 violations, 1 antenna net, 56 minutes of steps
+     - -1.36 ns routed (``tx_bits``), hold -0.36 ns (lane)
 
+- **Larger lane after the timing fixes.** The load muxes and release flops
+  grew the lane from 2,523 to 2,863 cells, and at the same utilisation it
+  came out 259 um square, so eight lanes no longer fitted the 1980 um core
+  and the lane placement stopped. The die is 2200 um wide.
+- **What the fifth run still misses.** The register read is gone from the
+  worst paths. At slow the ``tx_bits`` outputs miss the retimer's p2 by
+  1.36 ns (the ``tx_clk`` tree spans the 2.2 mm die), a register write from
+  ``reg_addr`` to a far ``clear_toggle`` flop by 0.51 ns, and the lanes'
+  demux inputs and PI code outputs by 0.10 to 0.50 ns over the long port
+  wires. Inside the lane, setup meets (+0.28 ns at slow) and the reset
+  removal misses as before.
 - **Lane's fast view carried slow delays.** ORFS writes a block's Liberty
   views in one session with every corner loaded, and the lane's fast view
   gave ``clk`` to ``edge_code[0]`` 1.96 ns, the slow figure, against 0.71 ns

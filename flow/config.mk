@@ -28,9 +28,9 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONA
 # The lanes sit in two rows along the bottom and top edges with their pins facing the shared
 # logic, exchanges and FIFOs between the rows. The top's ports go on the left and right edges
 # between the rows, because a port beside or above a lane row has no way in.
-TOP_WIDTH  ?= 1990
+TOP_WIDTH  ?= 2200
 TOP_HEIGHT ?= 1120
-LANE_ROW   ?= 260
+LANE_ROW   ?= 270
 export DIE_AREA            = 0 0 $(TOP_WIDTH) $(TOP_HEIGHT)
 export CORE_AREA           = 5 5 $(shell expr $(TOP_WIDTH) - 5) $(shell expr $(TOP_HEIGHT) - 5)
 export PLACE_DENSITY      ?= 0.45

@@ -44,7 +44,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at c
 | Model relock after 10 us of idle, 0.1 UI of drift | 65 words | 25 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
 | Logic bench around the model (`logic`): failed cases, relock, first word | 0 of 15, 20 words, 0 errors | | | 0, 100 words, 0 |
-| Logic through the OpenROAD flow, routed (hierarchical run at 9810f42): worst setup slack at ss_100C_1v60 with 5% derate / at ff_n40C_1v95, route violations | -1.79 / +0.56 ns, 0 | | | 0 / 0, 0 |
+| Logic through the OpenROAD flow, routed (hierarchical run at 707fbd0, outside CI): worst setup slack at ss_100C_1v60 with 5% derate / at ff_n40C_1v95, route violations | -1.36 / +0.57 ns, 0 | | | 0 / 0, 0 |
 | PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
 | PI smallest / largest step, 250 MHz | 48.5 / 76.8 ps | 29.2 / 97.4 ps | 40.2 / 93.1 ps | above 0, at most 125 ps |
 | PI edge displacement after a one-code step | 69.8 ps | 317.5 ps | 333.6 ps | 62.5 ps |
@@ -57,12 +57,12 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at c
 The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 5.5 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on model corners written from a sign-off run.
 
 The open items are listed with their reasons in `signoff/pending`:
-- The routed flow of the logic. The hierarchical flow routes clean, with one antenna net left, but it misses setup at slow by 1.79 ns on logic older than the timing fixes, and hold by 0.37 ns on the lane's reset removal. It takes 52 minutes on 4 cores against the plan's 30, so it stays out of the sign-off run.
+- The routed flow of the logic. The hierarchical flow routes clean, with one antenna net left, but it misses setup at slow by 1.36 ns on the `tx_bits` outputs, and hold by 0.36 ns on the lane's reset removal. It takes 56 minutes on 4 cores against the plan's 30, so it stays out of the sign-off run.
 - The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
 - The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a run on the fixed logic, diodes at the lane inputs before routing, and each lane's ports at its own edge. The whole CI run at c4386ad took 53 minutes on 8 cores and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow the `tx_bits` launch, diodes at the lane inputs before routing, and each lane's ports at its own edge. The whole CI run at c4386ad took 53 minutes on 8 cores and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
