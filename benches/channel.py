@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,8 +12,8 @@ LADDER = Path(__file__).resolve().parent / "channel_ladder.spice"
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kit import child_cpu_seconds  # noqa: E402
 import channel_fit  # noqa: E402
+import kit  # noqa: E402
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -82,13 +81,12 @@ def main():
     deck = run_dir / "channel.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, ladder=LADDER, temp=temp))
 
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
-                            capture_output=True, text=True)
-    (run_dir / "channel.log").write_text(result.stdout + result.stderr)
+    result = kit.run(["ngspice", "-b", deck.name], cwd=run_dir)
+    (run_dir / "channel.log").write_text(result.output)
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}")
 
-    found = re.findall(r"^channel_result\s+(\S+)\s*$", result.stdout, re.MULTILINE)
+    found = re.findall(r"^channel_result\s+(\S+)\s*$", result.output, re.MULTILINE)
     if len(found) != 1:
         fail("no result line in the ngspice output")
     try:
@@ -115,7 +113,7 @@ def main():
     print(f"fit_s_error_max = {figures['fit_s_error_max']:.3e}")
     print(f"fit_largest_gain = {figures['fit_largest_gain']:.5f}")
     print(f"ladder_pulse_peak_mv = {figures['ladder_peak_mv']:.1f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
 
 
 if __name__ == "__main__":

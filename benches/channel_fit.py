@@ -1,10 +1,11 @@
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import kit  # noqa: E402
 from model.channel import (  # noqa: E402
     DC_PROBE, POINTS, PULSE_EDGE, PULSE_START, PULSE_STOP, PULSE_WIDTH, SOURCE_RESISTANCE, STEP, Z0, ChannelError,
     fft_response, largest_gain, model_response, onset_delay, open_end_transfer, pulse_error_pct, vector_fit)
@@ -20,11 +21,11 @@ def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    result = kit.run(["ngspice", "-b", f"{name}.sp"], cwd=folder)
+    (folder / f"{name}.log").write_text(result.output)
     if result.returncode != 0:
         raise ChannelError(f"ngspice exited with {result.returncode} on {folder / name}.sp")
-    return result.stdout
+    return result.output
 
 
 def read_table(path, names):

@@ -19,10 +19,8 @@ UI = lane.UI
 WORD = lane.WORD
 PREAMBLE = lane.PREAMBLE
 PHASES = pulse.PHASES
-WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
-HALF_WORKERS = int(os.environ.get("LANE_HALF_WORKERS", "2"))
 CLOCK_CHUNKS = 1
-HALF_CLOCK_CHUNKS = 2
+HALF_CLOCK_CHUNKS = 1
 PRBS_BLOCKS = [(0, 96)]
 
 
@@ -280,7 +278,7 @@ def block_runs(corner_dir, vdd, ui=UI):
                       os.environ["SIGNOFF_NETLIST"], vdd, ui == UI)
 
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS if ui == UI else HALF_WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         for name, future in futures.items():
             results[name] = future.result()
@@ -401,4 +399,5 @@ def run(corner_dir, vdd, corner):
         figures["relock_words"] = model["relock"]["relock_words"]
         figures["first_word_errors"] = model["relock"]["first_word_errors"]
     figures["cpu_seconds"] = round(kit.child_cpu_seconds(), 1)
+    figures["peak_rss_mb"] = round(kit.peak_resident_mb())
     return figures

@@ -3,21 +3,20 @@ import concurrent.futures
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells, signoff_env  # noqa: E402
+from kit import kit_cells, signoff_env  # noqa: E402
 
 PERIOD = 1e-9
 EDGE = 250e-12
 SWINGS_MV = (150, 600)
 MEAN_SHIFTS_MV = (-150, 0, 150)
 DUTY_LOW, DUTY_HIGH = 45.0, 55.0
-WORKERS = 2
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 # DUTY CASES
@@ -152,12 +151,13 @@ def run(folder, text):
     if data.exists():
         data.unlink()
     text += (
+        ".save " + " ".join(RUN_VECTORS) + "\n"
         ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
         f"wrdata {data.name} " + " ".join(RUN_VECTORS) + "\n.endc\n.end\n"
     )
     (folder / "receiver.sp").write_text(text)
     with open(folder / "receiver.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "receiver.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(["ngspice", "-b", "receiver.sp"], cwd=folder, log=log)
     if result.returncode != 0 or not data.exists():
         raise MeasureError(f"ngspice failed on {folder / 'receiver.sp'}, see receiver.log")
     return measure.read_wrdata(data, RUN_VECTORS)
@@ -304,7 +304,7 @@ def main():
     (corner_dir / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
 
     jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(SWINGS_MV) * len(MEAN_SHIFTS_MV) + 3) as pool:
         jobs["hold"] = pool.submit(hold_case, corner_dir, vdd)
         jobs["startup"] = pool.submit(startup_case, corner_dir, vdd)
         for swing in SWINGS_MV:
@@ -336,7 +336,7 @@ def main():
     print(f"duty_half_speed_pct = {results['duty_half_speed']:.2f}")
     for name, value in results["hold"].items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
     if startup_error is not None:
         print(f"start-up not settled: {startup_error}")
         print("startup_settled = 0")

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+import kit  # noqa: E402
+from kit import kit_cells  # noqa: E402
 from measure import align, crossings, read_wrdata  # noqa: E402
 
 UI = 1e-9
@@ -245,6 +245,7 @@ xdemux_edge slicer_c slicer_d clk_e clkb_e lane_clk edge0 edge1 edge2 edge3 0 vd
     # coincide to within rounding.
     deck += f"""
 .options klu minbreak=1e-13
+.save {' '.join(probes)} {supplies}
 .tran 5p {stop * 1e9:.1f}n 0 20p
 .control
 set wr_vecnames
@@ -274,8 +275,7 @@ def simulate(folder, header, netlist, bits, amplitudes, stop):
     with open(os.path.join(folder, "demux.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, "demux.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "demux.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(["ngspice", "-b", "demux.sp"], cwd=folder, log=log)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed, see {folder}/demux.log")
     time, waves = read_waves(os.path.join(folder, "waves.txt"), probes, stop)
@@ -387,7 +387,7 @@ def main():
     print(f"reference_swing_mv = {reference_swing * 1e3:.2f}")
     for name in SUPPLIES:
         print(f"{name}_power_uw = {power[name] * 1e6:.1f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
     return 0
 
 

@@ -3,15 +3,15 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, driver_wire_loads, kit_cells, released_control  # noqa: E402
+from kit import driver_wire_loads, kit_cells, released_control  # noqa: E402
 from model import energy  # noqa: E402
 from model.energy import transitions_per_bit, word_toggles_per_bit  # noqa: E402
 
@@ -412,7 +412,7 @@ def check_receive_clocks(time, waves, vdd):
 
 # RUNS
 
-def run_deck(folder, body, stop, vectors):
+def run_deck(folder, body, stop, vectors, level=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     data = folder / "energy.dat"
@@ -421,6 +421,7 @@ def run_deck(folder, body, stop, vectors):
     deck = (
         body
         + ".options klu minbreak=1e-13\n"
+        + f".save {' '.join(vectors)}\n"
         + f".tran 5p {stop:.5e} 0 20p\n"
         + ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
         + f"wrdata {data.name} " + " ".join(vectors) + "\n"
@@ -428,15 +429,13 @@ def run_deck(folder, body, stop, vectors):
     )
     (folder / "energy.sp").write_text(deck)
     with open(folder / "energy.log", "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", "energy.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-    if child.returncode != 0 or not data.exists():
+        result = kit.run(["ngspice", "-b", "energy.sp"], cwd=folder, log=log, level=level)
+    if result.returncode != 0 or not data.exists():
         raise EnergyError(f"ngspice failed on {folder / 'energy.sp'}, see energy.log")
     time, waves = measure.read_wrdata(data, [v.lower() for v in vectors])
     if time[-1] < stop * (1 - 1e-6):
         raise EnergyError(f"{folder / 'energy.sp'} stopped at {time[-1] * 1e9:.2f} ns")
-    return time, waves, usage.ru_utime + usage.ru_stime
+    return time, waves, result.cpu_seconds
 
 
 def netlist_ports():
@@ -450,7 +449,7 @@ def netlist_ports():
     return ports
 
 
-def run_blocks(folder, vdd):
+def run_blocks(folder, vdd, level=None):
     """Block figures, the fit residual of each transmit block, its energy a bit in each segment,
     and the CPU seconds of each run."""
     folder = pathlib.Path(folder).resolve()
@@ -467,13 +466,13 @@ def run_blocks(folder, vdd):
         run = folder / "energy_transmit"
         run.mkdir(parents=True, exist_ok=True)
         (run / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-        return run_deck(run, transmit_deck(run, ports, bits, t0, vdd), transmit_stop, transmit_vectors)
+        return run_deck(run, transmit_deck(run, ports, bits, t0, vdd), transmit_stop, transmit_vectors, level)
 
     def receive():
         run = folder / "energy_receive"
         run.mkdir(parents=True, exist_ok=True)
         (run / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-        return run_deck(run, receive_deck(run, ports, vdd), receive_stop, receive_vectors)
+        return run_deck(run, receive_deck(run, ports, vdd), receive_stop, receive_vectors, level)
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         transmit_run, receive_run = pool.submit(transmit), pool.submit(receive)
@@ -490,12 +489,12 @@ def run_blocks(folder, vdd):
     return figures, residuals, segments, {"transmit": transmit_cpu, "receive": receive_cpu}
 
 
-def characterise(folder, vdd):
+def characterise(folder, vdd, level=None):
     """Energy of every block a clock cycle, a transition or a word-bit change, and static power.
 
     Returns {block: {event: value}}, in pJ an event and in mW for "static".
     """
-    return run_blocks(folder, vdd)[0]
+    return run_blocks(folder, vdd, level)[0]
 
 
 def main():
@@ -523,7 +522,7 @@ def main():
     print(f"model_slice_pj_per_bit = {energy.slice_energy_pj_per_bit(blocks, bits):.3f}")
     print(f"model_bus_pj_per_bit = {energy.bus_energy_pj_per_bit(blocks, bits):.3f}")
     print(f"fit_residual_pj = {max(residuals.values()):.4f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
     return 0
 
 

@@ -2,7 +2,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -10,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells, signoff_env  # noqa: E402
+from kit import kit_cells, signoff_env  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
@@ -203,6 +202,7 @@ def running_deck(corner_dir):
         ".ic v(clock_near)={vdd/2} v(clock_far)={vdd/2} v(ca_near)={vdd/2} v(cb_near)={vdd/2} "
         "v(ca_far)={vdd/2} v(cb_far)={vdd/2}\n"
         ".options klu minbreak=1e-13\n"
+        ".save v(clock_far) v(deck_temp)\n"
         f".tran 10p {RUN_STOP:.4e} 0 20p\n"
         ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
         "wrdata running.dat v(clock_far) v(deck_temp)\n"
@@ -219,7 +219,7 @@ def run(folder, name, text, data=None):
     if data is not None:
         (folder / data).unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, log=log)
     output = (folder / f"{name}.log").read_text()
     if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
         raise MeasureError(f"ngspice failed on {folder / name}.sp, see {name}.log")
@@ -412,7 +412,7 @@ def main():
     name, margin = worst(margins)
     print(f"least parked margin on the {name} coupling node")
     print(f"parked_margin_mv = {margin:.2f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
 
 
 def read_sweep(path):

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import kit  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells, signoff_env  # noqa: E402
+from kit import kit_cells, signoff_env  # noqa: E402
 
 UI = 1e-9
 PI_PERIOD = 2 * UI
@@ -202,7 +202,7 @@ def run(folder, text, stop):
     )
     (folder / "idle.sp").write_text(text)
     with open(folder / "idle.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "idle.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(["ngspice", "-b", "idle.sp"], cwd=folder, log=log)
     if result.returncode != 0 or not data.exists():
         raise MeasureError(f"ngspice failed on {folder / 'idle.sp'}, see idle.log")
     time, waves = measure.read_wrdata(data, VECTORS)
@@ -366,7 +366,7 @@ def main():
         for name, value in found.items():
             if isinstance(value, (int, float)):
                 print(f"# {name} {value}")
-        print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+        kit.print_usage()
         sys.exit(f"idle: {error}")
 
     print(f"pi_code = {PI_CODE}")
@@ -385,7 +385,7 @@ def main():
     print(f"duty_before_pct = {found['duty_before_pct']:.2f}")
     print(f"# largest shift on {found['phase_step_edge']} at {found['phase_step_at_ns']:.3f} ns")
     print(f"phase_step_ps = {found['phase_step_ps']:.1f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import contextlib
 import fcntl
 import os
 import pathlib
@@ -45,17 +46,23 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-# MEMORY
-# A transistor lane run holds about 2.3 GB, nearly all of it the kit's device models, which ngspice
-# copies for every device instance. Benches that run side by side in a sign-off run ran the machine
-# out of memory, so a large run starts only once enough memory is free, and while memory is short
-# the next one waits until this one has loaded.
+# RUN SLOTS
+# A lane run holds about 1.8 GB of circuit from its first nanoseconds and grows as it runs, so
+# free memory when a run starts says little about the memory it will need. Every run that a bench
+# starts therefore takes one of a fixed number of machine-wide slots, sized so that the largest
+# run in every slot, with the bench scripts beside them, stays under MEMORY_SHARE of the machine.
+# A slot is a flock on a file, so the kernel frees it when its holder exits, however it exits.
+#
+# The lane benches' runs are urgent, as they form the longest chain of the sign-off run. Urgent
+# runs leave a few slots to normal runs while any wait, so that no bench waits out its time-out.
 
-LANE_RUN_BYTES = 2_500_000_000
-MEMORY_LOCK = pathlib.Path(tempfile.gettempdir()) / "articl-ngspice-memory.lock"
-MEMORY_POLL = 2.0      # seconds between reads of /proc
-LOADED_POLLS = 5       # reads in a row with under 2 % growth count as loaded
-SHORT_FACTOR = 4       # memory is short under this many runs' worth free
+RUN_PEAK_BYTES = 2_000_000_000   # largest run's peak, a lane PRBS run at fast (1.82 GB)
+OTHER_BYTES = 2_000_000_000      # bench scripts, model runs in Python, signoff, the system
+MEMORY_SHARE = 0.8
+SLOT_DIR = pathlib.Path("/tmp/articl-run-slots")
+SLOT_POLL = 0.25      # seconds between tries for a free slot
+URGENT, NORMAL = "urgent", "normal"
+priority = NORMAL     # the lane benches make their own runs urgent
 
 
 def meminfo_bytes(text, field):
@@ -66,49 +73,115 @@ def meminfo_bytes(text, field):
     return int(found.group(1)) * 1024
 
 
-def resident_bytes(status_text):
-    """Resident memory from /proc/PID/status text in bytes, 0 for a process that has exited."""
-    if re.search(r"^State:\s+[ZX]", status_text, re.M):
-        return 0
-    found = re.search(r"^VmRSS:\s+(\d+) kB$", status_text, re.M)
-    if not found:
-        raise ValueError("no VmRSS in process status")
-    return int(found.group(1)) * 1024
+def run_slots(meminfo_text, cores):
+    """Number of runs that may be resident at once on a machine of this memory and core count."""
+    if cores < 1:
+        raise ValueError(f"{cores} cores")
+    total = meminfo_bytes(meminfo_text, "MemTotal")
+    slots = int((MEMORY_SHARE * total - OTHER_BYTES) // RUN_PEAK_BYTES)
+    if slots < 1:
+        raise RuntimeError(f"{total / 1e9:.1f} GB of memory holds no run of {RUN_PEAK_BYTES / 1e9:.1f} GB")
+    return min(slots, cores)
 
 
-def process_resident(pid):
+def reserved_slots(count):
+    """Slots that one class of runs leaves to the other while the other waits."""
+    return 0 if count < 2 else max(1, count // 4)
+
+
+def allowed_slots(count, level, other_waiting):
+    """Indices of the slots that a run of this level may take."""
+    if level not in (URGENT, NORMAL):
+        raise ValueError(f"unknown run level {level!r}")
+    if not other_waiting:
+        return range(count)
+    split = count - reserved_slots(count)
+    return range(split) if level == URGENT else range(split, count)
+
+
+def machine_slots():
+    return run_slots(pathlib.Path("/proc/meminfo").read_text(), len(os.sched_getaffinity(0)))
+
+
+def _waiting(level):
+    # A run holds a shared lock on its level's file while it waits for a slot.
+    with open(SLOT_DIR / f"{level}.waiting", "a") as waiting:
+        try:
+            fcntl.flock(waiting, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+    return False
+
+
+def _take(indices):
+    for index in indices:
+        handle = open(SLOT_DIR / f"slot{index}.lock", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def run_slot(level=None):
+    """Holds one machine-wide run slot while the body runs."""
+    level = priority if level is None else level
+    other = NORMAL if level == URGENT else URGENT
+    SLOT_DIR.mkdir(exist_ok=True)
+    count = machine_slots()
+    with open(SLOT_DIR / f"{level}.waiting", "a") as waiting, open(SLOT_DIR / f"{level}.queue", "a") as queue:
+        fcntl.flock(waiting, fcntl.LOCK_SH)
+        # one run of each level looks for a slot at a time, the rest queue behind it
+        fcntl.flock(queue, fcntl.LOCK_EX)
+        held = _take(allowed_slots(count, level, _waiting(other)))
+        while held is None:
+            time.sleep(SLOT_POLL)
+            held = _take(allowed_slots(count, level, _waiting(other)))
     try:
-        return resident_bytes(pathlib.Path(f"/proc/{pid}/status").read_text())
-    except FileNotFoundError:
-        return 0
+        yield
+    finally:
+        held.close()
 
 
-def start_large_run(command, need=LANE_RUN_BYTES, **options):
-    """Popen of a run that needs `need` bytes, started once that much memory is free.
+class Run:
+    def __init__(self, returncode, output, cpu_seconds, wall_seconds, peak_bytes):
+        self.returncode = returncode
+        self.output = output
+        self.cpu_seconds = cpu_seconds
+        self.wall_seconds = wall_seconds
+        self.peak_bytes = peak_bytes
 
-    The child is not reaped here, so the caller can still take its own CPU time with os.wait4.
+
+def run(command, cwd=None, log=None, level=None):
+    """Runs a command in a run slot, its output into the open file log or else captured as text.
+
+    Returns its exit code, captured output, its own CPU and wall seconds and its peak resident memory.
     """
-    meminfo = pathlib.Path("/proc/meminfo")
-    if meminfo_bytes(meminfo.read_text(), "MemTotal") < need:
-        raise RuntimeError(f"this machine has less than the {need / 1e9:.1f} GB that one run needs")
-    with open(MEMORY_LOCK, "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        free = meminfo_bytes(meminfo.read_text(), "MemAvailable")
-        while free < need:
-            time.sleep(MEMORY_POLL)
-            free = meminfo_bytes(meminfo.read_text(), "MemAvailable")
-        process = subprocess.Popen(command, **options)
-        if free >= SHORT_FACTOR * need:
-            return process
+    with run_slot(level), tempfile.TemporaryFile("w+") as capture:
+        started = time.monotonic()
+        target = capture if log is None else log
+        process = subprocess.Popen(command, cwd=cwd, stdout=target, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        wall = time.monotonic() - started
+        output = None
+        if log is None:
+            capture.seek(0)
+            output = capture.read()
+    return Run(os.waitstatus_to_exitcode(status), output, usage.ru_utime + usage.ru_stime, wall,
+               usage.ru_maxrss * 1024)
 
-        # hold the lock until the run has loaded, so the next one sees its memory taken
-        last, steady = process_resident(process.pid), 0
-        while steady < LOADED_POLLS and last > 0:
-            time.sleep(MEMORY_POLL)
-            now = process_resident(process.pid)
-            steady = steady + 1 if now < 1.02 * last else 0
-            last = now
-    return process
+
+def peak_resident_mb():
+    """Peak resident memory of the largest child run so far, in MB."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss * 1024 / 1e6
+
+
+def print_usage():
+    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    print(f"peak_rss_mb = {peak_resident_mb():.0f}")
 
 
 # DRIVER WIRE LOADS

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import json
-import os
 import pathlib
-import subprocess
 import sys
-from time import monotonic
 
 import numpy as np
 
@@ -13,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells, released_control, signoff_env  # noqa: E402
+from kit import kit_cells, released_control, signoff_env  # noqa: E402
 from model import pulse  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -256,7 +253,7 @@ def data_wire_loads():
 RUN_COSTS = []
 
 
-def run_deck(folder, name, body, stop, vectors, initial=""):
+def run_deck(folder, name, body, stop, vectors, initial="", level=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     data = folder / f"{name}.dat"
@@ -268,20 +265,17 @@ def run_deck(folder, name, body, stop, vectors, initial=""):
         # Looser reltol and trtol with device bypass cut the lane's CPU time by about a third
         # and moved no clock or pad crossing by more than 3 ps against the defaults.
         + ".options klu minbreak=1e-13 reltol=2e-3 trtol=10 bypass=1\n"
+        + f".save {' '.join(vectors)}\n"
         + f".tran 5p {stop:.5e} 0 20p\n"
         + ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
         + f"wrdata {data.name} " + " ".join(vectors) + "\n"
         + ".endc\n.end\n"
     )
     (folder / f"{name}.sp").write_text(deck)
-    started = monotonic()
     with open(folder / f"{name}.log", "w") as log:
-        process = kit.start_large_run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        # wait4 gives this run's own CPU time, which the profile below needs
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    RUN_COSTS.append((f"{folder.name}/{name}", usage.ru_utime + usage.ru_stime, monotonic() - started, stop))
-    if process.returncode != 0 or not data.exists():
+        result = kit.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, log=log, level=level)
+    RUN_COSTS.append((f"{folder.name}/{name}", result.cpu_seconds, result.wall_seconds, stop, result.peak_bytes))
+    if result.returncode != 0 or not data.exists():
         sys.exit(f"lane: ngspice failed on {folder / name}.sp, see {name}.log")
     return measure.read_wrdata(data, [v.lower() for v in vectors])
 
@@ -296,7 +290,7 @@ def train_logic(corner_dir, model_file, ui=UI):
     if ui > UI:
         command.append("--half-speed")
     with open(corner_dir / "train.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(command, cwd=ROOT, log=log)
     if result.returncode != 0 or not out.is_file():
         sys.exit(f"lane: the training run failed, see {corner_dir / 'train.log'}")
     codes = json.loads(out.read_text())
@@ -371,7 +365,7 @@ def launch_deck(corner_dir, bits, t0, vdd):
 TX_START = ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
 
 
-def run_lane(corner_dir, name, bits, codes, t0, vdd, ui=UI):
+def run_lane(corner_dir, name, bits, codes, t0, vdd, ui=UI, level=None):
     """A transistor run of bits; codes is (data PI, edge PI, pre-charge), or None for the launch run,
     which runs at full speed only."""
     stop = t0 + (len(bits) // WORD + 4) * WORD * ui
@@ -379,7 +373,7 @@ def run_lane(corner_dir, name, bits, codes, t0, vdd, ui=UI):
         deck, vectors = launch_deck(corner_dir, bits, t0, vdd), LAUNCH_VECTORS
     else:
         deck, vectors = lane_deck(corner_dir, bits, codes, t0, vdd, ui), LANE_VECTORS
-    return run_deck(corner_dir / name, "lane", deck, stop, vectors, TX_START)
+    return run_deck(corner_dir / name, "lane", deck, stop, vectors, TX_START, level)
 
 
 def check_launch(time, waves, t0, vdd, ui=UI):
@@ -580,8 +574,9 @@ def trained_lane(corner_dir, model_file, codes, runs, t0, vdd, ui=UI):
 # PRINTING
 
 def print_runs():
-    for name, cpu, wall, stop in RUN_COSTS:
-        print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns")
+    for name, cpu, wall, stop, peak in RUN_COSTS:
+        print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns, "
+              f"{peak / 1e6:.0f} MB peak")
 
 
 def print_codes(codes, figures):
@@ -618,9 +613,9 @@ def print_energy(per_block):
 
 
 def print_cpu(runs):
-    lane_cpu = sum(cpu for name, cpu, _, _ in RUN_COSTS if name.startswith("prbs"))
+    lane_cpu = sum(cpu for name, cpu, _, _, _ in RUN_COSTS if name.startswith("prbs"))
     lane_bits = sum(len(bits) for bits, _, _ in runs)
-    print(f"cpu_seconds = {child_cpu_seconds():.0f}")
+    kit.print_usage()
     print(f"cpu_seconds_per_bit = {lane_cpu / lane_bits:.2f}")
 
 
@@ -642,18 +637,21 @@ def main():
     t0 = FIRST_CLOCK + P0_DELAY
     runs = lane_runs(LANE_RUNS)
 
-    # MODEL AT THIS CORNER
-    model = characterise.build(corner_dir / "model", vdd, corner)
-    model_file = json.loads((corner_dir / "model" / "model.json").read_text())
-
-    # TRAINING, LAUNCH AND BLOCK ENERGIES
-    # The launch run holds the post tap static and gives the main tap's near-end swing.
+    # MODEL, TRAINING, LAUNCH AND BLOCK ENERGIES
+    # The launch run holds the post tap static and gives the main tap's near-end swing. It and
+    # the block energies need no model, so they run beside its characterisation and the training,
+    # and they wait behind the runs on the way to the PRBS runs, which are needed first.
     short = runs[0][0][:PREAMBLE + 64]
     short += [0] * (-len(short) % WORD)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        launch = pool.submit(run_lane, corner_dir, "launch", short, None, t0, vdd)
-        blocks = pool.submit(energy_blocks.characterise, corner_dir / "energy", vdd)
+        launch = pool.submit(run_lane, corner_dir, "launch", short, None, t0, vdd, UI, kit.NORMAL)
+        blocks = pool.submit(energy_blocks.characterise, corner_dir / "energy", vdd, kit.NORMAL)
+        model = characterise.build(corner_dir / "model", vdd, corner)
+        model_file = json.loads((corner_dir / "model" / "model.json").read_text())
         codes = train_logic(corner_dir, corner_dir / "model" / "model.json")
+
+        # WHOLE LANE AT THE TRAINED CODES
+        figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd)
         time, waves = launch.result()
         blocks = blocks.result()
     check_launch(time, waves, t0, vdd)
@@ -663,9 +661,6 @@ def main():
     # crossing, because the near-end edge starts some 80 ps before it crosses VDD/2.
     preamble_end = start - 2 * UI
     near_swing = measure.settled_swing(time, waves["v(tx_pad)"], preamble_end - 16 * UI, preamble_end, vdd / 2, 0.1 * UI)
-
-    # WHOLE LANE AT THE TRAINED CODES
-    figures, per_block = trained_lane(corner_dir, model_file, codes, runs, t0, vdd)
     figures["near_end_swing_mv"] = near_swing * 1e3
 
     # MODEL AGAINST THE TRANSISTORS
@@ -724,8 +719,7 @@ def run_model():
 
     corner_dir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
     figures = characterise.run(corner_dir, float(env("SIGNOFF_VDD")), env("SIGNOFF_CORNER"))
-    for name, cpu, wall, stop in RUN_COSTS:
-        print(f"run {name}: {cpu:.0f} CPU s, {wall:.0f} s wall, {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.2f} CPU s/ns")
+    print_runs()
     for name, value in figures.items():
         print(f"{name} = {value}")
 
@@ -734,6 +728,8 @@ if __name__ == "__main__":
     # the block runs import this file as `lane`, and their runs must land in the same RUN_COSTS
     sys.modules.setdefault("lane", sys.modules[__name__])
     stage = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if stage in ("lane", "half"):
+        kit.priority = kit.URGENT
     if stage == "model":
         run_model()
     elif stage == "lane":

@@ -4,26 +4,17 @@ import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tb"))
+import kit  # noqa: E402
 import simulate  # noqa: E402
-from kit import child_cpu_seconds  # noqa: E402
 
-WORKERS = 3
-
-# Longest first, so that the workers finish close together.
-GROUPS = [
-    ["constant_words"],
-    ["train_failing"],
-    ["train_typical"],
-    ["train_slow"],
-    ["train_fast"],
-    ["idle", "word_starts", "loop_arithmetic"],
-]
+# One cocotb test a process, each in its own run slot, longest first.
+TESTS = ["constant_words", "train_failing", "train_typical", "train_slow", "train_fast",
+         "idle", "word_starts", "loop_arithmetic"]
 
 CASES = [
     "train_typical", "train_slow", "train_fast",
@@ -36,9 +27,10 @@ FIRST_WORD_CASES = ["idle_relock", "idle_last_word_equals_fill", "idle_last_word
                     "idle_one_edge_dropped", "idle_three_edges_dropped"]
 
 
-def run_group(build, folder, results, index, cases):
+def run_test(build, folder, results, test):
     runner = simulate.build(build, always=False)
-    simulate.run(runner, build, "bench", cases, {"ARTICL_RESULTS": str(results)}, folder / f"group{index}")
+    with kit.run_slot():
+        simulate.run(runner, build, "bench", [test], {"ARTICL_RESULTS": str(results)}, folder / test)
 
 
 def reset_unknowns(text):
@@ -49,12 +41,11 @@ def reset_unknowns(text):
 
 
 def reset_test(folder):
-    completed = subprocess.run(["bash", str(ROOT / "tb/reset/run.sh"), str(folder / "reset")],
-                               capture_output=True, text=True)
+    completed = kit.run(["bash", str(ROOT / "tb/reset/run.sh"), str(folder / "reset")])
     if completed.returncode != 0:
-        sys.stderr.write(completed.stdout + completed.stderr)
+        sys.stderr.write(completed.output)
         sys.exit("logic: the reset test did not run")
-    return reset_unknowns(completed.stdout)
+    return reset_unknowns(completed.output)
 
 
 def summarise(records, unknowns):
@@ -79,8 +70,8 @@ def main():
         stale.unlink()
 
     simulate.build(build)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_group, build, folder, results, index, cases) for index, cases in enumerate(GROUPS)]
+    with concurrent.futures.ThreadPoolExecutor(len(TESTS)) as pool:
+        jobs = [pool.submit(run_test, build, folder, results, test) for test in TESTS]
         for job in jobs:
             job.result()
 
@@ -100,7 +91,7 @@ def main():
     for name in ("cases", "failures", "reset_unknowns", "relock_words", "first_word_errors"):
         if figures[name] is not None:
             print(f"{name} = {figures[name]}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
     if figures["relock_words"] is None:
         sys.exit("logic: the idle cases gave no relock or first-word figures")
 

@@ -2,14 +2,14 @@
 import concurrent.futures
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit  # noqa: E402
 import measure  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import kit_cells  # noqa: E402
 
 CODES = 64
 FULL_PERIOD = 2e-9
@@ -30,7 +30,6 @@ INPUT_SPREAD = 100e-12
 # The time step is held under 30 ps, against 20 ps in the lane, to keep the run time down. In a
 # 40 ns check at typical a 50 ps limit moved the absolute edge times by 4 to 6 ps.
 MAX_STEP = 30e-12
-WORKERS = 2
 INPUT_EDGE = 40e-12
 SLICER_OFFSET = 0.03
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__buf_2")
@@ -123,6 +122,7 @@ Clane_clk lane_clk 0 20f $ the logic's flops on the lane clock
 .ic v(xdemux.lane_div)=0
 
 .options klu minbreak=1e-13
+.save v(i) v(clk) v(clkb) i(vpi) {' '.join(CODE_VECTORS)}
 .tran 5p {stop:.5e} 0 {MAX_STEP:.0e}
 .control
 set wr_vecnames
@@ -143,7 +143,7 @@ def simulate(folder, header, netlist, codes, changes, stop, period, half_speed, 
     if data.exists():
         data.unlink()
     with open(folder / "pi.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "pi.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(["ngspice", "-b", "pi.sp"], cwd=folder, log=log)
     if result.returncode != 0 or not data.exists():
         raise MeasureError(f"ngspice failed on {folder / 'pi.sp'}, see pi.log")
     time, waves = measure.read_wrdata(data, ["v(i)", "v(clk)", "v(clkb)", "i(vpi)", *CODE_VECTORS])
@@ -325,9 +325,10 @@ def main():
             (folder / "half_low", header, netlist, up[:middle + 1], HALF_PERIOD, HALF_HOLD_PERIODS, True, vdd),
             (folder / "half_high", header, netlist, up[middle:], HALF_PERIOD, HALF_HOLD_PERIODS, True, vdd),
         ]
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            full = list(pool.map(run_sweep, full_runs))
-            half = list(pool.map(run_sweep, half_runs))
+        with concurrent.futures.ThreadPoolExecutor(len(full_runs) + len(half_runs)) as pool:
+            full = pool.map(run_sweep, full_runs)
+            half = pool.map(run_sweep, half_runs)
+            full, half = list(full), list(half)
 
         # full speed: steps from both sweeps, disturbance over every change of both
         phases = [{name: (settled[name] - t_ref) / FULL_PERIOD for name in EDGE_NAMES}
@@ -373,7 +374,7 @@ def main():
     print(f"min_step_half_ps = {steps_half.min() * 1e12:.2f}")
     print(f"max_step_half_ps = {steps_half.max() * 1e12:.2f}")
     print(f"step_disturbance_ps = {worst_disturbance * 1e12:.2f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
     return 0
 
 

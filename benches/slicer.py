@@ -2,15 +2,15 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit  # noqa: E402
 import measure  # noqa: E402
 from demux import MeasureError, check_waveform  # noqa: E402
-from kit import child_cpu_seconds, kit_cells  # noqa: E402
+from kit import kit_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OFFSET_DECK = ROOT / "benches" / "slicer_offset.sp"
@@ -116,6 +116,7 @@ Xslicer in ref clk q qb vdd_slicer 0 slicer
 Xdemux q 0 clk clkb 0 capture0 capture1 capture2 capture3 0 vdd_demux 0 rx_demux
 
 .options klu minbreak=1e-13
+.save {' '.join(PROBES)}
 .tran 2p {stop * 1e9:.4f}n 0 5p
 .control
 set wr_vecnames
@@ -138,8 +139,7 @@ def run_ngspice(folder, name, text):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        result = kit.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, log=log)
     output = (folder / f"{name}.log").read_text()
     if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small", output):
         raise MeasureError(f"ngspice failed on {folder / name}.sp, see {name}.log")
@@ -229,7 +229,7 @@ def main(arguments):
                   f"{max(delays[sign]) * 1e12:.1f} ps")
         print(f"resolve_ps = {worst(delays) * 1e12:.1f}")
         print(f"systematic_offset_mv = {offset_mv:.2f}")
-    print(f"cpu_seconds = {child_cpu_seconds():.1f}")
+    kit.print_usage()
     return 0
 
 

@@ -327,7 +327,7 @@ def test_half_speed_clock_sweep_holds_codes_in_its_own_periods(tmp_path, monkeyp
         assert [line for line in deck if line.startswith(name)][0].split()[11] == "vdd_pi"
 
 
-# MEMORY GATE
+# RUN SLOTS
 
 MEMINFO = "MemTotal:       24000000 kB\nMemFree:         1000000 kB\nMemAvailable:    3000000 kB\n"
 
@@ -341,22 +341,59 @@ def test_meminfo_fields_read_in_bytes():
         kit.meminfo_bytes("MemAvailable:    3.0 GB\n", "MemAvailable")
 
 
-def test_resident_memory_of_a_running_and_an_exited_process():
-    running = "Name:\tngspice\nState:\tR (running)\nVmRSS:\t  2300000 kB\n"
-    assert kit.resident_bytes(running) == 2300000 * 1024
-    assert kit.resident_bytes("Name:\tngspice\nState:\tZ (zombie)\n") == 0
+def test_run_slots_from_memory_and_cores():
+    # (0.8 x 24.576 GB - 2 GB) / 2 GB = 8.8, and 10.24 GB gives 3.1
+    assert kit.run_slots(MEMINFO, 8) == 8
+    assert kit.run_slots(MEMINFO, 16) == 8
+    assert kit.run_slots(MEMINFO, 4) == 4
+    assert kit.run_slots("MemTotal:       10000000 kB\n", 8) == 3
+
+
+def test_run_slots_refuse_a_garbled_or_small_machine():
     with pytest.raises(ValueError):
-        kit.resident_bytes("Name:\tngspice\nState:\tS (sleeping)\nVmRSS:\tmany\n")
-    assert kit.process_resident(os.getpid()) > 0
-
-
-def test_large_run_starts_and_is_left_for_its_caller_to_reap(tmp_path, monkeypatch):
-    monkeypatch.setattr(kit, "MEMORY_LOCK", tmp_path / "lock")
-    monkeypatch.setattr(kit, "MEMORY_POLL", 0.01)
-    # a need so large that memory counts as short, so the gate waits for the run to load
-    total = kit.meminfo_bytes(pathlib.Path("/proc/meminfo").read_text(), "MemAvailable")
-    process = kit.start_large_run(["sh", "-c", "exit 3"], need=total // kit.SHORT_FACTOR + 1)
-    _, status, _ = os.wait4(process.pid, 0)
-    assert os.waitstatus_to_exitcode(status) == 3
+        kit.run_slots("MemTotal:       24 GB\n", 8)
+    with pytest.raises(ValueError):
+        kit.run_slots("MemFree:         1000000 kB\n", 8)
+    with pytest.raises(ValueError):
+        kit.run_slots(MEMINFO, 0)
     with pytest.raises(RuntimeError):
-        kit.start_large_run(["true"], need=1 << 60)
+        kit.run_slots("MemTotal:        2000000 kB\n", 8)
+
+
+def test_each_level_leaves_slots_to_the_other_while_it_waits():
+    assert list(kit.allowed_slots(8, kit.URGENT, False)) == list(range(8))
+    assert list(kit.allowed_slots(8, kit.NORMAL, False)) == list(range(8))
+    assert list(kit.allowed_slots(8, kit.URGENT, True)) == list(range(6))
+    assert list(kit.allowed_slots(8, kit.NORMAL, True)) == [6, 7]
+    assert list(kit.allowed_slots(2, kit.URGENT, True)) == [0]
+    assert list(kit.allowed_slots(2, kit.NORMAL, True)) == [1]
+    assert list(kit.allowed_slots(1, kit.NORMAL, True)) == []
+    with pytest.raises(ValueError):
+        kit.allowed_slots(8, "soon", False)
+
+
+def test_run_waits_for_a_free_slot_and_reports_its_usage(tmp_path, monkeypatch):
+    import fcntl
+    import threading
+
+    monkeypatch.setattr(kit, "SLOT_DIR", tmp_path)
+    monkeypatch.setattr(kit, "SLOT_POLL", 0.01)
+    monkeypatch.setattr(kit, "machine_slots", lambda: 2)
+    held = []
+    for index in range(2):
+        handle = open(tmp_path / f"slot{index}.lock", "a")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        held.append(handle)
+    results = []
+    worker = threading.Thread(target=lambda: results.append(kit.run(["sh", "-c", "echo started; exit 3"])))
+    worker.start()
+    worker.join(0.5)
+    assert worker.is_alive() and not results
+    held.pop().close()
+    worker.join(10)
+    assert not worker.is_alive()
+    run = results[0]
+    assert run.returncode == 3
+    assert run.output == "started\n"
+    assert run.peak_bytes > 0 and run.cpu_seconds >= 0 and run.wall_seconds > 0
+    held[0].close()
