@@ -346,4 +346,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.priority = kit.PROMPT
     main()

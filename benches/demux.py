@@ -392,4 +392,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.priority = kit.PROMPT
     sys.exit(main())

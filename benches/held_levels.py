@@ -433,4 +433,5 @@ def read_sweep(path):
 
 
 if __name__ == "__main__":
+    kit.priority = kit.PROMPT
     main()

@@ -389,4 +389,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.priority = kit.PROMPT
     main()

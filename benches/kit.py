@@ -53,16 +53,20 @@ def child_cpu_seconds():
 # run in every slot, with the bench scripts beside them, stays under MEMORY_SHARE of the machine.
 # A slot is a flock on a file, so the kernel frees it when its holder exits, however it exits.
 #
-# The lane benches' runs are urgent, as they form the longest chain of the sign-off run. Urgent
-# runs leave a few slots to normal runs while any wait, so that no bench waits out its time-out.
+# Runs take free slots in the order of their level. Prompt runs come from the benches whose runs are
+# short and whose time-out is the default, and they go first, as they cost little and a bench of
+# seconds once waited 23 minutes behind longer runs. The lane benches' runs are urgent, as they form
+# the longest chain of the sign-off run. Urgent runs leave a quarter of the slots to normal runs
+# while both wait, so that the other benches keep going and none waits out its time-out.
 
 RUN_PEAK_BYTES = 2_000_000_000   # largest run's peak, a lane PRBS run at fast (1.82 GB)
 OTHER_BYTES = 2_000_000_000      # bench scripts, model runs in Python, signoff, the system
 MEMORY_SHARE = 0.8
 SLOT_DIR = pathlib.Path("/tmp/articl-run-slots")
 SLOT_POLL = 0.25      # seconds between tries for a free slot
-URGENT, NORMAL = "urgent", "normal"
-priority = NORMAL     # the lane benches make their own runs urgent
+PROMPT, URGENT, NORMAL = "prompt", "urgent", "normal"
+LEVELS = (PROMPT, URGENT, NORMAL)
+priority = NORMAL     # a bench sets its own level before its first run
 
 
 def meminfo_bytes(text, field):
@@ -89,11 +93,16 @@ def reserved_slots(count):
     return 0 if count < 2 else max(1, count // 4)
 
 
-def allowed_slots(count, level, other_waiting):
-    """Indices of the slots that a run of this level may take."""
-    if level not in (URGENT, NORMAL):
+def allowed_slots(count, level, waiting):
+    """Indices of the slots that a run of this level may take while runs of the levels in waiting wait."""
+    if level not in LEVELS:
         raise ValueError(f"unknown run level {level!r}")
-    if not other_waiting:
+    if level == PROMPT:
+        return range(count)
+    if PROMPT in waiting:
+        return range(0)
+    other = NORMAL if level == URGENT else URGENT
+    if other not in waiting:
         return range(count)
     split = count - reserved_slots(count)
     return range(split) if level == URGENT else range(split, count)
@@ -129,17 +138,17 @@ def _take(indices):
 def run_slot(level=None):
     """Holds one machine-wide run slot while the body runs."""
     level = priority if level is None else level
-    other = NORMAL if level == URGENT else URGENT
+    others = [other for other in LEVELS if other != level]
     SLOT_DIR.mkdir(exist_ok=True)
     count = machine_slots()
     with open(SLOT_DIR / f"{level}.waiting", "a") as waiting, open(SLOT_DIR / f"{level}.queue", "a") as queue:
         fcntl.flock(waiting, fcntl.LOCK_SH)
         # one run of each level looks for a slot at a time, the rest queue behind it
         fcntl.flock(queue, fcntl.LOCK_EX)
-        held = _take(allowed_slots(count, level, _waiting(other)))
+        held = _take(allowed_slots(count, level, {other for other in others if _waiting(other)}))
         while held is None:
             time.sleep(SLOT_POLL)
-            held = _take(allowed_slots(count, level, _waiting(other)))
+            held = _take(allowed_slots(count, level, {other for other in others if _waiting(other)}))
     try:
         yield
     finally:

@@ -234,4 +234,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    kit.priority = kit.PROMPT
     sys.exit(main(sys.argv[1:]))

@@ -360,16 +360,23 @@ def test_run_slots_refuse_a_garbled_or_small_machine():
         kit.run_slots("MemTotal:        2000000 kB\n", 8)
 
 
-def test_each_level_leaves_slots_to_the_other_while_it_waits():
-    assert list(kit.allowed_slots(8, kit.URGENT, False)) == list(range(8))
-    assert list(kit.allowed_slots(8, kit.NORMAL, False)) == list(range(8))
-    assert list(kit.allowed_slots(8, kit.URGENT, True)) == list(range(6))
-    assert list(kit.allowed_slots(8, kit.NORMAL, True)) == [6, 7]
-    assert list(kit.allowed_slots(2, kit.URGENT, True)) == [0]
-    assert list(kit.allowed_slots(2, kit.NORMAL, True)) == [1]
-    assert list(kit.allowed_slots(1, kit.NORMAL, True)) == []
+def test_urgent_and_normal_runs_leave_slots_to_each_other_while_both_wait():
+    assert list(kit.allowed_slots(8, kit.URGENT, set())) == list(range(8))
+    assert list(kit.allowed_slots(8, kit.NORMAL, set())) == list(range(8))
+    assert list(kit.allowed_slots(8, kit.URGENT, {kit.NORMAL})) == list(range(6))
+    assert list(kit.allowed_slots(8, kit.NORMAL, {kit.URGENT})) == [6, 7]
+    assert list(kit.allowed_slots(2, kit.URGENT, {kit.NORMAL})) == [0]
+    assert list(kit.allowed_slots(2, kit.NORMAL, {kit.URGENT})) == [1]
+    assert list(kit.allowed_slots(1, kit.NORMAL, {kit.URGENT})) == []
     with pytest.raises(ValueError):
-        kit.allowed_slots(8, "soon", False)
+        kit.allowed_slots(8, "soon", set())
+
+
+def test_prompt_runs_go_ahead_of_every_other_level():
+    assert list(kit.allowed_slots(8, kit.PROMPT, {kit.URGENT, kit.NORMAL})) == list(range(8))
+    assert list(kit.allowed_slots(8, kit.URGENT, {kit.PROMPT})) == []
+    assert list(kit.allowed_slots(8, kit.NORMAL, {kit.PROMPT})) == []
+    assert list(kit.allowed_slots(8, kit.URGENT, {kit.PROMPT, kit.NORMAL})) == []
 
 
 def test_run_waits_for_a_free_slot_and_reports_its_usage(tmp_path, monkeypatch):
