@@ -19,8 +19,7 @@ UI = lane.UI
 WORD = lane.WORD
 PREAMBLE = lane.PREAMBLE
 PHASES = pulse.PHASES
-CLOCK_CHUNKS = 1
-HALF_CLOCK_CHUNKS = 1
+CLOCK_CHUNKS = 1       # each run settles at its own first code, so a split moves the PI table
 PRBS_BLOCKS = [(0, 96)]
 
 
@@ -262,11 +261,11 @@ def driver_swings(corner_dir, name, codes, vdd, ui=UI):
 def block_runs(corner_dir, vdd, ui=UI):
     """Launch, clock-path, driver and slicer runs at the corner, side by side, and what the model takes from them.
 
-    In half-speed mode the clock-path sweep is split over more runs and the slicer gives its
-    offset alone, because its resolve time does not enter the model.
+    In half-speed mode the slicer gives its offset alone, because its resolve time does not
+    enter the model.
     """
     t0 = lane.FIRST_CLOCK + lane.P0_DELAY
-    chunks = sweep_codes(CLOCK_CHUNKS if ui == UI else HALF_CLOCK_CHUNKS)
+    chunks = sweep_codes(CLOCK_CHUNKS)
     jobs = {}
     for index, (first, count) in enumerate(PRBS_BLOCKS):
         bits, neighbours = launch_patterns(first, count)

@@ -19,7 +19,9 @@ same netlists at the same corner. Unless a row says otherwise, every figure
 is from the sign-off run of CI on a clean clone on 2026-12-21 at commit
 c4386ad (``signoff run signoff/articl.toml``, started 09:17 UTC). The same CI
 run passed ``signoff run signoff/sc_driver.toml``, whose figures in the
-section Driver layout it repeats.
+section Driver layout it repeats. A later CI run at 3950a7a gave every
+figure of the README's results table unchanged, and its run time and memory
+are given under Sign-off run.
 
 Operating conditions
 --------------------
@@ -765,6 +767,78 @@ The ``lane`` bench runs its model's characterisation itself, so its launch
 and sweep runs repeat those of the ``model`` bench at the same corner. The
 ``idle``, ``pi``, ``clock_receiver`` and ``held_levels`` benches carry no
 data wire.
+
+Sign-off run
+------------
+
+Every simulation that a bench starts holds one of a fixed number of
+machine-wide run slots, 8 on a machine of 24 GB and 8 cores, sized from the
+largest run's peak (a lane PRBS run, 1.82 GB). The short benches' runs take
+free slots first, then the lane benches' runs, and ``pi``, ``model`` and
+``logic`` keep a quarter of the slots while the lanes wait. The figures
+below are from the CI run on a clean clone at 3950a7a (started 16:12 UTC on
+2026-12-21, 8 cores). It took 38.0 minutes in all: 31.7 for the slice's
+rows, 5.5 for its three faults, under a minute for the driver's
+configuration and the rest for the unit tests and set-up. The machine's used
+memory peaked at 13.1 GB of 24.7 GB (53 %) with eight runs resident, and no
+run was ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU s, typical / slow / fast
+     - Peak of one run
+     - Wall s from start to end, slot waits included
+   * - ``lane``
+     - 1915 / 1651 / 2362 (3.40 / 2.82 / 4.16 a PRBS bit)
+     - 1.82 GB
+     - 1370 / 1855 / 1456
+   * - ``lane_half``
+     - 2128 (5.25 a PRBS bit)
+     - 1.82 GB
+     - 1403
+   * - ``model``
+     - 493 / 469 / 581
+     - 1.04 GB
+     - 1121 / 1118 / 1093
+   * - ``pi``
+     - 657 / 614 / 778
+     - 452 MB
+     - 566 / 219 / 702
+   * - ``idle``
+     - 223 / 187 / 286
+     - 471 MB
+     - 239 / 194 / 306
+   * - ``demux``
+     - 163 / 164 / 164
+     - 560 MB
+     - 240 / 249 / 322
+   * - ``clock_receiver``
+     - 101 / 111 / 72
+     - 99 MB
+     - 100 / 115 / 74
+   * - ``logic``
+     - 458
+     - 87 MB
+     - 1028
+   * - ``slicer_offset``, 30 samples
+     - 381 in all
+     - 207 MB
+     - 512 for all samples
+   * - ``slicer``, ``held_levels``, ``channel``
+     - 20 (slow), 14 (fast), 2 (typical)
+     - 490 MB
+     - 23, 25, 30
+   * - faults ``logic_swapped_vote``, ``clock_replica_ratio``, ``post_cap_main_size``
+     - 577, 98 / 70 / 75, 461 (``model`` at slow)
+     - 1.04 GB
+     - 330 for the three side by side
+
+The lane's longest chain at fast is its clock-path sweep (337 CPU s), the
+training (118 s) and the two PRBS runs side by side (607 CPU s each), about
+1,060 CPU s. CPU seconds of one commit vary by up to 1.7 times between
+machines of this kind, with the host's load.
 
 Plots
 -----

@@ -639,7 +639,8 @@ Half speed
   machine-wide memory gate in ``benches/kit.py``. It waits until 2.5 GB is
   free, and while less than four runs' worth is free it holds the next start
   until this run has loaded. The half-speed block is split over two runs
-  that go side by side again.
+  that go side by side again. The gate did not hold (Simulation), and run
+  slots replace it.
 - **Static power doubles a bit.** At 0.5 Gb/s the switched energy a bit stays
   about the same, because every clock halves with the bit rate, but the PIs'
   self-biased comparators, the clock receiver's self-biased stage and the
@@ -736,6 +737,66 @@ Simulation
   ``lane_half`` ran at a load of 15 to 18, and ``idle`` at typical and fast
   hit its 10-minute time-out 10.2 us into its 10.3 us run, where it takes
   about 5 minutes alone. ``idle`` has 30 minutes and ``lane_half`` 110 now.
+- **Out of memory with a gate at start.** In a clean-clone CI run at
+  32f6b30 the kernel's out-of-memory killer ended the slow lane's ``prbs0``
+  run 56 minutes in, and every slow lane row gave no value. Twelve ngspice
+  runs were resident on 23 GB at that moment. The memory gate read free
+  memory only when a run started, while a lane run grew from about 1.8 GB
+  after 12 ns to 2.5 GB at its end. Fix: every run that a bench starts
+  (ngspice, the training and the logic bench's Icarus cases) takes one of a
+  fixed number of machine-wide run slots in ``benches/kit.py``. The count
+  is the share of ``MemTotal`` that the largest run's peak fits into, and
+  no more than the cores. Every deck now saves only the vectors that it
+  writes, which took the lane's PRBS run at fast from 2.5 GB to a peak of
+  1.82 GB, so the growth was stored vectors after all. That gives 8 slots
+  on a machine of 24 GB and 8 cores, and every bench prints the largest
+  peak of its runs as ``peak_rss_mb``. In the CI run at 3950a7a the used
+  memory peaked at 13.1 GB of 24.7 GB with eight runs resident, and no run
+  was ended.
+- **Run order in the sign-off run.** The lane benches are the longest chain
+  of the run, so their runs are urgent and take free slots ahead of the
+  benches of longer time-outs (``pi``, ``model``, ``logic``). While both
+  kinds wait, a quarter of the slots is kept for the latter, so that they
+  keep going. In the first whole run with slots the short benches waited
+  behind the ``pi`` runs as well, and the ``slicer`` bench took 23 minutes
+  for 21 CPU s and ``channel`` 17 minutes for 2, which on a machine 1.7
+  times slower comes close to their 30-minute time-outs. The benches with
+  short runs and the default time-out (``slicer``, ``slicer_offset``,
+  ``channel``, ``held_levels``, ``clock_receiver``, ``demux`` and ``idle``)
+  now take free slots ahead of every other run, and in the next run they
+  took 23 and 30 s. The lane's launch run with the post tap static and its
+  block energy runs need no model, so they run beside the model's
+  characterisation and the training, behind the urgent runs.
+- **Machine speed.** The first CI run with slots (1eec58e) took 55 minutes,
+  its rows 48, on a host that took 18 % of the busy CPU time as steal, so
+  the 8 slots got about 6 cores of work. The run at 3950a7a took 38 minutes,
+  its rows 32, at 6 % steal, with 7.4 cores of work from the same slots.
+  The CPU seconds of the lane at fast fell from 3003 to 2362 between them
+  with every figure the same, so a run's length follows the host as much as
+  the design.
+- **Clock-path sweep split tried.** Split over two runs of 200 ns in place
+  of one of 264 ns, the model's clock-path sweep at slow took 199 CPU s a
+  run in place of 324. Each run settles at its own first code, though, and
+  the PI table moved by up to 0.2 ps (largest step 44.2 against 44.4 ps at
+  slow). That moved relock at slow from 25 to 27 words, and the code
+  trained at fast by one (59 against 58), which moved the lane's sampling
+  offset there by 0.03 UI. The sweep stays one run, so that every figure
+  stays as it was. The half-speed sweep, which had been split over two runs,
+  is one run now as well. In the CI run at 3950a7a it gave the same codes
+  and figures as before (trained codes 52, 5 and 11, lane codes 20 and 37,
+  280.1 mV and 0.95 UI), with 176 ns less simulated in all.
+- **Logic bench one case a process.** The eight cocotb tests of the logic
+  bench ran in three Icarus processes, and the planted vote fault reran
+  them all at 1,621 CPU s in one of them. Each test is now its own Icarus
+  process in a run slot, with the same fixed seeds, and the bench gives the
+  same figures (15 cases, no failure, relock in 20 words, no first-word
+  error). Its longest test (``constant_words``) takes 176 s.
+- **A fault aimed at one corner.** The post-tap capacitor fault failed
+  ``model_first_word``, which holds at every corner, so it reran ``model``
+  three times. It now fails ``model_eye_width``, which the specification
+  sets at slow alone. Under the fault the model's eye width at slow is
+  -0.065 UI against 0.213 UI without it (and relock takes 512 words, with
+  46 first-word errors).
 - **A planted fault read as a failed run.** With the replica PMOS of the
   clock receiver at the NMOS width, the ``clock_receiver`` bench stopped on
   its start-up case, which never settled, and at slow on a duty case whose

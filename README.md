@@ -16,7 +16,7 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at commit c4386ad (`signoff run signoff/articl.toml`, started 09:17 UTC), except where a row names another run. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-21 at commit 3950a7a (`signoff run signoff/articl.toml`, started 16:13 UTC), except where a row names another run. Every figure in the table below came out as in the earlier run at c4386ad. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The open items are listed with their reasons in `signoff/pending`:
 - The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow the `tx_bits` launch, diodes at the lane inputs before routing, and each lane's ports at its own edge. The whole CI run at c4386ad took 53 minutes on 8 cores and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow the `tx_bits` launch, diodes at the lane inputs before routing, and each lane's ports at its own edge. The whole CI run at 3950a7a took 38 minutes on 8 cores and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
@@ -117,7 +117,7 @@ make setup lane     # install the Python packages, then run the transistor lane 
 make test           # unit tests of the measurement code and the benches
 ```
 
-`make signoff` runs every check of the slice at every corner, and CI also runs `signoff run signoff/sc_driver.toml` for the drawn driver's DRC, LVS, row and layout fault. The lane, bench and sign-off targets draw the driver first (`make layout`). `make bench BENCH=model CORNER=slow` runs one bench at one corner. `make crossed` runs the shorter block benches outside CI at four crossings of process, supply, temperature and passives (`benches/crossed/crossed.toml`), and the held-levels bench at the three fast crossings at 125 C, and `doc/crossed_corners.rst` records what they gave. `make flow` runs the logic through the OpenROAD flow into `build/flow`.
+`make signoff` runs every check of the slice at every corner, and CI also runs `signoff run signoff/sc_driver.toml` for the drawn driver's DRC, LVS, row and layout fault. Every simulation that a bench starts takes one of a fixed number of machine-wide run slots (`benches/kit.py`), sized so that the largest run in every slot, with 2 GB for the rest, fits in 80 % of the machine's memory, and no more than the cores (8 on a machine of 24 GB and 8 cores). Benches started side by side by hand share them too. The lane, bench and sign-off targets draw the driver first (`make layout`). `make bench BENCH=model CORNER=slow` runs one bench at one corner. `make crossed` runs the shorter block benches outside CI at four crossings of process, supply, temperature and passives (`benches/crossed/crossed.toml`), and the held-levels bench at the three fast crossings at 125 C, and `doc/crossed_corners.rst` records what they gave. `make flow` runs the logic through the OpenROAD flow into `build/flow`.
 
 Four planted faults check that sign-off catches a slip. Each is a patch in `tests/faults/` that the run applies to a copy.
 
@@ -125,7 +125,7 @@ Four planted faults check that sign-off catches a slip. Each is a patch in `test
 |---|---|---|
 | `logic_swapped_vote.patch` | early and late votes of the phase detector swapped | `logic_bench` |
 | `clock_replica_ratio.patch` | clock receiver's replica PMOS drawn at the NMOS width | `clock_receiver_duty` |
-| `post_cap_main_size.patch` | driver's post-tap capacitors drawn at the main-tap size, in the schematic and the layout alike | `model_first_word` |
+| `post_cap_main_size.patch` | driver's post-tap capacitors drawn at the main-tap size, in the schematic and the layout alike | `model_eye_width` (slow) |
 | `sc_driver_pad_via.patch` | via row between the pad strap and the down pass switch left out of the layout (`signoff/sc_driver.toml`) | `lvs` |
 
 ## Layout of the repository
