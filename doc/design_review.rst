@@ -9,7 +9,11 @@ revised after the first lane lost its forwarded clock at slow, added five
 more. A fourth review read the built slice block by block, ran short decks at
 the three corners and at slow process, 1.71 V and -40 C, and timed the
 synthesised logic. A fifth review, of the plan as revised after the fourth,
-worked six more cases by hand.
+worked six more cases by hand. A sixth review read the slice with every part
+built as a designer would, synthesised the logic again, read the flow's
+scripts and constraints and ran the idle bench at slow. A seventh review, of
+the plan as revised after the sixth, worked the changed parts by hand against
+the netlists and the RTL and ran no circuit.
 
 We keep every finding here with the test or run that covers it as the
 repository stands. Where the covering part is not built yet, the finding
@@ -521,14 +525,14 @@ Fifth review
      - Moderate
      - The plan states that the 30-minute aim is not met by this design,
        keeps 100 minutes as the bound and allows the fast lane three runs.
-     - The sign-off run at c4386ad, with ``lane_half`` and ``idle`` but
-       without the flow, took 40 minutes for its rows and 53 minutes in all
-       on 8 cores, and every bench prints its CPU seconds. Every lane run
-       (about 2.3 GB) starts through a memory gate, so the half-speed
-       lane's two runs go side by side without running the machine out of
-       memory. The lane still takes two PRBS runs at every corner. The
-       hierarchical flow takes 52 minutes on 4 cores by itself and is not
-       in the run. Waits under ``cpu_budget``.
+     - The sign-off run at 3950a7a, with ``lane_half`` and ``idle`` but
+       without the flow, took 32 minutes for its rows and 38 minutes in all
+       on 8 cores, and every bench prints its CPU seconds and the peak
+       memory of its runs. Every run holds one of 8 machine-wide run slots
+       sized from the machine's memory (a lane run peaks at 1.82 GB), so no
+       run is ended for memory. The lane still takes two PRBS runs at every
+       corner. The hierarchical flow takes 52 minutes on 4 cores by itself
+       and is not in the run. Waits under ``cpu_budget``.
    * - 6
      - A dither histogram hides its tail. N words read zero below 1/N, and a
        two-code excursion once in 10^6 words moves each 1e-12 edge by about
@@ -542,3 +546,224 @@ Fifth review
        an ideal PI and prints the peak only, and the known-answer case with
        a planted rare excursion is not written. Waits under the
        ``model_eye_width`` row.
+
+Sixth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The flow is not in the sign-off run, and with it the run would end near
+       100 minutes. The hierarchical run takes 52 to 56 minutes on 4 cores,
+       about 25 of them in antenna repair rounds after detailed routing.
+       Signoff starts runs in the order of the rows, the flow's rows came
+       last, and a command bench holds one core while the flow runs four
+       threads.
+     - Serious
+     - The flow's rows come first in the limits, antenna repair takes one
+       round (finding 3), and the flow has 30 minutes on 4 cores.
+     - Built in part. The flow's rows now follow the lane's first rows in
+       the locked limits, but the flow bench stays out of
+       ``signoff/articl.toml``, and its last runs took 52 and 56 minutes on
+       4 cores. Waits under ``flow``
+       and the flow's rows ``articl:spec:flow_drc``,
+       ``articl:spec:flow_antenna``, ``articl:spec:flow_setup_slow``,
+       ``articl:spec:flow_hold_slow``, ``articl:spec:flow_setup_fast`` and
+       ``articl:spec:flow_hold_fast``.
+   * - 2
+     - The ``tx_bits`` outputs miss the retimer's capture by 1.36 ns at slow.
+       The 8:4 flops launch on the rising edge of ``tx_clk`` through a tree
+       that spans the die (1.7 to 1.9 ns at slow), and d0 and d2 sit 1.8 ns
+       from the port.
+     - Serious
+     - A launch edge that centres each bit in its capture window at each
+       speed (seventh review, finding 1).
+     - Not built. The routed run at 707fbd0 misses setup at ss_100C_1v60 by
+       1.36 ns on this path, and ``tx_path`` is not run over the flow's
+       arrival window. Waits under ``articl:spec:flow_setup_slow`` and
+       ``articl:spec:flow_hold_fast``.
+   * - 3
+     - The hardened lane's abstract gives its inputs a gate area of
+       0.06 um2, under half the smallest gate, and its outputs no diffusion.
+       The 736 nets that the lanes drive are then judged at the bare-gate
+       ratio.
+     - Serious
+     - True gate areas, drain areas only where they protect the wire
+       (seventh review, finding 3), and a diode at each lane input before
+       global routing.
+     - Not built. One net still breaks the antenna rule after the repair
+       rounds of the runs at 9810f42 and 707fbd0. Waits under
+       ``articl:spec:flow_antenna``, and the flow's wall time under
+       ``flow``.
+   * - 4
+     - A register write from ``reg_addr`` misses setup by 0.51 ns at slow,
+       and the lane's reset removal misses by 0.36 ns. The write decode
+       drives 272 flops beside far exchanges, and removal is timed against a
+       0 ns budget at the lane's port. A false path on removal is unsafe,
+       because the four word-phase copies must leave reset on the same edge.
+     - Serious
+     - Registered writes, and a reset synchroniser in each lane.
+     - Not built. Waits under ``articl:spec:flow_setup_slow``,
+       ``articl:spec:flow_hold_slow`` and ``articl:spec:flow_hold_fast``.
+   * - 5
+     - The exit duty after idle misses at slow and fast, and the ``idle``
+       bench shows less than it claims. ``hold`` is asserted 30 ns after
+       ``settle`` opens, against a time constant of about 40 ns at slow, and
+       freezes a node 2.8 mV from its level (2.8 points of duty). The
+       restart cycles then run 4 to 5 mV high for about 10 ns, another 2.8
+       points. The edge count nets losses against gains over one window,
+       pulses through the stopped gate are not judged, the count ends before
+       ``hold`` is released, the edge PI is a 10 fF load, and no data word
+       crosses the exit on transistors.
+     - Serious
+     - Assert ``hold`` after the nodes settle, save the driver's internal
+       nodes across the exit and find the restart's cause, count entry and
+       exit apart, add a row on pulses in idle, run past the release of
+       ``hold``, load the bench with both PIs and send a data word after
+       exit.
+     - Not built. ``idle_exit_duty`` is missed at slow (43.67 %) and fast
+       (57.26 %) and met at typical (52.23 %) on the extracted driver (idle
+       bench at ad4d7d5). Waits under ``articl:spec:idle_exit_duty``.
+   * - 6
+     - A failed training still passes the lanes. The codes are written even
+       when ``train_fail`` is set, and at 0.5 Gb/s the eye is wide enough for
+       the PRBS row to pass at code 11.
+     - Moderate
+     - A row that holds ``train_fail`` at 0 on ``lane`` and ``lane_half``.
+     - Not built. ``lane`` and ``lane_half`` print ``train_fail``, which was
+       0 at every corner in the CI run at 3950a7a, but no row holds it yet.
+       Waits under ``train_fail_row``.
+   * - 7
+     - The logic is larger than its function needs. Synthesised with its
+       hierarchy kept, it has 59,227 cells and 12,027 flops. The loop takes
+       1,098 cells and 141 flops a lane on five adders and 20-bit registers,
+       and the exchanges 156 flops a lane on copies of shared controls and of
+       the control block's mirrors.
+     - Moderate
+     - One adder a sum at the code's width, and shared controls held once.
+     - Not built. The flow's cell count and wall time wait under ``flow``.
+   * - 8
+     - The flow bench can pass a run with unconstrained paths. An SDC line
+       that matches nothing takes its paths out of the worst slack, and the
+       slew, capacitance and fanout violators are written to the reports but
+       never read.
+     - Moderate
+     - The bench fails on unconstrained endpoints, prints the electrical
+       violators and counts every session in its wall time.
+     - Not built, nor its unit tests on reports with those lines. Waits
+       under ``flow``.
+   * - 9
+     - The sign-off run runs out of memory. In a clean-clone run at 32f6b30,
+       12 ngspice runs of up to 2.5 GB each were resident on 23 GB, and
+       56 minutes in the kernel ended the slow lane's run, so the slow lane
+       rows gave no value. The free-memory gate looked only at start, while
+       a lane run grew from about 1.8 GB at 12 ns to 2.5 GB.
+     - Serious
+     - A machine-wide count of resident runs, sized from the machine's
+       memory and the largest run's measured peak, with each bench printing
+       the peak of its runs.
+     - Every simulation that a bench starts (ngspice, the lane's training
+       and the logic bench's Icarus cases) holds one of a fixed number of
+       run slots in ``benches/kit.py``. The count is sized from ``MemTotal``
+       and the largest run's peak, a lane PRBS run at 1.82 GB once every
+       deck saves only the vectors it writes, and is capped at the number of
+       cores. That gives 8 slots on a machine of 24 GB and 8 cores, and every
+       bench prints ``peak_rss_mb``. In the CI run on a clean clone at
+       3950a7a the used memory peaked at 13.1 GB of 24.7 GB (53 %) with eight
+       runs resident, and no run was ended. ``tests/test_lane.py`` checks
+       the slot count on known and garbled ``/proc/meminfo`` text.
+   * - 10
+     - The sign-off run nears CI's limit without the flow. The same run took
+       103 minutes (rows 75, faults 26) on a machine that charged 1.7 to 2.4
+       times the CPU seconds of an earlier run. The fast lane's stages ran
+       one after another, 15 processes shared 8 cores, the logic fault reran
+       15 cocotb cases in one process and the post-tap capacitor fault
+       reran ``model`` at three corners.
+     - Serious
+     - Start the lane's runs as soon as their inputs exist, run the logic
+       bench's cases side by side, and aim the post-tap capacitor fault at
+       ``model_eye_width``, which is judged at slow alone.
+     - Built in part. The lane's launch run with the post tap static and its
+       block energy runs go beside the model's characterisation, and the
+       logic bench's eight cocotb tests run as separate Icarus processes.
+       The post-tap capacitor fault now fails ``model_eye_width``, so it
+       reruns ``model`` once. The lane benches' runs go ahead of ``pi``,
+       ``model`` and ``logic``, and the short benches' runs go first. The
+       model's clock-path sweep stays one run, because split over two it
+       moved the PI table by up to 0.2 ps, the code trained at fast by one
+       and relock at slow from 25 to 27 words (design notes, Simulation).
+       The CI run at 3950a7a took 38 minutes on 8 cores (rows 1900 s, faults
+       330 s) against 53 minutes at c4386ad, and a run at 1eec58e took 55
+       minutes on a host with about 18 % steal. The plan's 30-minute aim and
+       the wall budgets of the benches are still missed, and this waits under
+       ``cpu_budget``.
+
+Seventh review
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A launch on the falling edge fails at half speed. There p3 captures
+       2 ns after the falling edge, so at fast and typical d1 and d3 are
+       taken a word early. No padding suits both speeds, as half speed needs
+       at least 1 ns more at fast, which puts d1 and d3 past the full-speed
+       setup at slow.
+     - Serious
+     - The launch edge follows ``half_speed``, which is static and changes
+       only in idle, and the SDC times both speeds.
+     - Not built. ``prbs_half_speed`` and ``prbs_corners`` are not run with
+       the stand-ins of finding 2. The flow's slack in both modes waits under
+       ``articl:spec:flow_setup_slow``, ``articl:spec:flow_hold_slow``,
+       ``articl:spec:flow_setup_fast`` and ``articl:spec:flow_hold_fast``.
+   * - 2
+     - Stand-in flops clocked straight from p0 launch up to 0.6 ns early, so
+       the lane either fails or shows a capture that the chip never makes.
+     - Serious
+     - Clock the stand-ins through kit buffers with the routed tree's
+       insertion delay at the corner, and sweep ``tx_path`` over the flow's
+       arrival window.
+     - Not built. The insertion delay and the arrival window come from the
+       routed flow, so this waits under the flow's timing rows of finding 1.
+   * - 3
+     - A declared drain area can hide a real antenna fault. A drain that
+       joins the pin's net on met3 or met4 does not protect the top's met1
+       and met2 wires, which would then pass at 6.5 times the metal.
+     - Serious
+     - A drain area only where the lane's DEF shows the driving wire at or
+       below the pin's layer, kept true by a buffer or diode beside each
+       pin.
+     - Not built. The antenna check with the lane's DEF read by the script
+       that writes the abstract waits under ``articl:spec:flow_antenna``.
+   * - 4
+     - The named cuts cannot bring the logic to 40,000 cells and 8,500
+       flops. With the loop's excess and every exchange flop removed it keeps
+       about 43,900 cells and 8,555 flops.
+     - Minor
+     - A budget of about 44,000 cells and 8,600 flops, with the word logic
+       named as the next place to cut.
+     - Not built. The flow's cell count waits under ``flow``.
+   * - 5
+     - The plan's remedy that the stopped driver copy rests where it runs
+       named nothing that can be adjusted. With the clock stopped low the
+       predriver holds ``dn`` high, the down pass switch on and the up line
+       pre-charged, so no capacitor floats.
+     - Minor
+     - Find the cause of the restart excursion from the driver's nodes saved
+       across the exit, before anything is changed.
+     - Not built. The saved nodes and the exit duty wait under
+       ``articl:spec:idle_exit_duty``.
