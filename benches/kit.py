@@ -145,10 +145,8 @@ def run_slot(level=None):
         fcntl.flock(waiting, fcntl.LOCK_SH)
         # one run of each level looks for a slot at a time, the rest queue behind it
         fcntl.flock(queue, fcntl.LOCK_EX)
-        held = _take(allowed_slots(count, level, {other for other in others if _waiting(other)}))
-        while held is None:
+        while (held := _take(allowed_slots(count, level, {other for other in others if _waiting(other)}))) is None:
             time.sleep(SLOT_POLL)
-            held = _take(allowed_slots(count, level, {other for other in others if _waiting(other)}))
     try:
         yield
     finally:
