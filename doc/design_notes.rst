@@ -776,7 +776,9 @@ Simulation
   the design.
 - **Clock-path sweep split tried.** Split over two runs of 200 ns in place
   of one of 264 ns, the model's clock-path sweep at slow took 199 CPU s a
-  run in place of 324. Each run settles at its own first code, though, and
+  run in place of 324 (``signoff sim`` runs of ``model`` at slow and
+  ``lane`` at fast on the tree just before 1eec58e, extracted driver, model
+  estimates for relock). Each run settles at its own first code, though, and
   the PI table moved by up to 0.2 ps (largest step 44.2 against 44.4 ps at
   slow). That moved relock at slow from 25 to 27 words, and the code
   trained at fast by one (59 against 58), which moved the lane's sampling
@@ -790,13 +792,15 @@ Simulation
   them all at 1,621 CPU s in one of them. Each test is now its own Icarus
   process in a run slot, with the same fixed seeds, and the bench gives the
   same figures (15 cases, no failure, relock in 20 words, no first-word
-  error). Its longest test (``constant_words``) takes 176 s.
+  error). Its longest test (``constant_words``) took 176 s in a ``signoff
+  sim`` run of the bench on the tree just before 1eec58e.
 - **A fault aimed at one corner.** The post-tap capacitor fault failed
   ``model_first_word``, which holds at every corner, so it reran ``model``
   three times. It now fails ``model_eye_width``, which the specification
-  sets at slow alone. Under the fault the model's eye width at slow is
-  -0.065 UI against 0.213 UI without it (and relock takes 512 words, with
-  46 first-word errors).
+  sets at slow alone. Under the fault the model's estimated eye width at
+  slow is -0.065 UI against 0.213 UI without it (and relock takes 512 words,
+  with 46 first-word errors), from ``signoff sim`` runs of ``model`` at slow
+  on a patched and a clean copy of the tree just before 1eec58e.
 - **A planted fault read as a failed run.** With the replica PMOS of the
   clock receiver at the NMOS width, the ``clock_receiver`` bench stopped on
   its start-up case, which never settled, and at slow on a duty case whose
