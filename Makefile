@@ -47,7 +47,7 @@ CROSSINGS := slow_cold,fast_hot,ss_rc_low,ff_rc_high
 
 crossed: layout
 	status=0; \
-	$(SIGNOFF) sim $(CROSSED) channel slicer demux tx_path rx_clock_path --corner $(CROSSINGS) -j 2 --out build/crossed/single || status=1; \
+	$(SIGNOFF) sim $(CROSSED) channel slicer demux tx_path rx_clock_path clock_gate --corner $(CROSSINGS) -j 2 --out build/crossed/single || status=1; \
 	$(SIGNOFF) sim $(CROSSED) sc_driver_check --schematic --corner $(CROSSINGS) -j 2 --out build/crossed/driver || status=1; \
 	$(SIGNOFF) sim $(CROSSED) clock_receiver energy_blocks --corner $(CROSSINGS) -j 1 --out build/crossed/paired || status=1; \
 	$(SIGNOFF) sim $(CROSSED) held_levels --corner fast_hot,fast_hot_high,fast_hot_rc_high -j 2 --out build/crossed/held || status=1; \

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import kit  # noqa: E402
+import lane  # noqa: E402
 import measure  # noqa: E402
 from kit import driver_wire_loads, kit_cells, released_control  # noqa: E402
 from model import energy  # noqa: E402
@@ -259,8 +260,8 @@ def transmit_deck(folder, ports, bits, t0, vdd):
 
     # The wire starts at mid-rail, so a short preamble settles it.
     deck += (
-        ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
-        ".ic v(tx_pad)={vdd/2} v(rx_pad)={vdd/2}\n"
+        lane.TX_START
+        + ".ic v(tx_pad)={vdd/2} v(rx_pad)={vdd/2}\n"
     )
     return deck
 
@@ -327,6 +328,7 @@ def receive_deck(folder, ports, vdd):
     )
     deck += instance("gate", "tx_clock_gate", ports["tx_clock_gate"],
                      {"clk_in": "clk_1g", "idle": "idle", "clk_out": "tx_clk", "vdd": "vdd_bench", "vss": "vss"})
+    deck += lane.GATE_START
     deck += clock_wire(ports, "vdd_clk_pre", "vdd_clk_drv", "vdd_bench", "tx_clk", "clk_rx_pad")
 
     receiver = {"in": "clk_rx_pad", "out": "rx_clk", "vdd": "vdd_rx_clk", "vss": "vss"}

@@ -30,6 +30,7 @@ FIRST_CLOCK = lane.FIRST_CLOCK
 SETTLE_OPEN = lane.SETTLE_OPEN
 HOLD_ON = 70e-9  # the coupling node has settled from the opening of settle
 STOP_PULSE = 170
+GATE_LATENCY = 3  # idle moving in the low half of period n first holds back pulse n + 3
 IDLE_PULSES = 10_000
 RESTART_PULSE = STOP_PULSE + IDLE_PULSES
 FILL_BEFORE_WORDS = 3
@@ -80,12 +81,12 @@ def schedule():
         "settle_open": SETTLE_OPEN,
         "hold_on": HOLD_ON,
         "fill_before": stop - FILL_BEFORE_WORDS * WORD_UI * UI,
-        "idle_on": pulse_rise(STOP_PULSE - 1) + IDLE_PHASE * UI,
+        "idle_on": pulse_rise(STOP_PULSE - GATE_LATENCY) + IDLE_PHASE * UI,
         "stop": stop,
         "wire_hold_on": stop + WIRE_HOLD_DELAY,
         "source_pause": pulse_rise(STOP_PULSE + SOURCE_MARGIN),
         "source_resume": pulse_rise(RESTART_PULSE - SOURCE_MARGIN),
-        "idle_off": pulse_rise(RESTART_PULSE - 1) + IDLE_PHASE * UI,
+        "idle_off": pulse_rise(RESTART_PULSE - GATE_LATENCY) + IDLE_PHASE * UI,
         "restart": restart,
         "word": restart + WORD_START_UI * UI,
         "hold_off": restart + HOLD_AFTER,

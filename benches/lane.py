@@ -680,8 +680,12 @@ def launch_deck(corner_dir, bits, t0, vdd):
     )
 
 
+# The gate's synchroniser masters hold while clk_in is low, so the operating point can't settle
+# them. They start as idle low leaves them.
+GATE_START = ".ic v(xgate.sync1)={vdd} v(xgate.sync2)=0 v(xgate.sync3)={vdd} v(xgate.held)=0\n"
+
 # p0 rises on the first clock edge from this start state
-TX_START = ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
+TX_START = GATE_START + ".ic v(xdiv.state_a)=0 v(xdiv.state_an)={vdd} v(xdiv.state_b)=0 v(xdiv.state_bn)={vdd}\n"
 
 
 def run_lane(corner_dir, name, bits, codes, t0, vdd, ui=UI, level=None):

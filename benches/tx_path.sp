@@ -18,6 +18,8 @@ Vidle idle_source 0 pwl(0 0 63.2n 0 63.24n {vdd})
 Xidle_buffer idle_source 0 0 vdd_bench vdd_bench idle sky130_fd_sc_hd__buf_2
 
 Xgate clk_in idle clk_out vdd_gate 0 tx_clock_gate
+* the synchroniser masters hold while clk_in is low, so they start as idle low leaves them
+.ic v(xgate.sync1)={vdd} v(xgate.sync2)=0 v(xgate.sync3)={vdd} v(xgate.held)=0
 Cclock_predriver clk_out 0 10f
 
 * p0 rises on the first clk_out edge from A = B = 0

@@ -310,6 +310,88 @@ Channel
 The ladder's resistors are the bench's own with copper's temperature
 coefficient, so only the temperature moves these figures.
 
+Clock gate
+----------
+
+The ``clock_gate`` bench ran at the twelve crossings of tt, ss and ff with
+1.71 and 1.89 V and -40 and 125 C, outside the table above, with
+``signoff sim signoff/articl.toml clock_gate --corner typical,slow,fast --at
+vdd=1.71,1.89 --at temp=-40,125`` on the schematic netlists of this change.
+Each sign-off corner keeps its own resistor and capacitor setting there. The
+gate meets every row at each of them. The synchroniser's last master opens as
+the enable latch closes, and its output reached the latch 72 ps or more after
+the latch had closed at every one of these crossings, in a single-copy deck
+run outside the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``clock_gate``
+     - Runts
+     - Narrowest pulse
+     - Divider edges lost / added
+     - Not stopped / not restarted
+   * - typical, 1.71 V, -40 C
+     - 0
+     - 0.541 ns
+     - 0 / 0
+     - 0 / 0
+   * - typical, 1.89 V, -40 C
+     - 0
+     - 0.531 ns
+     - 0 / 0
+     - 0 / 0
+   * - typical, 1.71 V, 125 C
+     - 0
+     - 0.517 ns
+     - 0 / 0
+     - 0 / 0
+   * - typical, 1.89 V, 125 C
+     - 0
+     - 0.512 ns
+     - 0 / 0
+     - 0 / 0
+   * - slow, 1.71 V, -40 C
+     - 0
+     - 0.547 ns
+     - 0 / 0
+     - 0 / 0
+   * - slow, 1.89 V, -40 C
+     - 0
+     - 0.534 ns
+     - 0 / 0
+     - 0 / 0
+   * - slow, 1.71 V, 125 C
+     - 0
+     - 0.516 ns
+     - 0 / 0
+     - 0 / 0
+   * - slow, 1.89 V, 125 C
+     - 0
+     - 0.511 ns
+     - 0 / 0
+     - 0 / 0
+   * - fast, 1.71 V, -40 C
+     - 0
+     - 0.541 ns
+     - 0 / 0
+     - 0 / 0
+   * - fast, 1.89 V, -40 C
+     - 0
+     - 0.530 ns
+     - 0 / 0
+     - 0 / 0
+   * - fast, 1.71 V, 125 C
+     - 0
+     - 0.529 ns
+     - 0 / 0
+     - 0 / 0
+   * - fast, 1.89 V, 125 C
+     - 0
+     - 0.525 ns
+     - 0 / 0
+     - 0 / 0
+
 TX path
 -------
 

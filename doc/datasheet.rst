@@ -459,6 +459,54 @@ clock wire's mean differs from its mean before the stop, which the
 single-stage receiver turns into duty cycle. The phase of the first data word
 is not disturbed, because the wire has settled by then.
 
+``idle`` comes from the ``cfg_clk`` domain at any phase of the 1 GHz clock.
+``tx_clock_gate`` takes it up in two flops on the falling edge of ``clk_in``,
+the second flop's slave being the enable latch, which is open while
+``clk_in`` is low. The clock therefore stops and restarts low between whole
+pulses, and an idle edge in the low half of period n first holds back or
+passes pulse n + 3. The ``clock_gate`` bench drives 100 copies of the gate,
+each from its own kit ``clkbuf_16`` on a 1 GHz source with 50 ps edges, with
+``idle`` through a kit ``buf_2`` and ``clk_out`` loading a TX divider and the
+clock predriver. Copy k raises and later drops ``idle`` k x 10 ps after a
+source edge, so entry and exit each cover the period in 10 ps steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``clock_gate``, schematic)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Runt pulses at ``clk_out`` (over 10 % of VDD, under 90 %)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Narrowest ``clk_out`` pulse at VDD/2
+     - 0.524 ns
+     - 0.516 ns
+     - 0.530 ns
+     - at least 0.4 ns
+   * - TX divider edges lost / added against the ``clk_out`` pulses
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Copies not stopped 4 periods after idle / not restarted 4 periods after
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - CPU seconds
+     - 346
+     - 343
+     - 489
+     -
+
+The same bench meets every row at tt, ss and ff with 1.71 and 1.89 V and -40
+and 125 C (``doc/crossed_corners.rst``).
+
 The held levels come from a DC analysis (``held_levels``) at fast process
 with the bench's own 125 C, the corner where leakage into the held wires is
 largest. The clock wire's running low level comes from a 40 ns transient of

@@ -313,6 +313,32 @@ AC-coupled clock receiver
 Idle
 ----
 
+- **Runts from an idle edge just after clk_in rose.** The clock gate took
+  ``idle`` straight into its enable latch, which is open while ``clk_in`` is
+  low and closes two inverter delays after ``clk_in`` rises. ``idle`` comes
+  from the ``cfg_clk`` domain at any phase of the 1 GHz clock, and an edge
+  inside that window moved the enable while ``clk_in`` was high. The
+  ``clock_gate`` bench, which moves idle entry and exit through the whole
+  period in 10 ps steps, found 2, 3 and 1 runts at typical, slow and fast and
+  pulses down to 0.145, 0.299 and 0.125 ns (schematic, ``signoff sim`` on the
+  gate at a1f568a). Its first 50 ps grid caught only slow, where a runt also
+  cost the TX divider a step, because the runt window is 15 to 35 ps of idle
+  phase wide. The ``idle`` bench had always moved idle in the low half of
+  the period. The gate now takes ``idle`` up in two flops on the falling edge
+  of ``clk_in``, the enable latch being the second flop's slave, so the
+  enable moves only while ``clk_in`` is low. The enable latch closes as the
+  second master opens, and with the master's output straight on the latch
+  that left 25 ps of margin at ff, 1.89 V and 125 C in a draft without the
+  clock wire estimates. Two minimum inverters between them give 72 ps or
+  more at tt, ss and ff with 1.71 and 1.89 V and -40 and 125 C, with the
+  estimates (single-copy deck on the kit's ``.lib`` corners). The clock stops two periods later than before, so the
+  ``idle`` bench moves idle three periods ahead of the first pulse held back.
+  The mended gate leaves no runt and no pulse under 0.511 ns at the three
+  sign-off corners and at tt, ss and ff with 1.71 and 1.89 V and -40 and
+  125 C (``clock_gate``, schematic, ``signoff sim``). The synchroniser's
+  clocks raise the gate's energy to 0.160 pJ a clock cycle at typical
+  (``energy_blocks``), where the lane at c4386ad gave the old gate
+  0.126 pJ/b.
 - **First clock edges lost after idle.** ``wire_hold`` first held the wires
   at 0.30 VDD, about 210 mV under the clock wire's running low level, on the
   rule that a lower held level could only grow the receiver's parked margin.

@@ -782,3 +782,21 @@ Seventh review
        across the exit, before anything is changed.
      - Not built. The saved nodes and the exit duty wait under
        ``articl:spec:idle_exit_duty``.
+
+Found in design
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An idle edge just after ``clk_in`` rises cuts a gate pulse short.
+     - Serious
+     - Two flops on ``clk_in``'s falling edge take ``idle`` up in the gate.
+     - Built. ``clock_gate`` moves idle over 100 phases (``gate_*`` rows).

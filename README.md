@@ -34,6 +34,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-22 at c
 | Energy a wire, 16 wires sharing one clock path, energy model | 5.08 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
 | Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 280.0 mV and 0.94 UI, 12.06 pJ/b | | | 0 at typical |
 | Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -1.4 ps, 0 | -5.5 ps, 0 | -4.6 ps, 0 | ±50 ps, 0 |
+| Clock gate, idle entry and exit at 100 phases 10 ps apart (`clock_gate`): runts, narrowest pulse, divider edges lost / added | 0, 0.524 ns, 0 / 0 | 0, 0.516 ns, 0 / 0 | 0, 0.530 ns, 0 / 0 | 0, 0.4 ns, 0 / 0 |
 | Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 167 mV / 52.2% | 144 mV / 43.7% | 199 mV / 57.3% | 100 mV / 45 to 55% |
 | Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
 | Forwarded clock wire's far-end mean, driver alone (`clock`, `signoff/sc_driver.toml`), extracted | +13.6 mV | +7.0 mV | +35.5 mV | ±40 mV |
@@ -88,6 +89,8 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 | `rx_demux` | `d_even d_odd clk clkb lane_clk q0..q3 divide` | 2 |
 
 `sc_driver` is the one drawn block. `layout/sc_driver.py` draws it with klayout.db into `build/layout/sc_driver.gds` (`make layout`, about 86 x 43 um), and every bench of `signoff/articl.toml` simulates its extracted netlist, capacitance only. Its estimated wire loads sit in `circuits/sc_driver_wires.spice`, which benches add to schematic runs of the driver only. Each half of the driver runs its pass switch and plate switches from a local copy of its gate two stages late, and pre-charges its line through a NAND (up) or NOR (down) of the gate and that copy, so each line pre-charges for its own half's idle phase with a non-overlap against its own pass switch.
+
+`tx_clock_gate` takes `idle` up in two flops on the falling edge of `clk_in`, and the second flop's slave is the latch that enables the gate while `clk_in` is low. An `idle` edge at any phase of the 1 GHz clock therefore stops or restarts `clk_out` low between whole pulses, and an edge in the low half of period n first holds back or passes pulse n + 3. The synchroniser's masters hold while `clk_in` is low, so every bench sets their start state (`GATE_START` in `benches/lane.py`).
 
 `rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
