@@ -271,10 +271,10 @@ runs at the corner and the pattern's activity, never from the lane.
      - Slow
      - Typical, 0.5 Gb/s
      - Plan at typical
-   * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2
-     - 0.126 + 0.187 + 0.097 + 0.098 = 0.51
-     - 0.116 + 0.173 + 0.090 + 0.093 = 0.47
-     - 0.126 + 0.187 + 0.096 + 0.101 = 0.51
+   * - ``tx_clock_gate``, ``tx_clock_divider``, ``tx_retimer``, ``tx_serializer`` x2 (CI run at 4433961)
+     - 0.160 + 0.184 + 0.097 + 0.099 = 0.54
+     - 0.147 + 0.171 + 0.090 + 0.093 = 0.50
+     - 0.160 + 0.184 + 0.096 + 0.101 = 0.54
      - 0.5
    * - ``tx_predriver`` (main, post) and ``sc_driver``
      - 0.591 + 1.347 = 1.94
@@ -417,15 +417,15 @@ through it so that the solver can take long steps.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``idle``, extracted driver)
+   * - Figure (``idle``, extracted driver, CI run at 4433961)
      - Typical
      - Slow
      - Fast
      - Limit
    * - Shift of the PI edges over the first data word against an unbroken clock
-     - -1.4 ps
-     - -5.5 ps
-     - -4.6 ps
+     - +1.7 ps
+     - -3.8 ps
+     - +1.7 ps
      - within 50 ps
    * - Divider edges lost / added against the 192 gate pulses
      - 0 / 0
@@ -433,24 +433,24 @@ through it so that the solver can take long steps.
      - 0 / 0
      - 0
    * - Receiver's parked margin under its trip point at the end of idle
-     - 167.3 mV
-     - 144.0 mV
-     - 198.5 mV
+     - 165.9 mV
+     - 144.4 mV
+     - 201.9 mV
      - at least 100 mV
    * - Receiver duty cycle, worst of the first eight cycles after exit
-     - 52.23%
-     - 43.67%
-     - 57.26%
+     - 52.16%
+     - 44.87%
+     - 58.47%
      - 45 to 55%
    * - Receiver duty cycle before the stop
-     - 49.84%
-     - 47.22%
-     - 51.38%
+     - 49.77%
+     - 47.86%
+     - 51.69%
      -
    * - CPU seconds
-     - 305
-     - 250
-     - 465
+     - 142
+     - 116
+     - 209
      -
 
 The exit duty cycle misses at slow and fast. ``hold`` keeps the coupling
@@ -473,7 +473,7 @@ source edge, so entry and exit each cover the period in 10 ps steps.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``clock_gate``, schematic)
+   * - Figure (``clock_gate``, schematic, CI run at 4433961)
      - Typical
      - Slow
      - Fast
@@ -499,9 +499,9 @@ source edge, so entry and exit each cover the period in 10 ps steps.
      - 0 / 0
      - 0 / 0
    * - CPU seconds
-     - 346
-     - 343
-     - 489
+     - 437
+     - 387
+     - 657
      -
 
 The same bench meets every row at tt, ss and ff with 1.71 and 1.89 V and -40

@@ -30,19 +30,19 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-22 at c
 | Near-end swing, main tap with the post tap static | 431 mV | 478 mV | 417 mV | 400 mV target |
 | Sampling offset from the pad-eye centre, lane / model | -0.009 / -0.037 UI | -0.027 / -0.043 UI | +0.009 / -0.019 UI | within 0.05 UI of each other |
 | Model eye height against the lane, same bits | -2.0% | +0.0% | +0.5% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model | 11.27 / 11.28 pJ/b | 10.57 / 10.56 pJ/b | 12.00 / 11.97 pJ/b | 15 pJ/b at typical (stretch 8) |
-| Energy a wire, 16 wires sharing one clock path, energy model | 5.08 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
-| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 280.0 mV and 0.94 UI, 12.06 pJ/b | | | 0 at typical |
-| Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -1.4 ps, 0 | -5.5 ps, 0 | -4.6 ps, 0 | ±50 ps, 0 |
-| Clock gate, idle entry and exit at 100 phases 10 ps apart (`clock_gate`): runts, narrowest pulse, divider edges lost / added | 0, 0.524 ns, 0 / 0 | 0, 0.516 ns, 0 / 0 | 0, 0.530 ns, 0 / 0 | 0, 0.4 ns, 0 / 0 |
-| Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 167 mV / 52.2% | 144 mV / 43.7% | 199 mV / 57.3% | 100 mV / 45 to 55% |
+| Energy, whole slice at 1 Gb/s, lane / energy model (CI run at 4433961) | 11.32 / 11.31 pJ/b | 10.60 / 10.59 pJ/b | 12.05 / 12.00 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Energy a wire, 16 wires sharing one clock path, energy model (CI run at 4433961) | 5.09 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
+| Half-speed lane at 0.5 Gb/s (`lane_half`, CI run at 4433961): bit errors, pad eye, energy | 0 of 127, 279.9 mV and 0.95 UI, 12.11 pJ/b | | | 0 at typical |
+| Idle of 10 us (`idle`, CI run at 4433961): shift of the first word's PI edges, edges lost or added | +1.7 ps, 0 | -3.8 ps, 0 | +1.7 ps, 0 | ±50 ps, 0 |
+| Clock gate, idle entry and exit at 100 phases 10 ps apart (`clock_gate`, CI run at 4433961): runts, narrowest pulse, divider edges lost / added | 0, 0.524 ns, 0 / 0 | 0, 0.516 ns, 0 / 0 | 0, 0.530 ns, 0 / 0 | 0, 0.4 ns, 0 / 0 |
+| Idle (CI run at 4433961): receiver's parked margin / worst duty cycle of the first eight cycles after exit | 166 mV / 52.2% | 144 mV / 44.9% | 202 mV / 58.5% | 100 mV / 45 to 55% |
 | Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
 | Forwarded clock wire's far-end mean, driver alone (`clock`, `signoff/sc_driver.toml`), extracted | +13.6 mV | +7.0 mV | +35.5 mV | ±40 mV |
 | Driver DRC errors / LVS (`signoff/sc_driver.toml`) | 0 / match | | | 0 / match |
 | Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.6 mV | 51.0 mV | 28.7 mV | |
-| Model eye width, estimate at 1e-12 (`model`) | 0.475 UI | 0.213 UI | 0.522 UI | 0.15 UI at slow |
-| Model PI INL and loop dither, peak | 0.012 / 0.046 UI | 0.062 / 0.062 UI | 0.012 / 0.050 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift | 14 words | 25 words | 14 words | 100 words |
+| Model eye width, estimate at 1e-12 (`model`, CI run at 4433961) | 0.467 UI | 0.221 UI | 0.539 UI | 0.15 UI at slow |
+| Model PI INL and loop dither, peak (CI run at 4433961) | 0.013 / 0.049 UI | 0.064 / 0.061 UI | 0.013 / 0.044 UI | |
+| Model relock after 10 us of idle, 0.1 UI of drift (CI run at 4433961) | 15 words | 130 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
 | Logic bench around the model (`logic`, logic at bf3a891): failed cases, relock, first word | 0 of 15, 23 words, 0 errors | | | 0, 100 words, 0 |
 | Logic through the OpenROAD flow, routed (`flow`, 29.9 minutes on 4 threads): setup / hold slack with the 5% derate at ss_100C_1v60 and at ff_n40C_1v95 | | -0.23 / +0.18 ns | +1.13 / -0.18 ns | 0 / 0 ns |
@@ -63,9 +63,10 @@ The open items are listed with their reasons in `signoff/pending`:
 - The routed flow of the logic, inside the sign-off run, where it took 29.9 and 34.0 minutes on 4 threads in two CI runs, against the plan's 30. It routes clean and meets hold at slow and setup at fast, but misses setup at slow by 0.23 ns (the half-cycle path into the falling launch bank and lane 0's status into its word FIFO) and hold at fast by 0.18 ns (`tx_bits` d0 against the post tap's p3, which `tx_path` shows as a 141 ps hold miss at the retimer), and leaves 11 antenna nets, 25 slew and 6 capacitance violators. The logic is 51,489 cells against a budget of about 44,000.
 - The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
 - The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
+- The model's relock at slow, 130 words against 100 with its fixed seed in the CI run at 4433961. The figure has a long tail over the random draw at slow, with 11 of 100 seeds over 100 words on the model before the clock gate's synchroniser and 19 of 100 after it.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at f45196b took 43.1 minutes on 8 cores, the flow included (43.4 minutes at 021291b), and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 4433961 took 53.8 minutes on 8 cores, the flow and the `clock_gate` bench included (43.1 minutes at f45196b and 43.4 at 021291b, before that bench), and ended SIGNOFF FAIL on the model's relock at slow, which is now listed. The run at f45196b ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
