@@ -66,7 +66,7 @@ The open items are listed with their reasons in `signoff/pending`:
 - The model's relock at slow, 130 words against 100 with its fixed seed in the CI run at 4433961. The figure has a long tail over the random draw at slow, with 11 of 100 seeds over 100 words on the model before the clock gate's synchroniser and 19 of 100 after it.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 1ace471 took 56.5 minutes on 8 cores, the flow and the `clock_gate` bench included (53.8 minutes at 4433961, 43.1 at f45196b and 43.4 at 021291b, the last two before that bench), and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. The model's relock at slow has no planned change yet. Each of the others named here has one that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 1ace471 took 56.5 minutes on 8 cores, the flow and the `clock_gate` bench included (53.8 minutes at 4433961, 43.1 at f45196b and 43.4 at 021291b, the last two before that bench), and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
