@@ -26,6 +26,13 @@ HALF_HOLD_PERIODS = 3.125
 # The up and down sweeps must put each code within a tenth of a period of each other, or a
 # sweep has gone wrong. Their actual difference is printed.
 SETTLED_AGREEMENT = 0.1 * FULL_PERIOD
+# A code pin's change passes a kit buffer, the decode and a latch that opens only in the update
+# strobe before it reaches a mixer switch, and the mix node then moves through its resistors, so
+# no output edge moves within 50 ps of the pin change. Edges still settle by up to about 20 ps a
+# period at the end of a hold at half speed, so the settled edge is found by its place against
+# the change, with a tenth of a period to spare, and not by counting edges in a fixed window.
+SETTLED_GUARD = 50e-12
+SETTLED_DRIFT = 0.1   # of a period
 INPUT_SPREAD = 100e-12
 # The time step is held under 30 ps, against 20 ps in the lane, to keep the run time down. In a
 # 40 ns check at typical a 50 ps limit moved the absolute edge times by 4 to 6 ps.
@@ -206,18 +213,24 @@ def reference_start(time, i_wave, period, vdd):
 
 
 def settled_phases(edges, changes, stop, period, hold_periods):
-    """Phase (in periods, against the i rise) of each edge kind in the last whole period of every
-    code's hold."""
+    """Phase (in periods, against the i rise) of each edge kind at the end of every code's hold:
+    the last edge at most SETTLED_GUARD after the next change, since a code caught at that change
+    moves no edge that soon. That edge must lie within the hold's last period, give or take
+    SETTLED_DRIFT, and come more than half a period after the edge before it, or the output has
+    lost or gained an edge."""
     phases = {}
     for name, instants in edges.items():
+        instants = np.asarray(instants, dtype=float)
         values = []
         for index, start in enumerate(changes):
-            end = changes[index + 1] if index + 1 < len(changes) else stop
-            window = instants[(instants >= end - period) & (instants < end)]
-            if window.size != 1:
-                raise MeasureError(f"{window.size} {name} edges in the last period of code "
-                                   f"{index} of the sweep, expected 1")
-            values.append(float(window[0]))
+            end = (changes[index + 1] if index + 1 < len(changes) else stop) + SETTLED_GUARD
+            before = instants[instants <= end]
+            if before.size == 0 or before[-1] <= end - (1 + SETTLED_DRIFT) * period:
+                raise MeasureError(f"no {name} edge in the last period of code {index} of the sweep")
+            if before.size > 1 and before[-1] - before[-2] <= period / 2:
+                raise MeasureError(f"two {name} edges within half a period at the end of code {index} "
+                                   f"of the sweep")
+            values.append(float(before[-1]))
         phases[name] = np.array(values)
     return phases
 

@@ -217,22 +217,26 @@ Xhalf_speed_b_p half_speed_b half_speed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l
 * clk rises where the true mix falls through the complement and falls at the opposite crossing,
 * which is where clkb rises, so all four edges are zero crossings of the same difference and a
 * common-mode offset of the mix nodes moves none of them.
-Xcmp_t_np cmp_t_bias filt_c cmp_t_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small pairs, a few fF on the filter nodes
-Xcmp_t_nm cmp_t filt_t cmp_t_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xcmp_t_pp cmp_t_bias filt_c cmp_t_ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xcmp_t_pm cmp_t filt_t cmp_t_ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xcmp_t_ntail cmp_t_ns cmp_t_bias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ biased from its own pair, no reference needed
-Xcmp_t_ptail cmp_t_ps cmp_t_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The comparators are low-threshold devices: each branch stacks a tail and an input device of
+* each kind, and only with the lower thresholds does the stack still pull its output to both
+* rails at every code at 1.71 V and -40 C, so that the next inverter switches at the same point
+* of every edge.
+Xcmp_t_np cmp_t_bias filt_c cmp_t_ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small pairs, a few fF on the filter nodes
+Xcmp_t_nm cmp_t filt_t cmp_t_ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcmp_t_pp cmp_t_bias filt_c cmp_t_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.35 um is the shortest low-threshold pmos the kit allows
+Xcmp_t_pm cmp_t filt_t cmp_t_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcmp_t_ntail cmp_t_ns cmp_t_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ biased from its own pair, no reference needed
+Xcmp_t_ptail cmp_t_ps cmp_t_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsharp_t_n sharp_t cmp_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the comparator swing, fanout four
 Xsharp_t_p sharp_t cmp_t vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xclk_n clk sharp_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two slicer clocks, the demux and wire, about 30 fF
 Xclk_p clk sharp_t vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xcmp_c_np cmp_c_bias filt_t cmp_c_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xcmp_c_nm cmp_c filt_c cmp_c_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xcmp_c_pp cmp_c_bias filt_t cmp_c_ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xcmp_c_pm cmp_c filt_c cmp_c_ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xcmp_c_ntail cmp_c_ns cmp_c_bias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xcmp_c_ptail cmp_c_ps cmp_c_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcmp_c_np cmp_c_bias filt_t cmp_c_ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcmp_c_nm cmp_c filt_c cmp_c_ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcmp_c_pp cmp_c_bias filt_t cmp_c_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcmp_c_pm cmp_c filt_c cmp_c_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcmp_c_ntail cmp_c_ns cmp_c_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcmp_c_ptail cmp_c_ps cmp_c_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsharp_c_n sharp_c cmp_c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsharp_c_p sharp_c cmp_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xclkb_n clkb sharp_c vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

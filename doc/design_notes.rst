@@ -206,6 +206,33 @@ Receiver
   bang-bang loop steps the code by one, so the code retiming of the PI must
   be fixed before the loop is closed. The sweep now holds each code for five
   periods and keeps the last two.
+- **PI comparators at low supply and cold.** The ``pi`` bench at typical
+  transistors, 1.71 V and -40 C gave a smallest step of -0.67 ps and a
+  largest of 54.0 ps at 500 MHz on the interpolator of f8305cc, and the same
+  comparators had stopped the interpolator at slow transistors there. Cause:
+  the filtered mix nodes still cross monotonically, but each self-biased
+  output comparator stacks an NMOS and a PMOS threshold with their tails,
+  and at 1.71 V and -40 C its output rose only to 1.10 to 1.40 V, by an
+  amount that grows with the mix amplitude towards a quadrant's end, so the
+  next inverter switched at a point that moved with the code (scratch deck
+  of the interpolator alone at fixed codes with 20 fF loads). Fix:
+  low-threshold devices in both comparators, the PMOS at the kit's shortest
+  0.35 um. In the same deck the output now reaches 1.63 to 1.66 V over the
+  codes, and the ``pi`` bench meets its step rows at the twelve crossings of
+  tt, ss and ff with 1.71 and 1.89 V and -40 and 125 C (crossed-corners
+  note); at typical, 1.71 V and -40 C its smallest and largest steps at
+  500 MHz are 19.6 and 39.4 ps.
+- **PI bench lost a settling edge.** With the new comparators the ``pi``
+  bench stopped at slow. It read each code's settled edge as the one edge
+  in the last period before the next change. After a half-speed step an
+  edge still settled by about 20 ps a period, and one ``clkb`` fall lay
+  17 ps before that period and the next 5 ps after the change, so the
+  period held none; with the period moved 50 ps later, four other runs
+  found none or two, with an edge a picosecond from an end. The bench now
+  takes the last edge at
+  most 50 ps after the change, which no code change can reach through the
+  buffer, decode, latch and mixer, and fails only if that edge lies more
+  than 1.1 periods before it or within half a period of the edge before.
 - **Slicer hysteresis.** A NAND set-reset latch loaded the two StrongARM
   outputs differently depending on its state, which gave about 20 mV of
   hysteresis at typical. Equal inverters now buffer both outputs. A later

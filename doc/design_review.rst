@@ -800,3 +800,10 @@ Found in design
      - Serious
      - Two flops on ``clk_in``'s falling edge take ``idle`` up in the gate.
      - Built. ``clock_gate`` moves idle over 100 phases (``gate_*`` rows).
+   * - 2
+     - At typical transistors, 1.71 V and -40 C the interpolator steps back
+       near every second quadrant's end.
+     - Serious
+     - Low-threshold output comparators.
+     - Built. ``pi_*_cold_low`` rows at that crossing; twelve crossings run
+       outside CI.

@@ -85,6 +85,26 @@ def test_settled_phase_is_read_in_the_last_period():
     assert np.allclose(settled["clk_rise"] / PERIOD % 1, [0.10, 0.20, 0.30])
 
 
+def test_settled_edge_just_after_the_next_change_is_kept():
+    # the last edge of code 0 still settles: 17 ps before its last period, then 5 ps after the change
+    changes, stop = [0.0, 10e-9], 20e-9
+    code0 = np.array([4.0e-9, 6.0e-9, 8.0e-9 - 17e-12, 10e-9 + 5e-12])
+    code1 = edge_train(0.4, 10.5e-9, stop)
+    settled = pi.settled_phases({"clk_rise": np.concatenate([code0, code1])}, changes, stop, PERIOD, 5)
+    assert settled["clk_rise"][0] == pytest.approx(10e-9 + 5e-12)
+    assert settled["clk_rise"][1] / PERIOD % 1 == pytest.approx(0.4)
+
+
+def test_settled_edge_a_picosecond_past_the_guard_is_left_to_the_next_code():
+    # code 0 settles an edge exactly a period before the guard's end, then one 1 ps after it
+    changes, stop = [0.0, 10e-9], 20e-9
+    end = 10e-9 + pi.SETTLED_GUARD
+    code0 = np.array([end - 3 * PERIOD, end - 2 * PERIOD, end - PERIOD, end + 1e-12])
+    code1 = edge_train(0.4, 10.5e-9, stop)
+    settled = pi.settled_phases({"clk_rise": np.concatenate([code0, code1])}, changes, stop, PERIOD, 5)
+    assert settled["clk_rise"][0] == pytest.approx(end - PERIOD)
+
+
 def test_missing_or_doubled_edge_in_the_last_period_fails():
     changes, stop = [0.0, 10e-9], 20e-9
     instants = edge_train(0.1, 0, stop)
