@@ -76,7 +76,9 @@ reached its level.
      - 0 of 127
      - 0 of 127
      - 0
-   * - Codes from training: data PI, edge PI, pre-charge
+   * - Codes from training: data PI, edge PI, pre-charge (over the scanned
+       codes 7 to 15 the pre-charge code moves the model's eye by at most
+       0.016 UI and 4 mV, see Model)
      - 45, 62, 11
      - 60, 12, 13
      - 58, 11, 9
@@ -610,6 +612,22 @@ typical) is not in it.
      - 839
      - 1135
      -
+
+Relock counts the words from the restart until the worst lane's sampling
+error first re-enters the 5 to 95 % range of its locked error
+(``relock_words`` in ``model/loop.py``, which the logic bench uses as well).
+The logic adds 3 to the proportional shift for the first 64 non-zero votes
+after idle, so the figure says when the sampling point first comes back,
+not when the loop has settled.
+
+The plate pre-charge completes within the bit from the lowest pre-charge
+codes up, so the code hardly moves the eye over the codes 7 to 15 that the
+margin scan tries: in the model corner files written from the ``model``
+bench run at 2937e1b (``tests/cases/model_*.json``) the eye widths at those
+codes differ by at most 0.016 UI, one step of the model's width grid (at
+fast, code 7 against the others), and the heights by at most 3.6 mV. The
+scan chooses among nearly equal eyes, and the code does not tune the
+driver's pre-emphasis for another channel or rate.
 
 The loop model follows the word-rate logic, whose loop takes 7 words from a
 word's first sample to the code that it steers, against 4 before. With it the

@@ -338,11 +338,10 @@ Fourth review
      - Serious
      - Every stage with one threshold under the supply, for example a
        tri-state inverter mixer.
-     - Not built. ``pi`` runs at the three sign-off corners, and at
-       ``slow_cold`` (``make crossed`` on the interpolator of commit e9a2d24)
-       its outputs stay low from 8 ns on. Two sizing changes were run and
-       neither was kept (crossed-corners note, Findings). Waits under
-       ``crossed_pi``.
+     - Built otherwise. The comparators are low-threshold devices, with the
+       mixer unchanged, and ``pi`` meets its step rows at ``slow_cold`` and at
+       the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and -40
+       and 125 C (crossed-corners note, Phase interpolator).
    * - 3
      - At slow process, 1.71 V and -40 C the clock receiver's first stage,
        biased at its own trip point, draws 12 uA, gains 5 dB at 1 GHz and
@@ -447,8 +446,8 @@ Fourth review
      - The mixer of finding 2.
      - Not built. ``lane`` gives the two PIs 1.87 pJ/b of the slice's
        9.22 pJ/b at typical, inside the ``energy`` row's 15 pJ/b and over
-       the stretch 8 pJ/b. Waits under ``energy_stretch``, and the mixer
-       under ``crossed_pi``.
+       the stretch 8 pJ/b. Waits under ``energy_stretch``; the mixer is not
+       built.
 
 The fourth review also noted that the specification's swing formula with
 alpha = C_S/(C_S+C_L) gives 339 mV at our C_S and measured C_L (1.41 pF),

@@ -2,7 +2,7 @@
 
 Articl is one data slice of a 16-bit chiplet bus on a silicon interposer, built in SKY130 at 1.8 V. Each wire carries 1 Gb/s NRZ over 5 mm from a switched-capacitor driver to a half-rate receiver. A 1 GHz clock is forwarded on a matched wire through a copy of the driver, and the receiver places its data and edge clocks with two 6-bit phase interpolators, which a bang-bang CDR in the SystemVerilog logic steers. The logic is trained on a NumPy model of the bus, and the transistor lane runs with the codes that it finds.
 
-The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF, sized for a target of 0.40 Vpp at the near end. With the post tap held static the near end settles at 403 to 486 mV over the corners. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) sets the pre-emphasis.
+The switched-capacitor driver pre-charges two series MIM capacitors and shares their charge with the wire in turn, so the line settles at VDD/2 with no termination and a swing of 3αVDD/(2+α), with α = C_S/(C_S+C_L). C_S is 220 fF, sized for a target of 0.40 Vpp at the near end. With the post tap held static the near end settles at 403 to 486 mV over the corners. A post-cursor copy scaled by 0.15 de-emphasises, and a 5-bit pre-charge switch array (default code 11) pre-charges the capacitor plates. From the lowest codes up the plate pre-charge completes within the bit, so over the codes 7 to 15 that training scans the code moves the model's eye by at most 0.016 UI (one step of the model's width grid) and 4 mV (`model` bench run at 2937e1b, in `tests/cases/model_*.json`), and the margin scan chooses among nearly equal eyes.
 
 ```
  TX die                                                                   RX die
@@ -21,7 +21,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-22 at c
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane at the trained codes (`lane`), extracted driver | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge | 47, 11 | 61, 13 | 59, 7 | |
+| Codes found by the logic on the model: data PI, pre-charge (over the scanned codes the pre-charge code moves the model's eye by at most 0.016 UI and 4 mV) | 47, 11 | 61, 13 | 59, 7 | |
 | Data PI code in the lane, less the model's skew and drift | 2 | 26 | 12 | |
 | Far-end mean minus VDD/2, PRBS7 / 1010 | +18.3 / +12.4 mV | +14.3 / +11.4 mV | +29.1 / +24.7 mV | ±40 mV |
 | Last 16 preamble bits minus the closing 1010 | -2.2 mV | -3.6 mV | -1.8 mV | ±10 mV |
@@ -42,9 +42,9 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-22 at c
 | Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.6 mV | 51.0 mV | 28.7 mV | |
 | Model eye width, estimate at 1e-12 (`model`, CI run at 4433961) | 0.467 UI | 0.221 UI | 0.539 UI | 0.15 UI at slow |
 | Model PI INL and loop dither, peak (CI run at 4433961) | 0.013 / 0.049 UI | 0.064 / 0.061 UI | 0.013 / 0.044 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift (CI run at 4433961) | 15 words | 130 words | 14 words | 100 words |
+| Model relock after 10 us of idle, 0.1 UI of drift: words until the worst lane's sampling error first re-enters the 5 to 95 % range of its locked error (CI run at 4433961) | 15 words | 130 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
-| Logic bench around the model (`logic`, logic at bf3a891): failed cases, relock, first word | 0 of 15, 23 words, 0 errors | | | 0, 100 words, 0 |
+| Logic bench around the model (`logic`, logic at bf3a891): failed cases, relock counted as the model's, first word | 0 of 15, 23 words, 0 errors | | | 0, 100 words, 0 |
 | Logic through the OpenROAD flow, routed (`flow`, 29.9 minutes on 4 threads): setup / hold slack with the 5% derate at ss_100C_1v60 and at ff_n40C_1v95 | | -0.23 / +0.18 ns | +1.13 / -0.18 ns | 0 / 0 ns |
 | Route violations, antenna nets, slew / capacitance / fanout violators, unconstrained end points (`flow`) | 0, 11, 25 / 6 / 0, 0 | | | 0 each |
 | Smallest setup / hold margin of the transmit bits at the retimer over the routed logic's arrival windows (`tx_path`) | 2048 / 279 ps | 305 / 1394 ps | 2685 / -141 ps | 0 / 0 |
@@ -62,7 +62,7 @@ The lane carries PRBS7 error-free at every corner on the extracted driver with t
 The open items are listed with their reasons in `signoff/pending`:
 - The routed flow of the logic, inside the sign-off run, where it took 29.9 and 34.0 minutes on 4 threads in two CI runs, against the plan's 30. It routes clean and meets hold at slow and setup at fast, but misses setup at slow by 0.23 ns (the half-cycle path into the falling launch bank and lane 0's status into its word FIFO) and hold at fast by 0.18 ns (`tx_bits` d0 against the post tap's p3, which `tx_path` shows as a 141 ps hold miss at the retimer), and leaves 11 antenna nets, 25 slew and 6 capacitance violators. The logic is 51,489 cells against a budget of about 44,000.
 - The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
-- The crossed-corner failures of the clock receiver and the PI at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
+- The crossed-corner failure of the clock receiver at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The model's relock at slow, 130 words against 100 with its fixed seed in the CI run at 4433961. The figure has a long tail over the random draw at slow, with 11 of 100 seeds over 100 words on the model before the clock gate's synchroniser and 19 of 100 after it.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
