@@ -52,14 +52,11 @@ rows are those of sign-off. ``make crossed`` runs them.
      - 125 C
 
 Every figure below is from one run of the schematic netlists of commit
-39be28e on 2026-12-20, with ``signoff sim`` on two cores. The ``pi`` bench ran
-at ``slow_cold`` and ``fast_hot`` only, on an interim netlist of the
-interpolator's half-speed change, which differs from the committed file.
-On 2026-12-20 the ``pi`` bench was run again at ``slow_cold`` on the committed
-interpolator of commit e9a2d24, and stopped at the first code of its first
-sweep, as before. The figures of ``sc_driver_check`` and
-``held_levels`` come from the runs named in their own sections. The
-``lane`` and ``model`` benches were not run at the crossings.
+39be28e on 2026-12-20, with ``signoff sim`` on two cores, except where a
+section names another run: the ``pi`` figures come from the interpolator of
+commit 2937e1b, and those of ``sc_driver_check``, ``held_levels`` and
+``clock_gate`` from the runs named in their own sections. The ``lane`` and
+``model`` benches were not run at the crossings.
 
 ``make crossed`` fails as things stand. The receiver misses its rows at
 ``slow_cold``, and the two channel rows, defined at typical only, miss at every
@@ -88,24 +85,20 @@ Findings
   the figure that the hold divider was sized for. The hold still keeps both
   wires at 0.35 to 0.37 VDD, at least 127 mV under the clock wire's running
   low level, and with the hold released they drift to VDD.
-- **The phase interpolator stops at slow and cold.** In the ``pi`` bench its
-  outputs stay low from 8 ns on, through the whole sweep, while its inputs
-  from the kit's clock buffers run. At ``fast_hot`` it meets every row. The
-  ``pi`` bench at ``slow_cold`` was run again on the committed netlist (see
-  below) and stopped the same way. In the first 12 ns of its first deck the
-  two filtered mix nodes swing from 0.46 to 0.98 V about a mean of 0.72 V,
-  under mid-rail because the phase drivers' PMOS are weak there. At that
-  common mode the four-high stack of each self-biased output comparator has
-  little headroom: the true comparator's output reaches 0.95 V at most,
-  which the next inverter hardly passes, and ``clkb`` stays low throughout.
-  Two changes were run on that first 12 ns only. Low-threshold NMOS in the
-  comparators' input pairs pulled the outputs lower (0.66 V at most), and
-  both stopped. PMOS pairs and tails of twice the width let ``clk`` run, but
-  the complement comparator's output still moved only from 0.16 to 0.74 V
-  for 0.45 V either way at its inputs, and ``clkb`` stayed low. Neither is
-  kept; the comparator needs another topology there. Not mended yet.
-- Every other bench meets its rows at every crossing. The data driver, the
-  slicers, the demultiplexer and the TX path work at all four crossings.
+- **The phase interpolator's output comparators are low-threshold
+  devices.** Each self-biased comparator stacks a tail and an input device
+  of each kind, and only with the lower thresholds does its output reach
+  both rails at every code at 1.71 V and -40 C (design notes, Receiver). The
+  ``pi`` bench meets its step rows at the four crossings and at the twelve
+  crossings of tt, ss and ff with 1.71 and 1.89 V and -40 and 125 C (Phase
+  interpolator, below); CI runs it at typical transistors, 1.71 V and
+  -40 C as well as at the sign-off corners.
+- The data driver, the slicers and the demultiplexer meet their rows at the
+  four crossings of the table, the only crossings at which their benches
+  were run. The transmit path worked at all four on its earlier block deck,
+  and its present bench stops there (TX path, below). Typical transistors
+  with the supply and temperature crossed were run for the clock gate and
+  the interpolator alone.
 - The ``channel_loss`` row is defined at room temperature only, and the copper
   resistance moves the loss to 2.0 dB at -40 C and 5.0 dB at 125 C, as
   expected. Its misses at the crossings are not faults.
@@ -160,29 +153,113 @@ edges that the lane and model are characterised with.
 Phase interpolator
 ------------------
 
+The ``pi`` bench drives both phases of each pair from kit clock buffers,
+sweeps the 64 codes up and down at 500 MHz and in two halves at 250 MHz
+with ``half_speed``, and loads each output with a slicer and the
+demultiplexer. The figures are from the interpolator of commit 2937e1b,
+whose output comparators are low-threshold devices, run with ``signoff sim``
+on 2026-12-23. Each step is read on both sampling edges, ``clk`` and
+``clkb`` rising.
+
 .. list-table::
    :header-rows: 1
 
    * - ``pi``
      - slow_cold
      - fast_hot
+     - ss_rc_low
+     - ff_rc_high
      - Limit
    * - Smallest / largest code step, full speed (ps)
-     - no output
-     - 21.6 / 37.8
-     - 0 / 62.5
+     - 17.27 / 43.36
+     - 20.98 / 37.05
+     - 24.45 / 36.92
+     - 20.26 / 40.99
+     - above 0 / 62.5
    * - Smallest / largest code step, half speed (ps)
-     - no output
-     - 43.1 / 85.3
-     - 0 / 125
+     - 35.65 / 92.49
+     - 46.26 / 81.51
+     - 50.35 / 78.89
+     - 50.83 / 72.64
+     - above 0 / 125
    * - Step disturbance (ps)
-     - no output
-     - 37.6
-     - 62.5
+     - 359.66
+     - 38.74
+     - 258.99
+     - 395.37
+     - 62.5, missed at every sign-off corner too (``signoff/pending``)
    * - CPU (s)
-     - about 530 before it stopped
-     - 819.2
+     - 378.1
+     - 354.7
+     - 339.1
+     - 489.8
      -
+
+At the twelve crossings of each sign-off corner's process with 1.71 and
+1.89 V and -40 and 125 C, each keeping its corner's resistors and
+capacitors (``signoff sim signoff/articl.toml pi --corner typical,slow,fast
+--at vdd=1.71,1.89 --at temp=-40,125``, the last step of ``make crossed``),
+the interpolator meets both step rows at both speeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``pi``
+     - Full speed, smallest / largest step (ps)
+     - Half speed, smallest / largest step (ps)
+     - Step disturbance (ps)
+   * - typical, 1.71 V, -40 C
+     - 19.64 / 39.35
+     - 46.44 / 77.07
+     - 281.44
+   * - typical, 1.89 V, -40 C
+     - 21.06 / 38.49
+     - 44.45 / 77.83
+     - 60.88
+   * - typical, 1.71 V, 125 C
+     - 18.12 / 40.57
+     - 48.71 / 84.23
+     - 261.45
+   * - typical, 1.89 V, 125 C
+     - 16.31 / 39.19
+     - 50.73 / 71.42
+     - 42.95
+   * - slow, 1.71 V, -40 C
+     - 17.27 / 43.36
+     - 35.65 / 92.49
+     - 359.66
+   * - slow, 1.89 V, -40 C
+     - 17.43 / 40.16
+     - 35.47 / 93.26
+     - 312.27
+   * - slow, 1.71 V, 125 C (the slow corner)
+     - 18.19 / 46.47
+     - 19.49 / 106.64
+     - 315.20
+   * - slow, 1.89 V, 125 C
+     - 19.89 / 44.76
+     - 23.29 / 104.61
+     - 321.76
+   * - fast, 1.71 V, -40 C
+     - 23.18 / 40.03
+     - 39.43 / 86.37
+     - 53.60
+   * - fast, 1.89 V, -40 C (the fast corner)
+     - 20.12 / 36.96
+     - 41.89 / 92.45
+     - 340.10
+   * - fast, 1.71 V, 125 C
+     - 20.98 / 37.05
+     - 46.26 / 81.51
+     - 38.74
+   * - fast, 1.89 V, 125 C
+     - 24.26 / 39.27
+     - 46.95 / 84.69
+     - 55.44
+   * - Limit
+     - above 0 / 62.5
+     - above 0 / 125
+     - 62.5
 
 Slicer
 ------

@@ -16,57 +16,57 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-22 at commit f45196b (`signoff run signoff/articl.toml`, started 01:54 UTC), except where a row names another run. The lane benches carried the stand-in launch timing of the flow at d8b86bd. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-23 at commit ba5dd84 (`signoff run signoff/articl.toml` and `signoff run signoff/sc_driver.toml`, started 01:27 UTC), except where a row names another run. The lane benches carried the stand-in launch timing of the flow at d8b86bd. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane at the trained codes (`lane`), extracted driver | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge (over the scanned codes the pre-charge code moves the model's eye by at most 0.016 UI and 4 mV) | 47, 11 | 61, 13 | 59, 7 | |
-| Data PI code in the lane, less the model's skew and drift | 2 | 26 | 12 | |
-| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.3 / +12.4 mV | +14.3 / +11.4 mV | +29.1 / +24.7 mV | ±40 mV |
-| Last 16 preamble bits minus the closing 1010 | -2.2 mV | -3.6 mV | -1.8 mV | ±10 mV |
-| Inner eye at the RX pad, PRBS7 | 284.9 mV, 0.89 UI | 274.1 mV, 0.79 UI | 277.8 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
-| Inner eye, first minus last 64 checked bits | -4.7 mV | +15.8 mV | +2.6 mV | ±5 mV |
-| Near-end swing, main tap with the post tap static | 431 mV | 478 mV | 417 mV | 400 mV target |
-| Sampling offset from the pad-eye centre, lane / model | -0.009 / -0.037 UI | -0.027 / -0.043 UI | +0.009 / -0.019 UI | within 0.05 UI of each other |
-| Model eye height against the lane, same bits | -2.0% | +0.0% | +0.5% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model (CI run at 4433961) | 11.32 / 11.31 pJ/b | 10.60 / 10.59 pJ/b | 12.05 / 12.00 pJ/b | 15 pJ/b at typical (stretch 8) |
-| Energy a wire, 16 wires sharing one clock path, energy model (CI run at 4433961) | 5.09 pJ/b | 4.79 pJ/b | 5.39 pJ/b | |
-| Half-speed lane at 0.5 Gb/s (`lane_half`, CI run at 4433961): bit errors, pad eye, energy | 0 of 127, 279.9 mV and 0.95 UI, 12.11 pJ/b | | | 0 at typical |
-| Idle of 10 us (`idle`, CI run at 4433961): shift of the first word's PI edges, edges lost or added | +1.7 ps, 0 | -3.8 ps, 0 | +1.7 ps, 0 | ±50 ps, 0 |
-| Clock gate, idle entry and exit at 100 phases 10 ps apart (`clock_gate`, CI run at 4433961): runts, narrowest pulse, divider edges lost / added | 0, 0.524 ns, 0 / 0 | 0, 0.516 ns, 0 / 0 | 0, 0.530 ns, 0 / 0 | 0, 0.4 ns, 0 / 0 |
-| Idle (CI run at 4433961): receiver's parked margin / worst duty cycle of the first eight cycles after exit | 166 mV / 52.2% | 144 mV / 44.9% | 202 mV / 58.5% | 100 mV / 45 to 55% |
+| Codes found by the logic on the model: data PI, pre-charge (over the scanned codes the pre-charge code moves the model's eye by at most 0.016 UI and 4 mV) | 51, 15 | 63, 13 | 62, 7 | |
+| Data PI code in the lane, less the model's skew and drift | 6 | 28 | 16 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.6 / +12.7 mV | +14.2 / +11.3 mV | +29.1 / +25.0 mV | ±40 mV |
+| Last 16 preamble bits minus the closing 1010 | -2.1 mV | -3.5 mV | -1.8 mV | ±10 mV |
+| Inner eye at the RX pad, PRBS7 | 285.1 mV, 0.89 UI | 273.5 mV, 0.79 UI | 277.9 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
+| Inner eye, first minus last 64 checked bits | -5.2 mV | +15.9 mV | +2.3 mV | ±5 mV |
+| Near-end swing, main tap with the post tap static | 431 mV | 477 mV | 418 mV | 400 mV target |
+| Sampling offset from the pad-eye centre, lane / prediction from the clock-path delays | +0.018 / -0.009 UI | +0.022 / +0.005 UI | +0.062 / +0.030 UI | within 0.05 UI of each other |
+| Model eye height against the lane, same bits | -2.0% | +0.4% | +0.3% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model | 11.39 / 11.37 pJ/b | 10.63 / 10.62 pJ/b | 12.04 / 12.11 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Energy a wire, 16 wires sharing one clock path, energy model | 5.14 pJ/b | 4.83 pJ/b | 5.50 pJ/b | |
+| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 279.9 mV and 0.95 UI, 12.22 pJ/b | | | 0 at typical |
+| Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -2.2 ps, 0 | -6.5 ps, 0 | -1.9 ps, 0 | ±50 ps, 0 |
+| Clock gate, idle entry and exit at 100 phases 10 ps apart (`clock_gate`): runts, narrowest pulse, divider edges lost / added | 0, 0.524 ns, 0 / 0 | 0, 0.516 ns, 0 / 0 | 0, 0.530 ns, 0 / 0 | 0, 0.4 ns, 0 / 0 |
+| Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 165 mV / 51.9% | 144 mV / 44.4% | 201 mV / 58.1% | 100 mV / 45 to 55% |
 | Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
 | Forwarded clock wire's far-end mean, driver alone (`clock`, `signoff/sc_driver.toml`), extracted | +13.6 mV | +7.0 mV | +35.5 mV | ±40 mV |
 | Driver DRC errors / LVS (`signoff/sc_driver.toml`) | 0 / match | | | 0 / match |
-| Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.6 mV | 51.0 mV | 28.7 mV | |
-| Model eye width, estimate at 1e-12 (`model`, CI run at 4433961) | 0.467 UI | 0.221 UI | 0.539 UI | 0.15 UI at slow |
-| Model PI INL and loop dither, peak (CI run at 4433961) | 0.013 / 0.049 UI | 0.064 / 0.061 UI | 0.013 / 0.044 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift: words until the worst lane's sampling error first re-enters the 5 to 95 % range of its locked error (CI run at 4433961) | 15 words | 130 words | 14 words | 100 words |
+| Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.6 mV | 50.9 mV | 29.3 mV | |
+| Model eye width, estimate at 1e-12 (`model`) | 0.481 UI | 0.246 UI | 0.527 UI | 0.15 UI at slow |
+| Model PI INL and loop dither, peak | 0.006 / 0.046 UI | 0.047 / 0.057 UI | 0.017 / 0.049 UI | |
+| Model relock after 10 us of idle, 0.1 UI of drift: words until the worst lane's sampling error first re-enters the 5 to 95 % range of its locked error (seed 1) | 14 words | 25 words | 13 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
-| Logic bench around the model (`logic`, logic at bf3a891): failed cases, relock counted as the model's, first word | 0 of 15, 23 words, 0 errors | | | 0, 100 words, 0 |
-| Logic through the OpenROAD flow, routed (`flow`, 29.9 minutes on 4 threads): setup / hold slack with the 5% derate at ss_100C_1v60 and at ff_n40C_1v95 | | -0.23 / +0.18 ns | +1.13 / -0.18 ns | 0 / 0 ns |
+| Logic bench around the model (`logic`, logic at bf3a891, model corners from the `model` bench at 2937e1b): failed cases, relock counted as the model's, first word | 0 of 15, 20 words, 0 errors | | | 0, 100 words, 0 |
+| Logic through the OpenROAD flow, routed (`flow`): setup / hold slack with the 5% derate at ss_100C_1v60 and at ff_n40C_1v95 | | -0.23 / +0.18 ns | +1.13 / -0.18 ns | 0 / 0 ns |
 | Route violations, antenna nets, slew / capacitance / fanout violators, unconstrained end points (`flow`) | 0, 11, 25 / 6 / 0, 0 | | | 0 each |
-| Smallest setup / hold margin of the transmit bits at the retimer over the routed logic's arrival windows (`tx_path`) | 2048 / 279 ps | 305 / 1394 ps | 2685 / -141 ps | 0 / 0 |
-| PI smallest / largest step, 500 MHz (`pi`) | 18.6 / 40.1 ps | 18.2 / 45.4 ps | 22.4 / 38.7 ps | above 0, at most 62.5 ps |
-| PI smallest / largest step, 250 MHz | 48.5 / 76.8 ps | 29.2 / 97.4 ps | 40.2 / 93.1 ps | above 0, at most 125 ps |
-| PI edge displacement after a one-code step | 69.8 ps | 317.5 ps | 333.6 ps | 62.5 ps |
+| Smallest setup / hold margin of the transmit bits at the retimer over the routed logic's arrival windows (`tx_path`) | 2054 / 281 ps | 310 / 1397 ps | 2695 / -140 ps | 0 / 0 |
+| PI smallest / largest step, 500 MHz (`pi`) | 18.4 / 39.7 ps | 18.2 / 46.5 ps | 20.1 / 37.0 ps | above 0, at most 62.5 ps |
+| PI smallest / largest step, 250 MHz | 47.2 / 73.3 ps | 19.5 / 106.6 ps | 41.9 / 92.5 ps | above 0, at most 125 ps |
+| PI smallest / largest step at typical transistors, 1.71 V and -40 C, 500 / 250 MHz | 19.6 / 39.4 ps, 46.4 / 77.1 ps | | | as above |
+| PI edge displacement after a one-code step | 65.1 ps | 315.2 ps | 340.1 ps | 62.5 ps |
 | Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`) | 48.8% | 48.6% | 49.4% | 45 to 55% |
 | Slicer resolve for 20 mV (`slicer`) | | 347 ps | | 400 ps at slow |
 | Slicer offset, 3 sigma of 30 mismatch samples (`slicer_offset`) | -30.8 to +31.9 mV | | | ±40 mV |
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
 | Channel loss at 500 MHz / vector-fit pulse error (`channel`) | 3.18 dB / 0.04% | | | 2.7 to 3.3 dB / 5% |
 
-The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 5.5 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on model corners written from a sign-off run.
+The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 6.5 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on the model corners written from the `model` bench at 2937e1b.
 
 The open items are listed with their reasons in `signoff/pending`:
 - The routed flow of the logic, inside the sign-off run, where it took 29.9 and 34.0 minutes on 4 threads in two CI runs, against the plan's 30. It routes clean and meets hold at slow and setup at fast, but misses setup at slow by 0.23 ns (the half-cycle path into the falling launch bank and lane 0's status into its word FIFO) and hold at fast by 0.18 ns (`tx_bits` d0 against the post tap's p3, which `tx_path` shows as a 141 ps hold miss at the retimer), and leaves 11 antenna nets, 25 slew and 6 capacitance violators. The logic is 51,489 cells against a budget of about 44,000.
 - The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
 - The crossed-corner failure of the clock receiver at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
-- The model's relock at slow, 130 words against 100 with its fixed seed in the CI run at 4433961. The figure has a long tail over the random draw at slow, with 11 of 100 seeds over 100 words on the model before the clock gate's synchroniser and 19 of 100 after it.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. The model's relock at slow has no planned change yet. Each of the others named here has one that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 1ace471 took 56.5 minutes on 8 cores, the flow and the `clock_gate` bench included (53.8 minutes at 4433961, 43.1 at f45196b and 43.4 at 021291b, the last two before that bench), and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at ba5dd84 took 48.8 minutes on 8 cores, the flow, the `clock_gate` bench and the interpolator at typical, 1.71 V and -40 C included (56.5 minutes at 1ace471 and 53.8 at 4433961); every failing row of the slice was on the pending list, but the run ended SIGNOFF FAIL because it met the model's relock at slow, whose pending row was then removed, and it gave SIGNOFF PASS for the driver's configuration. The model's relock counts a single random draw (seed 1) and has a long tail over the draw: over seeds 1 to 100 on the model corners of this run it gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
@@ -93,6 +93,8 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 
 `tx_clock_gate` takes `idle` up in two flops on the falling edge of `clk_in`, and the second flop's slave is the latch that enables the gate while `clk_in` is low. An `idle` edge at any phase of the 1 GHz clock therefore stops or restarts `clk_out` low between whole pulses, and an edge in the low half of period n first holds back or passes pulse n + 3. The synchroniser's masters hold while `clk_in` is low, so every bench sets their start state (`GATE_START` in `benches/lane.py`).
 
+`phase_interpolator` mixes its driven phases through binary-weighted resistor groups into two filtered nodes, and a self-biased complementary comparator of low-threshold devices squares each output, so that its stack of a tail and an input device of each kind still swings rail to rail at 1.71 V and -40 C. Its step rows hold at the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and -40 and 125 C (`make crossed`, `doc/crossed_corners.rst`), and CI runs it at typical transistors, 1.71 V and -40 C besides the sign-off corners.
+
 `rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
 `rx_clock_receiver` is AC coupled: a MIM capacitor couples the pad into an inverter biased at its trip point from a replica, so the clock wire's mean drops out. `settle` shorts the feedback resistor with 23 kohm from reset, and `hold` opens the feedback in idle. Its output is inverted. `wire_hold` holds a wire at 0.40 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle, just under the clock wire's running low level, so that the receiver's coupling node parks close enough to its trip point for the first pulse after idle to lift it over. Both holds sit at the RX end.
@@ -110,7 +112,7 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 | 0x10 + i | lane i | 4:0 precharge_code (reset 11), 13:8 pi_code, 21:16 lane_width, 27:24 idle_slips |
 | 0x20 + i | errors i | 15:0 checker errors, cleared by a write |
 
-The cocotb bench in `tb/` closes the loops around the word-accurate view of the model (`model/word.py`, `model/loop.py`) in Icarus, on the three corner files in `tests/cases/model_*.json`, which `tb/corner_cases.py` writes from the `model` bench of a sign-off run. `tb/train.py` trains the 16 lanes on a corner's `model.json`, and with `--half-speed` at 0.5 Gb/s.
+The cocotb bench in `tb/` closes the loops around the word-accurate view of the model (`model/word.py`, `model/loop.py`) in Icarus, on the three corner files in `tests/cases/model_*.json`, which `tb/corner_cases.py` writes from a signoff run of the `model` bench (now the run at 2937e1b). `tb/train.py` trains the 16 lanes on a corner's `model.json`, and with `--half-speed` at 0.5 Gb/s.
 
 `flow/run.sh` runs the stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform sky130hd) on `articl_logic` with `flow/config.mk` and `flow/articl_logic.sdc`. It hardens `articl_rx_lane` once with its own configuration and SDC in `flow/articl_rx_lane/`, places it 16 times in two rows facing the shared logic, and routes the top. `flow/bench.py` (`make flow`, and the `flow` bench of the sign-off run) runs it with its OpenROAD sessions in run slots and reads the DRC, antenna, slack, slew, capacitance, fanout and unconstrained figures of the routed top and lane at the slow and fast Liberty corners in both speed modes, each figure the worst of them, and the transmit bits' insertion delay and arrival windows that the transistor benches' stand-in flops take up. `make cells` counts the cells and flops of each block from a synthesis with the hierarchy kept.
 
