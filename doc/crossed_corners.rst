@@ -199,7 +199,13 @@ At the twelve crossings of each sign-off corner's process with 1.71 and
 1.89 V and -40 and 125 C, each keeping its corner's resistors and
 capacitors (``signoff sim signoff/articl.toml pi --corner typical,slow,fast
 --at vdd=1.71,1.89 --at temp=-40,125``, the last step of ``make crossed``),
-the interpolator meets both step rows at both speeds:
+the interpolator meets both step rows at both speeds. These runs were made
+on 2026-12-23 with the bench's earlier reading of the settled edges, which
+stopped at slow (design notes, Receiver); the figures below were read from
+their saved waveforms with the measurement of ``benches/pi.py`` at 2937e1b.
+At the slow and fast corners and at typical, 1.71 V and -40 C they equal
+those of the CI run at ba5dd84, and at ``slow_cold`` and ``fast_hot`` those
+of the run above.
 
 .. list-table::
    :header-rows: 1

@@ -293,10 +293,10 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.148 + 0.414 = 0.56
      - 0.221 + 0.444 = 0.67
      - 0.7
-   * - ``phase_interpolator`` x2
-     - 1.87
-     - 1.74
-     - 2.32
+   * - ``phase_interpolator`` x2, low-threshold comparators (CI run at ba5dd84)
+     - 1.96
+     - 1.77
+     - 2.44
      - 1.0
    * - ``slicer`` x4, ``reference_divider``, ``rx_demux`` x2
      - 0.274 + 0.018 + 0.188 = 0.48
@@ -308,24 +308,24 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.00
      - 0.00
      -
-   * - Slice, lane
-     - 11.28
-     - 10.57
-     - 12.07
+   * - Slice, lane (CI run at ba5dd84)
+     - 11.39
+     - 10.63
+     - 12.22
      - 8.1
-   * - Slice, energy model
-     - 11.28 (-0.0%)
-     - 10.56 (-0.1%)
+   * - Slice, energy model (CI run at ba5dd84)
+     - 11.37 (-0.2%)
+     - 10.62 (-0.1%)
      -
      -
-   * - Bus of 16 wires sharing one clock path, energy model, a wire
-     - 5.08
-     - 4.79
+   * - Bus of 16 wires sharing one clock path, energy model, a wire (CI run at ba5dd84)
+     - 5.14
+     - 4.83
      -
      - about 4
 
 The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
-missed by 3.28 pJ/b. At 0.5 Gb/s the slice takes 12.07 pJ/b (``lane_half``,
+missed by 3.39 pJ/b (CI run at ba5dd84). At 0.5 Gb/s the slice takes 12.22 pJ/b (``lane_half``,
 typical). The switched energy a bit stays
 about the same, because every clock halves with the bit rate, while the PIs'
 self-biased comparators, the clock receiver and the reference divider cost
@@ -333,7 +333,8 @@ twice as much a bit. The first driver gave 9.22 pJ/b at typical in the
 sign-off run at ef42fbb. Its line pre-charge timing and wider switches add
 about 1.2 pJ/b on the schematic (10.45 pJ/b, run above), most of it in the
 clock copy, which switches every nanosecond, and the drawn wiring adds
-0.84 pJ/b more. The PIs take 1.88 pJ/b at typical. On the bus the clock
+0.84 pJ/b more. The PIs take 1.96 pJ/b at typical (1.88 before their
+comparators took low-threshold devices). On the bus the clock
 gate, clock predriver and driver copy, clock pads, receiver and RX divider
 are shared, as in the plan's budget. The buffers that would carry the
 receive clocks to 16 lanes are not designed and are left out of the bus
@@ -370,20 +371,26 @@ Blocks
      - 134 mV / 0.19 mV/us
      - 136 mV / 0.12 mV/us
      - 100 mV after 10 us
-   * - PI smallest / largest step at 500 MHz (``pi``)
-     - 18.6 / 40.1 ps
-     - 18.2 / 45.4 ps
-     - 22.4 / 38.7 ps
+   * - PI smallest / largest step at 500 MHz (``pi``, CI run at ba5dd84)
+     - 18.4 / 39.7 ps
+     - 18.2 / 46.5 ps
+     - 20.1 / 37.0 ps
      - above 0, at most 62.5 ps
    * - PI smallest / largest step at 250 MHz, ``half_speed``
-     - 48.5 / 76.8 ps
-     - 29.2 / 97.4 ps
-     - 40.2 / 93.1 ps
+     - 47.2 / 73.3 ps
+     - 19.5 / 106.6 ps
+     - 41.9 / 92.5 ps
      - above 0, at most 125 ps
+   * - PI smallest / largest step at typical transistors, 1.71 V and
+       -40 C, 500 / 250 MHz
+     - 19.6 / 39.4 ps, 46.4 / 77.1 ps
+     -
+     -
+     - as above
    * - PI output displacement after a one-code step
-     - 69.8 ps
-     - 317.5 ps
-     - 333.6 ps
+     - 65.1 ps
+     - 315.2 ps
+     - 340.1 ps
      - 62.5 ps
    * - Slicer resolve for 20 mV (``slicer``)
      -
@@ -400,6 +407,13 @@ Blocks
      - 663 / 385 ps
      - 688 / 601 ps
      - 200 ps
+
+Each interpolator output is squared by a self-biased complementary
+comparator of low-threshold devices, whose stack of a tail and an input
+device of each kind swings rail to rail at 1.71 V and -40 C. Its step rows
+also hold at the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and
+-40 and 125 C and at the four crossings of resistors and capacitors against
+transistors (``doc/crossed_corners.rst``, schematic).
 
 Idle
 ----
@@ -562,7 +576,7 @@ typical) is not in it.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``model``, model)
+   * - Figure (``model``, model, CI run at ba5dd84)
      - Typical
      - Slow
      - Fast
@@ -574,43 +588,53 @@ typical) is not in it.
      -
    * - Crosstalk at the victim's sampling phase, both neighbours
      - 35.6 mV
-     - 51.1 mV
-     - 28.4 mV
+     - 50.9 mV
+     - 29.3 mV
      -
    * - Bathtub width at 1e-12, before INL and dither
-     - 0.586 UI
-     - 0.398 UI
+     - 0.578 UI
+     - 0.406 UI
      - 0.641 UI
      -
+   * - PI table steps
+     - 21.1 to 37.7 ps
+     - 20.6 to 42.3 ps
+     - 22.6 to 36.8 ps
+     -
    * - PI table INL loss / loop dither peak
-     - 0.012 / 0.045 UI
-     - 0.062 / 0.062 UI
-     - 0.012 / 0.044 UI
+     - 0.006 / 0.046 UI
+     - 0.047 / 0.057 UI
+     - 0.017 / 0.049 UI
      -
    * - Eye width, estimate at 1e-12
-     - 0.483 UI
-     - 0.213 UI
-     - 0.540 UI
+     - 0.481 UI
+     - 0.246 UI
+     - 0.527 UI
      - 0.15 UI at slow
    * - Eye height on the lane's pattern
      - 279 mV
      - 274 mV
      - 275 mV
      -
-   * - Relock after 10 us of idle with 0.1 UI of drift
-     - 65 words
-     - 25 words
+   * - Relock after 10 us of idle with 0.1 UI of drift, seed 1
      - 14 words
+     - 25 words
+     - 13 words
      - 100 words
+   * - Relock over seeds 1 to 100 (``relock_after_idle`` of ``model/loop.py`` on the same model corners, run outside the bench): median, draws over 100 words, largest
+     - 15, 6, 202 words
+     - 34, 12, 201 words
+     - 14, 0, 68 words
+     -
    * - Bit errors in the first word after idle
      - 0
      - 0
      - 0
      - 0
-   * - CPU seconds of the model bench
-     - 911
-     - 839
-     - 1135
+   * - CPU seconds of the model bench, block runs read from the lane's
+     - 13
+     - 12
+     - 14
      -
 
 Relock counts the words from the restart until the worst lane's sampling
@@ -650,12 +674,12 @@ its flops has two cycles. The loop is pipelined one stage a word, and a
 word's first sample reaches the PI code that it steers 7 words later.
 
 The cocotb bench closes the logic's loops around the word-accurate model in
-Icarus (``logic``, 15 cases with fixed seeds, 683 CPU s), on the
-three corner files that ``tb/corner_cases.py`` wrote from the ``model``
-bench of the sign-off run at 892b0ab. Every case passes: training at the
+Icarus (``logic``, 15 cases with fixed seeds, 606 CPU s in the CI run at
+ba5dd84), on the three corner files that ``tb/corner_cases.py`` wrote from
+the ``model`` bench run at 2937e1b. Every case passes: training at the
 three corners, a dead lane and a closed eye that end in ``train_fail`` with
 code 11 kept, 10 us of idle with 0.1 UI of drift (first word correct,
-relock in 23 words), constant user words for 200 us under drift that
+relock in 20 words), constant user words for 200 us under drift that
 reverses, all eight word start positions, the last user word delivered
 before the clock stops, a last user word equal to the exit fill word and one
 equal to the lane's keystream word on entry, one and three forwarded-clock
@@ -894,6 +918,9 @@ the key that leaves comment lines out, took 43.4 minutes: there the
 ``model`` bench read its block runs from the lane's and took 12 to 16 CPU s
 a corner, the flow took 34.0 minutes on the same figures, and used memory
 peaked at 17.0 GB with no run ended.
+The CI run at ba5dd84 on 2026-12-23, with the ``clock_gate`` bench and a
+``pi`` run at typical transistors, 1.71 V and -40 C (365 CPU s) added since,
+took 48.8 minutes, 44.0 of them for the slice's rows with the flow.
 
 .. list-table::
    :header-rows: 1
@@ -964,8 +991,12 @@ the run at 64b2abb and 316 here.
 Plots
 -----
 
-Every plot but the layout is made by ``doc/plots.py`` from the folders of
-the sign-off run at 37991e5. The layout is rendered by
+Every plot but the layout is made by ``doc/plots.py``: the bathtub, the
+training trace and the PI steps from the folders of the CI run at ba5dd84,
+and the channel loss and the two lane eyes from the sign-off run at
+37991e5. The eyes were not drawn again, because ``doc/plots.py`` stops on
+the ba5dd84 lane folders, whose runs keep no stand-in clock and data
+vectors to time the eye by. The layout is rendered by
 ``layout/sc_driver.py``.
 
 .. image:: channel_loss.png

@@ -407,9 +407,9 @@ Fourth review
      - Moderate
      - Write them from a sign-off ``model`` run with a committed generator.
      - ``tb/corner_cases.py`` writes the three files from the ``model``
-       bench's ``model.json`` of the sign-off run at 892b0ab, and the logic
-       bench at 38baca7 trains, idles and relocks on them with no failed
-       case.
+       bench's ``model.json`` of a signoff run, now the run at 2937e1b, and
+       the logic bench of the CI run at ba5dd84 trains, idles and relocks on
+       them with no failed case.
    * - 8
      - The model takes the loop's dither as a peak on a 1e-12 bathtub. The
        dither is real hunting (0.062 to 0.070 UI peak over seeds, no growth
