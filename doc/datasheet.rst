@@ -642,7 +642,15 @@ error first re-enters the 5 to 95 % range of its locked error
 (``relock_words`` in ``model/loop.py``, which the logic bench uses as well).
 The logic adds 3 to the proportional shift for the first 64 non-zero votes
 after idle, so the figure says when the sampling point first comes back,
-not when the loop has settled.
+not when the loop has settled. A locked lane dithers between PI code levels
+1/32 UI apart, so its 5 to 95 % range can be narrower than one step; in each
+draw over 100 words that range lies between two code levels after the idle
+drift, and the count waits for the drift of 1 UI per 100 us to slide a level
+back into it while the lane already dithers about the eye centre. With the
+range widened by one PI step on each side the same 100 draws give at most
+14, 36 and 14 words at typical, slow and fast (``relock_after_idle``, run
+outside the bench), so the row "draws over 100 words" counts these waits,
+not relocks slower than 100 words.
 
 The plate pre-charge completes within the bit from the lowest pre-charge
 codes up, so the code hardly moves the eye over the codes 7 to 15 that the

@@ -366,19 +366,20 @@ Idle
   clocks raise the gate's energy to 0.160 pJ a clock cycle at typical
   (``energy_blocks``), where the lane at c4386ad gave the old gate
   0.126 pJ/b.
-- **Model relock at slow (tail open).** The CI run at 4433961 gave 130 words
-  at slow against the row's 100, where the model of a1f568a gave 25. Both
-  are the model's first return of the worst lane into its locked 5 to 95 %
-  band with seed 1. Over seeds 1 to 100 the model of a1f568a gives a median
-  of 38 words with 11 draws over 100, and the model of 4433961 a median of
-  38.5 with 19 draws over 100. The slow PI table moved by 2.0 to 3.2 ps,
-  within 0.6 ps of a common shift, so the miss is the long tail of the
-  loop's relock at slow, which the fixed seed crossed after a small change
-  of the table. With the interpolator's low-threshold comparators (CI run at
-  ba5dd84) seed 1 gives 25 words at slow and the row is met, but over seeds
-  1 to 100 the slow model still gives a median of 34 words with 12 draws
-  over 100 (201 at most), and the typical model 6 draws over 100 (202 at
-  most). The loop's relock tail has no change planned yet.
+- **Model relock at slow (count's tail).** The CI run at 4433961 gave 130
+  words at slow against the row's 100, where the model of a1f568a gave 25.
+  Both are the model's first return of the worst lane into its locked 5 to
+  95 % band with seed 1, and the slow PI table had moved by 2.0 to 3.2 ps,
+  within 0.6 ps of a common shift. With the interpolator's low-threshold
+  comparators (CI run at ba5dd84) seed 1 gives 25 words at slow and the row
+  is met; over seeds 1 to 100 the slow model gives a median of 34 words with
+  12 draws over 100 (201 at most), and the typical model 6 draws over 100
+  (202 at most). Those draws are the count's, not the loop's: the locked
+  band can be narrower than one PI step, and after the idle drift it lies
+  between two code levels, so the count waits for the drift while the lane
+  already dithers about the eye centre. With the band widened by one step
+  on each side the same draws give at most 36 words at slow and 14 at
+  typical and fast.
 - **First clock edges lost after idle.** ``wire_hold`` first held the wires
   at 0.30 VDD, about 210 mV under the clock wire's running low level, on the
   rule that a lower held level could only grow the receiver's parked margin.

@@ -66,7 +66,7 @@ The open items are listed with their reasons in `signoff/pending`:
 - The crossed-corner failure of the clock receiver at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 3e2f37b took 55.5 minutes on 8 cores, the flow, the `clock_gate` bench and the interpolator at typical, 1.71 V and -40 C included, gave every figure of the run at ba5dd84 unchanged, and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The run at ba5dd84 took 48.8 minutes and ended SIGNOFF FAIL only because it met the model's relock at slow, whose pending row was then removed (56.5 minutes at 1ace471). The model's relock counts a single random draw (seed 1) and has a long tail over the draw: over seeds 1 to 100 on the model corners of this run it gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 3e2f37b took 55.5 minutes on 8 cores, the flow, the `clock_gate` bench and the interpolator at typical, 1.71 V and -40 C included, gave every figure of the run at ba5dd84 unchanged, and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The run at ba5dd84 took 48.8 minutes and ended SIGNOFF FAIL only because it met the model's relock at slow, whose pending row was then removed (56.5 minutes at 1ace471). The model's relock counts a single random draw (seed 1); over seeds 1 to 100 on the model corners of this run the count gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). Each draw over 100 words is a lane whose 5 to 95 % range from before idle lies between two PI code levels after the idle drift, so that the count waits for the drift of 1 UI per 100 us to slide a level back into that range while the lane already dithers about the eye centre; with the range widened by one PI step (1/32 UI) on each side the same draws give at most 14, 36 and 14 words at typical, slow and fast (`relock_after_idle` of `model/loop.py`, run outside the bench). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
