@@ -141,7 +141,7 @@ def deck(corner_dir, vdd, wave, settle, hold, stop, max_step):
     )
 
 
-RUN_VECTORS = ["v(pad)", "v(rx_out)", "v(xrx.bias)"]
+RUN_VECTORS = ["v(pad)", "v(rx_out)", "v(xrx.bias)", "v(xrx.bias2)"]
 
 
 def run(folder, text):
@@ -222,12 +222,15 @@ def edges_between(time, value, level, start, stop):
     return int(np.count_nonzero((passes >= start) & (passes <= stop)))
 
 
-def parked(time, bias, trip, start, stop):
-    """Smallest distance of bias under the trip point over [start, stop], and the drift of bias in V/s."""
+def parked(time, bias, trip, start, stop, side=+1):
+    """Smallest distance of bias from the trip point over [start, stop] on the side where it parks
+    (+1 under the trip point, -1 over it), and the drift of bias in V/s."""
+    if side not in (+1, -1):
+        raise MeasureError(f"side {side} is neither +1 nor -1")
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"no parked span from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    margin = trip - float(bias[inside].max())
+    margin = float(np.min(side * (trip - bias[inside])))
     slope = float(np.polyfit(time[inside] - start, bias[inside], 1)[0])
     return margin, slope
 
@@ -283,15 +286,19 @@ def hold_case(corner_dir, vdd):
     time, waves = run(corner_dir / "hold", text)
 
     bias = waves["v(xrx.bias)"]
-    trip = float(bias[0])  # operating point with settle closed, so bias sits at the inverter's trip point
+    trip = float(bias[0])  # operating point with settle closed, so bias sits at the replica's level
     edges = edges_between(time, waves["v(rx_out)"], vdd / 2, HOLD_STOP + HOLD_QUIET, restart - EDGE)
     margin, slope = parked(time, bias, trip, HOLD_STOP + HOLD_PARKED, restart - EDGE)
+    # The second coupling node parks over the replica's level, because the first stage inverts.
+    margin2, slope2 = parked(time, waves["v(xrx.bias2)"], trip, HOLD_STOP + HOLD_PARKED, restart - EDGE, side=-1)
     shift, steady = first_edge_shift(time, waves["v(pad)"], waves["v(rx_out)"], mean, vdd,
                                      HOLD_STOP - 20e-9, HOLD_STOP - PERIOD, restart)
     return {
         "hold_edges": edges,
         "parked_margin_mv": margin * 1e3,
         "parked_drift_mv_per_us": slope * 1e-3,  # V/s to mV/us
+        "parked_margin_stage2_mv": margin2 * 1e3,
+        "parked_drift_stage2_mv_per_us": slope2 * 1e-3,
         "trip_point_mv": trip * 1e3,
         "steady_delay_ps": steady * 1e12,
         "first_edge_shift_ps": shift * 1e12,

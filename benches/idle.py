@@ -185,7 +185,12 @@ def deck(corner_dir, vdd, times):
     )
 
 
-VECTORS = ["v(tx_clk)", "v(clk_rx_pad)", "v(rx_clk)", "v(ii)", "v(dclk)", "v(dclkb)", "v(xcrx.bias)", "v(xcrx.replica)"]
+# The receiver's two coupling nodes and the side of the shared replica's level where each parks:
+# the first under it with the wire at its held level, the second over it, because the first
+# stage inverts.
+RECEIVER_STAGES = (("v(xcrx.bias)", +1), ("v(xcrx.bias2)", -1))
+VECTORS = ["v(tx_clk)", "v(clk_rx_pad)", "v(rx_clk)", "v(ii)", "v(dclk)", "v(dclkb)", "v(xcrx.replica)"] + [
+    node for node, _ in RECEIVER_STAGES]
 
 
 def run(folder, text, stop):
@@ -274,14 +279,21 @@ def edge_counts(pulses, toggles, start, stop, steady, period):
 
 
 def parked_margins(time, stages, at):
-    """Each coupling node's distance below its trip point at the instant at, in volts.
+    """Each coupling node's distance from its trip point on the side where it parks, at the instant at, in volts.
 
-    stages is a list of (coupling node, trip point) waveform pairs."""
+    stages is a list of (coupling node, trip point, side) with two waveforms and side +1 for a node
+    that parks under its trip point and -1 for one that parks over it. A node on the wrong side
+    of its trip point reads negative."""
     if not stages:
         raise MeasureError("no receiver stages")
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"{at * 1e9:.3f} ns is outside the record")
-    return [float(measure.sample(time, trip, [at])[0] - measure.sample(time, node, [at])[0]) for node, trip in stages]
+    margins = []
+    for node, trip, side in stages:
+        if side not in (+1, -1):
+            raise MeasureError(f"side {side} is neither +1 nor -1")
+        margins.append(side * float(measure.sample(time, trip, [at])[0] - measure.sample(time, node, [at])[0]))
+    return margins
 
 
 def exit_duties(time, value, level, after, count, period):
@@ -329,7 +341,8 @@ def figures(time, waves, vdd, times, result=None):
     result["idle_pulses"] = int(np.count_nonzero((pulses > times["stop"]) & (pulses < times["restart"])))
 
     # PARKED MARGIN
-    margins = parked_margins(time, [(waves["v(xcrx.bias)"], waves["v(xcrx.replica)"])], times["restart"])
+    stages = [(waves[node], waves["v(xcrx.replica)"], side) for node, side in RECEIVER_STAGES]
+    margins = parked_margins(time, stages, times["restart"])
     result["parked_margins_mv"] = [margin * 1e3 for margin in margins]
     result["parked_margin_mv"] = min(margins) * 1e3
 

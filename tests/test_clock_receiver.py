@@ -124,6 +124,19 @@ def test_parked_margin_takes_the_highest_point():
         receiver.parked(time, bias, 0.85, 3e-6, 4e-6)
 
 
+def test_parked_margin_over_the_trip_point_takes_the_lowest_point():
+    time = np.linspace(0, 2e-6, 2001)
+    bias = 1.20 - 0.01 * time / 1e-6
+    margin, _ = receiver.parked(time, bias, 0.85, 0.1e-6, 1.9e-6, side=-1)
+    assert margin == pytest.approx(1.181 - 0.85, abs=2e-5)
+    margin, _ = receiver.parked(time, bias[::-1].copy(), 0.85, 0.1e-6, 1.9e-6, side=-1)
+    assert margin == pytest.approx(1.181 - 0.85, abs=2e-5)
+    margin, _ = receiver.parked(time, bias, 0.85, 0.1e-6, 1.9e-6, side=+1)
+    assert margin == pytest.approx(0.85 - 1.199, abs=2e-5)
+    with pytest.raises(receiver.MeasureError):
+        receiver.parked(time, bias, 0.85, 0.1e-6, 1.9e-6, side=0)
+
+
 def test_first_edge_shift_sign():
     # pad rises every ns; the output falls 200 ps after each, but 260 ps after the first one at 10.3 ns
     time = np.arange(0, 15e-9, 1e-12)

@@ -152,24 +152,37 @@ def test_parked_margin_is_trip_minus_node():
     time = np.linspace(0, 10e-6, 101)
     node = np.linspace(0.60, 0.65, 101)
     trip = np.full_like(time, 0.80)
-    assert idle.parked_margins(time, [(node, trip)], 10e-6) == pytest.approx([0.15])
+    assert idle.parked_margins(time, [(node, trip, +1)], 10e-6) == pytest.approx([0.15])
 
 
 def test_parked_margin_above_trip_is_negative():
     time = np.linspace(0, 10e-6, 101)
-    assert idle.parked_margins(time, [(np.full_like(time, 0.9), np.full_like(time, 0.8))], 5e-6)[0] == pytest.approx(-0.1)
+    assert idle.parked_margins(time, [(np.full_like(time, 0.9), np.full_like(time, 0.8), +1)], 5e-6)[0] == pytest.approx(-0.1)
+
+
+def test_parked_margin_of_a_node_that_parks_over_its_trip_point():
+    time = np.linspace(0, 10e-6, 101)
+    over = (np.full_like(time, 1.1), np.full_like(time, 0.8), -1)
+    under = (np.full_like(time, 1.1), np.full_like(time, 0.8), +1)
+    assert idle.parked_margins(time, [over, under], 5e-6) == pytest.approx([0.3, -0.3])
+
+
+def test_parked_margin_needs_a_side():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(idle.MeasureError):
+        idle.parked_margins(time, [(np.full_like(time, 0.6), np.full_like(time, 0.8), 0)], 5e-6)
 
 
 def test_parked_margin_of_each_stage():
     time = np.linspace(0, 10e-6, 101)
-    stages = [(np.full_like(time, 0.6), np.full_like(time, 0.8)), (np.full_like(time, 0.75), np.full_like(time, 0.8))]
+    stages = [(np.full_like(time, 0.6), np.full_like(time, 0.8), +1), (np.full_like(time, 0.75), np.full_like(time, 0.8), +1)]
     assert idle.parked_margins(time, stages, 9e-6) == pytest.approx([0.2, 0.05])
 
 
 def test_parked_margin_outside_the_record_fails():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(idle.MeasureError):
-        idle.parked_margins(time, [(time, time)], 11e-6)
+        idle.parked_margins(time, [(time, time, +1)], 11e-6)
 
 
 # EXIT DUTY
@@ -271,6 +284,7 @@ def synthetic_run(shift=20e-12, exit_high=0.48, drop_toggle=None):
         "v(dclk)": clk,
         "v(dclkb)": clkb,
         "v(xcrx.bias)": np.full_like(time, 0.70),
+        "v(xcrx.bias2)": np.full_like(time, 1.24),
         "v(xcrx.replica)": np.full_like(time, 0.88),
         "v(clk_rx_pad)": np.full_like(time, 0.8),
     }
@@ -283,9 +297,18 @@ def test_figures_of_a_known_run():
     assert (found["lost_edges"], found["added_edges"]) == (0, 0)
     assert found["gate_pulses"] == found["divider_edges"] > 100
     assert found["parked_margin_mv"] == pytest.approx(180.0, abs=0.01)
+    assert found["parked_margins_mv"] == pytest.approx([180.0, 360.0], abs=0.01)
     assert found["exit_duty_worst_pct"] == pytest.approx(48.0, abs=0.2)
     assert found["duty_before_pct"] == pytest.approx(50.0, abs=0.2)
     assert found["phase_step_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_figures_take_the_second_stage_when_it_parks_closer():
+    time, waves, times = synthetic_run()
+    waves["v(xcrx.bias2)"] = np.full_like(time, 0.95)
+    assert idle.figures(time, waves, VDD, times)["parked_margin_mv"] == pytest.approx(70.0, abs=0.01)
+    waves["v(xcrx.bias2)"] = np.full_like(time, 0.80)
+    assert idle.figures(time, waves, VDD, times)["parked_margin_mv"] == pytest.approx(-80.0, abs=0.01)
 
 
 def test_figures_count_a_lost_toggle():
