@@ -54,25 +54,32 @@ rows are those of sign-off. ``make crossed`` runs them.
 Every figure below is from one run of the schematic netlists of commit
 39be28e on 2026-12-20, with ``signoff sim`` on two cores, except where a
 section names another run: the ``pi`` figures come from the interpolator of
-commit 2937e1b, and those of ``sc_driver_check``, ``held_levels`` and
-``clock_gate`` from the runs named in their own sections. The ``lane`` and
+commit 2937e1b, those of ``clock_receiver``, ``rx_clock_path`` and
+``energy_blocks`` from the two-stage receiver of commit f2c367a, and those of
+``sc_driver_check``, ``held_levels`` and ``clock_gate`` from the runs named in
+their own sections. The ``lane`` and
 ``model`` benches were not run at the crossings.
 
-``make crossed`` fails as things stand. The receiver misses its rows at
-``slow_cold``, and the two channel rows, defined at typical only, miss at every
-crossing.
+``make crossed`` fails as things stand. The two channel rows, defined at
+typical only, miss at every crossing, ``tx_path`` stops at every crossing (TX
+path, below), and the held-level rows miss at ff, 1.89 V and 125 C with
+resistors and capacitors high (Wire hold against leakage, below).
 
 Findings
 --------
 
-- **The clock receiver stops at slow and cold.** At ss, 1.71 V and -40 C the
-  first inverter of ``rx_clock_receiver`` is biased at its own trip point,
-  where the two threshold voltages leave it little overdrive. Its gain at
-  1 GHz collapses, and its output is rectified below the trip point of the
-  next stage. With 150 mVpp on the pad the receiver gives no edges, and with
-  600 mVpp its duty cycle is 43.1%. The ``rx_clock_path`` testbench and the
-  receive run of ``energy_blocks`` lose the receive clock for the same reason.
-  The block is unchanged, and this case is an open item.
+- **The clock receiver stopped at slow and cold, and has two stages now.**
+  At ss, 1.71 V and -40 C the first inverter of the single-stage
+  ``rx_clock_receiver`` was biased at its own trip point, where the two
+  standard threshold voltages leave it little overdrive. With 150 mVpp on
+  the pad it gave no edges, and with 600 mVpp its duty cycle was 43.1%; the
+  ``rx_clock_path`` testbench and the receive run of ``energy_blocks`` lost
+  the receive clock for the same reason. The receiver of commit f2c367a has
+  two AC-coupled stages of low-threshold devices with low-threshold hold and
+  settle switches, and its duty cycle is 48.6 to 51.3% at the four
+  crossings (Clock receiver, below), 50.8% at ``slow_cold``. The
+  ``rx_clock_path`` testbench and ``energy_blocks`` run at every crossing
+  with it.
 - **The forwarded clock wire sat low at slow and cold.** The first driver
   pre-charged its up line while ``dnb`` was low, a window of 267 ps a period
   at ``slow_cold`` against 430 ps for the up transfer. The up line reached
@@ -146,9 +153,10 @@ The low-threshold variants toggle, but the first stage's output still averages
 is skewed. The last variant lowers the gain stage's trip point to meet that
 average and passes at ``slow_cold``, but it gives 54.8% at slow, 52.9% at
 typical and 52.3% at fast with 150 mVpp, against 48.7 to 49.4% as built, so it
-trades the crossing's margin for the sign-off corners' and was not kept. A fix that holds at every corner probably needs the second stage to
-be biased from the first one's output mean, and it would move the PI input
-edges that the lane and model are characterised with.
+trades the crossing's margin for the sign-off corners' and was not kept. The
+receiver of commit f2c367a couples a second stage from the first one's output,
+so it switches at that output's own mean; its runs on the way are in the
+design notes (Receiver at slow process and -40 C).
 
 Phase interpolator
 ------------------
@@ -634,8 +642,9 @@ Driver layout).
 Receive clock path
 ------------------
 
-At ``slow_cold`` no figure was measured, because ``rx_out`` has no edge after
-200 ns.
+The figures are from the two-stage receiver of commit f2c367a
+(``signoff sim`` on 2026-12-23, one core). The single-stage receiver gave no
+clock at ``slow_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -646,33 +655,42 @@ At ``slow_cold`` no figure was measured, because ``rx_out`` has no edge after
      - ss_rc_low
      - ff_rc_high
    * - Receiver duty cycle (%)
-     - no clock
-     - 49.6
-     - 48.5
-     - 49.9
+     - 51.9
+     - 50.7
+     - 50.7
+     - 49.3
    * - PI data / edge delay (ps)
-     - no clock
-     - 1539 / 2041
-     - 2005 / 2530
-     - 1583 / 2075
+     - 2394 / 2874
+     - 1598 / 2090
+     - 2044 / 2540
+     - 1523 / 2020
    * - PI output duty cycle (%)
-     - no clock
-     - 47.9
-     - 44.7
-     - 47.8
+     - 40.9
+     - 47.4
+     - 45.0
+     - 48.5
    * - PI output rise time (ps)
-     - no clock
-     - 78.6
-     - 94.3
-     - 70.8
+     - 105.0
+     - 79.7
+     - 95.0
+     - 70.3
    * - Receiver, divider, PI power (uW)
-     - no clock
-     - 232, 425, 904
-     - 148, 413, 878
-     - 212, 481, 1051
+     - 150, 381, 849
+     - 379, 425, 947
+     - 224, 414, 889
+     - 478, 481, 1126
+
+The receiver's low-threshold amplifiers, each held at its trip point, draw
+more at fast process than the single-stage receiver did (232 and 212 uW at
+``fast_hot`` and ``ff_rc_high`` before).
 
 Clock receiver
 --------------
+
+The figures are from the two-stage receiver of commit f2c367a
+(``signoff sim`` on 2026-12-23 on eight cores). The single-stage receiver gave
+no edges at 150 mVpp and 43.1% at 600 mVpp at ``slow_cold``, and never
+settled there after power-on (attempts above).
 
 .. list-table::
    :header-rows: 1
@@ -684,22 +702,22 @@ Clock receiver
      - ff_rc_high
      - Limit
    * - Worst duty cycle (%)
-     - no edges at 150 mVpp, 43.1 at 600 mVpp
-     - 49.49
-     - 48.73
-     - 49.33
+     - 50.78
+     - 51.31
+     - 50.97
+     - 48.63
      - 45 to 55
    * - Duty cycle at half speed (%)
-     - 41.2
-     - 49.85
-     - 49.30
-     - 49.93
+     - 50.54
+     - 50.55
+     - 49.80
+     - 49.42
      -
    * - Start-up to a settled duty cycle (ns)
-     - never
-     - 22.8
-     - 31.0
-     - 23.8
+     - 65.1
+     - 36.9
+     - 48.0
+     - 55.9
      -
    * - Edges with hold high
      - 0
@@ -707,86 +725,97 @@ Clock receiver
      - 0
      - 0
      - 0
-   * - Parked margin (mV) / drift (mV/us)
-     - 133.8 / 0.12
-     - 133.6 / 0.21
-     - 133.0 / 0.21
-     - 137.7 / 0.12
+   * - Parked margin of the first node under / second over the replica's level (mV)
+     - 136.6 / 368.3
+     - 133.3 / 303.8
+     - 132.0 / 358.4
+     - 136.4 / 347.0
+     -
+   * - Drift of the first / second node (mV/us)
+     - 0.11 / -0.12
+     - -0.06 / -0.20
+     - -0.06 / -0.11
+     - 0.12 / -0.19
+     -
+   * - Shift of the first edge after the rest (ps)
+     - 16.7
+     - 1.8
+     - 21.6
+     - -0.7
      -
    * - CPU (s)
-     - 105
-     - 126.6
-     - 128.3
-     - 142.9
+     - 101.8
+     - 104.1
+     - 94.8
+     - 103.7
      -
-
-At ``slow_cold`` the bench stopped at the start-up case, so its hold figures
-were read from the hold run's waveforms with the bench's own functions, and its
-CPU time is that of a separate run of the same bench.
-
-After the receiver's settle path became 23 kohm (commit ef42fbb), the bench
-was run again at the four crossings on 2026-12-20 (``signoff sim`` on eight
-cores). It now runs to the end at ``slow_cold`` and prints a stuck output as
-0% duty: 0% at 150 mVpp and 42.9% at 600 mVpp there, as before, with no
-settled start-up. At ``fast_hot``, ``ss_rc_low`` and ``ff_rc_high`` the worst
-duty cycle is 49.50, 48.71 and 49.29%, start-up takes 36.9, 43.0 and 43.8 ns
-with settle opened at 5 ns, no edge comes with hold high, and the parked
-margin is 132.4 to 136.8 mV.
 
 Block energy
 ------------
 
-The receive run of ``energy_blocks`` needs a running receive clock, so the bench
-stops at ``slow_cold``. The table gives the energy model's share of each block in
-pJ/b at 1 Gb/s.
+The table gives the energy model's share of each block in pJ/b at 1 Gb/s from
+``energy_blocks`` with the two-stage receiver of commit f2c367a and the driver
+as it is now (``signoff sim`` on 2026-12-23, one core). The single-stage
+receiver stopped this bench at ``slow_cold``.
 
 .. list-table::
    :header-rows: 1
 
    * - ``energy_blocks`` (pJ/b)
+     - slow_cold
      - fast_hot
      - ss_rc_low
      - ff_rc_high
    * - TX clock gate, divider, retimer, serializers
-     - 0.49
      - 0.47
-     - 0.55
+     - 0.52
+     - 0.50
+     - 0.59
    * - TX predrivers
+     - 0.50
      - 0.57
      - 0.55
-     - 0.64
+     - 0.63
    * - Data driver
-     - 0.75
-     - 0.75
-     - 1.14
+     - 1.31
+     - 1.16
+     - 1.13
+     - 1.61
    * - Clock predriver and driver copy
-     - 3.68
-     - 3.43
-     - 5.19
+     - 5.36
+     - 5.20
+     - 5.00
+     - 6.93
    * - Clock receiver and divider
-     - 0.67
-     - 0.56
-     - 0.69
+     - 0.53
+     - 0.82
+     - 0.64
+     - 0.95
    * - Two phase interpolators
-     - 1.79
-     - 1.71
-     - 2.05
+     - 1.63
+     - 1.88
+     - 1.73
+     - 2.20
    * - Slicers, reference, demultiplexers
+     - 0.43
+     - 0.47
      - 0.46
-     - 0.45
-     - 0.50
+     - 0.53
    * - Slice
-     - 8.41
-     - 7.92
-     - 10.75
+     - 10.23
+     - 10.62
+     - 10.01
+     - 13.44
    * - Per bit of a 16-bit bus
-     - 4.22
-     - 4.07
-     - 5.11
+     - 4.57
+     - 4.84
+     - 4.58
+     - 5.89
    * - CPU (s)
-     - 127.2
-     - 124.7
-     - 214.9
+     - 76.5
+     - 74.0
+     - 76.5
+     - 137.3
 
 The specification sets energy at the typical corner only, so these figures
 have no limit.

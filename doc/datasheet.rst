@@ -351,26 +351,31 @@ Blocks
      - Slow
      - Fast
      - Limit
-   * - Clock receiver duty cycle, worst of 150 and 600 mVpp, mean VDD/2 and +/-150 mV (``clock_receiver``)
-     - 48.8%
-     - 48.6%
-     - 49.4%
+   * - Clock receiver duty cycle, worst of 150 and 600 mVpp, mean VDD/2 and +/-150 mV (``clock_receiver``, two-stage receiver of f2c367a, ``signoff sim`` on 2026-12-23)
+     - 48.7%
+     - 51.8%
+     - 48.1%
      - 45 to 55%
    * - Clock receiver, power-on to duty cycle within 50 +/- 5%, settle opened at 5 ns
-     - 42.9 ns
-     - 53.0 ns
-     - 34.8 ns
+     - 51.0 ns
+     - 66.0 ns
+     - 38.9 ns
      -
    * - Clock receiver output edges over 1.5 us with hold high, wire at rest
      - 0
      - 0
      - 0
      - 0
-   * - Parked margin of the coupling node below its trip point / drift
-     - 135 mV / 0.12 mV/us
-     - 134 mV / 0.19 mV/us
-     - 136 mV / 0.12 mV/us
+   * - Parked margins of the first coupling node under and the second over the replica's level / drifts
+     - 136 / 356 mV, 0.12 / -0.16 mV/us
+     - 133 / 377 mV, -0.02 / -0.12 mV/us
+     - 136 / 332 mV, 0.12 / -0.19 mV/us
      - 100 mV after 10 us
+   * - Shift of the first output edge after 1.5 us at rest against the steady delay
+     - 3.3 ps
+     - 23.5 ps
+     - -0.1 ps
+     -
    * - PI smallest / largest step at 500 MHz (``pi``, CI run at ba5dd84)
      - 18.4 / 39.7 ps
      - 18.2 / 46.5 ps
@@ -469,11 +474,13 @@ through it so that the solver can take long steps.
      - 209
      -
 
-The exit duty cycle misses at slow and fast. ``hold`` keeps the coupling
-node's charge through the idle, and for about 10 ns after the restart the
-clock wire's mean differs from its mean before the stop, which the
-single-stage receiver turns into duty cycle. The phase of the first data word
-is not disturbed, because the wire has settled by then.
+The exit duty cycle misses at slow and fast. ``hold`` keeps both coupling
+nodes' charge through the idle, and for about 10 ns after the restart the
+clock wire's mean differs from its mean before the stop, which both receiver
+stages pass into duty cycle. With the two-stage receiver of commit f2c367a the
+schematic ``idle`` bench reads 53.0, 57.9 and 57.1% at typical, slow and fast
+(``signoff sim`` on 2026-12-23); at slow only the first cycle is off. The phase
+of the first data word is not disturbed, because the wire has settled by then.
 
 ``idle`` comes from the ``cfg_clk`` domain at any phase of the 1 GHz clock.
 ``tx_clock_gate`` takes it up in two flops on the falling edge of ``clk_in``,

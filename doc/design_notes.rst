@@ -321,12 +321,42 @@ AC-coupled clock receiver
   and slow), so it does not come from the receiver's settling. The receiver bench,
   which opens settle at 5 ns on a wire still falling from VDD, now reaches
   50 +/- 5 % duty 43, 53 and 35 ns after power-on (it was 26, 35 and 20 ns).
-- **Receiver at slow process and -40 C (open).** At ss, 1.71 V and -40 C the
-  first inverter, biased at its own trip point, has too little overdrive,
-  so with 150 mVpp at the pad the receiver gives no edges. Eight variants
-  with low-threshold devices and other ratios were tried, and none held the
-  duty cycle at the sign-off corners as well as the design does. The runs
-  are in the crossed-corners note.
+- **Receiver at slow process and -40 C.** At ss, 1.71 V and -40 C the
+  first inverter, biased at its own trip point, had too little overdrive,
+  so with 150 mVpp at the pad the receiver gave no edges. Eight variants
+  with low-threshold devices and other ratios, all with one stage, were
+  tried and none held the duty cycle at the sign-off corners as well as the
+  design did (crossed-corners note). The receiver now has two AC-coupled
+  stages of low-threshold devices (commit f2c367a). The runs on the way,
+  each the ``clock_receiver`` bench at the sign-off corners and the four
+  crossings:
+
+  - A half-width replica, meant to save current, left the unloaded first
+    amplifier's output mean 0.4 V under its trip point at slow and cold,
+    and the duty cycle read 68.9% at 150 mVpp. The replica is a full copy.
+  - The standard hold and settle switches barely conduct at the replica's
+    level at ss and -40 C, so the coupling node centred with a time
+    constant near 100 ns instead of 30 ns, and the bench read the duty
+    cycle before the second node had settled. The switches are
+    low-threshold devices now; at ss, -40 C the low-threshold nmos passes
+    the replica's level with about 6 kohm against 53 kohm.
+  - With an unloaded first stage the second coupling node parked at 1.99 V
+    on a 1.71 V supply in hold, and the first clock edge after the rest was
+    lost (a first-edge shift of 1.1 ns). A shorted load of half the width
+    and twice the length gives the first stage a gain near 2, so its output
+    parks a few hundred mV off its trip point, and the first edge after the
+    rest now moves by at most 24 ps.
+  - A loaded second stage followed by a restoring inverter, a buffer and the
+    driver (five inversions) gave up to 62.7% at slow and cold, as the
+    second stage's output centred 100 to 170 mV under the restoring
+    inverter's trip point; unit-sized stages and low-threshold output
+    stages each left 55.7 to 58.8% there.
+  - Equal widths in the two amplifiers gave 49.6 to 54.5% over the seven
+    corners, worst at slow with 150 mVpp, where the second stage's output
+    does not reach the rails and the standard output inverter trips off its
+    centre. The second amplifier's pmos 6% wider gives 48.1 to 51.8%; 50%
+    wider gave 30.5 to 38.8%, so the row is sensitive to that ratio.
+
 - **Driver leakage holds idle wires (observation).** At fast process and
   125 C the stopped ``sc_driver`` leaks about 1.2 uA through its up pass
   switch, whose line is pre-charged to VDD, against the 1 nA that the plan
@@ -401,8 +431,14 @@ Idle
   duty cycle at slow, so slow wants the held level at or under 0.40 VDD and
   fast at or over 0.41 VDD, and no one level meets both. The worst of the
   first eight cycles read 43.7 % at slow and 57.3 % at fast (``idle`` at
-  commit ad4d7d5). The second receiver stage of the plan, biased from the
-  first one's mean, is the fix.
+  commit ad4d7d5). The second receiver stage of the plan did not mend it,
+  as the plan expected: both stages hold their charge through the idle and
+  pass the wire's mean excursion alike. With it the worst of the first
+  eight cycles reads 53.0, 57.9 and 57.1 % at typical, slow and fast
+  (schematic ``idle``, receiver of f2c367a); at slow only the first cycle
+  is off (57.9, then 52.5 and 51.0 %), and at fast the cycles decay from
+  57.1 to 51.8 % over the eight. The excursion's cause in the driver copy
+  comes first.
 - **Held level against the crossings.** With the divider at 0.40 VDD and the
   driver's leakage, the wires at ff, 1.89 V, 125 C with resistors and
   capacitors high sit 27 to 31 mV over the clock wire's running low level

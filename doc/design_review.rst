@@ -349,10 +349,10 @@ Fourth review
      - Serious
      - A low-threshold first stage and a second AC-coupled stage biased from
        the first one's mean.
-     - Not built. ``clock_receiver`` at ``slow_cold`` (``make crossed`` after
-       commit ef42fbb) gives 0% duty at 150 mVpp and 42.9% at 600 mVpp. The
-       low-threshold variants in the crossed-corners note were run and none
-       was kept. Waits under ``crossed_receiver``.
+     - Built (commit f2c367a), the first stage with a shorted load and the
+       second held at the replica's level. ``clock_receiver`` gives 48.1 to
+       51.8% at the sign-off corners and the four crossings, ``slow_cold``
+       50.8% (row ``clock_receiver_duty``; crossings run outside CI).
    * - 4
      - The PI latches a half-changed binary code when its pins move at the
        close of the update strobe. A 7 to 8 step moves 15 units, and edges
@@ -476,11 +476,10 @@ Fifth review
      - Serious
      - ``settle`` and ``hold`` act on both stages, and the leakage bound
        covers both coupling nodes.
-     - Not built. The receiver has one AC-coupled stage, and the second
-       comes with the fix of the fourth review's finding 3
-       (``crossed_receiver``). The ``idle`` bench prints the one stage's
-       parked margin and the duty cycle of the first eight edges, which
-       misses at slow and fast (``idle_exit_duty``).
+     - Built in the receiver: ``settle`` and ``hold`` switch both stages.
+       ``idle`` and ``clock_receiver`` print both parked margins, the second
+       on its own side (383 mV at slow in ``idle``). The leakage bound covers
+       the first node only (``held_second_node``).
    * - 2
      - A flop bank behind a binary decoder still captures wrong codes. A 15
        to 16 step changes five pins and passes through code 0 or 31, and the

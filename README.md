@@ -52,7 +52,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-23 at c
 | PI smallest / largest step, 250 MHz | 47.2 / 73.3 ps | 19.5 / 106.6 ps | 41.9 / 92.5 ps | above 0, at most 125 ps |
 | PI smallest / largest step at typical transistors, 1.71 V and -40 C, 500 / 250 MHz | 19.6 / 39.4 ps, 46.4 / 77.1 ps | | | as above |
 | PI edge displacement after a one-code step | 65.1 ps | 315.2 ps | 340.1 ps | 62.5 ps |
-| Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`) | 48.8% | 48.6% | 49.4% | 45 to 55% |
+| Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`, two-stage receiver of f2c367a, `signoff sim` on 2026-12-23) | 48.7% | 51.8% | 48.1% | 45 to 55% |
 | Slicer resolve for 20 mV (`slicer`) | | 347 ps | | 400 ps at slow |
 | Slicer offset, 3 sigma of 30 mismatch samples (`slicer_offset`) | -30.8 to +31.9 mV | | | ±40 mV |
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
@@ -62,11 +62,11 @@ The lane carries PRBS7 error-free at every corner on the extracted driver with t
 
 The open items are listed with their reasons in `signoff/pending`:
 - The routed flow of the logic, inside the sign-off run, where it took 29.9 and 34.0 minutes on 4 threads in two CI runs, against the plan's 30. It routes clean and meets hold at slow and setup at fast, but misses setup at slow by 0.23 ns (the half-cycle path into the falling launch bank and lane 0's status into its word FIFO) and hold at fast by 0.18 ns (`tx_bits` d0 against the post tap's p3, which `tx_path` shows as a 141 ps hold miss at the retimer), and leaves 11 antenna nets, 25 slew and 6 capacitance violators. The logic is 51,489 cells against a budget of about 44,000.
-- The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels run).
-- The crossed-corner failure of the clock receiver at slow process and -40 C, and the held level at ff, 1.89 V and 125 C with resistors and capacitors high.
+- The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels and the two-stage receiver run).
+- The held level at ff, 1.89 V and 125 C with resistors and capacitors high, found at the crossed corners, and the leakage bound of the receiver's second coupling node, which `held_levels` does not compute yet.
 - The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. Each has a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, the two-stage clock receiver for the duty cycle after idle and the slow, cold crossing, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 3e2f37b took 55.5 minutes on 8 cores, the flow, the `clock_gate` bench and the interpolator at typical, 1.71 V and -40 C included, gave every figure of the run at ba5dd84 unchanged, and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The run at ba5dd84 took 48.8 minutes and ended SIGNOFF FAIL only because it met the model's relock at slow, whose pending row was then removed (56.5 minutes at 1ace471). The model's relock counts a single random draw (seed 1); over seeds 1 to 100 on the model corners of this run the count gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). Each draw over 100 words is a lane whose 5 to 95 % range from before idle lies between two PI code levels after the idle drift, so that the count waits for the drift of 1 UI per 100 us to slide a level back into that range while the lane already dithers about the eye centre; with the range widened by one PI step (1/32 UI) on each side the same draws give at most 14, 36 and 14 words at typical, slow and fast (`relock_after_idle` of `model/loop.py`, run outside the bench). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. The two-stage receiver did not mend the duty cycle after idle: on the schematic `idle` bench it reads 53.0, 57.9 and 57.1% at typical, slow and fast (`signoff sim` on 2026-12-23 at f2c367a), its first cycle at slow and a decay over eight cycles at fast, because the wire's mean after the restart, which both stages pass, still differs from its mean before the stop, and that difference's cause in the driver copy is not found. The others have a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 3e2f37b took 55.5 minutes on 8 cores, the flow, the `clock_gate` bench and the interpolator at typical, 1.71 V and -40 C included, gave every figure of the run at ba5dd84 unchanged, and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The run at ba5dd84 took 48.8 minutes and ended SIGNOFF FAIL only because it met the model's relock at slow, whose pending row was then removed (56.5 minutes at 1ace471). The model's relock counts a single random draw (seed 1); over seeds 1 to 100 on the model corners of this run the count gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). Each draw over 100 words is a lane whose 5 to 95 % range from before idle lies between two PI code levels after the idle drift, so that the count waits for the drift of 1 UI per 100 us to slide a level back into that range while the lane already dithers about the eye centre; with the range widened by one PI step (1/32 UI) on each side the same draws give at most 14, 36 and 14 words at typical, slow and fast (`relock_after_idle` of `model/loop.py`, run outside the bench). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
@@ -97,7 +97,7 @@ Every block is one subcircuit in `circuits/`, with `vdd` and `vss` as its last p
 
 `rx_demux` has one port more than the plan. The data instance has `divide` high and drives `lane_clk`, divided from its own PI clock. The edge instance has `divide` low and retimes onto that clock. The forwarded-clock copy of `sc_driver` ties `post_up` and `post_dn` low and `post_upb` and `post_dnb` high, so its post pass switches stay open while the cell matches the data copy. `pad_esd` uses gate-off MOS clamps, as the kit's ESD diode models stop ngspice's transient solver when forward biased.
 
-`rx_clock_receiver` is AC coupled: a MIM capacitor couples the pad into an inverter biased at its trip point from a replica, so the clock wire's mean drops out. `settle` shorts the feedback resistor with 23 kohm from reset, and `hold` opens the feedback in idle. Its output is inverted. `wire_hold` holds a wire at 0.40 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle, just under the clock wire's running low level, so that the receiver's coupling node parks close enough to its trip point for the first pulse after idle to lift it over. Both holds sit at the RX end.
+`rx_clock_receiver` has two AC-coupled stages of low-threshold devices. A MIM capacitor couples the pad into an inverter with a shorted load (gain near 2) biased at its trip point from a replica, so the clock wire's mean drops out; a second MIM couples that output into a second inverter held at the same replica's level, so it switches at the first stage's own mean and the first stage's offset drops out. `settle` shorts both feedback resistors with 23 kohm from reset, and `hold` opens both in idle. The first coupling node parks under its trip point in idle and the second over it. Its output is inverted. Its duty cycle stays within 48.1 to 51.8% at the sign-off corners and at the four crossings of `benches/crossed/crossed.toml`, ss, 1.71 V and -40 C among them (`clock_receiver`, `signoff sim` on 2026-12-23 at f2c367a). `wire_hold` holds a wire at 0.40 VDD through kit resistors while `enable` is high, from reset until the clock starts and in idle, just under the clock wire's running low level, so that the receiver's coupling node parks close enough to its trip point for the first pulse after idle to lift it over. Both holds sit at the RX end.
 
 ## Logic
 
