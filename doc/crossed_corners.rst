@@ -920,6 +920,15 @@ The fast_hot_high column is from a run of the fast corner, which the bench
 takes to 125 C. The other two are from ``signoff sim
 benches/crossed/crossed.toml held_levels`` on 2026-12-21.
 
+With the two-stage receiver of commit f2c367a, whose hold and settle switches
+are low-threshold devices, the held levels are the same within 0.2 mV, the
+first coupling node takes about 27 pA at its parked level, and its parked
+margin after 10 us is 125.6, 137.7 and 114.5 mV at the three crossings
+(``signoff sim`` on 2026-12-23). The bench does not bound the second coupling
+node, which parks over the replica's level (``held_second_node`` in
+``signoff/pending``); the ``idle`` bench reads it 383 mV over at the end of
+10 us at slow.
+
 The leakage comes from the driver. With the driver's pad pin moved off the
 wire the data wire sat 0.1 mV from the divider's level, and with both pads'
 clamps moved off it nothing changed (the earlier DC deck, commit 39be28e). The
