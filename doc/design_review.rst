@@ -351,8 +351,9 @@ Fourth review
        the first one's mean.
      - Built (commit f2c367a), the first stage with a shorted load and the
        second held at the replica's level. ``clock_receiver`` gives 48.1 to
-       51.8% at the sign-off corners and the four crossings, ``slow_cold``
-       50.8% (row ``clock_receiver_duty``; crossings run outside CI).
+       51.8% at the sign-off corners and the four crossings, and 50.8% at
+       ss, 1.71 V, -40 C (rows ``clock_receiver_duty`` and
+       ``clock_receiver_duty_slow_cold``).
    * - 4
      - The PI latches a half-changed binary code when its pins move at the
        close of the update strobe. A 7 to 8 step moves 15 units, and edges

@@ -53,6 +53,7 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-23 at c
 | PI smallest / largest step at typical transistors, 1.71 V and -40 C, 500 / 250 MHz | 19.6 / 39.4 ps, 46.4 / 77.1 ps | | | as above |
 | PI edge displacement after a one-code step | 65.1 ps | 315.2 ps | 340.1 ps | 62.5 ps |
 | Clock receiver duty cycle, 150 to 600 mVpp, mean ±150 mV (`clock_receiver`, two-stage receiver of f2c367a, `signoff sim` on 2026-12-23) | 48.7% | 51.8% | 48.1% | 45 to 55% |
+| Clock receiver duty cycle at slow transistors, 1.71 V and -40 C (`clock_receiver`, same run) | | 50.8% | | 45 to 55% |
 | Slicer resolve for 20 mV (`slicer`) | | 347 ps | | 400 ps at slow |
 | Slicer offset, 3 sigma of 30 mismatch samples (`slicer_offset`) | -30.8 to +31.9 mV | | | ±40 mV |
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
