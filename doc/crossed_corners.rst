@@ -754,8 +754,8 @@ Block energy
 ------------
 
 The table gives the energy model's share of each block in pJ/b at 1 Gb/s from
-``energy_blocks`` with the two-stage receiver of commit f2c367a and the driver
-as it is now (``signoff sim`` on 2026-12-23, one core). The single-stage
+``energy_blocks`` with the two-stage receiver of commit f2c367a and the extracted
+driver as it is now (``signoff sim`` on 2026-12-23, one core). The single-stage
 receiver stopped this bench at ``slow_cold``.
 
 .. list-table::

@@ -66,7 +66,7 @@ reached its level.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``lane``, extracted driver)
+   * - Figure (``lane``, extracted driver, two-stage receiver, CI run at fc1d3a2)
      - Typical
      - Slow
      - Fast
@@ -79,59 +79,59 @@ reached its level.
    * - Codes from training: data PI, edge PI, pre-charge (over the scanned
        codes 7 to 15 the pre-charge code moves the model's eye by at most
        0.016 UI and 4 mV, see Model)
-     - 45, 62, 11
-     - 60, 12, 13
-     - 58, 11, 9
+     - 50, 2, 7
+     - 60, 13, 7
+     - 60, 13, 11
      -
    * - Model's skew less drift of lane 7 at the end of training
-     - -1.352 UI
-     - -1.040 UI
-     - -1.425 UI
+     - -1.383 UI
+     - -1.102 UI
+     - -1.461 UI
      -
    * - Codes in the lane: data PI, edge PI
-     - 3, 20
-     - 27, 43
-     - 12, 29
+     - 6, 22
+     - 25, 42
+     - 13, 30
      -
    * - Far-end mean minus VDD/2, PRBS7 / 1010
-     - +18.1 / +11.2 mV
-     - +14.0 / +9.7 mV
-     - +29.0 / +24.4 mV
+     - +18.4 / +12.6 mV
+     - +14.5 / +11.9 mV
+     - +29.1 / +25.0 mV
      - within 40 mV
    * - Last 16 preamble bits minus the closing 1010
-     - -2.5 mV
+     - -2.3 mV
      - -3.5 mV
-     - -2.1 mV
+     - -1.8 mV
      - within 10 mV
    * - Inner eye at the RX pad, height and width at VDD/2
-     - 284.6 mV, 0.90 UI
-     - 273.4 mV, 0.80 UI
-     - 277.9 mV, 0.90 UI
+     - 285.4 mV, 0.89 UI
+     - 274.8 mV, 0.79 UI
+     - 278.0 mV, 0.90 UI
      - 200 mV, 0.55 UI at slow
    * - Inner eye of the first / last 64 checked bits
-     - 288.9 / 294.0 mV
-     - 296.1 / 280.2 mV
-     - 285.6 / 283.7 mV
+     - 289.2 / 294.3 mV
+     - 296.4 / 281.4 mV
+     - 285.7 / 283.1 mV
      - within 5 mV
    * - Near-end swing of the main tap, post tap static
      - 431 mV
-     - 478 mV
-     - 417 mV
+     - 477 mV
+     - 418 mV
      - 400 mV target
    * - Sampling offset from the pad-eye centre, lane / model
-     - +0.006 / -0.021 UI
-     - +0.006 / -0.005 UI
-     - +0.004 / -0.023 UI
+     - +0.044 / +0.016 UI
+     - -0.034 / -0.053 UI
+     - -0.003 / -0.035 UI
      - within 0.05 UI of each other
    * - Model eye height on the same bits, against the lane
-     - 279 mV, -1.9%
-     - 274 mV, +0.2%
-     - 275 mV, -1.1%
+     - 281 mV, -1.4%
+     - 275 mV, +0.1%
+     - 275 mV, -1.2%
      - within 20%
    * - CPU seconds of the lane bench / a simulated bit, PRBS runs
-     - 2337 / 3.84
-     - 2201 / 3.56
-     - 2977 / 4.91
+     - 1631 / 3.16
+     - 1535 / 2.90
+     - 2029 / 3.98
      -
 
 The table below sets the same lane on the schematic driver, with its
@@ -219,37 +219,35 @@ each opening with 48 bits of 1010.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``lane_half``, typical, extracted driver)
+   * - Figure (``lane_half``, typical, extracted driver, CI run at fc1d3a2)
      - 0.5 Gb/s
      - Limit
    * - PRBS7 bit errors
      - 0 of 127
      - 0
    * - Codes from training: data PI, edge PI, pre-charge
-     - 52, 5, 11
+     - 55, 6, 9
      -
    * - Codes in the lane: data PI, edge PI
-     - 20, 37
+     - 21, 36
      -
    * - Inner eye at the RX pad, height and width at VDD/2
-     - 280.1 mV, 0.95 UI
+     - 279.8 mV, 0.95 UI
      -
    * - Far-end mean minus VDD/2, PRBS7
-     - +25.2 mV
+     - +25.4 mV
      -
    * - Sampling offset from the pad-eye centre, lane / model
-     - -0.010 / -0.025 UI
+     - +0.021 / +0.011 UI
      -
    * - Slice energy
-     - 12.07 pJ/b
+     - 12.54 pJ/b
      -
    * - CPU seconds / a simulated bit
-     - 2766 / 6.04 (two runs of 754 and 769 CPU s)
+     - 1815 / 4.83 (two runs of 616 and 600 CPU s)
      -
 
-These figures are from the sign-off run at c4386ad. The logic now enters
-idle to set ``half_speed`` before it trains, so its codes differ from those
-of earlier runs. The
+The logic enters idle to set ``half_speed`` before it trains. The
 half-speed characterisation leaves out the slicer's resolve time, the near-end
 swing run and the energy model. In training, the specified drift of 0.01 UI
 a microsecond acts on the 2 ns UI, twice the physical drift, and the 0.015 UI
@@ -288,10 +286,10 @@ runs at the corner and the pattern's activity, never from the lane.
      - 1.207 + 4.258 = 5.46
      - 1.307 + 4.760 = 6.07
      - 3.9
-   * - ``rx_clock_receiver`` and ``rx_clock_divider``
-     - 0.158 + 0.444 = 0.60
-     - 0.148 + 0.414 = 0.56
-     - 0.221 + 0.444 = 0.67
+   * - ``rx_clock_receiver`` (two stages) and ``rx_clock_divider`` (CI run at fc1d3a2)
+     - 0.310 + 0.443 = 0.75
+     - 0.226 + 0.414 = 0.64
+     - 0.543 + 0.444 = 0.99
      - 0.7
    * - ``phase_interpolator`` x2, low-threshold comparators (CI run at ba5dd84)
      - 1.96
@@ -308,25 +306,29 @@ runs at the corner and the pattern's activity, never from the lane.
      - 0.00
      - 0.00
      -
-   * - Slice, lane (CI run at ba5dd84)
-     - 11.39
-     - 10.63
-     - 12.22
+   * - Slice, lane (CI run at fc1d3a2)
+     - 11.54
+     - 10.72
+     - 12.54
      - 8.1
-   * - Slice, energy model (CI run at ba5dd84)
-     - 11.37 (-0.2%)
-     - 10.62 (-0.1%)
+   * - Slice, energy model (CI run at fc1d3a2)
+     - 11.52 (-0.2%)
+     - 10.70 (-0.2%)
      -
      -
-   * - Bus of 16 wires sharing one clock path, energy model, a wire (CI run at ba5dd84)
-     - 5.14
+   * - Bus of 16 wires sharing one clock path, energy model, a wire (CI run at fc1d3a2)
+     - 5.15
      - 4.83
      -
      - about 4
 
 The specification's 15 pJ/b is met at typical, and the stretch 8 pJ/b is
-missed by 3.39 pJ/b (CI run at ba5dd84). At 0.5 Gb/s the slice takes 12.22 pJ/b (``lane_half``,
-typical). The switched energy a bit stays
+missed by 3.54 pJ/b (CI run at fc1d3a2). At 0.5 Gb/s the slice takes 12.54 pJ/b (``lane_half``,
+typical). The two-stage clock receiver takes 0.31 pJ/b at typical against
+0.16 pJ/b for the single-stage one (11.39 pJ/b for the slice at ba5dd84),
+because its two low-threshold amplifiers and their replica each draw their
+bias current at the trip point; with the divider it is 0.05 pJ/b over the
+plan's 0.7. The switched energy a bit stays
 about the same, because every clock halves with the bit rate, while the PIs'
 self-biased comparators, the clock receiver and the reference divider cost
 twice as much a bit. The first driver gave 9.22 pJ/b at typical in the
@@ -438,48 +440,52 @@ through it so that the solver can take long steps.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``idle``, extracted driver, CI run at 4433961)
+   * - Figure (``idle``, extracted driver, two-stage receiver, CI run at fc1d3a2)
      - Typical
      - Slow
      - Fast
      - Limit
    * - Shift of the PI edges over the first data word against an unbroken clock
-     - +1.7 ps
-     - -3.8 ps
-     - +1.7 ps
+     - -1.9 ps
+     - +14.9 ps
+     - -2.8 ps
      - within 50 ps
    * - Divider edges lost / added against the 192 gate pulses
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0
-   * - Receiver's parked margin under its trip point at the end of idle
-     - 165.9 mV
-     - 144.4 mV
-     - 201.9 mV
+   * - Receiver's parked margins at the end of idle, first node under and second over the replica's level
+     - 163.8 / 397.7 mV
+     - 145.8 / 383.1 mV
+     - 195.4 / 434.9 mV
      - at least 100 mV
    * - Receiver duty cycle, worst of the first eight cycles after exit
-     - 52.16%
-     - 44.87%
-     - 58.47%
+     - 53.04%
+     - 57.93%
+     - 57.11%
      - 45 to 55%
    * - Receiver duty cycle before the stop
-     - 49.77%
-     - 47.86%
-     - 51.69%
+     - 49.14%
+     - 51.04%
+     - 49.14%
      -
    * - CPU seconds
-     - 142
-     - 116
-     - 209
+     - 133
+     - 111
+     - 187
      -
+
+With the single-stage receiver (CI run at 4433961) the exit duty cycle read
+52.16, 44.87 and 58.47%, the parked margin 165.9, 144.4 and 201.9 mV and the
+phase shift +1.7, -3.8 and +1.7 ps at typical, slow and fast.
 
 The exit duty cycle misses at slow and fast. ``hold`` keeps both coupling
 nodes' charge through the idle, and for about 10 ns after the restart the
 clock wire's mean differs from its mean before the stop, which both receiver
-stages pass into duty cycle. With the two-stage receiver of commit f2c367a the
-schematic ``idle`` bench reads 53.0, 57.9 and 57.1% at typical, slow and fast
-(``signoff sim`` on 2026-12-23); at slow only the first cycle is off. The phase
+stages pass into duty cycle. The two-stage receiver did not mend it (table
+above); at slow only the first cycle is off (57.9%, then 52.5 and 51.0%), and
+at fast the cycles decay from 57.1 to 51.8% over the eight. The phase
 of the first data word is not disturbed, because the wire has settled by then.
 
 ``idle`` comes from the ``cfg_clk`` domain at any phase of the 1 GHz clock.
@@ -583,7 +589,7 @@ typical) is not in it.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``model``, model, CI run at ba5dd84)
+   * - Figure (``model``, model, two-stage receiver, CI run at fc1d3a2)
      - Typical
      - Slow
      - Fast
@@ -604,19 +610,19 @@ typical) is not in it.
      - 0.641 UI
      -
    * - PI table steps
-     - 21.1 to 37.7 ps
-     - 20.6 to 42.3 ps
-     - 22.6 to 36.8 ps
+     - 21.6 to 37.4 ps
+     - 20.3 to 40.7 ps
+     - 21.4 to 36.2 ps
      -
    * - PI table INL loss / loop dither peak
-     - 0.006 / 0.046 UI
-     - 0.047 / 0.057 UI
-     - 0.017 / 0.049 UI
+     - 0.008 / 0.047 UI
+     - 0.024 / 0.061 UI
+     - 0.003 / 0.041 UI
      -
    * - Eye width, estimate at 1e-12
-     - 0.481 UI
-     - 0.246 UI
-     - 0.527 UI
+     - 0.476 UI
+     - 0.260 UI
+     - 0.555 UI
      - 0.15 UI at slow
    * - Eye height on the lane's pattern
      - 279 mV
@@ -624,11 +630,11 @@ typical) is not in it.
      - 275 mV
      -
    * - Relock after 10 us of idle with 0.1 UI of drift, seed 1
+     - 79 words
+     - 21 words
      - 14 words
-     - 25 words
-     - 13 words
      - 100 words
-   * - Relock over seeds 1 to 100 (``relock_after_idle`` of ``model/loop.py`` on the same model corners, run outside the bench): median, draws over 100 words, largest
+   * - Relock over seeds 1 to 100 (``relock_after_idle`` of ``model/loop.py`` on the model corners of the ``model`` bench at 2937e1b, single-stage receiver, run outside the bench): median, draws over 100 words, largest
      - 15, 6, 202 words
      - 34, 12, 201 words
      - 14, 0, 68 words
@@ -641,7 +647,7 @@ typical) is not in it.
    * - CPU seconds of the model bench, block runs read from the lane's
      - 13
      - 12
-     - 14
+     - 13
      -
 
 Relock counts the words from the restart until the worst lane's sampling
@@ -935,7 +941,13 @@ a corner, the flow took 34.0 minutes on the same figures, and used memory
 peaked at 17.0 GB with no run ended.
 The CI run at ba5dd84 on 2026-12-23, with the ``clock_gate`` bench and a
 ``pi`` run at typical transistors, 1.71 V and -40 C (365 CPU s) added since,
-took 48.8 minutes, 44.0 of them for the slice's rows with the flow.
+took 48.8 minutes, 44.0 of them for the slice's rows with the flow. The CI
+run at fc1d3a2 on 2026-12-23, with the two-stage clock receiver and its row
+at slow transistors, 1.71 V and -40 C, took 50.0 minutes, 43.9 of them for the
+slice's rows with the flow and 5.4 for the three faults; there the lane bench
+took 1631, 1535 and 2029 CPU s (3.16, 2.90 and 3.98 a PRBS bit) with a peak of
+2.0 GB, ``clock_receiver`` 109, 96 and 98 CPU s and 102 at the added corner,
+and ``idle`` 133, 111 and 187.
 
 .. list-table::
    :header-rows: 1

@@ -435,7 +435,7 @@ Idle
   as the plan expected: both stages hold their charge through the idle and
   pass the wire's mean excursion alike. With it the worst of the first
   eight cycles reads 53.0, 57.9 and 57.1 % at typical, slow and fast
-  (schematic ``idle``, receiver of f2c367a); at slow only the first cycle
+  (``idle``, extracted driver, CI run at fc1d3a2); at slow only the first cycle
   is off (57.9, then 52.5 and 51.0 %), and at fast the cycles decay from
   57.1 to 51.8 % over the eight. The excursion's cause in the driver copy
   comes first.

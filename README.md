@@ -16,33 +16,33 @@ The switched-capacitor driver pre-charges two series MIM capacitors and shares t
 
 ## Results
 
-The figures come from the sign-off run of CI on a clean clone on 2026-12-23 at commit ba5dd84 (`signoff run signoff/articl.toml` and `signoff run signoff/sc_driver.toml`, started 01:27 UTC), except where a row names another run. The lane benches carried the stand-in launch timing of the flow at d8b86bd. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
+The figures come from the sign-off run of CI on a clean clone on 2026-12-23 at commit fc1d3a2 (`signoff run signoff/articl.toml` and `signoff run signoff/sc_driver.toml`, started 16:41 UTC), with the two-stage clock receiver, except where a row names another run. The lane benches carried the stand-in launch timing of the flow at d8b86bd. The driver is drawn, and the lane, the model's characterisation and every other bench that holds the driver simulate its extracted netlist (capacitance only), with every other block as a schematic. Signoff's table calls these rows "met on the schematic", but the run's netlist of `sc_driver` is the Magic extraction. Model figures are estimates of the NumPy model, whose blocks are characterised by runs of the same netlists at the same corner. The lane compares 127 bits of PRBS7 over two transistor runs (292 bits simulated), so a zero count shows no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane at the trained codes (`lane`), extracted driver | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| Codes found by the logic on the model: data PI, pre-charge (over the scanned codes the pre-charge code moves the model's eye by at most 0.016 UI and 4 mV) | 51, 15 | 63, 13 | 62, 7 | |
-| Data PI code in the lane, less the model's skew and drift | 6 | 28 | 16 | |
-| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.6 / +12.7 mV | +14.2 / +11.3 mV | +29.1 / +25.0 mV | ±40 mV |
-| Last 16 preamble bits minus the closing 1010 | -2.1 mV | -3.5 mV | -1.8 mV | ±10 mV |
-| Inner eye at the RX pad, PRBS7 | 285.1 mV, 0.89 UI | 273.5 mV, 0.79 UI | 277.9 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
-| Inner eye, first minus last 64 checked bits | -5.2 mV | +15.9 mV | +2.3 mV | ±5 mV |
+| Codes found by the logic on the model: data PI, pre-charge (over the scanned codes the pre-charge code moves the model's eye by at most 0.016 UI and 4 mV) | 50, 7 | 60, 7 | 60, 11 | |
+| Data PI code in the lane, less the model's skew and drift | 6 | 25 | 13 | |
+| Far-end mean minus VDD/2, PRBS7 / 1010 | +18.4 / +12.6 mV | +14.5 / +11.9 mV | +29.1 / +25.0 mV | ±40 mV |
+| Last 16 preamble bits minus the closing 1010 | -2.3 mV | -3.5 mV | -1.8 mV | ±10 mV |
+| Inner eye at the RX pad, PRBS7 | 285.4 mV, 0.89 UI | 274.8 mV, 0.79 UI | 278.0 mV, 0.90 UI | 200 mV, 0.55 UI at slow |
+| Inner eye, first minus last 64 checked bits | -5.1 mV | +15.0 mV | +2.6 mV | ±5 mV |
 | Near-end swing, main tap with the post tap static | 431 mV | 477 mV | 418 mV | 400 mV target |
-| Sampling offset from the pad-eye centre, lane / prediction from the clock-path delays | +0.018 / -0.009 UI | +0.022 / +0.005 UI | +0.062 / +0.030 UI | within 0.05 UI of each other |
-| Model eye height against the lane, same bits | -2.0% | +0.4% | +0.3% | ±20% |
-| Energy, whole slice at 1 Gb/s, lane / energy model | 11.39 / 11.37 pJ/b | 10.63 / 10.62 pJ/b | 12.04 / 12.11 pJ/b | 15 pJ/b at typical (stretch 8) |
-| Energy a wire, 16 wires sharing one clock path, energy model | 5.14 pJ/b | 4.83 pJ/b | 5.50 pJ/b | |
-| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 279.9 mV and 0.95 UI, 12.22 pJ/b | | | 0 at typical |
-| Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -2.2 ps, 0 | -6.5 ps, 0 | -1.9 ps, 0 | ±50 ps, 0 |
+| Sampling offset from the pad-eye centre, lane / prediction from the clock-path delays | +0.044 / +0.016 UI | -0.034 / -0.053 UI | -0.003 / -0.035 UI | within 0.05 UI of each other |
+| Model eye height against the lane, same bits | -1.4% | +0.1% | -1.2% | ±20% |
+| Energy, whole slice at 1 Gb/s, lane / energy model | 11.54 / 11.52 pJ/b | 10.72 / 10.70 pJ/b | 12.37 / 12.37 pJ/b | 15 pJ/b at typical (stretch 8) |
+| Energy a wire, 16 wires sharing one clock path, energy model | 5.15 pJ/b | 4.83 pJ/b | 5.50 pJ/b | |
+| Half-speed lane at 0.5 Gb/s (`lane_half`): bit errors, pad eye, energy | 0 of 127, 279.8 mV and 0.95 UI, 12.54 pJ/b | | | 0 at typical |
+| Idle of 10 us (`idle`): shift of the first word's PI edges, edges lost or added | -1.9 ps, 0 | +14.9 ps, 0 | -2.8 ps, 0 | ±50 ps, 0 |
 | Clock gate, idle entry and exit at 100 phases 10 ps apart (`clock_gate`): runts, narrowest pulse, divider edges lost / added | 0, 0.524 ns, 0 / 0 | 0, 0.516 ns, 0 / 0 | 0, 0.530 ns, 0 / 0 | 0, 0.4 ns, 0 / 0 |
-| Idle: receiver's parked margin / worst duty cycle of the first eight cycles after exit | 165 mV / 51.9% | 144 mV / 44.4% | 201 mV / 58.1% | 100 mV / 45 to 55% |
+| Idle: receiver's parked margins, first node under and second over the replica's level / worst duty cycle of the first eight cycles after exit | 164 and 398 mV / 53.0% | 146 and 383 mV / 57.9% | 195 and 435 mV / 57.1% | 100 mV / 45 to 55% |
 | Held wires at fast process and 125 C minus the clock wire's running low level, data / clock (`held_levels`) | | | -23.5 / -27.2 mV | at most 0 |
 | Forwarded clock wire's far-end mean, driver alone (`clock`, `signoff/sc_driver.toml`), extracted | +13.6 mV | +7.0 mV | +35.5 mV | ±40 mV |
 | Driver DRC errors / LVS (`signoff/sc_driver.toml`) | 0 / match | | | 0 / match |
 | Crosstalk of both neighbours at the victim's sampling phase (`model`) | 35.6 mV | 50.9 mV | 29.3 mV | |
-| Model eye width, estimate at 1e-12 (`model`) | 0.481 UI | 0.246 UI | 0.527 UI | 0.15 UI at slow |
-| Model PI INL and loop dither, peak | 0.006 / 0.046 UI | 0.047 / 0.057 UI | 0.017 / 0.049 UI | |
-| Model relock after 10 us of idle, 0.1 UI of drift: words until the worst lane's sampling error first re-enters the 5 to 95 % range of its locked error (seed 1) | 14 words | 25 words | 13 words | 100 words |
+| Model eye width, estimate at 1e-12 (`model`) | 0.476 UI | 0.260 UI | 0.555 UI | 0.15 UI at slow |
+| Model PI INL and loop dither, peak | 0.008 / 0.047 UI | 0.024 / 0.061 UI | 0.003 / 0.041 UI | |
+| Model relock after 10 us of idle, 0.1 UI of drift: words until the worst lane's sampling error first re-enters the 5 to 95 % range of its locked error (seed 1) | 79 words | 21 words | 14 words | 100 words |
 | Model first word after idle, bit errors | 0 | 0 | 0 | 0 |
 | Logic bench around the model (`logic`, logic at bf3a891, model corners from the `model` bench at 2937e1b): failed cases, relock counted as the model's, first word | 0 of 15, 20 words, 0 errors | | | 0, 100 words, 0 |
 | Logic through the OpenROAD flow, routed (`flow`): setup / hold slack with the 5% derate at ss_100C_1v60 and at ff_n40C_1v95 | | -0.23 / +0.18 ns | +1.13 / -0.18 ns | 0 / 0 ns |
@@ -59,15 +59,15 @@ The figures come from the sign-off run of CI on a clean clone on 2026-12-23 at c
 | Demux setup / hold margin (`demux`) | 743 / 506 ps | 663 / 385 ps | 688 / 601 ps | 200 ps |
 | Channel loss at 500 MHz / vector-fit pulse error (`channel`) | 3.18 dB / 0.04% | | | 2.7 to 3.3 dB / 5% |
 
-The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 6.5 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on the model corners written from the `model` bench at 2937e1b.
+The lane carries PRBS7 error-free at every corner on the extracted driver with the codes that the logic found on the model of the same corner, and at 0.5 Gb/s at typical in half-speed mode. Both pad-eye rows are met at slow on the extracted driver with real neighbours. A 10 us idle on transistors moves the receive clock edges of the first data word by at most 14.9 ps and loses or adds no divider edge at any corner. The word logic now runs at the 125 MHz word rate, and the logic bench passes on the model corners written from the `model` bench at 2937e1b.
 
 The open items are listed with their reasons in `signoff/pending`:
 - The routed flow of the logic, inside the sign-off run, where it took 29.9 and 34.0 minutes on 4 threads in two CI runs, against the plan's 30. It routes clean and meets hold at slow and setup at fast, but misses setup at slow by 0.23 ns (the half-cycle path into the falling launch bank and lane 0's status into its word FIFO) and hold at fast by 0.18 ns (`tx_bits` d0 against the post tap's p3, which `tx_path` shows as a 141 ps hold miss at the retimer), and leaves 11 antenna nets, 25 slew and 6 capacitance violators. The logic is 51,489 cells against a budget of about 44,000.
 - The PI's code-step disturbance (three attempts recorded), the eye drift of the first against the last 64 bits at typical and slow, and the receiver's duty cycle in the first cycles after idle at slow and fast (four held levels and the two-stage receiver run).
 - The held level at ff, 1.89 V and 125 C with resistors and capacitors high, found at the crossed corners, and the leakage bound of the receiver's second coupling node, which `held_levels` does not compute yet.
-- The stretch energy of 8 pJ/b, missed by 3.3 pJ/b, and the CPU budget.
+- The stretch energy of 8 pJ/b, missed by 3.5 pJ/b, and the CPU budget.
 
-None of these rows is shown out of reach by analysis and three recorded attempts. The two-stage receiver did not mend the duty cycle after idle: on the schematic `idle` bench it reads 53.0, 57.9 and 57.1% at typical, slow and fast (`signoff sim` on 2026-12-23 at f2c367a), its first cycle at slow and a decay over eight cycles at fast, because the wire's mean after the restart, which both stages pass, still differs from its mean before the stop, and that difference's cause in the driver copy is not found. The others have a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at 3e2f37b took 55.5 minutes on 8 cores, the flow, the `clock_gate` bench and the interpolator at typical, 1.71 V and -40 C included, gave every figure of the run at ba5dd84 unchanged, and ended SIGNOFF OPEN for the slice, with every failing row on the pending list, and SIGNOFF PASS for the driver's configuration. The run at ba5dd84 took 48.8 minutes and ended SIGNOFF FAIL only because it met the model's relock at slow, whose pending row was then removed (56.5 minutes at 1ace471). The model's relock counts a single random draw (seed 1); over seeds 1 to 100 on the model corners of this run the count gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). Each draw over 100 words is a lane whose 5 to 95 % range from before idle lies between two PI code levels after the idle drift, so that the count waits for the drift of 1 UI per 100 us to slide a level back into that range while the lane already dithers about the eye centre; with the range widened by one PI step (1/32 UI) on each side the same draws give at most 14, 36 and 14 words at typical, slow and fast (`relock_after_idle` of `model/loop.py`, run outside the bench). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
+None of these rows is shown out of reach by analysis and three recorded attempts. The two-stage receiver did not mend the duty cycle after idle: the `idle` bench reads 53.0, 57.9 and 57.1% at typical, slow and fast (extracted driver, CI run at fc1d3a2), its first cycle at slow and a decay over eight cycles at fast, because the wire's mean after the restart, which both stages pass, still differs from its mean before the stop, and that difference's cause in the driver copy is not found. The others have a planned change that has not been run: the interpolator with a Gray-coded code flop bank for the step disturbance, and for the flow a full-cycle path into the falling launch bank, hold padding of d0 and the exchange status flops beside their lanes. The whole CI run at fc1d3a2 took 50.0 minutes on 8 cores, the flow included, and ended SIGNOFF OPEN for the slice, with the same nine failing rows as at 3e2f37b, each on the pending list, and SIGNOFF PASS for the driver's configuration (55.5 minutes at 3e2f37b, 105.1 minutes at 53d69b8 on a slower host). The model's relock counts a single random draw (seed 1), which gives 79 words at typical with the two-stage receiver against 14 before; over seeds 1 to 100 on the model corner files of the `model` bench at 2937e1b (single-stage receiver) the count gives a median of 15, 34 and 14 words at typical, slow and fast, with 6, 12 and 0 draws over 100 words (202, 201 and 68 at most). Each draw over 100 words is a lane whose 5 to 95 % range from before idle lies between two PI code levels after the idle drift, so that the count waits for the drift of 1 UI per 100 us to slide a level back into that range while the lane already dithers about the eye centre; with the range widened by one PI step (1/32 UI) on each side the same draws give at most 14, 36 and 14 words at typical, slow and fast (`relock_after_idle` of `model/loop.py`, run outside the bench). The datasheet in `doc/datasheet.rst` gives every corner's figures with their source, the energy of each block at 1 and 0.5 Gb/s, the bits simulated, the logic's flow figures and the driver's layout.
 
 ## Blocks
 
